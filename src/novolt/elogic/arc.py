@@ -1,0 +1,93 @@
+"""One timing arc of a cell, simulated with ELogic and measured at the Liberty thresholds and at V_inv."""
+
+import math
+
+from novolt.elogic.engine import Device, ELogicError, Engine, Stage
+from novolt.elogic.waveform import Waveform
+
+PS, FF = 1e-12, 1e-15
+
+
+def cell_stage(circuit, tables):
+    """The whole cell as one stage: every node that is no supply and no input is free."""
+    sources = [*circuit.supplies, *circuit.inputs]
+    nodes = [node for node in circuit.nodes if node not in sources and node != circuit.vss]
+    devices = []
+    for device in circuit.devices:
+        if device.polarity not in tables:
+            raise ELogicError(f"no table for the {device.polarity}mos of {device.name}")
+        devices.append(Device(device.drain, device.gate, device.source, tables[device.polarity], device.nfin))
+    used = {terminal for device in devices for terminal in (device.drain, device.gate, device.source)}
+    nodes = [node for node in nodes if node in used]
+    grounded = {node: farads for node, farads in circuit.grounded.items() if node in nodes}
+    couplings = {}
+    for (first, second), farads in circuit.couplings.items():
+        if first in nodes or second in nodes:
+            for end in (first, second):
+                if end not in nodes and end not in sources:
+                    raise ELogicError(f"coupling capacitor to {end}, which is neither a node nor a source")
+            couplings[first, second] = couplings.get((first, second), 0.0) + farads
+    return Stage(nodes, sources, devices, grounded, couplings)
+
+
+class CellTimer:
+    def __init__(self, circuit, tables, states, header, vdd=0.7, vinv=None, most_events=None):
+        self.circuit, self.vdd, self.vinv = circuit, vdd, vinv
+        self.stage = cell_stage(circuit, tables)
+        self.engine = Engine(self.stage, states, vdd)
+        self.header = header
+        self.most_events = most_events
+        self.supplies = {circuit.vdd: vdd, circuit.vss: 0.0}
+        self.rested = {}
+
+    def threshold(self, name, rising):
+        return self.header.threshold(f"{name}_{'rise' if rising else 'fall'}") / 100
+
+    def rest(self, levels):
+        """Node volts with the inputs held at levels, found by letting ELogic settle from half VDD."""
+        key = tuple(sorted(levels.items()))
+        if key not in self.rested:
+            inputs = {pin: Waveform([0.0], [self.vdd * level]) for pin, level in levels.items()}
+            start = {node: self.vdd / 2 for node in self.stage.nodes}
+            result = self._simulate(inputs, start, {})
+            self.rested[key] = result.final
+        return self.rested[key]
+
+    def _simulate(self, inputs, initial, loads):
+        options = {"most_events": self.most_events} if self.most_events else {}
+        return self.engine.simulate(inputs, self.supplies, initial, loads, **options)
+
+    def arc(self, related, pin, rising_input, slew_ps, load_ff, side):
+        """Liberty's names for the output edge, in ps, and the delay at V_inv."""
+        levels = {**side, related: 0 if rising_input else 1}
+        if set(levels) != set(self.circuit.inputs):
+            raise ELogicError(f"the arc needs a level on every input of {self.circuit.name}: {sorted(self.circuit.inputs)}")
+        initial = self.rest(levels)
+        lower, upper = self.threshold("slew_lower_threshold_pct", rising_input), self.threshold("slew_upper_threshold_pct", rising_input)
+        middle = self.threshold("input_threshold_pct", rising_input) * self.vdd
+        t50 = 2 * slew_ps * PS + 5 * PS
+        ramp = Waveform.ramp(slew_ps * PS, rising_input, t50, self.vdd, lower, upper)
+        inputs = {name: Waveform([0.0], [self.vdd * level]) for name, level in side.items()}
+        inputs[related] = ramp
+        result = self._simulate(inputs, initial, {pin: load_ff * FF})
+        output = result.waveform(pin)
+        start, end = output.volts[0], result.final[pin]
+        rising_output = end > start
+        edge = "rise" if rising_output else "fall"
+        out_low = self.threshold("slew_lower_threshold_pct", rising_output) * self.vdd
+        out_high = self.threshold("slew_upper_threshold_pct", rising_output) * self.vdd
+        out_middle = self.threshold("output_threshold_pct", rising_output) * self.vdd
+        input_middle = ramp.crossings(middle, rising_input)[0]
+        crossed = output.last_crossing(out_middle, rising_output)
+        first, second = output.last_crossing(out_low, rising_output), output.last_crossing(out_high, rising_output)
+        found = {
+            "edge": edge,
+            f"cell_{edge}": (crossed - input_middle) / PS,
+            f"{edge}_transition": abs(second - first) / PS if math.isfinite(first) and math.isfinite(second) else math.inf,
+            "output_start": float(start),
+            "output_end": float(end),
+            "events": result.events,
+        }
+        if self.vinv is not None:
+            found["vinv_delay"] = (output.last_crossing(self.vinv, rising_output) - ramp.crossings(self.vinv, rising_input)[0]) / PS
+        return found

@@ -1,0 +1,233 @@
+"""The ELogic event engine: nodes step between adjacent voltage states in the time their Norton current takes."""
+
+import dataclasses
+import heapq
+import math
+
+import numpy as np
+
+from novolt.elogic.waveform import Waveform
+from novolt.tables import states as state_sets
+
+MOST_EVENTS = 200_000
+EQUILIBRIUM_TOLERANCE = 1e-6
+DEBUG = False
+
+
+class ELogicError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    drain: str
+    gate: str
+    source: str
+    table: object
+    nfin: int
+
+
+@dataclasses.dataclass
+class Stage:
+    """Free nodes, the sources that drive them, devices and capacitors."""
+
+    nodes: list
+    sources: list
+    devices: list
+    grounded: dict
+    couplings: dict
+
+
+@dataclasses.dataclass
+class Result:
+    waveforms: dict
+    events: int
+    final: dict
+
+    def waveform(self, node):
+        return self.waveforms[node]
+
+
+class Engine:
+    """ELogic-1 on one stage. The mixed scheme with ELogic-2 is not built yet."""
+
+    def __init__(self, stage, states, vdd=0.7):
+        self.stage, self.vdd = stage, vdd
+        self.states = state_sets.checked(states, vdd)
+        self.state_list = self.states.tolist()
+        self.middles = ((self.states[1:] + self.states[:-1]) / 2).tolist()
+        names = list(stage.nodes) + list(stage.sources)
+        if len(set(names)) != len(names):
+            raise ELogicError("a node is also named as a source")
+        self.names, self.index = names, {name: at for at, name in enumerate(names)}
+        self.free = len(stage.nodes)
+        self.devices = []
+        for device in stage.devices:
+            for terminal in (device.drain, device.gate, device.source):
+                if terminal not in self.index:
+                    raise ELogicError(f"device terminal {terminal} is neither a node nor a source")
+            self.devices.append((self.index[device.drain], self.index[device.gate], self.index[device.source],
+                                 device.table, device.nfin))
+        self.channel = [[] for _ in names]
+        self.charged = [[] for _ in names]
+        for number, (drain, gate, source, _, _) in enumerate(self.devices):
+            if drain != source:
+                self.channel[drain].append((number, True))
+                self.channel[source].append((number, False))
+            for terminal in {drain, gate, source}:
+                self.charged[terminal].append(number)
+        self.coupled = [[] for _ in names]
+        for (first, second), farads in stage.couplings.items():
+            a, b = self.index[first], self.index[second]
+            if a != b:
+                self.coupled[a].append((b, farads))
+                self.coupled[b].append((a, farads))
+        self.neighbours = [set() for _ in names]
+        for drain, gate, source, _, _ in self.devices:
+            for terminal in (drain, gate, source):
+                self.neighbours[terminal] |= {drain, gate, source}
+        for at, pairs in enumerate(self.coupled):
+            self.neighbours[at] |= {other for other, _ in pairs}
+        self.neighbours = [sorted(other for other in group if other < self.free and other != at)
+                           for at, group in enumerate(self.neighbours)]
+
+    # node equations
+
+    def norton(self, node, volts):
+        """(G_N, I_N) of a node, with every other node held at its present state."""
+        conductance = current = 0.0
+        devices = self.devices
+        for number, is_drain in self.channel[node]:
+            drain, gate, source, table, nfin = devices[number]
+            vs = volts[source]
+            g, i = table.norton(volts[gate] - vs, volts[drain] - vs, nfin)
+            conductance += g
+            if is_drain:
+                current += g * vs - i
+            else:
+                current += g * volts[drain] + i
+        return conductance, current
+
+    def charge(self, node, volts, level, grounded):
+        """The node's charge with it at level and every other node at its present state."""
+        total = grounded * level
+        for other, farads in self.coupled[node]:
+            total += farads * (level - volts[other])
+        devices = self.devices
+        for number in self.charged[node]:
+            drain, gate, source, table, nfin = devices[number]
+            vd = level if drain == node else volts[drain]
+            vg = level if gate == node else volts[gate]
+            vs = level if source == node else volts[source]
+            qg, qd, qs = table.charges(vg - vs, vd - vs, nfin)
+            if drain == node:
+                total += qd
+            if gate == node:
+                total += qg
+            if source == node:
+                total += qs
+        return total
+
+    # simulation
+
+    def simulate(self, inputs, supplies, initial, loads=None, most_events=MOST_EVENTS):
+        """Run from the initial node volts until every node rests. inputs are Waveforms, supplies fixed volts."""
+        loads = loads or {}
+        names, free, states, middles = self.names, self.free, self.state_list, self.middles
+        grounded = [self.stage.grounded.get(name, 0.0) + loads.get(name, 0.0) for name in names[:free]]
+        volts = [0.0] * len(names)
+        level = [0] * len(names)
+        for name in self.stage.sources:
+            if name in supplies:
+                volts[self.index[name]] = float(supplies[name])
+            elif name not in inputs:
+                raise ELogicError(f"source {name} has neither a waveform nor a supply")
+        queue, sequence = [], 0
+        for name, waveform in inputs.items():
+            at = self.index[name]
+            start, found = waveform.events(self.states)
+            level[at], volts[at] = start, states[start]
+            for time, entered in found:
+                sequence += 1
+                queue.append((time, sequence, at, entered, -1))
+        for name in self.stage.nodes:
+            at = self.index[name]
+            if name not in initial:
+                raise ELogicError(f"node {name} has no initial voltage")
+            level[at] = state_sets.nearest(self.states, initial[name])
+            volts[at] = states[level[at]]
+
+        charge = [self.charge(n, volts, volts[n], grounded[n]) for n in range(free)]
+        current = [0.0] * free
+        updated = [0.0] * free
+        version = [0] * free
+        records = {name: ([-math.inf], [volts[self.index[name]]]) for name in names[:free]}
+        heapq.heapify(queue)
+
+        def schedule(node, now):
+            nonlocal sequence
+            version[node] += 1
+            here = level[node]
+            conductance, norton_current = self.norton(node, volts)
+            flow = norton_current - volts[node] * conductance
+            current[node] = flow
+            upper = self.charge(node, volts, middles[here], grounded[node]) if here + 1 < len(states) else math.inf
+            lower = self.charge(node, volts, middles[here - 1], grounded[node]) if here > 0 else -math.inf
+            # A node that sits on the edge it has just crossed rests there, so that it cannot chatter.
+            slack = 1e-7 * abs(charge[node]) + 1e-30
+            if charge[node] > upper + slack:
+                target, delay = here + 1, 0.0
+            elif charge[node] < lower - slack:
+                target, delay = here - 1, 0.0
+            else:
+                resting = norton_current / conductance if conductance > 0 else math.copysign(math.inf, flow)
+                if flow > 0 and math.isfinite(upper) and upper - charge[node] > slack and resting >= middles[here] - EQUILIBRIUM_TOLERANCE:
+                    target, delay = here + 1, (upper - charge[node]) / flow
+                elif flow < 0 and math.isfinite(lower) and charge[node] - lower > slack and resting <= middles[here - 1] + EQUILIBRIUM_TOLERANCE:
+                    target, delay = here - 1, (charge[node] - lower) / -flow
+                else:
+                    return
+            sequence += 1
+            heapq.heappush(queue, (now + delay, sequence, node, target, version[node]))
+
+        def advance(nodes, now):
+            for node in nodes:
+                charge[node] += current[node] * (now - updated[node])
+                updated[node] = now
+
+        start_time = queue[0][0] if queue else 0.0
+        for node in range(free):
+            updated[node] = start_time
+        for node in range(free):
+            schedule(node, start_time)
+
+        events = 0
+        while queue:
+            now, _, at, entered, stamp = heapq.heappop(queue)
+            if at < free and stamp != version[at]:
+                continue
+            events += 1
+            if DEBUG: print(now, at, entered, volts[:free])
+            if events > most_events:
+                raise ELogicError(f"more than {most_events} events; the stage does not settle")
+            touched = self.neighbours[at]
+            advance(touched, now)
+            if at < free:
+                advance((at,), now)
+                crossed = middles[min(level[at], entered)]
+                times, levels = records[names[at]]
+                times.append(now)
+                levels.append(crossed)
+            level[at], volts[at] = entered, states[entered]
+            for node in touched:
+                schedule(node, now)
+            if at < free:
+                schedule(at, now)
+
+        waveforms = {}
+        for name in names[:free]:
+            times, levels = records[name]
+            times[0] = min([start_time, *times[1:]])
+            waveforms[name] = Waveform(times, levels)
+        final = {name: volts[self.index[name]] for name in names[:free]}
+        return Result(waveforms, events, final)

@@ -1,0 +1,68 @@
+"""Piecewise-linear waveforms, their threshold crossings, and their state events."""
+
+import math
+
+import numpy as np
+
+
+class WaveformError(Exception):
+    pass
+
+
+class Waveform:
+    """Times in seconds and volts, held constant before the first point and after the last."""
+
+    def __init__(self, times, volts):
+        self.times = np.asarray(times, dtype=np.float64)
+        self.volts = np.asarray(volts, dtype=np.float64)
+        if self.times.ndim != 1 or self.times.shape != self.volts.shape or not len(self.times):
+            raise WaveformError("a waveform needs as many volts as times, and at least one point")
+        if not (np.isfinite(self.times).all() and np.isfinite(self.volts).all()):
+            raise WaveformError("a waveform holds a value that is not finite")
+        if (np.diff(self.times) < 0).any():
+            raise WaveformError("waveform times must not decrease")
+
+    @classmethod
+    def ramp(cls, slew, rising, t50, vdd, lower=0.1, upper=0.9):
+        """A straight edge whose lower to upper threshold time is slew, crossing half of VDD at t50."""
+        if slew <= 0:
+            raise WaveformError(f"a slew of {slew} s is not positive")
+        full = slew / (upper - lower)
+        start = t50 - full / 2
+        low, high = (0.0, vdd) if rising else (vdd, 0.0)
+        return cls([start, start + full], [low, high])
+
+    def at(self, time):
+        return float(np.interp(time, self.times, self.volts))
+
+    def crossings(self, volts, rising):
+        """Every time the waveform passes volts going up (rising) or down."""
+        found = []
+        for at in range(len(self.times) - 1):
+            before, after = self.volts[at] - volts, self.volts[at + 1] - volts
+            passes = (before < 0 <= after) if rising else (before > 0 >= after)
+            if passes:
+                share = before / (before - after)
+                found.append(self.times[at] + share * (self.times[at + 1] - self.times[at]))
+        return found
+
+    def last_crossing(self, volts, rising):
+        found = self.crossings(volts, rising)
+        return found[-1] if found else math.inf
+
+    def events(self, states):
+        """(time, state index) pairs: a state is entered where the waveform crosses the midpoint below or above it."""
+        middles = (states[1:] + states[:-1]) / 2
+        current = int(np.searchsorted(middles, self.volts[0], side="right"))
+        found = []
+        for at in range(len(self.times) - 1):
+            v0, v1, t0, t1 = self.volts[at], self.volts[at + 1], self.times[at], self.times[at + 1]
+            if v1 > v0:
+                while current < len(middles) and middles[current] <= v1 and middles[current] > v0 - 1e-15:
+                    found.append((t0 + (middles[current] - v0) / (v1 - v0) * (t1 - t0), current + 1))
+                    current += 1
+            elif v1 < v0:
+                while current > 0 and middles[current - 1] >= v1 and middles[current - 1] < v0 + 1e-15:
+                    found.append((t0 + (v0 - middles[current - 1]) / (v0 - v1) * (t1 - t0), current - 1))
+                    current -= 1
+        return current, found

@@ -1,0 +1,43 @@
+"""Voltage states: any sorted set that holds 0 and VDD, uniform or not."""
+
+import numpy as np
+
+LOWEST, HIGHEST = -0.15, 0.85
+
+
+class StateError(Exception):
+    pass
+
+
+def uniform(step, vdd=0.7, low=LOWEST, high=HIGHEST):
+    """States every step volts from low to high, laid so that 0 and VDD are states."""
+    if not 0 < step <= vdd:
+        raise StateError(f"a state step of {step} V is not between 0 and VDD")
+    below = int(np.floor(-low / step + 1e-9))
+    above = int(np.floor((high - vdd) / step + 1e-9))
+    inside = round(vdd / step)
+    if abs(inside * step - vdd) > 1e-9:
+        raise StateError(f"a step of {step * 1e3:g} mV does not divide VDD = {vdd} V")
+    return checked(np.round(np.arange(-below, inside + above + 1) * step, 12), vdd)
+
+
+def checked(states, vdd=0.7):
+    states = np.asarray(states, dtype=np.float64)
+    if states.ndim != 1 or len(states) < 2:
+        raise StateError("a state set needs at least two states")
+    if not np.isfinite(states).all() or (np.diff(states) <= 0).any():
+        raise StateError("voltage states must be finite and strictly increasing")
+    for rail in (0.0, vdd):
+        if not np.isclose(states, rail, atol=1e-12).any():
+            raise StateError(f"the state set must hold {rail:g} V")
+    return states
+
+
+def nearest(states, volts):
+    """The index of the state nearest to volts, which is where the midpoint rule puts it."""
+    index = int(np.searchsorted(states, volts))
+    if index <= 0:
+        return 0
+    if index >= len(states):
+        return len(states) - 1
+    return index if states[index] - volts < volts - states[index - 1] else index - 1
