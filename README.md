@@ -1,0 +1,45 @@
+# novolt
+
+novolt times ASAP7 logic cells with the Electrical-Logic (ELogic) method and writes what it finds as NLDM Liberty that OpenSTA and Yosys read. The method is the one in "An Accurate Delay Modeling Technique for Switch-Level Timing Verification" by Hwang, Kim and Newton, sections 1 and 2. Each node moves between discrete voltage states, and the time of each step comes from the Norton equivalent of the devices on the node and the charge needed to reach the next state. Every number novolt writes comes from its own ngspice runs.
+
+## Design
+
+Data moves in one direction through six steps, and each step reads only what the step before it wrote.
+
+| Step | What it does |
+|---|---|
+| kit | reads the ASAP7 kit under `$PDK_ROOT` and the platform under `$FLOW_HOME`, and writes runtime copies of the cell netlists and the header facts of the shipped Liberty |
+| tables | sweeps one device per flavour and polarity, and writes Norton and charge tables per fin |
+| stages | reads a cell netlist, merges the nodes joined by extracted resistors and groups the devices into stages |
+| elogic | steps the nodes of each stage through their voltage states and gives waveforms, delays and slews |
+| liberty | writes `build/lib/tt/novolt_{R,L,SL}_tt.lib` and a Verilog model per cell under `build/verilog/` |
+| correlate | runs the same cells directly in ngspice at a fixed list of unseen points and reports the errors |
+
+The library is planned as nine kinds in the R, L and SL flavours. This release builds INVx1 and AOI21xp5 in all three flavours at the typical corner (TT, 0.7 V and 25 C). The other kinds and the parts of the design that are not built yet are listed as open items.
+
+## Set-up and use
+
+The package needs Python 3.11 or newer with venv, ngspice's shared library and the ASAP7 kit. Two targets do all the set-up on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make lib` | creates `.venv` if it is missing, installs novolt with its test extra and characterises the library with one job per core |
+| `make test` | does the same, then runs pytest, `novolt correlate` and the whole sign-off |
+
+`novolt correlate` fails when any unseen point is outside 5% or 2 ps of ngspice, whichever is larger, and writes its table to `build/reports/unseen.md`. `novolt build --flavour R --cells INVx1` characterises only the cells it names and keeps the rest of the library from the earlier build. `novolt bench` prints the speed ratio of ngspice to ELogic on the same points.
+
+CI runs `.ci/run`, which installs the few tools it needs, runs `make test` and prints the open items.
+
+## Sign-off
+
+The project needs the `signoff` command. `make test` runs `signoff run signoff/novolt.toml` whole, which judges the written Liberty and Verilog against fresh ngspice runs and the kit's own tables. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on `signoff/pending`, so the release is not signed off yet.
+
+The kind, kit and corner are in `signoff/novolt.limits.toml`, a locked copy that the project does not edit. The Liberty files committed under `lib/` must equal each fresh build within signoff's tolerance. Each planted fault in `tests/faults/` rebuilds only INVx1 of the R flavour, and signoff's `arcs` check must catch it.
+
+## Simulation
+
+We drive libngspice directly through ctypes. InSpice 1.6.3.3, the version the registry serves for Python 3.11, fails to import there because it uses an f-string that needs Python 3.12. Each worker process owns one ngspice session, and every point ends with `destroy all` so that memory does not grow over a long sweep.
+
+## Open items
+
+`signoff/pending` lists every part that is not built yet and every figure that is not met yet, a row each with its reason. CI prints the list and fails when it holds an accuracy row. `doc/design-review.md` names for each finding of "Design review of the architecture" the test or run that now stands for it, or its pending row.
