@@ -44,13 +44,15 @@ class CellTimer:
         return self.header.threshold(f"{name}_{'rise' if rising else 'fall'}") / 100
 
     def rest(self, levels):
-        """Node volts with the inputs held at levels, found by letting ELogic settle from half VDD."""
+        """Node volts with the inputs held at levels: ELogic settles from half VDD, then a Newton solve finishes."""
         key = tuple(sorted(levels.items()))
         if key not in self.rested:
             inputs = {pin: Waveform([0.0], [self.vdd * level]) for pin, level in levels.items()}
             start = {node: self.vdd / 2 for node in self.stage.nodes}
-            result = self._simulate(inputs, start, {})
-            self.rested[key] = result.final
+            settled = self._simulate(inputs, start, {}).final
+            guess = [settled[node] for node in self.stage.nodes]
+            volts = {pin: self.vdd * level for pin, level in levels.items()}
+            self.rested[key] = self.engine.operating_point(volts, self.supplies, guess)
         return self.rested[key]
 
     def _simulate(self, inputs, initial, loads):

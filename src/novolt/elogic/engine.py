@@ -11,7 +11,8 @@ from novolt.tables import states as state_sets
 
 MOST_EVENTS = 200_000
 EQUILIBRIUM_TOLERANCE = 1e-6
-DEBUG = False
+HYSTERESIS = 0.01
+BOUNCES = 6
 
 
 class ELogicError(Exception):
@@ -51,9 +52,10 @@ class Result:
 class Engine:
     """ELogic-1 on one stage. The mixed scheme with ELogic-2 is not built yet."""
 
-    def __init__(self, stage, states, vdd=0.7):
+    def __init__(self, stage, states, vdd=0.7, input_states=None):
         self.stage, self.vdd = stage, vdd
         self.states = state_sets.checked(states, vdd)
+        self.input_states = self.states if input_states is None else state_sets.checked(input_states, vdd)
         self.state_list = self.states.tolist()
         self.middles = ((self.states[1:] + self.states[:-1]) / 2).tolist()
         names = list(stage.nodes) + list(stage.sources)
@@ -128,6 +130,40 @@ class Engine:
                 total += qs
         return total
 
+    def operating_point(self, levels, supplies, guess, most_steps=400):
+        """Node volts where every node current is nothing, with the sources held: damped Newton on the tables."""
+        volts = [0.0] * len(self.names)
+        for name, value in {**supplies, **levels}.items():
+            volts[self.index[name]] = float(value)
+        free = self.free
+        low, high = self.states[0] + 0.01, self.states[-1] - 0.01
+
+        def residual(values):
+            for node in range(free):
+                volts[node] = float(values[node])
+            return np.array([current - volts[node] * conductance
+                             for node in range(free) for conductance, current in [self.norton(node, volts)]])
+
+        values = np.clip(np.array(guess, dtype=float), low, high)
+        found = residual(values)
+        for _ in range(most_steps):
+            jacobian = np.empty((free, free))
+            for node in range(free):
+                moved = values.copy()
+                moved[node] += 1e-5
+                jacobian[:, node] = (residual(moved) - found) / 1e-5
+            try:
+                step = np.linalg.lstsq(jacobian, -found, rcond=None)[0]
+            except np.linalg.LinAlgError as error:
+                raise ELogicError(f"the DC solve failed with the sources at {levels}: {error}") from None
+            # Steps of at most 20 mV keep leakage-held nodes inside the tables.
+            step *= min(1.0, 0.02 / max(np.abs(step).max(), 1e-30))
+            values = np.clip(values + step, low, high)
+            found = residual(values)
+            if np.abs(step).max() < 1e-7 and np.abs(found).max() < 1e-9:
+                return {name: float(values[at]) for at, name in enumerate(self.names[:free])}
+        raise ELogicError(f"no DC operating point within {most_steps} Newton steps with the sources at {levels}")
+
     # simulation
 
     def simulate(self, inputs, supplies, initial, loads=None, most_events=MOST_EVENTS):
@@ -145,8 +181,8 @@ class Engine:
         queue, sequence = [], 0
         for name, waveform in inputs.items():
             at = self.index[name]
-            start, found = waveform.events(self.states)
-            level[at], volts[at] = start, states[start]
+            start, found = waveform.events(self.input_states)
+            level[at], volts[at] = start, float(self.input_states[start])
             for time, entered in found:
                 sequence += 1
                 queue.append((time, sequence, at, entered, -1))
@@ -158,9 +194,11 @@ class Engine:
             volts[at] = states[level[at]]
 
         charge = [self.charge(n, volts, volts[n], grounded[n]) for n in range(free)]
-        current = [0.0] * free
+        motion = [None] * free
         updated = [0.0] * free
         version = [0] * free
+        last = [(-math.inf, 0)] * free
+        bounces = [0] * free
         records = {name: ([-math.inf], [volts[self.index[name]]]) for name in names[:free]}
         heapq.heapify(queue)
 
@@ -170,30 +208,72 @@ class Engine:
             here = level[node]
             conductance, norton_current = self.norton(node, volts)
             flow = norton_current - volts[node] * conductance
-            current[node] = flow
             upper = self.charge(node, volts, middles[here], grounded[node]) if here + 1 < len(states) else math.inf
             lower = self.charge(node, volts, middles[here - 1], grounded[node]) if here > 0 else -math.inf
-            # A node that sits on the edge it has just crossed rests there, so that it cannot chatter.
-            slack = 1e-7 * abs(charge[node]) + 1e-30
-            if charge[node] > upper + slack:
+            if math.isfinite(upper) and math.isfinite(lower):
+                capacitance = (upper - lower) / (middles[here] - middles[here - 1])
+            else:
+                centre = self.charge(node, volts, states[here], grounded[node])
+                edge, middle = (upper, middles[here]) if math.isfinite(upper) else (lower, middles[here - 1])
+                capacitance = (edge - centre) / (middle - states[here])
+            if not capacitance > 0:
+                raise ELogicError(f"node {names[node]} has a charge that does not rise with its voltage at {states[here]:.3f} V")
+            anchor = (lower, middles[here - 1]) if math.isfinite(lower) else (upper, middles[here])
+            motion[node] = (capacitance, anchor[0], anchor[1], flow, conductance, volts[node])
+            position = anchor[1] + (charge[node] - anchor[0]) / capacitance
+
+            # Stepping back over the edge just crossed takes a little more voltage, and never happens at the
+            # instant of the crossing. Strongly coupled pairs such as a stack node and the output otherwise
+            # trade steps forever without time passing.
+            moved_at, moved = last[node]
+            if bounces[node] >= BOUNCES:
+                # A node that has stepped back and forth between two states, with nothing else moving,
+                # rests until an input or a neighbour makes real progress.
+                motion[node] = (capacitance, anchor[0], anchor[1], 0.0, 0.0, volts[node])
+                return
+            top = middles[here] + (HYSTERESIS * (states[here + 1] - states[here]) if moved == -1 else 0.0) \
+                if here + 1 < len(states) else math.inf
+            bottom = middles[here - 1] - (HYSTERESIS * (states[here] - states[here - 1]) if moved == 1 else 0.0) \
+                if here > 0 else -math.inf
+            held = moved_at == now
+            if position > top and not (held and moved == -1):
                 target, delay = here + 1, 0.0
-            elif charge[node] < lower - slack:
+            elif position < bottom and not (held and moved == 1):
                 target, delay = here - 1, 0.0
             else:
-                resting = norton_current / conductance if conductance > 0 else math.copysign(math.inf, flow)
-                if flow > 0 and math.isfinite(upper) and upper - charge[node] > slack and resting >= middles[here] - EQUILIBRIUM_TOLERANCE:
-                    target, delay = here + 1, (upper - charge[node]) / flow
-                elif flow < 0 and math.isfinite(lower) and charge[node] - lower > slack and resting <= middles[here - 1] + EQUILIBRIUM_TOLERANCE:
-                    target, delay = here - 1, (charge[node] - lower) / -flow
+                # The node charges through its Norton pair, an RC network, whose equilibrium is where it heads.
+                present = flow - conductance * (position - volts[node])
+                if conductance > 0:
+                    resting = volts[node] + flow / conductance
+                    if resting > top + EQUILIBRIUM_TOLERANCE and present > 0:
+                        target, delay = here + 1, capacitance / conductance * math.log((resting - position) / (resting - top))
+                    elif resting < bottom - EQUILIBRIUM_TOLERANCE and present < 0:
+                        target, delay = here - 1, capacitance / conductance * math.log((position - resting) / (bottom - resting))
+                    else:
+                        return
+                elif present > 0 and math.isfinite(top):
+                    target, delay = here + 1, capacitance * (top - position) / present
+                elif present < 0 and math.isfinite(bottom):
+                    target, delay = here - 1, capacitance * (position - bottom) / -present
                 else:
                     return
             sequence += 1
-            heapq.heappush(queue, (now + delay, sequence, node, target, version[node]))
+            heapq.heappush(queue, (now + max(delay, 0.0), sequence, node, target, version[node]))
 
         def advance(nodes, now):
             for node in nodes:
-                charge[node] += current[node] * (now - updated[node])
+                elapsed = now - updated[node]
                 updated[node] = now
+                if elapsed <= 0 or motion[node] is None:
+                    continue
+                capacitance, anchor_charge, anchor_volts, flow, conductance, at_state = motion[node]
+                position = anchor_volts + (charge[node] - anchor_charge) / capacitance
+                if conductance > 0:
+                    resting = at_state + flow / conductance
+                    position = resting + (position - resting) * math.exp(-conductance * elapsed / capacitance)
+                else:
+                    position += (flow - conductance * (position - at_state)) * elapsed / capacitance
+                charge[node] = anchor_charge + capacitance * (position - anchor_volts)
 
         start_time = queue[0][0] if queue else 0.0
         for node in range(free):
@@ -207,7 +287,6 @@ class Engine:
             if at < free and stamp != version[at]:
                 continue
             events += 1
-            if DEBUG: print(now, at, entered, volts[:free])
             if events > most_events:
                 raise ELogicError(f"more than {most_events} events; the stage does not settle")
             touched = self.neighbours[at]
@@ -218,7 +297,18 @@ class Engine:
                 times, levels = records[names[at]]
                 times.append(now)
                 levels.append(crossed)
-            level[at], volts[at] = entered, states[entered]
+                direction = 1 if entered > level[at] else -1
+                if direction == -last[at][1]:
+                    bounces[at] += 1
+                else:
+                    bounces[at] = 0
+                    for node in touched:
+                        bounces[node] = 0
+                last[at] = (now, direction)
+            else:
+                bounces[:] = [0] * free
+            level[at] = entered
+            volts[at] = states[entered] if at < free else float(self.input_states[entered])
             for node in touched:
                 schedule(node, now)
             if at < free:

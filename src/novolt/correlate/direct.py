@@ -1,0 +1,385 @@
+"""Direct ngspice runs of one kit cell, measured the way the sign-off testbench measures them."""
+
+import dataclasses
+import functools
+import re
+from pathlib import Path
+
+import numpy as np
+
+from novolt.kit import CORNERS, KitError
+from novolt.spice.session import header as spice_header
+
+TEMPLATE = Path(__file__).resolve().parent.parent / "spice" / "decks" / "stage_tran.sp"
+SUPPLIES = ("VDD", "VSS")
+SETTLE_PS = 20.0
+PIN_SLEW_PS = 10.0
+PIN_LOAD_FF = 0.72
+RAIL_SHARE = 0.02
+
+# The stop time waits SETTLE_TAUS of R C after the ramp, where R is the slowest channel path of the cell
+# at 22 kohm per fin (V/I of one RVT pmos fin at Vgs = Vds = 0.7 V, the weakest of the six devices).
+# Over the nine kinds at slews 20 and 320 ps and loads 0.72 and 46.08 fF, outputs came within 2% of
+# the rail at most 1.9 R C after the ramp, so four leaves a factor of two.
+OHMS_PER_FIN = 22e3
+SETTLE_TAUS = 4.0
+
+SCALES = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+class DirectError(Exception):
+    pass
+
+
+def ramp(slew_ps, rising, t50_ps, vdd, lower_pct=10.0, upper_pct=90.0):
+    """PWL points (ps, V) of a straight ramp whose lower-to-upper threshold time is slew_ps, crossing 50% at t50_ps."""
+    if not slew_ps > 0:
+        raise DirectError(f"the slew must be positive, not {slew_ps}")
+    if not 0 <= lower_pct < upper_pct <= 100:
+        raise DirectError(f"slew thresholds {lower_pct}% and {upper_pct}% are not in order")
+    full = slew_ps * 100.0 / (upper_pct - lower_pct)
+    start = t50_ps - full / 2
+    if start <= 0:
+        raise DirectError(f"a ramp of {full:g} ps centred at {t50_ps:g} ps starts at or before time zero")
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    return [(0.0, low), (start, low), (start + full, high)]
+
+
+def _crossing_time(points, volts):
+    """Time at which a monotonic PWL ramp passes volts."""
+    (_, _), (start, first), (end, last) = points
+    share = (volts - first) / (last - first)
+    if not 0 <= share <= 1:
+        raise DirectError(f"the ramp from {first} V to {last} V never passes {volts} V")
+    return start + share * (end - start)
+
+
+def last_crossing(time, values, level, rising):
+    """Time of the last crossing of level in the given direction, by linear interpolation between samples."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if rising:
+        found = np.flatnonzero((values[:-1] < level) & (values[1:] >= level))
+    else:
+        found = np.flatnonzero((values[:-1] > level) & (values[1:] <= level))
+    if not len(found):
+        raise DirectError(f"the waveform never {'rises' if rising else 'falls'} through {level:.4g} V")
+    at = found[-1]
+    share = (level - values[at]) / (values[at + 1] - values[at])
+    return float(time[at] + share * (time[at + 1] - time[at]))
+
+
+@functools.lru_cache(maxsize=None)
+def _header(kit, flavour):
+    facts = kit.header(flavour)
+    vdd = CORNERS["tt"]["vdd"]
+    if abs(facts.threshold("nom_voltage") - vdd) > 1e-9:
+        raise DirectError(f"the {flavour} Liberty header states {facts.threshold('nom_voltage')} V, not {vdd} V")
+    return facts
+
+
+def _flavour(cell):
+    return cell.rsplit("_", 1)[-1]
+
+
+@dataclasses.dataclass(frozen=True)
+class Pins:
+    ports: tuple
+    inputs: tuple
+    outputs: tuple
+    slowest_ohms: float
+
+
+def cell_pins(kit, cell, folder):
+    """Port order from the runtime netlist, and the direction of each port from the kit's schematic (CDL).
+
+    A port on a device's drain or source is an output; one on gates only is an input.
+    """
+    netlist = kit.cell_netlist(cell, folder).read_text()
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", netlist)
+    if not match:
+        raise DirectError(f"the runtime netlist of {cell} has no .subckt line")
+    ports = tuple(match[1].replace("\n+", " ").split())
+
+    schematic = kit.netlist(_flavour(cell)).with_suffix(".cdl")
+    if not schematic.is_file():
+        raise DirectError(f"the kit's schematic netlist is missing: {schematic}")
+    text = schematic.read_text(errors="replace")
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", text)
+    if not body:
+        raise DirectError(f"{schematic.name} has no subcircuit {cell}")
+    if set(body[1].split()) != set(ports):
+        raise DirectError(f"{cell} has ports {body[1].split()} in {schematic.name} but {list(ports)} in the netlist")
+    gates, channels, devices = set(), set(), []
+    for line in body[2].split("\n"):
+        words = line.split()
+        if words and words[0][0] in "Mm":
+            fins = re.search(r"(?i)\bnfin=(\d+)", line)
+            if len(words) < 6 or not fins:
+                raise DirectError(f"cannot read the device line {line.strip()!r} of {cell}")
+            channels.update((words[1], words[3]))
+            gates.add(words[2])
+            devices.append((words[1], words[3], OHMS_PER_FIN / int(fins[1])))
+    rails = [port for port in ports if port.upper() in SUPPLIES]
+    signals = [port for port in ports if port.upper() not in SUPPLIES]
+    outputs = tuple(port for port in signals if port in channels)
+    inputs = tuple(port for port in signals if port in gates and port not in channels)
+    loose = [port for port in signals if port not in outputs and port not in inputs]
+    if loose or not outputs or not inputs:
+        raise DirectError(f"cannot tell the direction of every port of {cell} (inputs {inputs}, outputs {outputs})")
+    stage_outputs = set(outputs) | (gates & channels)
+    return Pins(ports, inputs, outputs, _slowest_path(devices, rails, stage_outputs))
+
+
+def _slowest_path(devices, rails, stage_outputs):
+    """Largest series resistance from a stage output to a rail, through no rail or other stage output."""
+    neighbours = {}
+    for first, second, ohms in devices:
+        neighbours.setdefault(first, []).append((second, ohms))
+        neighbours.setdefault(second, []).append((first, ohms))
+
+    def walk(node, seen):
+        longest = 0.0
+        for other, ohms in neighbours[node]:
+            if other in rails:
+                longest = max(longest, ohms)
+            elif other not in seen and other not in stage_outputs:
+                longest = max(longest, ohms + walk(other, seen | {other}))
+        return longest
+
+    return max(walk(start, {start}) for start in stage_outputs)
+
+
+def _side_levels(pins, cell, driven, side):
+    if not isinstance(side, dict):
+        raise DirectError(f"side levels of {cell} must be a dict of pin to 0 or 1, not {side!r}")
+    unknown = sorted(set(side) - set(pins.inputs))
+    if unknown:
+        raise DirectError(f"{cell} has no input {', '.join(map(str, unknown))}")
+    if driven in side:
+        raise DirectError(f"{driven} of {cell} is the switching pin and cannot hold a side level")
+    missing = sorted(set(pins.inputs) - set(side) - {driven})
+    if missing:
+        raise DirectError(f"no side level is given for {', '.join(missing)} of {cell}")
+    for pin, level in side.items():
+        if isinstance(level, bool) or level not in (0, 1):
+            raise DirectError(f"side level {level!r} of {pin} on {cell} is neither 0 nor 1")
+    return side
+
+
+def _netlist_capacitance(netlist):
+    total = 0.0
+    for line in netlist.split("\n"):
+        if match := re.match(r"(?i)^c\S*\s+\S+\s+\S+\s+([-+\d.e]+)([a-z]?)\b", line):
+            if match[2].lower() not in SCALES:
+                raise DirectError(f"cannot read the capacitor line {line.strip()!r}")
+            total += float(match[1]) * SCALES[match[2].lower()]
+    return total
+
+
+def node(pin):
+    """The testbench node of a cell pin; ngspice folds names to lower case, and its save command needs that case."""
+    return pin.lower()
+
+
+def _seconds(picoseconds):
+    return f"{picoseconds * 1e-12:.9g}"
+
+
+@dataclasses.dataclass(frozen=True)
+class Bench:
+    """One testbench of a cell: deck text, the vectors to save and the analysis window."""
+
+    deck: str
+    save: tuple
+    stop_ps: float
+    max_step_ps: float
+    vdd: float
+    points: tuple
+
+    def commands(self, max_step_ps=None):
+        step = _seconds(max_step_ps or self.max_step_ps)
+        return [f"tran {step} {_seconds(self.stop_ps)} 0 {step}"]
+
+
+def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder, save):
+    """The testbench of one cell with a ramp on driven, DC levels on side and load_ff on every output."""
+    if not load_ff >= 0:
+        raise DirectError(f"the load must not be negative, not {load_ff}")
+    flavour = _flavour(cell)
+    facts = _header(kit, flavour)
+    vdd = CORNERS["tt"]["vdd"]
+    netlist = kit.cell_netlist(cell, folder).read_text()
+    pins = cell_pins(kit, cell, folder)
+    if driven not in pins.inputs:
+        raise DirectError(f"{cell} has no input {driven!r}; its inputs are {', '.join(pins.inputs)}")
+    _side_levels(pins, cell, driven, side)
+
+    edge = "rise" if rising_input else "fall"
+    derate = facts.threshold("slew_derate_from_library")
+    lower = facts.threshold(f"slew_lower_threshold_pct_{edge}")
+    upper = facts.threshold(f"slew_upper_threshold_pct_{edge}")
+    full = slew_ps * derate * 100.0 / (upper - lower)
+    points = ramp(slew_ps * derate, rising_input, SETTLE_PS + full / 2, vdd, lower, upper)
+    wave = " ".join(f"{_seconds(time)} {volts:.9g}" for time, volts in points)
+    sources = [f"vin_{node(driven)} {node(driven)} 0 pwl({wave})"]
+    sources += [f"vin_{node(pin)} {node(pin)} 0 {level * vdd:.9g}" for pin, level in sorted(side.items())]
+    loads = [f"cload_{node(pin)} {node(pin)} 0 {load_ff * 1e-15:.9g}" for pin in pins.outputs]
+
+    capacitance = len(pins.outputs) * load_ff * 1e-15 + 2 * _netlist_capacitance(netlist)
+    tau_ps = pins.slowest_ohms * capacitance / 1e-12
+    deck = TEMPLATE.read_text().format(
+        cell=cell,
+        title=f"{driven} {edge} slew {slew_ps:g} ps load {load_ff:g} fF",
+        header=spice_header(kit).rstrip(),
+        netlist=netlist.rstrip(),
+        vdd=f"{vdd:.9g}",
+        sources="\n".join(sources),
+        loads="\n".join(loads),
+        ports=" ".join(map(node, pins.ports)),
+    )
+    return Bench(
+        deck=deck,
+        save=tuple(save),
+        stop_ps=points[-1][0] + SETTLE_TAUS * tau_ps,
+        max_step_ps=min(1.0, slew_ps * derate / 50),
+        vdd=vdd,
+        points=tuple(points),
+    )
+
+
+def arc_bench(kit, cell, related, pin, rising_input, slew_ps, load_ff, side, folder):
+    pins = cell_pins(kit, cell, folder)
+    if pin not in pins.outputs:
+        raise DirectError(f"{cell} has no output {pin!r}; its outputs are {', '.join(pins.outputs)}")
+    return stage_bench(kit, cell, related, rising_input, slew_ps, load_ff, side, folder, [f"v({node(pin)})"])
+
+
+def _run(session, bench, cache):
+    if cache is not None:
+        return cache.run(session, bench.deck, bench.commands(), list(bench.save))
+    return session.run(bench.deck, bench.commands(), list(bench.save))
+
+
+def _rail(volts, vdd, what):
+    if abs(volts) <= RAIL_SHARE * vdd:
+        return 0
+    if abs(volts - vdd) <= RAIL_SHARE * vdd:
+        return 1
+    raise DirectError(f"{what} is {volts:.4g} V, more than {RAIL_SHARE:.0%} of VDD from either rail")
+
+
+def measure_arc(bench, time, output, facts, rising_input, vinv=None):
+    """Liberty's delay and transition of the output edge, from the raw waveform."""
+    vdd = bench.vdd
+    start, end = float(output[0]), float(output[-1])
+    final = _rail(end, vdd, "the output at the end of the run")
+    if _rail(start, vdd, "the output before the edge") == final:
+        raise DirectError(f"the output stays at {final * vdd:g} V; the arc does not switch it")
+    edge = "rise" if final else "fall"
+    time_ps = np.asarray(time) / 1e-12
+    input_edge = "rise" if rising_input else "fall"
+
+    input_at = _crossing_time(bench.points, facts.threshold(f"input_threshold_pct_{input_edge}") / 100 * vdd)
+    output_at = last_crossing(time_ps, output, facts.threshold(f"output_threshold_pct_{edge}") / 100 * vdd, final)
+    lower = last_crossing(time_ps, output, facts.threshold(f"slew_lower_threshold_pct_{edge}") / 100 * vdd, final)
+    upper = last_crossing(time_ps, output, facts.threshold(f"slew_upper_threshold_pct_{edge}") / 100 * vdd, final)
+    transition = (upper - lower if final else lower - upper) / facts.threshold("slew_derate_from_library")
+
+    vinv_delay = None
+    if vinv is not None:
+        vinv_delay = last_crossing(time_ps, output, vinv, final) - _crossing_time(bench.points, vinv)
+    return {
+        "edge": edge,
+        f"cell_{edge}": output_at - input_at,
+        f"{edge}_transition": transition,
+        "vinv_delay": vinv_delay,
+        "output_start": start,
+        "output_end": end,
+    }
+
+
+def arc_point(session, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, cache=None, vinv=None):
+    """Delay and transition of one arc at one slew and load, from one ngspice transient of the kit netlist."""
+    kit = session.kit
+    bench = arc_bench(kit, cell, related, pin, rising_input, slew_ps, load_ff, side, folder)
+    vectors = _run(session, bench, cache)
+    facts = _header(kit, _flavour(cell))
+    return measure_arc(bench, vectors["time"], vectors[f"v({node(pin)})"], facts, rising_input, vinv)
+
+
+def edge_charge(bench, time, current):
+    """Charge the driving source delivers over its edge and the settling after it, less its standing current."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    (_, _), (start, _), (end, _) = bench.points
+    middle = (start + end) / 2 * 1e-12
+    window = time >= start * 1e-12
+    if window.sum() < 2:
+        raise DirectError("the run holds no samples after the edge starts")
+    time, current = time[window], current[window]
+    standing = np.where(time < middle, current[0], current[-1])
+    return -float(np.trapezoid(current - standing, time))
+
+
+def pin_capacitance(session, cell, pin, side_states, folder, cache=None, slew_ps=PIN_SLEW_PS):
+    """Input capacitance of pin as charge over swing, in fF, for each side state and averaged over them."""
+    kit = session.kit
+    if not side_states:
+        raise DirectError(f"no side state is given for {pin} of {cell}")
+    pins = cell_pins(kit, cell, folder)
+    states = []
+    for side in side_states:
+        found = {"side": dict(side)}
+        for rising in (True, False):
+            save = [f"i(vin_{node(pin)})", *(f"v({node(output)})" for output in pins.outputs)]
+            bench = stage_bench(kit, cell, pin, rising, slew_ps, PIN_LOAD_FF, side, folder, save)
+            vectors = _run(session, bench, cache)
+            for output in pins.outputs:
+                _rail(float(vectors[f"v({node(output)})"][-1]), bench.vdd, f"{output} at the end of the run")
+            swing = bench.points[-1][1] - bench.points[0][1]
+            farads = edge_charge(bench, vectors["time"], vectors[f"i(vin_{node(pin)})"]) / swing
+            if not farads > 0:
+                raise DirectError(f"{pin} of {cell} took {farads:.3g} F, which is no capacitance")
+            found["rise_capacitance" if rising else "fall_capacitance"] = farads / 1e-15
+        found["capacitance"] = (found["rise_capacitance"] + found["fall_capacitance"]) / 2
+        states.append(found)
+    result = {name: float(np.mean([state[name] for state in states]))
+              for name in ("rise_capacitance", "fall_capacitance", "capacitance")}
+    result["states"] = states
+    return result
+
+
+def inverter_vinv(session, flavour, folder, step_mv=1.0):
+    """Input voltage at which the flavour's INVx1 output equals its input, from a DC sweep."""
+    kit = session.kit
+    cell = f"INVx1_ASAP7_75t_{flavour}"
+    try:
+        pins = cell_pins(kit, cell, folder)
+    except KitError as error:
+        raise DirectError(f"no INVx1 of flavour {flavour!r}: {error}") from None
+    (driven,), (output,) = pins.inputs, pins.outputs
+    vdd = CORNERS["tt"]["vdd"]
+    netlist = kit.cell_netlist(cell, folder).read_text()
+    deck = TEMPLATE.read_text().format(
+        cell=cell,
+        title=f"DC transfer in steps of {step_mv:g} mV",
+        header=spice_header(kit).rstrip(),
+        netlist=netlist.rstrip(),
+        vdd=f"{vdd:.9g}",
+        sources=f"vin_{node(driven)} {node(driven)} 0 0",
+        loads="",
+        ports=" ".join(map(node, pins.ports)),
+    )
+    save = [f"v({node(driven)})", f"v({node(output)})"]
+    vectors = session.run(deck, [f"dc vin_{node(driven)} 0 {vdd:.9g} {step_mv * 1e-3:.9g}"], save)
+    steps = round(vdd / (step_mv * 1e-3)) + 1
+    if len(vectors[save[0]]) != steps:
+        raise DirectError(f"the DC sweep of {cell} gave {len(vectors[save[0]])} points, not {steps}")
+    vin = vectors[save[0]]
+    gap = vectors[save[1]] - vin
+    found = np.flatnonzero((gap[:-1] > 0) & (gap[1:] <= 0))
+    if len(found) != 1:
+        raise DirectError(f"the transfer curve of {cell} meets Vout = Vin {len(found)} times, not once")
+    at = found[0]
+    return float(vin[at] + gap[at] * (vin[at + 1] - vin[at]) / (gap[at] - gap[at + 1]))

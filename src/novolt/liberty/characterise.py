@@ -1,0 +1,276 @@
+"""ELogic over the index grid of each cell, with the points that interpolation needs, written as Liberty."""
+
+import concurrent.futures
+import json
+import math
+import multiprocessing
+import os
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from novolt.correlate import direct
+from novolt.elogic.arc import CellTimer
+from novolt.kit import FLAVOURS, Kit
+from novolt.liberty import model
+from novolt.liberty.writer import write_library, write_verilog
+from novolt.netlist import logic
+from novolt.netlist.reader import read_cell
+from novolt.spice.cache import Cache
+from novolt.spice.session import Session
+from novolt.tables.norton import NortonTable, load_tables
+from novolt.tables.states import uniform
+
+KINDS = ("INVx1", "AOI21xp5")
+KIT_SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
+KIT_LOADS = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
+ALWAYS_SLEWS = (120.0, 240.0)
+STEP = 0.01
+CORNER, VDD, TEMPERATURE = "tt", 0.7, 25.0
+# The grid may miss by 2%, or 0.8 ps where that is more, which is its share of the sign-off's 5% or 2 ps.
+GRID_SHARE, GRID_FLOOR_PS = 0.02, 0.8
+MOST_ADDED = 12
+
+
+class BuildError(Exception):
+    pass
+
+
+def cell_name(kind, flavour):
+    return f"{kind}_ASAP7_75t_{flavour}"
+
+
+class Context:
+    """What one worker keeps between cells: its ngspice session, the cache and the tables."""
+
+    def __init__(self, build, model_name="small-signal", step=STEP):
+        self.build = Path(build)
+        self.kit = Kit()
+        self.session = Session(self.build / "run" / f"worker{os.getpid()}", self.kit)
+        self.cache = Cache(self.build / "cache")
+        self.model_name, self.step = model_name, step
+        self.tables = {}
+
+    def norton(self, flavour):
+        if flavour not in self.tables:
+            found = load_tables(self.session, self.kit, flavour, self.build / "tables", self.cache, CORNER)
+            self.tables[flavour] = {polarity: NortonTable(table, self.model_name) for polarity, table in found.items()}
+        return self.tables[flavour]
+
+    def vinv(self, flavour):
+        """The input voltage at which INVx1 of the flavour has equal input and output, from the tables."""
+        circuit = read_cell(self.kit.netlist(flavour), cell_name("INVx1", flavour))
+        tables = self.norton(flavour)
+
+        def imbalance(volts):
+            total = 0.0
+            for device in circuit.devices:
+                source = VDD if device.source == circuit.vdd else 0.0
+                total += tables[device.polarity].current(volts - source, volts - source, device.nfin)
+            return total
+
+        return brentq(imbalance, 0.05, VDD - 0.05, xtol=1e-7)
+
+    def timer(self, kind, flavour):
+        circuit = read_cell(self.kit.netlist(flavour), cell_name(kind, flavour))
+        return CellTimer(circuit, self.norton(flavour), uniform(self.step, VDD), self.kit.header(flavour), VDD, self.vinv(flavour))
+
+
+class Evaluator:
+    """Delay and transition of every arc, side state and input edge, remembered by point."""
+
+    def __init__(self, timer):
+        self.timer = timer
+        self.arcs = logic.arcs(timer.circuit)
+        self.cases = [(arc_index, state_index, rising)
+                      for arc_index, arc in enumerate(self.arcs)
+                      for state_index in range(len(arc.side_states))
+                      for rising in (True, False)]
+        self.known = {}
+
+    def point(self, case, slew, load):
+        key = (case, round(slew, 6), round(load, 6))
+        if key not in self.known:
+            arc_index, state_index, rising = case
+            arc = self.arcs[arc_index]
+            found = self.timer.arc(arc.related, arc.pin, rising, slew, load, arc.side_states[state_index].values)
+            edge = found["edge"]
+            delay, transition = found[f"cell_{edge}"], found[f"{edge}_transition"]
+            if not (math.isfinite(delay) and math.isfinite(transition)):
+                raise BuildError(f"{self.timer.circuit.name} {arc.related} to {arc.pin} stalls at slew {slew} ps, "
+                                 f"load {load} fF, ending at {found['output_end']:.3f} V")
+            self.known[key] = (edge, delay, transition)
+        return self.known[key]
+
+    def values(self, slews, loads):
+        """Array [case, quantity, slew, load] of delay and transition."""
+        found = np.empty((len(self.cases), 2, len(slews), len(loads)))
+        for number, case in enumerate(self.cases):
+            for row, slew in enumerate(slews):
+                for column, load in enumerate(loads):
+                    _, delay, transition = self.point(case, slew, load)
+                    found[number, :, row, column] = delay, transition
+        return found
+
+
+def _misses(low, middle, high):
+    wanted = (low + high) / 2
+    return np.abs(wanted - middle) > np.maximum(GRID_SHARE * np.abs(middle), GRID_FLOOR_PS)
+
+
+def refine_axes(evaluator, slews, loads):
+    """Add a halfway point wherever linear interpolation along either axis misses the value ELogic gives there."""
+    added = 0
+    for _ in range(3):
+        changed = False
+        for axis in (0, 1):
+            index = slews if axis == 0 else loads
+            while True:
+                fresh = []
+                for low, high in zip(index[:-1], index[1:]):
+                    middle = (low + high) / 2
+                    if axis == 0:
+                        values = [evaluator.values([point], loads) for point in (low, middle, high)]
+                    else:
+                        values = [evaluator.values(slews, [point]) for point in (low, middle, high)]
+                    if _misses(*values).any():
+                        fresh.append(middle)
+                if not fresh:
+                    break
+                added += len(fresh)
+                if added > MOST_ADDED:
+                    raise BuildError(f"{evaluator.timer.circuit.name}: the grid needs more than {MOST_ADDED} added points")
+                index = sorted(index + fresh)
+                changed = True
+            if axis == 0:
+                slews = index
+            else:
+                loads = index
+        if not changed:
+            return slews, loads
+    return slews, loads
+
+
+def characterise(context, kind, flavour, log=print):
+    """One cell's pins, capacitances and arc tables, as plain data."""
+    name = cell_name(kind, flavour)
+    timer = context.timer(kind, flavour)
+    evaluator = Evaluator(timer)
+    slews, loads = refine_axes(evaluator, sorted({*KIT_SLEWS, *ALWAYS_SLEWS}), list(KIT_LOADS))
+    grid = evaluator.values(slews, loads)
+    circuit = timer.circuit
+
+    arcs = []
+    for arc_index, arc in enumerate(evaluator.arcs):
+        tables = {}
+        for state_index in range(len(arc.side_states)):
+            for rising in (True, False):
+                case = evaluator.cases.index((arc_index, state_index, rising))
+                edge = evaluator.point(evaluator.cases[case], slews[0], loads[0])[0]
+                tables.setdefault(state_index, {})[edge] = grid[case]
+        conditional = len(arc.side_states) > 1
+        for state_index, state in enumerate(arc.side_states):
+            if conditional:
+                arcs.append(_arc_record(arc, logic.when(state), slews, loads, tables[state_index]))
+        arcs.append(_arc_record(arc, None, slews, loads, _slowest([tables[index] for index in tables])))
+
+    pins = []
+    for pin in circuit.inputs:
+        states = [state.values for arc in evaluator.arcs if arc.related == pin for state in arc.side_states]
+        found = direct.pin_capacitance(context.session, name, pin, states, context.build / "kit" / "cells", context.cache)
+        pins.append({"name": pin, "direction": "input", "capacitance": found["capacitance"],
+                     "rise_capacitance": found["rise_capacitance"], "fall_capacitance": found["fall_capacitance"]})
+    for pin in circuit.outputs:
+        pins.append({"name": pin, "direction": "output", "function": logic.function(circuit, pin),
+                     "max_capacitance": loads[-1]})
+    log(f"{name}: {len(arcs)} arcs, {len(slews)} slews by {len(loads)} loads, {len(evaluator.known)} ELogic points")
+    return {"name": name, "kind": kind, "flavour": flavour, "area": context.kit.area(name), "pins": pins, "arcs": arcs,
+            "slews": slews, "loads": loads, "states_mv": context.step * 1e3, "model": context.model_name}
+
+
+def _slowest(by_state):
+    """Per grid point, the delay of the slowest side state and that state's transition."""
+    result = {}
+    for edge in by_state[0]:
+        stack = np.stack([tables[edge] for tables in by_state])
+        slowest = np.argmax(stack[:, 0], axis=0)
+        rows, columns = np.indices(slowest.shape)
+        result[edge] = np.stack([stack[slowest, 0, rows, columns], stack[slowest, 1, rows, columns]])
+    return result
+
+
+def _arc_record(arc, when, slews, loads, tables):
+    record = {"related": arc.related, "pin": arc.pin, "sense": arc.sense, "when": when}
+    for edge in ("rise", "fall"):
+        record[f"cell_{edge}"] = tables[edge][0].tolist() if edge in tables else None
+        record[f"{edge}_transition"] = tables[edge][1].tolist() if edge in tables else None
+    return record
+
+
+def library_model(records, kit, flavour):
+    cells = []
+    for record in records:
+        slews, loads = np.array(record["slews"]), np.array(record["loads"])
+        pins = [model.Pin(pin["name"], pin["direction"], pin.get("capacitance"), pin.get("rise_capacitance"),
+                          pin.get("fall_capacitance"), pin.get("function"), pin.get("max_capacitance"))
+                for pin in record["pins"]]
+        arcs = [model.ArcTables(arc["related"], arc["pin"], arc["sense"], arc["when"], slews, loads,
+                                *(None if arc[key] is None else np.array(arc[key])
+                                  for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")))
+                for arc in record["arcs"]]
+        cells.append(model.CellModel(record["name"], record["area"], pins, arcs))
+    return model.LibraryModel(f"novolt_{flavour}_{CORNER}", kit.header(flavour, CORNER), VDD, TEMPERATURE, cells)
+
+
+_CONTEXT = None
+
+
+def _work(job):
+    global _CONTEXT
+    build, kind, flavour = job
+    if _CONTEXT is None:
+        _CONTEXT = Context(build)
+    record = characterise(_CONTEXT, kind, flavour)
+    path = Path(build) / "cells" / CORNER / f"{record['name']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(record, indent=1))
+    temporary.replace(path)
+    return record["name"]
+
+
+def build(root=".", flavours=FLAVOURS, kinds=KINDS, jobs=1, command="novolt build", log=print):
+    """Characterise the named cells, then write each flavour's library from every cell characterised so far."""
+    root = Path(root)
+    work = root / "build"
+    kit = Kit()
+    for flavour in flavours:
+        Context(work).norton(flavour)
+    jobs_list = [(str(work), kind, flavour) for flavour in flavours for kind in kinds]
+    if jobs > 1:
+        # Each worker loads libngspice itself, so the pool spawns rather than forks.
+        with concurrent.futures.ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("spawn")) as pool:
+            for name in pool.map(_work, jobs_list):
+                log(f"characterised {name}")
+    else:
+        for job in jobs_list:
+            log(f"characterised {_work(job)}")
+    written = []
+    for flavour in flavours:
+        records = []
+        for kind in KINDS:
+            path = work / "cells" / CORNER / f"{cell_name(kind, flavour)}.json"
+            if path.is_file():
+                records.append(json.loads(path.read_text()))
+        if not records:
+            raise BuildError(f"no cell of flavour {flavour} has been characterised")
+        library = library_model(records, kit, flavour)
+        target = work / "lib" / CORNER / f"novolt_{flavour}_{CORNER}.lib"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        write_library(target, library, command)
+        for cell in library.cells:
+            write_verilog(work / "verilog" / f"{cell.name}.v", cell)
+        written.append(target)
+        log(f"wrote {target} with {len(records)} cells")
+    return written
