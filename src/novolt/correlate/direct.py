@@ -110,6 +110,7 @@ def cell_pins(kit, cell, folder):
         raise DirectError(f"{schematic.name} has no subcircuit {cell}")
     if set(body[1].split()) != set(ports):
         raise DirectError(f"{cell} has ports {body[1].split()} in {schematic.name} but {list(ports)} in the netlist")
+    # devices of the schematic
     gates, channels, devices = set(), set(), []
     for line in body[2].split("\n"):
         words = line.split()
@@ -120,6 +121,7 @@ def cell_pins(kit, cell, folder):
             channels.update((words[1], words[3]))
             gates.add(words[2])
             devices.append((words[1], words[3], OHMS_PER_FIN / int(fins[1])))
+    # port directions
     rails = [port for port in ports if port.upper() in SUPPLIES]
     signals = [port for port in ports if port.upper() not in SUPPLIES]
     outputs = tuple(port for port in signals if port in channels)
@@ -164,7 +166,6 @@ def _side_levels(pins, cell, driven, side):
     for pin, level in side.items():
         if isinstance(level, bool) or level not in (0, 1):
             raise DirectError(f"side level {level!r} of {pin} on {cell} is neither 0 nor 1")
-    return side
 
 
 def _netlist_capacitance(netlist):
@@ -178,7 +179,7 @@ def _netlist_capacitance(netlist):
 
 
 def node(pin):
-    """The testbench node of a cell pin; ngspice folds names to lower case, and its save command needs that case."""
+    # ngspice folds node names to lower case, and its save command only finds them in that case.
     return pin.lower()
 
 
@@ -215,6 +216,7 @@ def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder,
         raise DirectError(f"{cell} has no input {driven!r}; its inputs are {', '.join(pins.inputs)}")
     _side_levels(pins, cell, driven, side)
 
+    # ramp and side levels
     edge = "rise" if rising_input else "fall"
     derate = facts.threshold("slew_derate_from_library")
     lower = facts.threshold(f"slew_lower_threshold_pct_{edge}")
@@ -226,6 +228,7 @@ def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder,
     sources += [f"vin_{node(pin)} {node(pin)} 0 {level * vdd:.9g}" for pin, level in sorted(side.items())]
     loads = [f"cload_{node(pin)} {node(pin)} 0 {load_ff * 1e-15:.9g}" for pin in pins.outputs]
 
+    # stop time
     capacitance = len(pins.outputs) * load_ff * 1e-15 + 2 * _netlist_capacitance(netlist)
     tau_ps = pins.slowest_ohms * capacitance / 1e-12
     deck = TEMPLATE.read_text().format(
@@ -280,6 +283,7 @@ def measure_arc(bench, time, output, facts, rising_input, vinv=None):
     time_ps = np.asarray(time) / 1e-12
     input_edge = "rise" if rising_input else "fall"
 
+    # input crossings from the ramp, output crossings from the run
     input_at = _crossing_time(bench.points, facts.threshold(f"input_threshold_pct_{input_edge}") / 100 * vdd)
     output_at = last_crossing(time_ps, output, facts.threshold(f"output_threshold_pct_{edge}") / 100 * vdd, final)
     lower = last_crossing(time_ps, output, facts.threshold(f"slew_lower_threshold_pct_{edge}") / 100 * vdd, final)
