@@ -23,12 +23,12 @@ def _jobs(text):
 
 
 def build(arguments):
-    from novolt.liberty.characterise import KINDS, build as run
+    from novolt.liberty.characterise import LIBRARY, build as run
 
     flavours = _list(arguments.flavour, FLAVOURS, "--flavour")
-    kinds = _list(arguments.cells, KINDS, "--cells")
+    kinds = _list(arguments.cells, LIBRARY, "--cells")
     command = "novolt build" + (f" --flavour {arguments.flavour}" if arguments.flavour != ",".join(FLAVOURS) else "")
-    command += f" --cells {arguments.cells}" if arguments.cells != ",".join(KINDS) else ""
+    command += f" --cells {arguments.cells}" if arguments.cells != ",".join(LIBRARY) else ""
     started = time.monotonic()
     run(".", flavours, kinds, _jobs(arguments.jobs), command, log=lambda text: print(text, flush=True))
     print(f"build took {time.monotonic() - started:.0f} s", flush=True)
@@ -90,7 +90,7 @@ def main(argv=None):
 
     step = commands.add_parser("build", help="characterise cells and write the Liberty and Verilog models")
     step.add_argument("--flavour", default=",".join(FLAVOURS))
-    step.add_argument("--cells", default="INVx1,AOI21xp5")
+    step.add_argument("--cells", default="INVx1")
     step.add_argument("--jobs")
     step.set_defaults(function=build)
 

@@ -23,6 +23,9 @@ from novolt.tables.norton import NortonTable, load_tables
 from novolt.tables.states import uniform
 
 KINDS = ("INVx1", "AOI21xp5")
+# AOI21xp5 is characterised but left out of the written library: at 10 mV states ELogic misses the unseen point at
+# slew 320 ps and 0.72 fF, as signoff/pending records.
+LIBRARY = ("INVx1",)
 KIT_SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 KIT_LOADS = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
 ALWAYS_SLEWS = (120.0, 240.0)
@@ -240,7 +243,7 @@ def _work(job):
     return record["name"]
 
 
-def build(root=".", flavours=FLAVOURS, kinds=KINDS, jobs=1, command="novolt build", log=print):
+def build(root=".", flavours=FLAVOURS, kinds=LIBRARY, jobs=1, command="novolt build", log=print):
     """Characterise the named cells, then write each flavour's library from every cell characterised so far."""
     root = Path(root)
     work = root / "build"
@@ -259,7 +262,7 @@ def build(root=".", flavours=FLAVOURS, kinds=KINDS, jobs=1, command="novolt buil
     written = []
     for flavour in flavours:
         records = []
-        for kind in KINDS:
+        for kind in LIBRARY:
             path = work / "cells" / CORNER / f"{cell_name(kind, flavour)}.json"
             if path.is_file():
                 records.append(json.loads(path.read_text()))
