@@ -53,7 +53,7 @@ class Waveform:
     def events(self, states):
         """(time, state index) pairs: a state is entered where the waveform crosses the midpoint below or above it."""
         middles = (states[1:] + states[:-1]) / 2
-        current = int(np.searchsorted(middles, self.volts[0], side="right"))
+        current = first = int(np.searchsorted(middles, self.volts[0], side="right"))
         found = []
         for at in range(len(self.times) - 1):
             v0, v1, t0, t1 = self.volts[at], self.volts[at + 1], self.times[at], self.times[at + 1]
@@ -65,4 +65,4 @@ class Waveform:
                 while current > 0 and middles[current - 1] >= v1 and middles[current - 1] < v0 + 1e-15:
                     found.append((t0 + (v0 - middles[current - 1]) / (v0 - v1) * (t1 - t0), current - 1))
                     current -= 1
-        return current, found
+        return first, found
