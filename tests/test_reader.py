@@ -136,6 +136,11 @@ def test_kept_resistor_just_past_the_limit(netlist):
     assert "rk1 " in kept.to_spice()
 
 
+def test_kept_resistor_in_parallel_with_smaller_ones(netlist):
+    with pytest.raises(NetlistError, match=r"r39_CON \(70.3248 ohm\) cannot be kept, because smaller resistors"):
+        read_cell(netlist, "FAx1_ASAP7_75t_R", keep_above_ohms=50)
+
+
 def test_to_spice(netlist):
     text = read_cell(netlist, "AOI21xp5_ASAP7_75t_R").to_spice()
     lines = text.strip().split("\n")

@@ -17,11 +17,13 @@ SETTLED_SHARE = 0.02
 
 # The kit FAx1 has nets that float under some vectors, and its operating point then fails every
 # stepping method before ngspice's transient op rescues it, which the session counts as a failure.
-# The merged XOR2xp5 starts on a singular matrix for the same reason. A 1 Tohm shunt on every node
+# The merged XOR2xp5 starts its operating point on a singular matrix. A 1 Tohm shunt on every node
 # lets both converge, and it moved the INVx1, AOI21xp5 and XOR2xp5 delays by less than 1e-4 ps.
+# It does not cure every vector. The kit FAx1 from CI to CON with A = 0 and B = 1 then stops on a
+# timestep too small at 0.4 ps, and converges only without the shunt.
 
 # The step is a twentieth of the slew and at most 1 ps. A step of 1/80 of a 5 ps slew stopped the
-# kit FAx1 at 46 fF on a timestep too small, and made each of its runs take 40 s.
+# kit FAx1 at 46 fF on a timestep too small, and made each of its runs take 30 to 40 s.
 
 # Each half of the testbench holds its input for the ramp twice over, plus 100 ps per fF of load
 # (ten time constants of a 10 kohm driver) and 200 ps, so the output settles before the next edge.
@@ -34,6 +36,7 @@ class MergeError(Exception):
 
 
 def _testbench(circuit, netlist, related, side, output, slew_ps, load_ff, vdd):
+    """Deck, tran command, 50% input times and measuring windows of one rising and one falling input."""
     full = slew_ps / 0.8
     hold = HOLD_PS + 2 * full + HOLD_PS_PER_FF * load_ff
     fall = START_PS + full + hold
@@ -98,16 +101,18 @@ def _delays(session, deck, command, circuit, related, output, edges, times, wind
     return delays
 
 
-def merge_error(cell, flavour, session, folder, slew_ps, load_ff, related=None, side_state=None, keep_above_ohms=None):
+def merge_error(cell, flavour, session, folder, slew_ps, load_ff, related=None, pin=None, side_state=None,
+                keep_above_ohms=None):
     """50% delays of the kit netlist and of the merged circuit at one point, for both output edges, in ps."""
     if not slew_ps > 0 or not load_ff >= 0:
         raise MergeError(f"the slew must be positive and the load not negative, not {slew_ps} ps and {load_ff} fF")
     kit = Kit()
     name = f"{cell}_ASAP7_75t_{flavour}"
     circuit = read_cell(kit.netlist(flavour), name, keep_above_ohms)
-    found = [arc for arc in logic.arcs(circuit) if related in (None, arc.related)]
+    found = [arc for arc in logic.arcs(circuit) if related in (None, arc.related) and pin in (None, arc.pin)]
     if not found:
-        raise MergeError(f"{name} has no arc from {related}; its inputs are {list(circuit.inputs)}")
+        raise MergeError(f"{name} has no arc from {related} to {pin}; its inputs are {list(circuit.inputs)} "
+                         f"and its outputs {list(circuit.outputs)}")
     arc = found[0]
     side = arc.side_states[0]
     if side_state is not None:

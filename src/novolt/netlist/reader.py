@@ -398,9 +398,15 @@ def read_cell(path, cell, keep_above_ohms=None):
     kept = []
     for name, first, second, ohms in flat.resistors:
         if keep_above_ohms is not None and ohms > keep_above_ohms:
-            kept.append((first, second, ohms))
+            kept.append((name, first, second, ohms))
         else:
             joined.union(first.lower(), second.lower())
+    for name, first, second, ohms in kept:
+        if joined.find(first.lower()) == joined.find(second.lower()):
+            raise NetlistError(
+                f"{flat.name}: {name} ({ohms:g} ohm) cannot be kept, because smaller resistors in parallel "
+                f"with it join {first} and {second} into one node"
+            )
 
     # names of merged nodes
     groups = {}
@@ -436,7 +442,7 @@ def read_cell(path, cell, keep_above_ohms=None):
         else:
             pair = tuple(sorted((first, second)))
             couplings[pair] = couplings.get(pair, 0.0) + farads
-    resistors = tuple((node(first), node(second), ohms) for first, second, ohms in kept if node(first) != node(second))
+    resistors = tuple((node(first), node(second), ohms) for _, first, second, ohms in kept)
     return Circuit(flat.name, tuple(flat.ports), devices, grounded, couplings, resistors)
 
 
