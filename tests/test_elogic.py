@@ -71,10 +71,22 @@ def test_first_step_matches_hand_calculation(context):
 
 
 def test_stall_is_a_value_not_an_error(context):
+    # A pull-up and a pull-down that are both on hold the node between the rails, where it stops for good.
     tables = context.norton("R")
-    stage = Stage(["n"], ["VDD", "VSS"], [Device("n", "VSS", "VSS", tables["n"], 3)], {"n": 1e-15}, {})
-    result = Engine(stage, uniform(0.01)).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.5})
-    assert result.final["n"] == pytest.approx(0.5, abs=0.011)
+    devices = [Device("n", "VSS", "VDD", tables["p"], 3), Device("n", "VDD", "VSS", tables["n"], 3)]
+    stage = Stage(["n"], ["VDD", "VSS"], devices, {"n": 1e-15}, {})
+    result = Engine(stage, uniform(0.01)).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.0})
+    assert 0.1 < result.final["n"] < 0.6
+    assert result.waveform("n").last_crossing(0.63, True) == math.inf
+
+
+@pytest.mark.xfail(strict=True, reason="the drain current of the tables holds about 0.13 pA of drain leakage to the "
+                   "body and gate, which ELogic passes on to the source node, so a leakage-held node climbs to 0.85 V")
+def test_leakage_held_node_stays_below_vdd(context):
+    tables = context.norton("R")
+    stage = Stage(["n"], ["VDD", "VSS", "G"], [Device("VDD", "G", "n", tables["n"], 3)], {"n": 1e-15}, {})
+    result = Engine(stage, uniform(0.01)).simulate({}, {"VDD": 0.7, "VSS": 0.0, "G": 0.4}, {"n": 0.0})
+    assert result.final["n"] <= 0.7
 
 
 def test_missing_initial_voltage_raises(context):

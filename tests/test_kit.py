@@ -83,8 +83,6 @@ def test_garbled_header(header_text, tmp_path):
         read_header(path)
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError, reason=(
-    "read_header lets float() raise ValueError: could not convert string to float: 'ten'"))
 def test_header_with_a_threshold_that_is_no_number(header_text, tmp_path):
     garbled = header_text.replace("slew_lower_threshold_pct_rise : 10;", "slew_lower_threshold_pct_rise : ten;")
     assert garbled != header_text

@@ -67,9 +67,6 @@ def test_unknown_model(kit, session):
         session.run(deck, ["op"], ["i(vds)"])
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the error reads only 'Error on line 6 or its substitute:'; the line that names the model "
-    "('Unable to find definition of model nmos_nokit') matches no error pattern"))
 def test_unknown_model_is_named(kit, session):
     deck = nmos_deck(kit, 0.5, 0.3).replace("nmos_rvt", "nmos_nokit")
     with pytest.raises(SpiceError, match="nmos_nokit"):

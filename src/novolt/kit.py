@@ -219,6 +219,9 @@ def read_header(path):
         raise KitError(f"the header of {path} has no capacitive_load_unit")
     facts = HeaderFacts(str(path), attributes, load)
     for key in HEADER_KEYS[5:17]:
-        float(facts.attributes[key])
+        try:
+            float(facts.attributes[key])
+        except ValueError:
+            raise KitError(f"the header of {path} gives {key} as {facts.attributes[key]!r}, which is no number") from None
     facts.time_unit_ps
     return facts

@@ -11,8 +11,8 @@ import numpy as np
 from novolt.kit import Kit
 
 ERROR = re.compile(
-    r"(^|\s)(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|singular matrix|"
-    r"no such command|unable to open|could not find|is not a valid|undefined parameter|"
+    r"^\s*(error|fatal)\b(?!\s*=)|\berror:|simulation\(s\) aborted|timestep too small|singular matrix|"
+    r"no such command|unable to open|unable to find|could not find|is not a valid|undefined parameter|"
     r"too (few|many) parameters|unknown (model|subckt|device)|gmin stepping failed|source stepping failed",
     re.I,
 )
@@ -141,7 +141,8 @@ class Session:
         if len(_OUTPUT) > 4000:
             del _OUTPUT[:-1000]
         start = len(_OUTPUT)
-        self._command("save " + " ".join(save))
+        # ngspice saves nothing for a node named in upper case, so names go in as it spells them.
+        self._command("save " + " ".join(name.lower() for name in save))
         for command in commands:
             self._command(command)
         self._raise_on_errors(f"running {'; '.join(commands)[:120]}", start)
