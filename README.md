@@ -15,7 +15,7 @@ Data moves in one direction through six steps, and each step reads only what the
 | liberty | writes `build/lib/tt/novolt_{R,L,SL}_tt.lib` and a Verilog model per cell under `build/verilog/` |
 | correlate | runs the same cells directly in ngspice at a fixed list of unseen points and reports the errors |
 
-The library is planned as nine kinds in the R, L and SL flavours. This release builds INVx1 and AOI21xp5 in all three flavours at the typical corner (TT, 0.7 V and 25 C). The other kinds and the parts of the design that are not built yet are listed as open items.
+The library is planned as nine kinds in the R, L and SL flavours. This release writes INVx1 in all three flavours at the typical corner (TT, 0.7 V and 25 C). AOI21xp5 is characterised too, but it is left out of the written library because ELogic at 10 mV states misses the unseen point at slew 320 ps and 0.72 fF. The other kinds and the parts of the design that are not built yet are listed as open items.
 
 ## Set-up and use
 
@@ -43,3 +43,22 @@ We drive libngspice directly through ctypes. InSpice 1.6.3.3, the version the re
 ## Open items
 
 `signoff/pending` lists every part that is not built yet and every figure that is not met yet, a row each with its reason. CI prints the list and fails when it holds an accuracy row. `doc/design-review.md` names for each finding of "Design review of the architecture" the test or run that now stands for it, or its pending row.
+
+## Measured figures
+
+These come from runs on this machine with 8 cores. `novolt correlate` made the unseen-point figures, `novolt bench` the speed, and `signoff run signoff/novolt.toml` the kit median. The share is the worst error as a fraction of the 5% or 2 ps bound.
+
+| Cell | Worst unseen-point share | Kit median (signoff `reference`) |
+|---|---|---|
+| INVx1_ASAP7_75t_R | 0.14 | 3.13% over the three flavours together |
+| INVx1_ASAP7_75t_L | 0.16 | |
+| INVx1_ASAP7_75t_SL | 0.31 | |
+| AOI21xp5_ASAP7_75t_R (left out) | 1.12 | not written |
+| AOI21xp5_ASAP7_75t_L (left out) | 1.56 | not written |
+| AOI21xp5_ASAP7_75t_SL (left out) | 1.45 | not written |
+
+| Figure | Measured | Budget |
+|---|---|---|
+| one ELogic point of INVx1 at 10 mV | 1.8 to 2.8 ms | 3 ms |
+| speed ratio ngspice/ELogic, INVx1 | 8.4 | at least 10 (not met, see `spec:speed-ratio`) |
+| speed ratio ngspice/ELogic, AOI21xp5 | 6.4 | at least 10 |
