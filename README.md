@@ -46,16 +46,18 @@ We drive libngspice directly through ctypes. InSpice 1.6.3.3, the version the re
 
 ## Measured figures
 
-These come from runs on this machine with 8 cores. `novolt correlate` made the unseen-point figures, `novolt bench` the speed, and `signoff run signoff/novolt.toml` the kit median. The share is the worst error as a fraction of the 5% or 2 ps bound.
+These come from runs on this machine with 8 cores. `novolt correlate` made the unseen-point figures, `novolt bench` the speed, and `signoff run signoff/novolt.toml` the comparison with the kit. The share is the worst error as a fraction of the 5% or 2 ps bound.
 
-| Cell | Worst unseen-point share | Kit median (signoff `reference`) |
+| Cell | Worst unseen-point share | Median error against the kit's tables |
 |---|---|---|
-| INVx1_ASAP7_75t_R | 0.14 | 3.13% over the three flavours together |
-| INVx1_ASAP7_75t_L | 0.16 | |
-| INVx1_ASAP7_75t_SL | 0.31 | |
+| INVx1_ASAP7_75t_R | 0.14 | 2.83% |
+| INVx1_ASAP7_75t_L | 0.16 | 2.03% |
+| INVx1_ASAP7_75t_SL | 0.31 | 1.92% |
 | AOI21xp5_ASAP7_75t_R (left out) | 1.12 | not written |
 | AOI21xp5_ASAP7_75t_L (left out) | 1.56 | not written |
 | AOI21xp5_ASAP7_75t_SL (left out) | 1.45 | not written |
+
+Signoff's `reference` check gives 2.28% over the three cells together, against its bound of 25%. The medians per flavour were taken from the table `build/signoff/novolt/models/reference.tt.csv` of the same run. A whole `.ci/run` on a clean clone took 1 min 27 s on 8 cores.
 
 | Figure | Measured | Budget |
 |---|---|---|
