@@ -127,11 +127,18 @@ class Session:
         if lines[-1].strip().lower() != ".end":
             lines.append(".end")
         array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
-        if self.library.ngSpice_Circ(array) != 0:
-            raise SpiceError("ngspice could not load the circuit")
-        self._raise_on_errors("loading the circuit", start)
-        if "circuit not parsed" in "".join(_OUTPUT[start:]).lower():
-            raise SpiceError("ngspice could not parse the circuit")
+        loaded = self.library.ngSpice_Circ(array) == 0
+        try:
+            if not loaded:
+                raise SpiceError("ngspice could not load the circuit")
+            self._raise_on_errors("loading the circuit", start)
+            if "circuit not parsed" in "".join(_OUTPUT[start:]).lower():
+                raise SpiceError("ngspice could not parse the circuit")
+        except SpiceError:
+            # A circuit that failed to load stays in ngspice's list unless it is removed here.
+            if loaded:
+                self.library.ngSpice_Command(b"remcirc")
+            raise
         self.loaded = deck
 
     def analyse(self, commands, save):
