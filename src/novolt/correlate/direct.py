@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from novolt.kit import CORNERS, KitError
+from novolt.netlist.reader import NetlistError, read_cell
 from novolt.spice.session import header as spice_header
 
 TEMPLATE = Path(__file__).resolve().parent.parent / "spice" / "decks" / "stage_tran.sp"
@@ -91,10 +92,7 @@ class Pins:
 
 
 def cell_pins(kit, cell, folder):
-    """Port order from the runtime netlist, and the direction of each port from the kit's schematic (CDL).
-
-    A port on a device's drain or source is an output; one on gates only is an input.
-    """
+    """Port order from the runtime netlist, and port directions and channel paths from the kit's schematic (CDL)."""
     netlist = kit.cell_netlist(cell, folder).read_text()
     match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", netlist)
     if not match:
@@ -102,33 +100,23 @@ def cell_pins(kit, cell, folder):
     ports = tuple(match[1].replace("\n+", " ").split())
 
     schematic = kit.netlist(_flavour(cell)).with_suffix(".cdl")
-    if not schematic.is_file():
-        raise DirectError(f"the kit's schematic netlist is missing: {schematic}")
-    text = schematic.read_text(errors="replace")
-    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", text)
-    if not body:
-        raise DirectError(f"{schematic.name} has no subcircuit {cell}")
-    if set(body[1].split()) != set(ports):
-        raise DirectError(f"{cell} has ports {body[1].split()} in {schematic.name} but {list(ports)} in the netlist")
-    # devices of the schematic
-    gates, channels, devices = set(), set(), []
-    for line in body[2].split("\n"):
-        words = line.split()
-        if words and words[0][0] in "Mm":
-            fins = re.search(r"(?i)\bnfin=(\d+)", line)
-            if len(words) < 6 or not fins:
-                raise DirectError(f"cannot read the device line {line.strip()!r} of {cell}")
-            channels.update((words[1], words[3]))
-            gates.add(words[2])
-            devices.append((words[1], words[3], OHMS_PER_FIN / int(fins[1])))
-    # port directions
-    rails = [port for port in ports if port.upper() in SUPPLIES]
-    signals = [port for port in ports if port.upper() not in SUPPLIES]
-    outputs = tuple(port for port in signals if port in channels)
-    inputs = tuple(port for port in signals if port in gates and port not in channels)
-    loose = [port for port in signals if port not in outputs and port not in inputs]
-    if loose or not outputs or not inputs:
+    try:
+        circuit = read_cell(schematic, cell)
+    except NetlistError as error:
+        raise DirectError(f"cannot read {cell} from the kit's schematic: {error}") from None
+    if {port.upper() for port in circuit.ports} != {port.upper() for port in ports}:
+        raise DirectError(f"{cell} has ports {list(circuit.ports)} in {schematic.name} but {list(ports)} in the netlist")
+    spelt = {port.upper(): port for port in ports}
+    inputs = tuple(port for port in ports if port.upper() in {name.upper() for name in circuit.inputs})
+    outputs = tuple(port for port in ports if port.upper() in {name.upper() for name in circuit.outputs})
+    if not outputs or not inputs or len(inputs) + len(outputs) + len(SUPPLIES) != len(ports):
         raise DirectError(f"cannot tell the direction of every port of {cell} (inputs {inputs}, outputs {outputs})")
+
+    rails = {spelt.get(name.upper(), name) for name in (circuit.vdd, circuit.vss)}
+    named = {name: spelt.get(name.upper(), name) for device in circuit.devices for name in device.channel + (device.gate,)}
+    devices = [(named[device.drain], named[device.source], OHMS_PER_FIN / device.nfin) for device in circuit.devices]
+    gates = {named[device.gate] for device in circuit.devices}
+    channels = {name for first, second, _ in devices for name in (first, second)}
     stage_outputs = set(outputs) | (gates & channels)
     return Pins(ports, inputs, outputs, _slowest_path(devices, rails, stage_outputs))
 
@@ -203,6 +191,19 @@ class Bench:
         return [f"tran {step} {_seconds(self.stop_ps)} 0 {step}"]
 
 
+def _deck(kit, cell, pins, netlist, title, sources, loads):
+    return TEMPLATE.read_text().format(
+        cell=cell,
+        title=title,
+        header=spice_header(kit).rstrip(),
+        netlist=netlist.rstrip(),
+        vdd=f"{CORNERS['tt']['vdd']:.9g}",
+        sources=sources,
+        loads=loads,
+        ports=" ".join(map(node, pins.ports)),
+    )
+
+
 def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder, save):
     """The testbench of one cell with a ramp on driven, DC levels on side and load_ff on every output."""
     if not load_ff >= 0:
@@ -231,16 +232,8 @@ def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder,
     # stop time
     capacitance = len(pins.outputs) * load_ff * 1e-15 + 2 * _netlist_capacitance(netlist)
     tau_ps = pins.slowest_ohms * capacitance / 1e-12
-    deck = TEMPLATE.read_text().format(
-        cell=cell,
-        title=f"{driven} {edge} slew {slew_ps:g} ps load {load_ff:g} fF",
-        header=spice_header(kit).rstrip(),
-        netlist=netlist.rstrip(),
-        vdd=f"{vdd:.9g}",
-        sources="\n".join(sources),
-        loads="\n".join(loads),
-        ports=" ".join(map(node, pins.ports)),
-    )
+    deck = _deck(kit, cell, pins, netlist, f"{driven} {edge} slew {slew_ps:g} ps load {load_ff:g} fF",
+                 "\n".join(sources), "\n".join(loads))
     return Bench(
         deck=deck,
         save=tuple(save),
@@ -365,16 +358,8 @@ def inverter_vinv(session, flavour, folder, step_mv=1.0):
     (driven,), (output,) = pins.inputs, pins.outputs
     vdd = CORNERS["tt"]["vdd"]
     netlist = kit.cell_netlist(cell, folder).read_text()
-    deck = TEMPLATE.read_text().format(
-        cell=cell,
-        title=f"DC transfer in steps of {step_mv:g} mV",
-        header=spice_header(kit).rstrip(),
-        netlist=netlist.rstrip(),
-        vdd=f"{vdd:.9g}",
-        sources=f"vin_{node(driven)} {node(driven)} 0 0",
-        loads="",
-        ports=" ".join(map(node, pins.ports)),
-    )
+    deck = _deck(kit, cell, pins, netlist, f"DC transfer in steps of {step_mv:g} mV",
+                 f"vin_{node(driven)} {node(driven)} 0 0", "")
     save = [f"v({node(driven)})", f"v({node(output)})"]
     vectors = session.run(deck, [f"dc vin_{node(driven)} 0 {vdd:.9g} {step_mv * 1e-3:.9g}"], save)
     steps = round(vdd / (step_mv * 1e-3)) + 1

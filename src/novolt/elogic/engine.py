@@ -52,10 +52,9 @@ class Result:
 class Engine:
     """ELogic-1 on one stage. The mixed scheme with ELogic-2 is not built yet."""
 
-    def __init__(self, stage, states, vdd=0.7, input_states=None):
+    def __init__(self, stage, states, vdd=0.7):
         self.stage, self.vdd = stage, vdd
         self.states = state_sets.checked(states, vdd)
-        self.input_states = self.states if input_states is None else state_sets.checked(input_states, vdd)
         self.state_list = self.states.tolist()
         self.middles = ((self.states[1:] + self.states[:-1]) / 2).tolist()
         names = list(stage.nodes) + list(stage.sources)
@@ -181,8 +180,8 @@ class Engine:
         queue, sequence = [], 0
         for name, waveform in inputs.items():
             at = self.index[name]
-            start, found = waveform.events(self.input_states)
-            level[at], volts[at] = start, float(self.input_states[start])
+            start, found = waveform.events(self.states)
+            level[at], volts[at] = start, states[start]
             for time, entered in found:
                 sequence += 1
                 queue.append((time, sequence, at, entered, -1))
@@ -307,8 +306,7 @@ class Engine:
                 last[at] = (now, direction)
             else:
                 bounces[:] = [0] * free
-            level[at] = entered
-            volts[at] = states[entered] if at < free else float(self.input_states[entered])
+            level[at], volts[at] = entered, states[entered]
             for node in touched:
                 schedule(node, now)
             if at < free:

@@ -57,7 +57,7 @@ class Context:
 
     def norton(self, flavour):
         if flavour not in self.tables:
-            found = load_tables(self.session, self.kit, flavour, self.build / "tables", self.cache, CORNER)
+            found = load_tables(self.session, self.kit, flavour, self.cache, CORNER)
             self.tables[flavour] = {polarity: NortonTable(table, self.model_name) for polarity, table in found.items()}
         return self.tables[flavour]
 
@@ -248,8 +248,9 @@ def build(root=".", flavours=FLAVOURS, kinds=LIBRARY, jobs=1, command="novolt bu
     root = Path(root)
     work = root / "build"
     kit = Kit()
+    sweeps = Context(work)
     for flavour in flavours:
-        Context(work).norton(flavour)
+        sweeps.norton(flavour)
     jobs_list = [(str(work), kind, flavour) for flavour in flavours for kind in kinds]
     if jobs > 1:
         # Each worker loads libngspice itself, so the pool spawns rather than forks.

@@ -1,7 +1,6 @@
 """Device sweeps, and the Norton and charge tables of one fin that ELogic looks up."""
 
 import math
-from pathlib import Path
 
 import numpy as np
 
@@ -56,18 +55,6 @@ class DeviceTable:
                 raise TableError(f"the {name} table of {flavour} {polarity}mos is damaged")
         self.arrays = arrays
         self.conductance = np.gradient(arrays["ids"], SWEEP_STEP, axis=1)
-
-    def save(self, path):
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_suffix(".tmp.npz")
-        np.savez(temporary, **self.arrays)
-        temporary.replace(path)
-
-    @classmethod
-    def load(cls, path, flavour, polarity):
-        with np.load(path, allow_pickle=False) as stored:
-            return cls(flavour, polarity, {name: stored[name] for name in QUANTITIES})
 
 
 class NortonTable:
@@ -135,14 +122,6 @@ class NortonTable:
         return nfin * qg, nfin * qd, nfin * qs
 
 
-def load_tables(session, kit, flavour, folder, cache=None, corner="tt"):
-    """The n and p tables of a flavour, swept once and kept under folder."""
-    found = {}
-    for polarity in ("n", "p"):
-        path = Path(folder) / f"{corner}_{flavour}_{polarity}mos.npz"
-        if path.is_file():
-            found[polarity] = DeviceTable.load(path, flavour, polarity)
-        else:
-            found[polarity] = sweep(session, kit, flavour, polarity, cache, corner)
-            found[polarity].save(path)
-    return found
+def load_tables(session, kit, flavour, cache=None, corner="tt"):
+    """The n and p tables of a flavour; with a cache, each sweep runs once."""
+    return {polarity: sweep(session, kit, flavour, polarity, cache, corner) for polarity in ("n", "p")}
