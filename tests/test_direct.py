@@ -4,10 +4,10 @@ import re
 import numpy as np
 import pytest
 
-from novolt.correlate import direct
-from novolt.correlate.direct import DirectError
 from novolt.kit import KitError
+from novolt.spice import direct
 from novolt.spice.cache import Cache
+from novolt.spice.direct import DirectError
 from novolt.spice.session import Session, header
 
 INVERTER = "INVx1_ASAP7_75t_R"

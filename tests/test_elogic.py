@@ -6,11 +6,12 @@ import sys
 import numpy as np
 import pytest
 
-from novolt.correlate import direct, unseen
+from novolt import characterise
+from novolt.correlate import unseen
 from novolt.elogic.arc import CellTimer
 from novolt.elogic.engine import Device, ELogicError, Engine, Stage
 from novolt.elogic.waveform import Waveform, WaveformError
-from novolt.liberty import characterise
+from novolt.spice import direct
 from novolt.tables.states import uniform
 
 

@@ -1,10 +1,11 @@
-import numpy as np
 import pytest
 
 from novolt.correlate import merge
 from novolt.correlate.merge import MergeError, merge_error, over_limit
 from novolt.kit import Kit
-from novolt.netlist.reader import NetlistError, read_cell, read_unmerged
+from novolt.netlist.reader import NetlistError, read_unmerged
+from novolt.spice import direct
+from novolt.spice.direct import DirectError
 from novolt.spice.session import Session
 
 
@@ -66,21 +67,19 @@ def test_keeping_every_resistor_matches_the_kit(session, folder):
 
 def test_flattened_netlist_matches_the_kit(session, folder):
     kit = Kit()
-    circuit = read_cell(kit.netlist("R"), "AOI21xp5_ASAP7_75t_R")
-    edges = {"rise": "fall", "fall": "rise"}
-    delays = {}
-    for label, netlist in (("kit", f".include {kit.runtime_netlist('R', folder)}"),
-                           ("flat", read_unmerged(kit.netlist("R"), circuit.name))):
-        deck, command, times, windows = merge._testbench(circuit, netlist, "A1", {"A2": 1, "B": 0}, "Y", 20.0, 2.88, 0.7)
-        delays[label] = merge._delays(session, deck, command, circuit, "A1", "Y", edges, times, windows, 0.7)
-    for edge in ("rise", "fall"):
-        assert delays["flat"][edge] == pytest.approx(delays["kit"][edge], abs=1e-3)
+    name = "AOI21xp5_ASAP7_75t_R"
+    flat = read_unmerged(kit.netlist("R"), name)
+    for rising, edge in ((True, "fall"), (False, "rise")):
+        kit_delay, flat_delay = (
+            direct.arc_point(session, name, "A1", "Y", rising, 20.0, 2.88, {"A2": 1, "B": 0}, folder,
+                             netlist=netlist, options=merge.SHUNT)[f"cell_{edge}"]
+            for netlist in (None, flat))
+        assert flat_delay == pytest.approx(kit_delay, abs=1e-3)
 
 
 def test_unsettled_output_raises(session, folder, monkeypatch):
-    monkeypatch.setattr(merge, "HOLD_PS", 0.0)
-    monkeypatch.setattr(merge, "HOLD_PS_PER_FF", 0.0)
-    with pytest.raises(MergeError, match="not settled"):
+    monkeypatch.setattr(direct, "SETTLE_TAUS", 0.0)
+    with pytest.raises(DirectError, match="does not switch|more than 2% of VDD"):
         merge_error("INVx1", "R", session, folder, 20.0, 46.08)
 
 
@@ -123,9 +122,3 @@ def test_bad_point(session, folder):
 def test_missing_cell(session, folder):
     with pytest.raises(NetlistError, match="has no cell NOCELL_ASAP7_75t_R"):
         merge_error("NOCELL", "R", session, folder, 20.0, 2.88)
-
-
-def test_no_crossing():
-    time = np.array([0.0, 1e-12, 2e-12])
-    with pytest.raises(MergeError, match="never rises through 0.35 V"):
-        merge._crossing(time, np.array([0.0, 0.1, 0.2]), 0.35, True, (0.0, 2.0))

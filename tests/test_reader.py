@@ -4,7 +4,8 @@ from collections import defaultdict
 import pytest
 
 from novolt.kit import Kit
-from novolt.netlist.reader import NetlistError, read_cell, read_unmerged, spice_number
+from novolt.netlist.reader import NetlistError, read_cell, read_unmerged
+from novolt.spice.numbers import spice_number
 
 
 @pytest.fixture(scope="module")

@@ -23,7 +23,7 @@ def _jobs(text):
 
 
 def build(arguments):
-    from novolt.liberty.characterise import LIBRARY, build as run
+    from novolt.characterise import LIBRARY, build as run
 
     flavours = _list(arguments.flavour, FLAVOURS, "--flavour")
     kinds = _list(arguments.cells, LIBRARY, "--cells")
@@ -36,7 +36,7 @@ def build(arguments):
 
 def arc(arguments):
     from novolt.elogic.arc import ELogicError
-    from novolt.liberty.characterise import Context, Evaluator, VDD
+    from novolt.characterise import Context, Evaluator, VDD
     from novolt.netlist import logic
     from novolt.tables.states import uniform
 

@@ -6,6 +6,8 @@ import os
 import re
 from pathlib import Path
 
+from novolt.spice.numbers import spice_number
+
 FLAVOURS = ("R", "L", "SL")
 VT_NAMES = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 DEVICE_MODELS = {"R": "rvt", "L": "lvt", "SL": "slvt"}
@@ -54,14 +56,10 @@ HEADER_KEYS = (
 
 
 def _scale(text, unit):
-    match = re.fullmatch(r"\s*\"?(\d*\.?\d+)\s*([a-zA-Z]*)\"?\s*", str(text))
-    if not match or not match[2].lower().endswith(unit.lower()):
-        raise KitError(f"cannot read the unit {text!r}")
-    prefix = match[2][:-len(unit)].lower()
-    scales = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "k": 1e3}
-    if prefix not in scales:
-        raise KitError(f"cannot read the unit {text!r}")
-    return float(match[1]) * scales[prefix]
+    try:
+        return spice_number(str(text).strip().strip('"'), unit)
+    except ValueError:
+        raise KitError(f"cannot read the unit {text!r}") from None
 
 
 class Kit:

@@ -4,8 +4,8 @@ import statistics
 import time
 from pathlib import Path
 
-from novolt.correlate import direct
-from novolt.liberty.characterise import Context, cell_name
+from novolt.characterise import Context, cell_name
+from novolt.spice import direct
 
 POINTS = (
     ("INVx1", "A", {}, True, 20.0, 2.88),

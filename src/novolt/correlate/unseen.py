@@ -6,10 +6,10 @@ import math
 import multiprocessing
 from pathlib import Path
 
-from novolt.correlate import direct
+from novolt.characterise import CORNER, KINDS, LIBRARY, Context, Evaluator, cell_name
 from novolt.kit import FLAVOURS
-from novolt.liberty.characterise import CORNER, KINDS, LIBRARY, Context, Evaluator, cell_name
 from novolt.netlist import logic
+from novolt.spice import direct
 
 # Halfway on both axes of the written grid, inside its last interval on both axes, and the three points that
 # findings R8, R11 and R1 of the design review name. The last two lie on the grid's corner, so ELogic did see

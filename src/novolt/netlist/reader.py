@@ -5,13 +5,10 @@ import functools
 import re
 from pathlib import Path
 
+from novolt.spice.numbers import spice_number
+
 SUPPLIES = ("VDD", "VSS")
 FLAVOURS = {"rvt": "R", "lvt": "L", "slvt": "SL"}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", re.I)
-SCALES = {
-    None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
-    "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
-}
 MODEL = re.compile(r"[np]mos_\w+", re.I)
 
 
@@ -157,14 +154,6 @@ class _UnionFind:
         self.add(first)
         self.add(second)
         self.parent[self.find(first)] = self.find(second)
-
-
-def spice_number(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    suffix = match[2].lower() if match[2] else None
-    return float(match[1]) * SCALES[suffix]
 
 
 @dataclasses.dataclass(frozen=True)

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from novolt.kit import Kit
+from novolt.spice.numbers import spice_number
 
 ERROR = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|\berror:|simulation\(s\) aborted|timestep too small|singular matrix|"
@@ -17,7 +18,6 @@ ERROR = re.compile(
     re.I,
 )
 TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.I)
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 class SpiceError(Exception):
@@ -43,14 +43,6 @@ _LIBRARY = None
 _OUTPUT = []
 _EXITED = []
 _CALLBACKS = []
-
-
-def _number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([a-z]*)", text.lower())
-    if not match:
-        raise SpiceError(f"cannot read the number {text!r}")
-    unit = match[2][:1] if match[2][:3] != "meg" else "meg"
-    return float(match[1]) * {**SCALES, "meg": 1e6}.get(unit, 1.0)
 
 
 def _library():
@@ -157,7 +149,7 @@ class Session:
             found = self._vectors(save)
             for command in commands:
                 if match := TRAN.match(command):
-                    stop, end = _number(match[2]), found.get("time")
+                    stop, end = spice_number(match[2]), found.get("time")
                     if end is None or not len(end) or end[-1] < stop * (1 - 1e-9):
                         raise SpiceError(f"the transient stopped short of {stop:g} s")
         finally:

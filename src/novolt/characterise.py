@@ -10,13 +10,13 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from novolt.correlate import direct
 from novolt.elogic.arc import CellTimer
 from novolt.kit import FLAVOURS, Kit
 from novolt.liberty import model
 from novolt.liberty.writer import write_library, write_verilog
 from novolt.netlist import logic
 from novolt.netlist.reader import read_cell
+from novolt.spice import direct
 from novolt.spice.cache import Cache
 from novolt.spice.session import Session
 from novolt.tables.norton import NortonTable, load_tables

@@ -9,6 +9,7 @@ import numpy as np
 
 from novolt.kit import CORNERS, KitError
 from novolt.netlist.reader import NetlistError, read_cell
+from novolt.spice.numbers import spice_number
 from novolt.spice.session import header as spice_header
 
 TEMPLATE = Path(__file__).resolve().parent.parent / "spice" / "decks" / "stage_tran.sp"
@@ -24,8 +25,6 @@ RAIL_SHARE = 0.02
 # the rail at most 1.9 R C after the ramp, so four leaves a factor of two.
 OHMS_PER_FIN = 22e3
 SETTLE_TAUS = 4.0
-
-SCALES = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class DirectError(Exception):
@@ -159,10 +158,12 @@ def _side_levels(pins, cell, driven, side):
 def _netlist_capacitance(netlist):
     total = 0.0
     for line in netlist.split("\n"):
-        if match := re.match(r"(?i)^c\S*\s+\S+\s+\S+\s+([-+\d.e]+)([a-z]?)\b", line):
-            if match[2].lower() not in SCALES:
-                raise DirectError(f"cannot read the capacitor line {line.strip()!r}")
-            total += float(match[1]) * SCALES[match[2].lower()]
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "cC":
+            try:
+                total += spice_number(words[3])
+            except ValueError:
+                raise DirectError(f"cannot read the capacitor line {line.strip()!r}") from None
     return total
 
 
@@ -191,12 +192,13 @@ class Bench:
         return [f"tran {step} {_seconds(self.stop_ps)} 0 {step}"]
 
 
-def _deck(kit, cell, pins, netlist, title, sources, loads):
+def _deck(kit, cell, pins, netlist, title, sources, loads, options=""):
     return TEMPLATE.read_text().format(
         cell=cell,
         title=title,
         header=spice_header(kit).rstrip(),
         netlist=netlist.rstrip(),
+        options=options,
         vdd=f"{CORNERS['tt']['vdd']:.9g}",
         sources=sources,
         loads=loads,
@@ -204,14 +206,18 @@ def _deck(kit, cell, pins, netlist, title, sources, loads):
     )
 
 
-def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder, save):
-    """The testbench of one cell with a ramp on driven, DC levels on side and load_ff on every output."""
+def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder, save, netlist=None, options=""):
+    """The testbench of one cell with a ramp on driven, DC levels on side and load_ff on every output.
+
+    netlist replaces the kit's subcircuit of the cell with other text that defines it, and options adds lines.
+    """
     if not load_ff >= 0:
         raise DirectError(f"the load must not be negative, not {load_ff}")
     flavour = _flavour(cell)
     facts = _header(kit, flavour)
     vdd = CORNERS["tt"]["vdd"]
-    netlist = kit.cell_netlist(cell, folder).read_text()
+    if netlist is None:
+        netlist = kit.cell_netlist(cell, folder).read_text()
     pins = cell_pins(kit, cell, folder)
     if driven not in pins.inputs:
         raise DirectError(f"{cell} has no input {driven!r}; its inputs are {', '.join(pins.inputs)}")
@@ -233,7 +239,7 @@ def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder,
     capacitance = len(pins.outputs) * load_ff * 1e-15 + 2 * _netlist_capacitance(netlist)
     tau_ps = pins.slowest_ohms * capacitance / 1e-12
     deck = _deck(kit, cell, pins, netlist, f"{driven} {edge} slew {slew_ps:g} ps load {load_ff:g} fF",
-                 "\n".join(sources), "\n".join(loads))
+                 "\n".join(sources), "\n".join(loads), options)
     return Bench(
         deck=deck,
         save=tuple(save),
@@ -244,11 +250,12 @@ def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder,
     )
 
 
-def arc_bench(kit, cell, related, pin, rising_input, slew_ps, load_ff, side, folder):
+def arc_bench(kit, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, netlist=None, options=""):
     pins = cell_pins(kit, cell, folder)
     if pin not in pins.outputs:
         raise DirectError(f"{cell} has no output {pin!r}; its outputs are {', '.join(pins.outputs)}")
-    return stage_bench(kit, cell, related, rising_input, slew_ps, load_ff, side, folder, [f"v({node(pin)})"])
+    return stage_bench(kit, cell, related, rising_input, slew_ps, load_ff, side, folder, [f"v({node(pin)})"],
+                       netlist, options)
 
 
 def _run(session, bench, cache):
@@ -296,10 +303,11 @@ def measure_arc(bench, time, output, facts, rising_input, vinv=None):
     }
 
 
-def arc_point(session, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, cache=None, vinv=None):
+def arc_point(session, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, cache=None, vinv=None,
+              netlist=None, options=""):
     """Delay and transition of one arc at one slew and load, from one ngspice transient of the kit netlist."""
     kit = session.kit
-    bench = arc_bench(kit, cell, related, pin, rising_input, slew_ps, load_ff, side, folder)
+    bench = arc_bench(kit, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, netlist, options)
     vectors = _run(session, bench, cache)
     facts = _header(kit, _flavour(cell))
     return measure_arc(bench, vectors["time"], vectors[f"v({node(pin)})"], facts, rising_input, vinv)
