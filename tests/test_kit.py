@@ -1,3 +1,4 @@
+import dataclasses
 import gzip
 import re
 
@@ -39,6 +40,36 @@ def test_header_facts(kit, flavour):
         assert facts.threshold(f"slew_upper_threshold_pct_{edge}") == 90
     assert facts.threshold("nom_voltage") == 0.7
     assert facts.threshold("nom_temperature") == 25
+
+
+def test_trip_points_are_shares_of_the_swing(kit):
+    trip = kit.header("R").trip_points
+    assert trip.input == trip.output == {"rise": 0.5, "fall": 0.5}
+    assert trip.lower == {"rise": 0.1, "fall": 0.1}
+    assert trip.upper == {"rise": 0.9, "fall": 0.9}
+    assert trip.derate == 1.0
+    assert trip.full_swing(80.0, "rise") == pytest.approx(100.0)
+
+
+def test_derate_scales_the_full_swing(kit):
+    facts = kit.header("R")
+    halved = dataclasses.replace(facts, attributes={**facts.attributes, "slew_derate_from_library": "0.5"})
+    assert halved.trip_points.full_swing(80.0, "fall") == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("slew_lower_threshold_pct_rise", "90", "rise slew thresholds at 90% and 90%"),
+    ("slew_upper_threshold_pct_fall", "5", "fall slew thresholds at 10% and 5%"),
+    ("slew_upper_threshold_pct_fall", "101", "fall slew thresholds at 10% and 101%"),
+    ("input_threshold_pct_fall", "100", "fall delay threshold outside the swing"),
+    ("output_threshold_pct_rise", "0", "rise delay threshold outside the swing"),
+    ("slew_derate_from_library", "0", "slew derate of 0.0"),
+])
+def test_garbled_trip_points_are_refused(kit, name, value, words):
+    facts = kit.header("R")
+    garbled = dataclasses.replace(facts, attributes={**facts.attributes, name: value})
+    with pytest.raises(KitError, match=re.escape(words)):
+        garbled.trip_points
 
 
 def test_copied_header_reads_like_the_shipped_one(kit, header_text, tmp_path):

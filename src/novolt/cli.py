@@ -2,12 +2,31 @@
 
 import argparse
 import json
+import math
 import os
 import sys
 import time
 from pathlib import Path
 
-from novolt.kit import FLAVOURS
+from novolt.characterise import LIBRARY, VDD, BuildError, Context, Evaluator
+from novolt.characterise import build as build_library
+from novolt.correlate import bench as speed, unseen
+from novolt.elogic.engine import ELogicError
+from novolt.elogic.waveform import WaveformError
+from novolt.kit import FLAVOURS, KitError
+from novolt.liberty.model import LibertyError
+from novolt.liberty.writer import evaluate, names, parse_expression
+from novolt.netlist import logic
+from novolt.netlist.reader import NetlistError
+from novolt.spice.cache import CacheError
+from novolt.spice.direct import DirectError
+from novolt.spice.session import SpiceError
+from novolt.tables.norton import TableError
+from novolt.tables.states import StateError
+
+# Failures of the package end the command in one line. Anything else is a fault of novolt and keeps its traceback.
+ERRORS = (BuildError, CacheError, DirectError, ELogicError, KitError, LibertyError, NetlistError, SpiceError,
+          StateError, TableError, WaveformError)
 
 
 def _list(text, allowed, what):
@@ -23,65 +42,84 @@ def _jobs(text):
 
 
 def build(arguments):
-    from novolt.characterise import LIBRARY, build as run
-
     flavours = _list(arguments.flavour, FLAVOURS, "--flavour")
     kinds = _list(arguments.cells, LIBRARY, "--cells")
     command = "novolt build" + (f" --flavour {arguments.flavour}" if arguments.flavour != ",".join(FLAVOURS) else "")
     command += f" --cells {arguments.cells}" if arguments.cells != ",".join(LIBRARY) else ""
     started = time.monotonic()
-    run(".", flavours, kinds, _jobs(arguments.jobs), command, log=lambda text: print(text, flush=True))
+    build_library(".", flavours, kinds, _jobs(arguments.jobs), command, log=lambda text: print(text, flush=True))
     print(f"build took {time.monotonic() - started:.0f} s", flush=True)
 
 
-def arc(arguments):
-    from novolt.elogic.arc import ELogicError
-    from novolt.characterise import Context, Evaluator, VDD
-    from novolt.netlist import logic
-    from novolt.tables.states import uniform
+def _positive(text, what, least=0.0, inclusive=False):
+    """A finite number above least (or at it, when inclusive), else one line naming the value."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value < least or (value == least and not inclusive):
+        bound = f"at least {least:g}" if inclusive else f"above {least:g}"
+        raise SystemExit(f"novolt: {what} must be a finite number {bound}, not {text!r}")
+    return value
 
+
+def side_states(arc, text):
+    """The side states of the arc under which the Boolean expression text holds, matched by value."""
+    if text is None:
+        return list(arc.side_states)
+    side = set(arc.side_states[0].values)
+    try:
+        tree = parse_expression(text)
+    except LibertyError as error:
+        raise SystemExit(f"novolt: --when {text!r} is no Boolean expression ({error})") from None
+    unknown = sorted(names(tree) - side)
+    if unknown:
+        raise SystemExit(f"novolt: --when {text!r} names {', '.join(unknown)}, which is no side input of "
+                         f"{arc.related} to {arc.pin}; the side inputs are {', '.join(sorted(side)) or 'none'}")
+    return [state for state in arc.side_states if evaluate(tree, state.values)]
+
+
+def arc(arguments):
+    slew = _positive(arguments.slew, "--slew")
+    load = _positive(arguments.load, "--load", inclusive=True)
+    step = _positive(arguments.step, "--step")
     kind, _, flavour = arguments.cell.partition("_ASAP7_75t_")
     if flavour not in FLAVOURS:
         raise SystemExit(f"novolt: {arguments.cell} is no ASAP7 cell of flavour {', '.join(FLAVOURS)}")
-    context = Context("build", step=arguments.step / 1e3)
+    context = Context("build", step=step / 1e3)
     timer = context.timer(kind, flavour)
     evaluator = Evaluator(timer)
     wanted = [found for found in evaluator.arcs if (found.related, found.pin) == (arguments.related, arguments.pin)]
     if not wanted:
         raise SystemExit(f"novolt: {arguments.cell} has no arc from {arguments.related} to {arguments.pin}")
-    states = [state for state in wanted[0].side_states if arguments.when is None or logic.when(state) == arguments.when.replace(" ", "").replace("&", " & ")]
+    states = side_states(wanted[0], arguments.when)
     if not states:
-        raise SystemExit(f"novolt: no side state of {arguments.related} to {arguments.pin} is {arguments.when!r}; "
+        raise SystemExit(f"novolt: no side state of {arguments.related} to {arguments.pin} meets {arguments.when!r}; "
                          f"they are {', '.join(logic.when(state) or '1' for state in wanted[0].side_states)}")
+
+    # slowest of the matching side states
     rising = arguments.edge == "rise"
     found = []
     for state in states:
-        try:
-            result = timer.arc(arguments.related, arguments.pin, rising, arguments.slew, arguments.load, state.values)
-        except ELogicError as error:
-            raise SystemExit(f"novolt: {error}")
-        found.append((result.get(f"cell_{result['edge']}"), state, result))
+        result = timer.arc(arguments.related, arguments.pin, rising, slew, load, state.values)
+        found.append((result[f"cell_{result['edge']}"], state, result))
     delay, state, result = max(found, key=lambda entry: entry[0])
     edge = result["edge"]
     print(json.dumps({
         "cell": arguments.cell, "related_pin": arguments.related, "pin": arguments.pin,
-        "input_edge": arguments.edge, "when": logic.when(state) or None, "slew_ps": arguments.slew, "load_ff": arguments.load,
-        "states_mv": arguments.step, f"cell_{edge}": round(result[f"cell_{edge}"], 4),
+        "input_edge": arguments.edge, "when": logic.when(state) or None, "slew_ps": slew, "load_ff": load,
+        "states_mv": step, f"cell_{edge}": round(result[f"cell_{edge}"], 4),
         f"{edge}_transition": round(result[f"{edge}_transition"], 4), "vinv_delay": round(result["vinv_delay"], 4),
         "vinv": round(timer.vinv, 6), "vdd": VDD,
     }))
 
 
 def bench(arguments):
-    from novolt.correlate.bench import run
-
-    run(log=lambda text: print(text, flush=True))
+    speed.run(log=lambda text: print(text, flush=True))
 
 
 def correlate(arguments):
-    from novolt.correlate.unseen import run
-
-    sys.exit(run(".", _jobs(arguments.jobs), log=lambda text: print(text, flush=True)))
+    sys.exit(unseen.run(".", _jobs(arguments.jobs), log=lambda text: print(text, flush=True)))
 
 
 def main(argv=None):
@@ -99,10 +137,10 @@ def main(argv=None):
     step.add_argument("related")
     step.add_argument("pin")
     step.add_argument("--edge", choices=("rise", "fall"), required=True, help="the edge of the related pin")
-    step.add_argument("--slew", type=float, required=True, help="ps")
-    step.add_argument("--load", type=float, required=True, help="fF")
-    step.add_argument("--when")
-    step.add_argument("--step", type=float, default=10.0, help="state step in mV")
+    step.add_argument("--slew", required=True, help="ps")
+    step.add_argument("--load", required=True, help="fF")
+    step.add_argument("--when", help="Boolean expression of the side inputs, such as 'A1 & !B1'")
+    step.add_argument("--step", default="10", help="state step in mV")
     step.set_defaults(function=arc)
 
     step = commands.add_parser("bench", help="ELogic against ngspice on a fixed list of arc points")
@@ -113,7 +151,10 @@ def main(argv=None):
     step.set_defaults(function=correlate)
 
     arguments = parser.parse_args(argv)
-    arguments.function(arguments)
+    try:
+        arguments.function(arguments)
+    except ERRORS as error:
+        raise SystemExit(f"novolt: {error}".replace("\n", " ")) from None
 
 
 if __name__ == "__main__":

@@ -27,6 +27,21 @@ def _environment(name):
 
 
 @dataclasses.dataclass(frozen=True)
+class TripPoints:
+    """Delay and slew thresholds as shares of VDD, keyed by edge, and the slew derate of one Liberty header."""
+
+    input: dict
+    output: dict
+    lower: dict
+    upper: dict
+    derate: float
+
+    def full_swing(self, slew, edge):
+        """Rail to rail time of a straight ramp whose Liberty slew on that edge is slew."""
+        return slew * self.derate / (self.upper[edge] - self.lower[edge])
+
+
+@dataclasses.dataclass(frozen=True)
 class HeaderFacts:
     """Units and thresholds of one shipped Liberty file, in Liberty's own attribute names."""
 
@@ -36,6 +51,23 @@ class HeaderFacts:
 
     def threshold(self, name):
         return float(self.attributes[name])
+
+    @property
+    def trip_points(self):
+        shares = {}
+        for name in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
+            shares[name] = {edge: self.threshold(f"{name}_{edge}") / 100 for edge in ("rise", "fall")}
+        found = TripPoints(shares["input_threshold_pct"], shares["output_threshold_pct"],
+                           shares["slew_lower_threshold_pct"], shares["slew_upper_threshold_pct"],
+                           self.threshold("slew_derate_from_library"))
+        for edge in ("rise", "fall"):
+            if not 0 <= found.lower[edge] < found.upper[edge] <= 1:
+                raise KitError(f"{self.source} puts the {edge} slew thresholds at {found.lower[edge]:.0%} and {found.upper[edge]:.0%}")
+            if not (0 < found.input[edge] < 1 and 0 < found.output[edge] < 1):
+                raise KitError(f"{self.source} puts a {edge} delay threshold outside the swing")
+        if not found.derate > 0:
+            raise KitError(f"{self.source} gives a slew derate of {found.derate}")
+        return found
 
     @property
     def time_unit_ps(self):

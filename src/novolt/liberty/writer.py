@@ -91,10 +91,13 @@ def parse_expression(text):
             node = ("name", take("name"))
         elif peek() == "constant":
             node = ("constant", take("constant"))
-        else:
+        elif peek() == "(":
             take("(")
             node = either()
             take(")")
+        else:
+            found = tokens[position][1] if position < len(tokens) else "the end"
+            raise LibertyError(f"expression {text!r}: expected a name, a constant, ! or ( but found {found}")
         while peek() == "'":
             take("'")
             node = ("not", node)
@@ -112,6 +115,21 @@ def names(tree):
     if tree[0] == "constant":
         return set()
     return set().union(*(names(child) for child in tree[1:]))
+
+
+def evaluate(tree, values):
+    """Truth of a parsed expression for values, a dict of name to 0 or 1."""
+    kind = tree[0]
+    if kind == "name":
+        if tree[1] not in values:
+            raise LibertyError(f"the expression needs a value of {tree[1]}")
+        return bool(values[tree[1]])
+    if kind == "constant":
+        return tree[1] == "1"
+    if kind == "not":
+        return not evaluate(tree[1], values)
+    parts = [evaluate(child, values) for child in tree[1:]]
+    return {"and": all, "or": any, "xor": lambda found: sum(found) % 2 == 1}[kind](parts)
 
 
 def verilog_expression(tree):

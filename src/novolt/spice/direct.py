@@ -225,11 +225,9 @@ def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder,
 
     # ramp and side levels
     edge = "rise" if rising_input else "fall"
-    derate = facts.threshold("slew_derate_from_library")
-    lower = facts.threshold(f"slew_lower_threshold_pct_{edge}")
-    upper = facts.threshold(f"slew_upper_threshold_pct_{edge}")
-    full = slew_ps * derate * 100.0 / (upper - lower)
-    points = ramp(slew_ps * derate, rising_input, SETTLE_PS + full / 2, vdd, lower, upper)
+    trip = facts.trip_points
+    full = trip.full_swing(slew_ps, edge)
+    points = ramp(slew_ps * trip.derate, rising_input, SETTLE_PS + full / 2, vdd, 100 * trip.lower[edge], 100 * trip.upper[edge])
     wave = " ".join(f"{_seconds(time)} {volts:.9g}" for time, volts in points)
     sources = [f"vin_{node(driven)} {node(driven)} 0 pwl({wave})"]
     sources += [f"vin_{node(pin)} {node(pin)} 0 {level * vdd:.9g}" for pin, level in sorted(side.items())]
@@ -244,7 +242,7 @@ def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder,
         deck=deck,
         save=tuple(save),
         stop_ps=points[-1][0] + SETTLE_TAUS * tau_ps,
-        max_step_ps=min(1.0, slew_ps * derate / 50),
+        max_step_ps=min(1.0, slew_ps * trip.derate / 50),
         vdd=vdd,
         points=tuple(points),
     )
@@ -284,11 +282,12 @@ def measure_arc(bench, time, output, facts, rising_input, vinv=None):
     input_edge = "rise" if rising_input else "fall"
 
     # input crossings from the ramp, output crossings from the run
-    input_at = _crossing_time(bench.points, facts.threshold(f"input_threshold_pct_{input_edge}") / 100 * vdd)
-    output_at = last_crossing(time_ps, output, facts.threshold(f"output_threshold_pct_{edge}") / 100 * vdd, final)
-    lower = last_crossing(time_ps, output, facts.threshold(f"slew_lower_threshold_pct_{edge}") / 100 * vdd, final)
-    upper = last_crossing(time_ps, output, facts.threshold(f"slew_upper_threshold_pct_{edge}") / 100 * vdd, final)
-    transition = (upper - lower if final else lower - upper) / facts.threshold("slew_derate_from_library")
+    trip = facts.trip_points
+    input_at = _crossing_time(bench.points, trip.input[input_edge] * vdd)
+    output_at = last_crossing(time_ps, output, trip.output[edge] * vdd, final)
+    lower = last_crossing(time_ps, output, trip.lower[edge] * vdd, final)
+    upper = last_crossing(time_ps, output, trip.upper[edge] * vdd, final)
+    transition = (upper - lower if final else lower - upper) / trip.derate
 
     vinv_delay = None
     if vinv is not None:
