@@ -79,7 +79,7 @@ def test_flattened_netlist_matches_the_kit(session, folder):
 
 def test_unsettled_output_raises(session, folder, monkeypatch):
     monkeypatch.setattr(direct, "SETTLE_TAUS", 0.0)
-    with pytest.raises(DirectError, match="does not switch|more than 2% of VDD"):
+    with pytest.raises(DirectError, match="stops before the output leaves"):
         merge_error("INVx1", "R", session, folder, 20.0, 46.08)
 
 

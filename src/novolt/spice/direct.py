@@ -276,7 +276,8 @@ def measure_arc(bench, time, output, facts, rising_input, vinv=None):
     start, end = float(output[0]), float(output[-1])
     final = _rail(end, vdd, "the output at the end of the run")
     if _rail(start, vdd, "the output before the edge") == final:
-        raise DirectError(f"the output stays at {final * vdd:g} V; the arc does not switch it")
+        raise DirectError(f"the output ends at the rail it started from, {final * vdd:g} V, so the arc does not switch it "
+                          "or the run stops before the output leaves that rail")
     edge = "rise" if final else "fall"
     time_ps = np.asarray(time) / 1e-12
     input_edge = "rise" if rising_input else "fall"
