@@ -136,24 +136,6 @@ def test_error_share_limits():
     assert unseen.error_share(10.0, math.nan) == math.inf
 
 
-# the arc without when holds the slowest side state
-
-def test_slowest_side_state_in_both_orders():
-    fast = {"fall": np.array([[[1.0, 5.0]], [[10.0, 50.0]]])}
-    slow = {"fall": np.array([[[2.0, 4.0]], [[20.0, 40.0]]])}
-    for order in ([fast, slow], [slow, fast]):
-        found = characterise._slowest(order)["fall"]
-        assert found[0].tolist() == [[2.0, 5.0]]
-        assert found[1].tolist() == [[20.0, 50.0]]
-
-
-def test_grid_miss_rule():
-    assert characterise._misses(np.array(100.0), np.array(97.9), np.array(100.0)) == True  # noqa: E712
-    assert characterise._misses(np.array(100.0), np.array(98.1), np.array(100.0)) == False  # noqa: E712
-    assert characterise._misses(np.array(10.0), np.array(9.3), np.array(10.0)) == False  # noqa: E712
-    assert characterise._misses(np.array(10.0), np.array(9.1), np.array(10.0)) == True  # noqa: E712
-
-
 # the command
 
 def test_arc_command_prints_liberty_names():

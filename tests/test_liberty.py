@@ -435,61 +435,133 @@ def test_bilinear_takes_arrays_and_refuses_a_garbled_table():
         bilinear(SLEW_AXIS, LOAD_AXIS, np.where(np.eye(3, 4) > 0, np.nan, VALUES), 15.0, 3.0)
 
 
-def bent(middle):
-    """Straight from (1, 1) to (2, middle) to (3, 1)."""
-    return lambda points: np.interp(points, [1.0, 2.0, 3.0], [1.0, middle, 1.0])
+# Grid refinement
+
+def plane(x, y):
+    """Bilinear, so the lookup meets it everywhere; no two corners of any cell are equal."""
+    return 1.0 + 0.5 * x + 2.0 * y + 0.1 * x * y
 
 
-def test_refine_leaves_a_straight_line_alone():
-    axis = refine([0.0, 10.0, 20.0], lambda points: 3.0 * np.array(points) + 2.0, 0.02, 5)
-    np.testing.assert_array_equal(axis, [0.0, 10.0, 20.0])
+def evaluation(formula, bumps=(), calls=None):
+    """values_at for refine: formula on every pair, with value replaced at the (x, y, value) bumps."""
+    def values_at(xs, ys):
+        if calls is not None:
+            calls.extend((x, y) for x in xs for y in ys)
+        found = np.array([[formula(x, y) for y in ys] for x in xs])
+        for bump_x, bump_y, value in bumps:
+            for row, x in enumerate(xs):
+                for column, y in enumerate(ys):
+                    if np.isclose(x, bump_x) and np.isclose(y, bump_y):
+                        found[row, column] = value
+        return found
+    return values_at
 
 
-def test_refine_adds_the_midpoint_of_a_parabola():
-    # 2 squared is 4 against 5 interpolated (25%); then 2.25 against 2.5 (11%) and 6.25 against 6.5 (4%)
-    square = lambda points: np.array(points) ** 2
-    np.testing.assert_array_equal(refine([1.0, 3.0], square, 0.2, 1), [1.0, 2.0, 3.0])
-    np.testing.assert_array_equal(refine([1.0, 3.0], square, 0.3, 0), [1.0, 3.0])
+def centre_value(miss):
+    """Value at the centre (30, 6) of the last cell whose lookup, plane(30, 6) = 46, misses it by the share miss."""
+    return 46.0 / (1.0 - miss)
 
 
-def test_refine_just_past_and_just_inside_the_bound():
-    # interpolation gives 1, so the miss relative to the middle value m is (1 - m) / m
-    np.testing.assert_array_equal(refine([1.0, 3.0], bent(1 / 1.0201), 0.02, 3), [1.0, 2.0, 3.0])
-    np.testing.assert_array_equal(refine([1.0, 3.0], bent(1 / 1.0199), 0.02, 3), [1.0, 3.0])
+def test_refine_leaves_a_bilinear_surface_alone():
+    slews, loads = refine(SLEW_AXIS, LOAD_AXIS, evaluation(plane), 0.02, 0.8, 4)
+    np.testing.assert_array_equal(slews, SLEW_AXIS)
+    np.testing.assert_array_equal(loads, LOAD_AXIS)
 
 
-@pytest.mark.parametrize("curved_first", [True, False])
-def test_refine_judges_every_column(curved_first):
-    def values_at(points):
-        columns = [bent(0.5)(points), 2.0 * np.array(points)]
-        return np.stack(columns if curved_first else columns[::-1], axis=1)
+def test_refine_adds_a_point_for_a_centre_miss_just_past_the_share():
+    # Every halfway point lies on the plane and the centre (30, 6) of the last cell misses by 2.01%. Either halfway
+    # value leaves the lookup there at 46, so slew 30 is added first and load 6 in the next round.
+    slews, loads = refine(SLEW_AXIS, LOAD_AXIS, evaluation(plane, [(30.0, 6.0, centre_value(0.0201))]), 0.02, 0.8, 4)
+    np.testing.assert_array_equal(slews, [10.0, 20.0, 30.0, 40.0])
+    np.testing.assert_array_equal(loads, [1.0, 2.0, 4.0, 6.0, 8.0])
 
-    np.testing.assert_array_equal(refine([1.0, 3.0], values_at, 0.02, 3), [1.0, 2.0, 3.0])
+
+def test_refine_leaves_a_centre_miss_just_inside_the_share():
+    slews, loads = refine(SLEW_AXIS, LOAD_AXIS, evaluation(plane, [(30.0, 6.0, centre_value(0.0199))]), 0.02, 0.8, 4)
+    np.testing.assert_array_equal(slews, SLEW_AXIS)
+    np.testing.assert_array_equal(loads, LOAD_AXIS)
 
 
-def test_refine_batches_each_round_into_one_call():
+@pytest.mark.parametrize("steeper, expected", [
+    ("slew", ([0.0, 1.0, 2.0], [0.0, 2.0])),
+    ("load", ([0.0, 2.0], [0.0, 1.0, 2.0])),
+])
+def test_refine_takes_the_axis_that_leaves_the_smaller_centre_miss(steeper, expected):
+    # Bending by 1.2 along one axis and 0.9 along the other misses at the centre (1, 1) by 2.1 of 95.9 (2.2%),
+    # while the halfway points miss by 0.9% to 1.3%. The halfway value of the more bent axis leaves 0.9 (0.94%).
+    first, second = (1.2, 0.9) if steeper == "slew" else (0.9, 1.2)
+    bowl = lambda x, y: 90.0 + 3.0 * x + 5.0 * y - first * x * (2.0 - x) - second * y * (2.0 - y)
+    slews, loads = refine([0.0, 2.0], [0.0, 2.0], evaluation(bowl), 0.02, 0.8, 4)
+    np.testing.assert_array_equal(slews, expected[0])
+    np.testing.assert_array_equal(loads, expected[1])
+
+
+def test_refine_adds_halfway_points_for_axis_misses():
+    # plane(15, 2) is 15.5 and plane(20, 3) is 23
+    along_slew = evaluation(plane, [(15.0, 2.0, 15.5 * 1.03)])
+    slews, loads = refine(SLEW_AXIS, LOAD_AXIS, along_slew, 0.02, 0.2, 4)
+    np.testing.assert_array_equal(slews, [10.0, 15.0, 20.0, 40.0])
+    np.testing.assert_array_equal(loads, LOAD_AXIS)
+    along_load = evaluation(plane, [(20.0, 3.0, 23.0 * 1.03)])
+    slews, loads = refine(SLEW_AXIS, LOAD_AXIS, along_load, 0.02, 0.2, 4)
+    np.testing.assert_array_equal(slews, SLEW_AXIS)
+    np.testing.assert_array_equal(loads, [1.0, 2.0, 3.0, 4.0, 8.0])
+
+
+def test_refine_floor_just_past_and_just_inside():
+    # plane(15, 1.5) is 13.75, where 2% is 0.275 and the 0.8 floor governs
+    for error, expected in ((0.81, [10.0, 15.0, 20.0, 40.0]), (0.79, SLEW_AXIS)):
+        slews, _ = refine(SLEW_AXIS, LOAD_AXIS, evaluation(plane, [(15.0, 1.5, 13.75 + error)]), 0.02, 0.8, 4)
+        np.testing.assert_array_equal(slews, expected)
+
+
+@pytest.mark.parametrize("bent_first", [True, False])
+def test_refine_judges_every_table(bent_first):
+    bent = evaluation(plane, [(30.0, 6.0, centre_value(0.0201))])
+    straight = evaluation(lambda x, y: 3.0 * plane(x, y))
+
+    def values_at(xs, ys):
+        tables = [bent(xs, ys), straight(xs, ys)]
+        return np.stack(tables if bent_first else tables[::-1])
+
+    slews, loads = refine(SLEW_AXIS, LOAD_AXIS, values_at, 0.02, 0.8, 4)
+    np.testing.assert_array_equal(slews, [10.0, 20.0, 30.0, 40.0])
+    np.testing.assert_array_equal(loads, [1.0, 2.0, 4.0, 6.0, 8.0])
+
+
+def test_refine_runs_each_point_once():
+    # 3 by 4 grid values, 2 by 4 and 3 by 3 halfway points and 2 by 3 centres make 35 points; after slew 30 and
+    # load 6 are added it is every pair of 7 slews and 9 loads
     calls = []
-
-    def values_at(points):
-        calls.append(list(points))
-        return np.array(points) ** 2
-
-    refine([1.0, 3.0], values_at, 0.2, 1)
-    assert calls == [[1.0, 3.0, 2.0], [1.5, 2.5]]
+    refine(SLEW_AXIS, LOAD_AXIS, evaluation(plane, calls=calls), 0.02, 0.8, 4)
+    assert len(calls) == len(set(calls)) == 35
+    calls = []
+    refine(SLEW_AXIS, LOAD_AXIS, evaluation(plane, [(30.0, 6.0, centre_value(0.0201))], calls), 0.02, 0.8, 4)
+    assert len(calls) == len(set(calls)) == 7 * 9
 
 
 def test_refine_raises_past_most():
-    growth = lambda points: np.exp(np.array(points))
+    growth = lambda x, y: np.exp(x / 4.0) + y
     with pytest.raises(LibertyError, match="more than 3"):
-        refine([0.0, 10.0], growth, 0.001, 3)
-    with pytest.raises(LibertyError, match="more than 0"):
-        refine([1.0, 3.0], lambda points: np.array(points) ** 2, 0.2, 0)
+        refine(SLEW_AXIS, LOAD_AXIS, evaluation(growth), 0.001, 0.0, 3)
+    with pytest.raises(LibertyError, match="more than 1"):
+        refine(SLEW_AXIS, LOAD_AXIS, evaluation(plane, [(30.0, 6.0, centre_value(0.0201))]), 0.02, 0.8, 1)
 
 
 def test_refine_refuses_a_garbled_evaluation():
     with pytest.raises(LibertyError, match="finite"):
-        refine([1.0, 3.0], lambda points: np.where(np.array(points) == 2.0, np.nan, 1.0), 0.02, 3)
+        refine(SLEW_AXIS, LOAD_AXIS, evaluation(plane, [(30.0, 6.0, np.nan)]), 0.02, 0.8, 4)
     with pytest.raises(LibertyError, match="shape"):
-        refine([1.0, 3.0], lambda points: np.ones(len(points) + 1), 0.02, 3)
+        refine(SLEW_AXIS, LOAD_AXIS, lambda xs, ys: np.ones((len(xs), len(ys) + 1)), 0.02, 0.8, 4)
+    bumped, calls = evaluation(plane, [(30.0, 6.0, centre_value(0.0201))]), []
+
+    def growing(xs, ys):
+        calls.append(xs)
+        return bumped(xs, ys) if len(calls) == 1 else np.stack([bumped(xs, ys)] * 2)
+
+    with pytest.raises(LibertyError, match="changed its shape"):
+        refine(SLEW_AXIS, LOAD_AXIS, growing, 0.02, 0.8, 4)
     with pytest.raises(LibertyError, match="increasing"):
-        refine([3.0, 1.0], lambda points: np.ones(len(points)), 0.02, 3)
+        refine([20.0, 10.0, 40.0], LOAD_AXIS, evaluation(plane), 0.02, 0.8, 4)
+    with pytest.raises(LibertyError, match="two points"):
+        refine([10.0], LOAD_AXIS, evaluation(plane), 0.02, 0.8, 4)

@@ -12,7 +12,7 @@ from scipy.optimize import brentq
 
 from novolt.elogic.arc import CellTimer
 from novolt.kit import FLAVOURS, Kit
-from novolt.liberty import model
+from novolt.liberty import model, table
 from novolt.liberty.writer import write_library, write_verilog
 from novolt.netlist import logic
 from novolt.netlist.reader import read_cell
@@ -117,42 +117,13 @@ class Evaluator:
         return found
 
 
-def _misses(low, middle, high):
-    wanted = (low + high) / 2
-    return np.abs(wanted - middle) > np.maximum(GRID_SHARE * np.abs(middle), GRID_FLOOR_PS)
-
-
-def refine_axes(evaluator, slews, loads):
-    """Add a halfway point wherever linear interpolation along either axis misses the value ELogic gives there."""
-    added = 0
-    for _ in range(3):
-        changed = False
-        for axis in (0, 1):
-            index = slews if axis == 0 else loads
-            while True:
-                fresh = []
-                for low, high in zip(index[:-1], index[1:]):
-                    middle = (low + high) / 2
-                    if axis == 0:
-                        values = [evaluator.values([point], loads) for point in (low, middle, high)]
-                    else:
-                        values = [evaluator.values(slews, [point]) for point in (low, middle, high)]
-                    if _misses(*values).any():
-                        fresh.append(middle)
-                if not fresh:
-                    break
-                added += len(fresh)
-                if added > MOST_ADDED:
-                    raise BuildError(f"{evaluator.timer.circuit.name}: the grid needs more than {MOST_ADDED} added points")
-                index = sorted(index + fresh)
-                changed = True
-            if axis == 0:
-                slews = index
-            else:
-                loads = index
-        if not changed:
-            return slews, loads
-    return slews, loads
+def refine_grid(evaluator, slews, loads):
+    """The slews and loads at which bilinear lookup in the written tables meets ELogic within the grid's share."""
+    try:
+        slews, loads = table.refine(slews, loads, evaluator.values, GRID_SHARE, GRID_FLOOR_PS, MOST_ADDED)
+    except model.LibertyError as error:
+        raise BuildError(f"{evaluator.timer.circuit.name}: {error}") from error
+    return slews.tolist(), loads.tolist()
 
 
 def characterise(context, kind, flavour, log=print):
@@ -160,7 +131,7 @@ def characterise(context, kind, flavour, log=print):
     name = cell_name(kind, flavour)
     timer = context.timer(kind, flavour)
     evaluator = Evaluator(timer)
-    slews, loads = refine_axes(evaluator, sorted({*KIT_SLEWS, *ALWAYS_SLEWS}), list(KIT_LOADS))
+    slews, loads = refine_grid(evaluator, sorted({*KIT_SLEWS, *ALWAYS_SLEWS}), list(KIT_LOADS))
     grid = evaluator.values(slews, loads)
     circuit = timer.circuit
 
@@ -187,9 +158,12 @@ def characterise(context, kind, flavour, log=print):
     for pin in circuit.outputs:
         pins.append({"name": pin, "direction": "output", "function": logic.function(circuit, pin),
                      "max_capacitance": loads[-1]})
-    log(f"{name}: {len(arcs)} arcs, {len(slews)} slews by {len(loads)} loads, {len(evaluator.known)} ELogic points")
+    evaluated = sorted({(slew, load) for _, slew, load in evaluator.known})
+    log(f"{name}: {len(arcs)} arcs, {len(slews)} slews by {len(loads)} loads, {len(evaluated)} points evaluated, "
+        f"{len(evaluator.known)} ELogic runs")
     return {"name": name, "kind": kind, "flavour": flavour, "area": context.kit.area(name), "pins": pins, "arcs": arcs,
-            "slews": slews, "loads": loads, "states_mv": context.step * 1e3, "model": context.model_name}
+            "slews": slews, "loads": loads, "states_mv": context.step * 1e3, "model": context.model_name,
+            "evaluated": [list(point) for point in evaluated]}
 
 
 def _slowest(by_state):

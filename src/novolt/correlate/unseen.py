@@ -1,4 +1,4 @@
-"""The unseen-point gate: ELogic at 10 mV against direct ngspice runs of the same cell, off the written grid."""
+"""The unseen-point gate: ELogic at 10 mV against direct ngspice runs of the same cell, off every point the build runs."""
 
 import concurrent.futures
 import json
@@ -6,25 +6,60 @@ import math
 import multiprocessing
 from pathlib import Path
 
-from novolt.characterise import CORNER, KINDS, LIBRARY, Context, Evaluator, cell_name
+from novolt.characterise import KINDS, LIBRARY, Context, Evaluator, cell_name
 from novolt.kit import FLAVOURS
 from novolt.netlist import logic
 from novolt.spice import direct
 
-# Halfway on both axes of the written grid, inside its last interval on both axes, and the three points that
-# findings R8, R11 and R1 of the design review name. The last two lie on the grid's corner, so ELogic did see
-# them while the tables were built. None of the others is a point that the build evaluates.
-POINTS = (
-    (15.0, 2.16, "halfway"),
-    (60.0, 8.64, "halfway"),
-    (200.0, 17.28, "halfway"),
-    (280.0, 34.56, "last interval"),
-    (240.0, 4.32, "R8"),
+# The build runs ELogic at every grid value, at the halfway point of every interval along each axis and at every
+# cell centre, and refinement adds further halfway values. We therefore place unseen points one third of the way
+# through an interval on a log scale of the starting grid (the kit's, with slew 120 and 240 ps added), one in each
+# slew and each load interval and one in the last interval of both axes. One third alone would leave out the slow,
+# light corner where AOI21xp5 misses, so slew 291 ps, two thirds through the last interval, is also taken at the
+# one-third and two-thirds loads of the first load interval.
+UNSEEN = (
+    (6.3, 0.907),
+    (12.6, 7.26),
+    (25.2, 1.81),
+    (50.4, 29.0),
+    (91.6, 3.63),
+    (132.0, 14.5),
+    (183.0, 3.63),
+    (264.0, 29.0),
+    (291.0, 0.907),
+    (291.0, 1.14),
+)
+# Grid corners that findings R11 and R1 of the design review name. The build evaluates them, and they are judged
+# against the same bound because sign-off judges the written table there too.
+GRID_POINTS = (
     (5.0, 0.72, "R11"),
     (320.0, 0.72, "R1"),
 )
+POINTS = tuple((slew, load, "unseen") for slew, load in UNSEEN) + tuple(
+    (slew, load, f"grid {finding}") for slew, load, finding in GRID_POINTS)
 SHARE, FLOOR_PS = 0.05, 2.0
 STEP = 0.01
+# The build's record holds slews and loads rounded to six decimals, so agreeing to one part in a million is sharing.
+NEAR = 1e-6
+
+
+def shared(record):
+    """The unseen points that share a slew or a load with a point the build evaluated for the cell of record."""
+    name = record.get("name") if isinstance(record, dict) else repr(record)
+    evaluated = record.get("evaluated") if isinstance(record, dict) else None
+    if not isinstance(evaluated, list) or not evaluated:
+        raise ValueError(f"{name} holds no record of the points the build evaluated")
+    for point in evaluated:
+        if not (isinstance(point, list) and len(point) == 2
+                and all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in point)):
+            raise ValueError(f"{name}: an evaluated point is no positive slew and load: {point!r}")
+    slews = {slew for slew, _ in evaluated}
+    loads = {load for _, load in evaluated}
+
+    def near(value, seen):
+        return any(math.isclose(value, other, rel_tol=NEAR) for other in seen)
+
+    return [(slew, load) for slew, load in UNSEEN if near(slew, slews) or near(load, loads)]
 
 
 def allowed(reference):
@@ -75,19 +110,29 @@ def run(root=".", jobs=1, log=print):
     else:
         results = [_cell(job) for job in cells]
     lines = ["# Unseen points", "", "ELogic at 10 mV states against direct ngspice runs of the kit netlist, made by `novolt correlate`.",
+             "Unseen points lie off every slew and load that the build evaluates. The grid points are the corners of "
+             "findings R11 and R1, which the build evaluates, judged against the same bound.",
              "A share of 1 is the bound of 5% or 2 ps, whichever is larger.", "",
-             "| cell | figures | worst share | at | ELogic ps | ngspice ps | library |", "|---|---|---|---|---|---|---|"]
+             "| cell | points | figures | worst share | at | ELogic ps | ngspice ps | library |",
+             "|---|---|---|---|---|---|---|---|"]
     failed = False
     for name, rows in results:
-        worst = max(rows, key=lambda row: row["share"])
-        where = f"{worst['related']} {worst['input']} {worst['when']} {worst['quantity']} at {worst['slew_ps']:g} ps, {worst['load_ff']:g} fF".replace("  ", " ")
-        misses = [row for row in rows if row["share"] > 1]
         gated = name.split("_ASAP7_")[0] in LIBRARY
-        failed |= gated and bool(misses)
-        lines.append(f"| {name} | {len(rows)} | {worst['share']:.2f} | {where} | {worst['elogic_ps']:.2f} | "
-                     f"{worst['ngspice_ps']:.2f} | {'written' if gated else 'left out'} |")
-        log(f"{name}{'' if gated else ' (left out of the library)'}: worst {worst['share']:.2f} of the bound ({where}: "
-            f"ELogic {worst['elogic_ps']:.2f} ps, ngspice {worst['ngspice_ps']:.2f} ps), {len(misses)} of {len(rows)} figures miss")
+        findings = ", ".join(finding for _, _, finding in GRID_POINTS)
+        groups = (("unseen", "unseen points", [row for row in rows if row["why"] == "unseen"]),
+                  (f"grid ({findings})", f"grid points ({findings})", [row for row in rows if row["why"] != "unseen"]))
+        summaries = []
+        for label, said, chosen in groups:
+            worst = max(chosen, key=lambda row: row["share"])
+            where = (f"{worst['related']} {worst['input']} {worst['when']} {worst['quantity']} at {worst['slew_ps']:g} ps, "
+                     f"{worst['load_ff']:g} fF").replace("  ", " ")
+            misses = [row for row in chosen if row["share"] > 1]
+            failed |= gated and bool(misses)
+            lines.append(f"| {name} | {label} | {len(chosen)} | {worst['share']:.2f} | {where} | {worst['elogic_ps']:.2f} | "
+                         f"{worst['ngspice_ps']:.2f} | {'written' if gated else 'left out'} |")
+            summaries.append(f"{said} worst {worst['share']:.2f} of the bound ({where}: ELogic {worst['elogic_ps']:.2f} ps, "
+                             f"ngspice {worst['ngspice_ps']:.2f} ps), {len(misses)} of {len(chosen)} figures miss")
+        log(f"{name}{'' if gated else ' (left out of the library)'}: {'; '.join(summaries)}")
     report = Path(root) / "build" / "reports" / "unseen.md"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(lines) + "\n")

@@ -1,4 +1,4 @@
-"""Table lookup as Liberty readers do it, and axis refinement where that lookup misses."""
+"""Table lookup as Liberty readers do it, and grid refinement where that lookup misses."""
 
 import numpy as np
 
@@ -46,56 +46,99 @@ def bilinear(index_1, index_2, values, x, y):
     return float(result) if result.ndim == 0 else result
 
 
-def refine(index, values_at, bound, most):
-    """The axis with a midpoint added wherever linear interpolation misses by more than bound, relative.
+def excess(interpolated, evaluated, share, floor):
+    """The interpolation error as a fraction of what the grid may miss by, a share of the value or the floor."""
+    error = np.abs(np.asarray(interpolated, dtype=float) - evaluated)
+    allowed = np.maximum(share * np.abs(evaluated), floor)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return np.where(error == 0, 0.0, error / allowed)
 
-    values_at takes a list of axis values and returns an array whose first axis runs over them; every
-    other entry (loads, arcs, edges) is judged, and the worst one decides. Raises if more than most
-    points would be needed.
+
+def _halfway(axis):
+    return [(low + high) / 2 for low, high in zip(axis[:-1], axis[1:])]
+
+
+def refine(index_1, index_2, values_at, share, floor, most):
+    """Both axes, with halfway values added until the bilinear lookup meets every judged point.
+
+    values_at(index_1 values, index_2 values) evaluates every pair of the two lists, and the last two axes
+    of its array run over them. Every leading entry (arc, edge, quantity) is judged, at the halfway point of
+    each interval along each axis at every value of the other axis and at the centre of each grid cell.
     """
-    index = _axis(index, "axis to refine")
-    if index.size < 2:
-        raise LibertyError("an axis needs two points before it can be refined")
-    if not bound > 0:
-        raise LibertyError(f"bound must be positive, got {bound}")
+    axes = [[float(value) for value in _axis(index, name)] for index, name in ((index_1, "index_1"), (index_2, "index_2"))]
+    if min(len(axis) for axis in axes) < 2:
+        raise LibertyError("each axis needs two points before the grid can be refined")
+    if not share > 0 or not floor >= 0:
+        raise LibertyError(f"share must be positive and floor not negative, got {share} and {floor}")
     if int(most) != most or most < 0:
         raise LibertyError(f"most must be a count, got {most}")
 
     known = {}
-    shape = []
+    leading = []
 
-    def evaluate(points):
-        result = np.asarray(values_at(list(points)), dtype=float)
-        if result.ndim == 0 or result.shape[0] != len(points):
-            raise LibertyError(f"values_at returned shape {result.shape} for {len(points)} points")
-        if shape and result.shape[1:] != shape[0]:
-            raise LibertyError(f"values_at changed its shape from {shape[0]} to {result.shape[1:]}")
-        shape[:] = [result.shape[1:]]
-        if not np.all(np.isfinite(result)):
-            bad = [points[row] for row in range(len(points)) if not np.all(np.isfinite(result[row]))]
+    def evaluate(rows, columns):
+        if not rows or not columns:
+            return
+        result = np.asarray(values_at(list(rows), list(columns)), dtype=float)
+        if result.ndim < 2 or result.shape[-2:] != (len(rows), len(columns)):
+            raise LibertyError(f"values_at returned shape {result.shape} for {len(rows)} by {len(columns)} points")
+        if leading and result.shape[:-2] != leading[0]:
+            raise LibertyError(f"values_at changed its shape from {leading[0]} to {result.shape[:-2]}")
+        leading[:] = [result.shape[:-2]]
+        finite = np.all(np.isfinite(result), axis=tuple(range(result.ndim - 2)))
+        if not np.all(finite):
+            bad = [(rows[row], columns[column]) for row, column in zip(*np.nonzero(~finite))]
             raise LibertyError(f"values_at returned a value that is not finite at {bad}")
-        for point, row in zip(points, result):
-            known[point] = row
+        for row, x in enumerate(rows):
+            for column, y in enumerate(columns):
+                known[x, y] = result[..., row, column]
 
-    axis = [float(value) for value in index]
-    pending = list(zip(axis[:-1], axis[1:]))
-    evaluate(axis + [(low + high) / 2 for low, high in pending])
+    def worst(interpolated, point):
+        return float(np.max(excess(interpolated, known[point], share, floor)))
+
+    run_at = [[], []]
     added = 0
-    while pending:
-        missed = []
-        for low, high in pending:
-            middle = (low + high) / 2
-            evaluated = known[middle]
-            interpolated = (known[low] + known[high]) / 2
-            if np.any(np.abs(interpolated - evaluated) > bound * np.abs(evaluated)):
-                missed.append((low, middle, high))
-        if added + len(missed) > most:
+    while True:
+        # every pair of grid and halfway values, of which only the new ones are run
+        wanted = [sorted(axis + _halfway(axis)) for axis in axes]
+        fresh = [[value for value in wanted[number] if value not in run_at[number]] for number in (0, 1)]
+        evaluate(fresh[0], wanted[1])
+        evaluate([value for value in wanted[0] if value not in fresh[0]], fresh[1])
+        run_at = wanted
+
+        # halfway along index_1, halfway along index_2, and cell centres
+        middles = [_halfway(axis) for axis in axes]
+        judged = ([(x, y, "along 1") for x in middles[0] for y in axes[1]]
+                  + [(x, y, "along 2") for x in axes[0] for y in middles[1]]
+                  + [(x, y, "centre") for x in middles[0] for y in middles[1]])
+        grid = np.stack([np.stack([known[x, y] for y in axes[1]], axis=-1) for x in axes[0]], axis=-2)
+        xs, ys = np.array([[x, y] for x, y, _ in judged]).T
+        interpolated = np.stack([bilinear(axes[0], axes[1], table, xs, ys)
+                                 for table in grid.reshape(-1, len(axes[0]), len(axes[1]))], axis=-1)
+        shares = {(x, y): worst(interpolated[number].reshape(leading[0]), (x, y))
+                  for number, (x, y, _) in enumerate(judged)}
+
+        additions = [{x for x, y, kind in judged if kind == "along 1" and shares[x, y] > 1},
+                     {y for x, y, kind in judged if kind == "along 2" and shares[x, y] > 1}]
+        for x, y, kind in judged:
+            if kind != "centre" or shares[x, y] <= 1 or x in additions[0] or y in additions[1]:
+                continue
+            # With either halfway value added, the lookup at the centre becomes the mean of the two
+            # halfway points on the new line, which are already evaluated. We add the one that leaves
+            # the smaller miss, and the next round judges the centre again on that line.
+            interval_1, interval_2 = middles[0].index(x), middles[1].index(y)
+            along_1 = worst((known[x, axes[1][interval_2]] + known[x, axes[1][interval_2 + 1]]) / 2, (x, y))
+            along_2 = worst((known[axes[0][interval_1], y] + known[axes[0][interval_1 + 1], y]) / 2, (x, y))
+            if along_1 <= along_2:
+                additions[0].add(x)
+            else:
+                additions[1].add(y)
+
+        if not any(additions):
+            return np.array(axes[0]), np.array(axes[1])
+        if added + len(additions[0]) + len(additions[1]) > most:
             raise LibertyError(
-                f"axis {axis} needs more than {most} added points to interpolate within {bound:g}; "
-                f"still missing in {[(low, high) for low, _, high in missed]}")
-        added += len(missed)
-        axis.extend(middle for _, middle, _ in missed)
-        pending = [pair for low, middle, high in missed for pair in ((low, middle), (middle, high))]
-        if pending:
-            evaluate([(low + high) / 2 for low, high in pending])
-    return np.array(sorted(axis))
+                f"the grid needs more than {most} added points to interpolate within {share:g} or {floor:g}; "
+                f"still missing at index_1 {sorted(additions[0])} and index_2 {sorted(additions[1])}")
+        added += len(additions[0]) + len(additions[1])
+        axes = [sorted(axis + sorted(addition)) for axis, addition in zip(axes, additions)]
