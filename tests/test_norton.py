@@ -245,6 +245,12 @@ def test_bilinear_surface_is_exact_off_grid(vgs, vds):
     assert current == pytest.approx(1e-5 * (1 + 2 * vgs), rel=1e-9)
     assert table.current(vgs, vds, nfin=3) == pytest.approx(3 * table.current(vgs, vds), rel=1e-15)
 
+    # at the source, gm + gds
+    at_drain, at_source, current = table.terminals(vgs, vds, nfin=3)
+    assert at_drain == pytest.approx(3e-5 * (3 + 5 * vgs), rel=1e-12)
+    assert at_source == pytest.approx(3e-5 * (3 + 5 * vgs + 2 + 5 * vds), rel=1e-12)
+    assert current == pytest.approx(3e-5 * (1 + 2 * vgs), rel=1e-9)
+
 
 def test_curved_surface_against_hand_calculation():
     table = NortonTable(made_up_table())
@@ -271,6 +277,7 @@ def test_made_up_origin_model():
     conductance, current = table.norton(0.4123, 0.2371)
     assert conductance == pytest.approx(table.current(0.4123, 0.2371) / 0.2371, rel=1e-12)
     assert current == 0.0
+    assert table.terminals(0.4123, 0.2371) == (conductance, conductance, 0.0)
     conductance, current = table.norton(0.4123, 0.0)
     assert conductance == pytest.approx(1e-5 * (3 + 5 * 0.4123), rel=1e-12)
     assert current == 0.0

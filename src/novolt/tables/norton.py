@@ -55,6 +55,7 @@ class DeviceTable:
                 raise TableError(f"the {name} table of {flavour} {polarity}mos is damaged")
         self.arrays = arrays
         self.conductance = np.gradient(arrays["ids"], SWEEP_STEP, axis=1)
+        self.transconductance = np.gradient(arrays["ids"], SWEEP_STEP, axis=0)
 
 
 class NortonTable:
@@ -66,11 +67,12 @@ class NortonTable:
         self.table, self.model = table, model
         self.flat = {name: table.arrays[name].ravel().tolist() for name in QUANTITIES}
         self.flat["g"] = table.conductance.ravel().tolist()
+        self.flat["gm"] = table.transconductance.ravel().tolist()
         self.points = table.points
         self.memory = {}
 
     def _interpolate(self, vgs, vds):
-        """(ids, small-signal G, qg, qd, qs) per fin, bilinear on the 5 mV grid."""
+        """(ids, gds, gm, qg, qd, qs) per fin, bilinear on the 5 mV grid."""
         where = (round(vgs * 1e7), round(vds * 1e7))
         found = self.memory.get(where)
         if found is not None:
@@ -91,7 +93,7 @@ class NortonTable:
             w = 0.0
         at = i * self.points + j
         values = []
-        for name in ("ids", "g", "qg", "qd", "qs"):
+        for name in ("ids", "g", "gm", "qg", "qd", "qs"):
             data = self.flat[name]
             if u == 0.0 and w == 0.0:
                 values.append(data[at])
@@ -110,15 +112,22 @@ class NortonTable:
 
     def norton(self, vgs, vds, nfin=1):
         """(G, I) of the drain-source port, so that the drain current is G * Vds + I."""
-        ids, slope = self._interpolate(vgs, vds)[:2]
+        return self.terminals(vgs, vds, nfin)[::2]
+
+    def terminals(self, vgs, vds, nfin=1):
+        """(G at the drain, G at the source, I), with I the Norton current of the drain-source port.
+
+        In the small-signal model a source terminal moves Vgs and Vds together, so its conductance is
+        gm + gds. The line through the origin has the one chord Id / Vds at both terminals.
+        """
+        ids, slope, transconductance = self._interpolate(vgs, vds)[:3]
         if self.model == "small-signal":
-            return nfin * slope, nfin * (ids - slope * vds)
-        if abs(vds) < 1e-9:
-            return nfin * slope, 0.0
-        return nfin * ids / vds, 0.0
+            return nfin * slope, nfin * (slope + transconductance), nfin * (ids - slope * vds)
+        chord = slope if abs(vds) < 1e-9 else ids / vds
+        return nfin * chord, nfin * chord, 0.0
 
     def charges(self, vgs, vds, nfin=1):
-        _, _, qg, qd, qs = self._interpolate(vgs, vds)
+        _, _, _, qg, qd, qs = self._interpolate(vgs, vds)
         return nfin * qg, nfin * qd, nfin * qs
 
 
