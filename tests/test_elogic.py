@@ -9,10 +9,15 @@ import pytest
 from novolt import characterise
 from novolt.correlate import unseen
 from novolt.elogic.arc import CellTimer
-from novolt.elogic.engine import Device, ELogicError, Engine, Stage
+from novolt.elogic.engine import RULES, Device, ELogicError, Engine, Stage
 from novolt.elogic.waveform import Waveform, WaveformError
+from novolt.kit import DEVICE_MODELS
 from novolt.spice import direct
+from novolt.spice.session import header
+from novolt.tables.norton import NortonTable
 from novolt.tables.states import uniform
+
+RULE = characterise.RULE
 
 
 @pytest.fixture(scope="module")
@@ -54,11 +59,12 @@ def test_ramp_thresholds():
 
 # one step by hand
 
-def test_first_step_matches_hand_calculation(context):
+@pytest.mark.parametrize("rule", RULES)
+def test_first_step_matches_hand_calculation(context, rule):
     tables = context.norton("R")
     farads = 100e-15
     stage = Stage(["n"], ["VDD", "VSS"], [Device("n", "VDD", "VSS", tables["n"], 3)], {"n": farads}, {})
-    engine = Engine(stage, uniform(0.01))
+    engine = Engine(stage, uniform(0.01), rule=rule)
     result = engine.simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.5})
     first_time = result.waveform("n").times[1]
 
@@ -71,12 +77,164 @@ def test_first_step_matches_hand_calculation(context):
     assert result.waveform("n").volts[1] == pytest.approx(0.495)
 
 
+def pull_down(tables, farads):
+    """Charge of a node pulled down by a 3-fin R nmos, as a function of the node and gate volts."""
+    return lambda volts, gate: farads * volts + 3 * tables["n"].charges(gate, volts)[1]
+
+
+def step_by_rule(rule, capacitance, position, edge, flow, conductance, state):
+    """Time from position to edge in the band of state, with the Norton pair of that state."""
+    present = flow - conductance * (position - state)
+    if rule == "first-order":
+        return capacitance * (edge - position) / present
+    resting = state + flow / conductance
+    return capacitance / conductance * math.log((resting - position) / (resting - edge))
+
+
+def test_near_rail_step_by_rule(context):
+    tables = context.norton("R")
+    farads = 100e-15
+    stage = Stage(["n"], ["VDD", "VSS"], [Device("n", "VDD", "VSS", tables["n"], 3)], {"n": farads}, {})
+    found = {rule: Engine(stage, uniform(0.01), rule=rule).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.02})
+             for rule in RULES}
+
+    # By hand: the Norton pair of three fins at Vgs 0.7 V, Vds 0.02 V, and the charge over the band 15 to 25 mV.
+    charge = pull_down(tables, farads)
+    band = (charge(0.025, 0.7) - charge(0.015, 0.7)) / 0.01
+    conductance, current = tables["n"].norton(0.7, 0.02, 3)
+    flow = -(conductance * 0.02 + current)
+    by_hand = {rule: step_by_rule(rule, band, 0.02, 0.015, flow, conductance, 0.02) for rule in RULES}
+    assert by_hand["first-order"] * 1e12 == pytest.approx(49.09, abs=0.01)
+    assert by_hand["exponential"] * 1e12 == pytest.approx(56.38, abs=0.01)
+    for rule in RULES:
+        assert found[rule].waveform("n").times[1] == pytest.approx(by_hand[rule], rel=1e-4), rule
+        assert found[rule].waveform("n").volts[1] == pytest.approx(0.015)
+
+
+def test_fanout_adjustment_keeps_charge_by_rule(context):
+    # The gate steps from 0.71 to 0.70 V at 1 ps, which starts the run, and to 0.69 V at 20 ps, while the node
+    # is still on its way from 20 mV to the band edge at 15 mV.
+    tables = context.norton("R")
+    farads = 100e-15
+    stage = Stage(["n"], ["VSS", "G"], [Device("n", "G", "VSS", tables["n"], 3)], {"n": farads}, {})
+    gate = Waveform([0.0, 2e-12, 10e-12, 30e-12], [0.71, 0.70, 0.70, 0.69])
+    charge = pull_down(tables, farads)
+
+    def by_hand(before, after):
+        # from 1 ps to 20 ps with the gate at 0.70 V, the charge delivered by the rule before
+        band = (charge(0.025, 0.70) - charge(0.015, 0.70)) / 0.01
+        position = 0.015 + (charge(0.02, 0.71) - charge(0.015, 0.70)) / band
+        conductance, current = tables["n"].norton(0.70, 0.02, 3)
+        flow = -(conductance * 0.02 + current)
+        if before == "first-order":
+            position += (flow - conductance * (position - 0.02)) * 19e-12 / band
+        else:
+            resting = 0.02 + flow / conductance
+            position = resting + (position - resting) * math.exp(-conductance * 19e-12 / band)
+        delivered = charge(0.015, 0.70) + band * (position - 0.015)
+
+        # from 20 ps with the gate at 0.69 V, the charge kept
+        band = (charge(0.025, 0.69) - charge(0.015, 0.69)) / 0.01
+        position = 0.015 + (delivered - charge(0.015, 0.69)) / band
+        conductance, current = tables["n"].norton(0.69, 0.02, 3)
+        flow = -(conductance * 0.02 + current)
+        return 20e-12 + step_by_rule(after, band, position, 0.015, flow, conductance, 0.02)
+
+    for rule, other in (RULES, RULES[::-1]):
+        result = Engine(stage, uniform(0.01), rule=rule).simulate({"G": gate}, {"VSS": 0.0}, {"n": 0.02})
+        found = float(result.waveform("n").times[1])
+        print(f"{rule}: {found * 1e12:.4f} ps, by hand {by_hand(rule, rule) * 1e12:.4f} ps, "
+              f"{by_hand(other, rule) * 1e12:.4f} ps with the charge of the other rule")
+        assert found == pytest.approx(by_hand(rule, rule), rel=1e-4)
+        assert abs(found / by_hand(other, rule) - 1) > 1e-2
+
+
+def test_unknown_rule_raises(context):
+    tables = context.norton("R")
+    stage = Stage(["n"], ["VDD", "VSS"], [Device("n", "VDD", "VSS", tables["n"], 3)], {"n": 1e-15}, {})
+    with pytest.raises(ELogicError, match="step rule"):
+        Engine(stage, uniform(0.01), rule="second-order")
+    with pytest.raises(TypeError):
+        Engine(stage, uniform(0.01))
+
+
+# G_N against the slope of the node current
+
+def single_device(tables, polarity, terminals, nfin, model="small-signal"):
+    """A stage whose one free node Y sits on one device, with the other terminals held."""
+    table = tables[polarity] if model == "small-signal" else NortonTable(tables[polarity].table, model)
+    drain, gate, source = terminals
+    held = sorted({drain, gate, source} - {"Y"})
+    return Engine(Stage(["Y"], held, [Device(drain, gate, source, table, nfin)], {}, {}), uniform(0.01), rule=RULE)
+
+
+# Y as the netlist source of AOI21xp5 M2 with B high, as the drain of a pull-down, and as the source of a pmos
+NODE_CASES = {
+    "nmos source": ("n", ("VSS", "B", "Y"), 2, {"Y": 0.5, "VSS": 0.0, "B": 0.7}),
+    "nmos drain": ("n", ("Y", "A", "VSS"), 3, {"Y": 0.3, "VSS": 0.0, "A": 0.7}),
+    "pmos source": ("p", ("VDD", "B", "Y"), 3, {"Y": 0.2, "VDD": 0.7, "B": 0.0}),
+}
+
+
+def slope_of_current(engine, volts, step=0.001):
+    """Minus the slope of the table current into Y against its own volts, every other node held."""
+    above, below = list(volts), list(volts)
+    above[0] += step
+    below[0] -= step
+    return -(engine.kirchhoff(0, above) - engine.kirchhoff(0, below)) / (2 * step)
+
+
+@pytest.mark.parametrize("case", NODE_CASES)
+def test_conductance_against_slope_of_table_current(context, case):
+    polarity, terminals, nfin, where = NODE_CASES[case]
+    engine = single_device(context.norton("R"), polarity, terminals, nfin)
+    volts = [where[name] for name in engine.names]
+    conductance, current = engine.norton(0, volts)
+    slope = slope_of_current(engine, volts)
+    print(f"{case}: G_N {conductance * 1e6:.3f} uS, slope of the table current {slope * 1e6:.3f} uS")
+    assert conductance == pytest.approx(slope, rel=1e-3)
+    assert current - volts[0] * conductance == pytest.approx(engine.kirchhoff(0, volts), rel=1e-9)
+
+
+def test_source_conductance_against_ngspice(context):
+    polarity, terminals, nfin, where = NODE_CASES["nmos source"]
+    engine = single_device(context.norton("R"), polarity, terminals, nfin)
+    conductance = engine.norton(0, [where[name] for name in engine.names])[0]
+    deck = header(context.kit) + (
+        f"vy y 0 0.5\nvb b 0 0.7\nn1 0 b y 0 nmos_{DEVICE_MODELS['R']} l=2e-08 nfin={nfin}\n")
+    # the current that the device drives into y is the current that vy sinks
+    into = [float(context.session.run(deck, [f"alter vy {volts}", "op"], ["i(vy)"])["i(vy)"][0])
+            for volts in (0.4975, 0.5025)]
+    slope = -(into[1] - into[0]) / 0.005
+    print(f"G_N {conductance * 1e6:.3f} uS, ngspice {slope * 1e6:.3f} uS")
+    assert conductance == pytest.approx(slope, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["nmos source", "nmos drain"])
+def test_models_differ_at_saturated_point(context, case):
+    polarity, terminals, nfin, where = NODE_CASES[case]
+    where = {**where, "Y": 0.5}
+    tables = context.norton("R")
+    small_signal = single_device(tables, polarity, terminals, nfin)
+    origin = single_device(tables, polarity, terminals, nfin, "origin")
+    volts = [where[name] for name in origin.names]
+    drain, gate, source = (volts[origin.index[name]] for name in terminals)
+    chord = tables[polarity].current(gate - source, drain - source, nfin) / (drain - source)
+    found = {name: engine.norton(0, volts) for name, engine in (("small-signal", small_signal), ("origin", origin))}
+    print(f"{case}: G_N {found['small-signal'][0] * 1e6:.3f} uS small-signal, {found['origin'][0] * 1e6:.3f} uS origin")
+    assert found["origin"][0] == pytest.approx(chord, rel=1e-12)
+    assert found["small-signal"][0] == pytest.approx(slope_of_current(small_signal, volts), rel=1e-3)
+    assert found["origin"][0] > 2 * found["small-signal"][0]
+    for conductance, current in found.values():
+        assert current - 0.5 * conductance == pytest.approx(small_signal.kirchhoff(0, volts), rel=1e-6)
+
+
 def test_stall_is_a_value_not_an_error(context):
     # A pull-up and a pull-down that are both on hold the node between the rails, where it stops for good.
     tables = context.norton("R")
     devices = [Device("n", "VSS", "VDD", tables["p"], 3), Device("n", "VDD", "VSS", tables["n"], 3)]
     stage = Stage(["n"], ["VDD", "VSS"], devices, {"n": 1e-15}, {})
-    result = Engine(stage, uniform(0.01)).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.0})
+    result = Engine(stage, uniform(0.01), rule=RULE).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.0})
     assert 0.1 < result.final["n"] < 0.6
     assert result.waveform("n").last_crossing(0.63, True) == math.inf
 
@@ -86,7 +244,7 @@ def test_stall_is_a_value_not_an_error(context):
 def test_leakage_held_node_stays_below_vdd(context):
     tables = context.norton("R")
     stage = Stage(["n"], ["VDD", "VSS", "G"], [Device("VDD", "G", "n", tables["n"], 3)], {"n": 1e-15}, {})
-    result = Engine(stage, uniform(0.01)).simulate({}, {"VDD": 0.7, "VSS": 0.0, "G": 0.4}, {"n": 0.0})
+    result = Engine(stage, uniform(0.01), rule=RULE).simulate({}, {"VDD": 0.7, "VSS": 0.0, "G": 0.4}, {"n": 0.0})
     assert result.final["n"] <= 0.7
 
 
@@ -94,14 +252,31 @@ def test_missing_initial_voltage_raises(context):
     tables = context.norton("R")
     stage = Stage(["n"], ["VDD", "VSS"], [Device("n", "VDD", "VSS", tables["n"], 3)], {"n": 1e-15}, {})
     with pytest.raises(ELogicError):
-        Engine(stage, uniform(0.01)).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {})
+        Engine(stage, uniform(0.01), rule=RULE).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {})
 
 
 def test_event_count_limit_raises(context):
     tables = context.norton("R")
     stage = Stage(["n"], ["VDD", "VSS"], [Device("n", "VDD", "VSS", tables["n"], 3)], {"n": 1e-15}, {})
     with pytest.raises(ELogicError, match="events"):
-        Engine(stage, uniform(0.01)).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.7}, most_events=5)
+        Engine(stage, uniform(0.01), rule=RULE).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.7}, most_events=5)
+
+
+# The first-order rule on a stack node and the output, which used to trade steps past 200000 events
+
+@pytest.mark.parametrize("kind, related, side", [("NAND2xp5", "A", {"B": 1}), ("AOI21xp5", "A2", {"A1": 1, "B": 0})])
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("slew, load", [(20.0, 2.88), (320.0, 0.72)])
+def test_first_order_settles_on_stacks(context, kind, related, side, rising, slew, load):
+    circuit = context.timer(kind, "R").circuit
+    timer = CellTimer(circuit, context.norton("R"), uniform(0.01), context.kit.header("R"), rule="first-order")
+    found = timer.arc(related, "Y", rising, slew, load, side)
+    edge = found["edge"]
+    print(f"{kind} {related} {'rise' if rising else 'fall'}: cell_{edge} {found[f'cell_{edge}']:.2f} ps, "
+          f"{edge}_transition {found[f'{edge}_transition']:.2f} ps, {found['events']} events")
+    assert math.isfinite(found[f"cell_{edge}"]) and math.isfinite(found[f"{edge}_transition"])
+    assert found["output_end"] == pytest.approx(0.0 if rising else 0.7, abs=0.0101)
+    assert found["events"] < 2000
 
 
 # R1: the slow input at 10 mV and 5 mV states against ngspice
@@ -109,7 +284,8 @@ def test_event_count_limit_raises(context):
 @pytest.mark.parametrize("step", [0.01, 0.005])
 @pytest.mark.parametrize("rising", [True, False])
 def test_slow_input_against_ngspice(context, step, rising):
-    timer = CellTimer(context.timer("INVx1", "R").circuit, context.norton("R"), uniform(step), context.kit.header("R"))
+    timer = CellTimer(context.timer("INVx1", "R").circuit, context.norton("R"), uniform(step), context.kit.header("R"),
+                      rule=RULE)
     mine = timer.arc("A", "Y", rising, 320.0, 0.72, {})
     theirs = direct.arc_point(context.session, "INVx1_ASAP7_75t_R", "A", "Y", rising, 320.0, 0.72, {},
                               context.build / "kit" / "cells", context.cache)

@@ -30,6 +30,7 @@ KIT_SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 KIT_LOADS = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
 ALWAYS_SLEWS = (120.0, 240.0)
 STEP = 0.01
+RULE = "exponential"
 CORNER, VDD, TEMPERATURE = "tt", 0.7, 25.0
 # The grid may miss by 2%, or 0.8 ps where that is more, which is its share of the sign-off's 5% or 2 ps.
 GRID_SHARE, GRID_FLOOR_PS = 0.02, 0.8
@@ -47,12 +48,12 @@ def cell_name(kind, flavour):
 class Context:
     """What one worker keeps between cells: its ngspice session, the cache and the tables."""
 
-    def __init__(self, build, model_name="small-signal", step=STEP):
+    def __init__(self, build, model_name="small-signal", step=STEP, rule=RULE):
         self.build = Path(build)
         self.kit = Kit()
         self.session = Session(self.build / "run" / f"worker{os.getpid()}", self.kit)
         self.cache = Cache(self.build / "cache")
-        self.model_name, self.step = model_name, step
+        self.model_name, self.step, self.rule = model_name, step, rule
         self.tables = {}
 
     def norton(self, flavour):
@@ -77,7 +78,8 @@ class Context:
 
     def timer(self, kind, flavour):
         circuit = read_cell(self.kit.netlist(flavour), cell_name(kind, flavour))
-        return CellTimer(circuit, self.norton(flavour), uniform(self.step, VDD), self.kit.header(flavour), VDD, self.vinv(flavour))
+        return CellTimer(circuit, self.norton(flavour), uniform(self.step, VDD), self.kit.header(flavour), VDD, self.vinv(flavour),
+                         rule=self.rule)
 
 
 class Evaluator:

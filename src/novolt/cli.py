@@ -7,6 +7,7 @@ import sys
 import time
 from pathlib import Path
 
+from novolt.elogic.engine import RULES
 from novolt.kit import FLAVOURS
 
 
@@ -43,7 +44,8 @@ def arc(arguments):
     kind, _, flavour = arguments.cell.partition("_ASAP7_75t_")
     if flavour not in FLAVOURS:
         raise SystemExit(f"novolt: {arguments.cell} is no ASAP7 cell of flavour {', '.join(FLAVOURS)}")
-    context = Context("build", step=arguments.step / 1e3)
+    options = {"rule": arguments.rule} if arguments.rule else {}
+    context = Context("build", step=arguments.step / 1e3, **options)
     timer = context.timer(kind, flavour)
     evaluator = Evaluator(timer)
     wanted = [found for found in evaluator.arcs if (found.related, found.pin) == (arguments.related, arguments.pin)]
@@ -66,7 +68,7 @@ def arc(arguments):
     print(json.dumps({
         "cell": arguments.cell, "related_pin": arguments.related, "pin": arguments.pin,
         "input_edge": arguments.edge, "when": logic.when(state) or None, "slew_ps": arguments.slew, "load_ff": arguments.load,
-        "states_mv": arguments.step, f"cell_{edge}": round(result[f"cell_{edge}"], 4),
+        "states_mv": arguments.step, "rule": timer.engine.rule, f"cell_{edge}": round(result[f"cell_{edge}"], 4),
         f"{edge}_transition": round(result[f"{edge}_transition"], 4), "vinv_delay": round(result["vinv_delay"], 4),
         "vinv": round(timer.vinv, 6), "vdd": VDD,
     }))
@@ -103,6 +105,7 @@ def main(argv=None):
     step.add_argument("--load", type=float, required=True, help="fF")
     step.add_argument("--when")
     step.add_argument("--step", type=float, default=10.0, help="state step in mV")
+    step.add_argument("--rule", choices=RULES, help="ELogic-1 step rule, by default the library's")
     step.set_defaults(function=arc)
 
     step = commands.add_parser("bench", help="ELogic against ngspice on a fixed list of arc points")

@@ -31,10 +31,10 @@ def cell_stage(circuit, tables):
 
 
 class CellTimer:
-    def __init__(self, circuit, tables, states, header, vdd=0.7, vinv=None, most_events=None):
+    def __init__(self, circuit, tables, states, header, vdd=0.7, vinv=None, most_events=None, *, rule):
         self.circuit, self.vdd, self.vinv = circuit, vdd, vinv
         self.stage = cell_stage(circuit, tables)
-        self.engine = Engine(self.stage, states, vdd)
+        self.engine = Engine(self.stage, states, vdd, rule=rule)
         self.header = header
         self.most_events = most_events
         self.supplies = {circuit.vdd: vdd, circuit.vss: 0.0}

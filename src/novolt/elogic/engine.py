@@ -13,6 +13,7 @@ MOST_EVENTS = 200_000
 EQUILIBRIUM_TOLERANCE = 1e-6
 HYSTERESIS = 0.01
 BOUNCES = 6
+RULES = ("first-order", "exponential")
 
 
 class ELogicError(Exception):
@@ -50,10 +51,15 @@ class Result:
 
 
 class Engine:
-    """ELogic-1 on one stage. The mixed scheme with ELogic-2 is not built yet."""
+    """ELogic-1 on one stage, with the paper's first-order step or the exact relaxation of the band's RC network.
 
-    def __init__(self, stage, states, vdd=0.7):
-        self.stage, self.vdd = stage, vdd
+    The mixed scheme with ELogic-2 is not built yet.
+    """
+
+    def __init__(self, stage, states, vdd=0.7, *, rule):
+        if rule not in RULES:
+            raise ELogicError(f"step rule {rule!r} is none of {', '.join(RULES)}")
+        self.stage, self.vdd, self.rule = stage, vdd, rule
         self.states = state_sets.checked(states, vdd)
         self.state_list = self.states.tolist()
         self.middles = ((self.states[1:] + self.states[:-1]) / 2).tolist()
@@ -101,13 +107,34 @@ class Engine:
         for number, is_drain in self.channel[node]:
             drain, gate, source, table, nfin = devices[number]
             vs = volts[source]
-            g, i = table.norton(volts[gate] - vs, volts[drain] - vs, nfin)
-            conductance += g
+            vds = volts[drain] - vs
+            at_drain, at_source, i = table.terminals(volts[gate] - vs, vds, nfin)
             if is_drain:
-                current += g * vs - i
+                conductance += at_drain
+                current += at_drain * vs - i
             else:
-                current += g * volts[drain] + i
+                conductance += at_source
+                current += at_drain * vds + i + at_source * vs
         return conductance, current
+
+    def node_current(self, node, volts):
+        """(G_N, I_N - V_N G_N): the node's conductance and the current into it at its state.
+
+        Both step rules and the decision whether a node moves take the current from here.
+        """
+        conductance, current = self.norton(node, volts)
+        return conductance, current - volts[node] * conductance
+
+    def kirchhoff(self, node, volts):
+        """The current that the devices drive into a node, summed from the table currents."""
+        total = 0.0
+        devices = self.devices
+        for number, is_drain in self.channel[node]:
+            drain, gate, source, table, nfin = devices[number]
+            vs = volts[source]
+            ids = table.current(volts[gate] - vs, volts[drain] - vs, nfin)
+            total += -ids if is_drain else ids
+        return total
 
     def charge(self, node, volts, level, grounded):
         """The node's charge with it at level and every other node at its present state."""
@@ -140,8 +167,7 @@ class Engine:
         def residual(values):
             for node in range(free):
                 volts[node] = float(values[node])
-            return np.array([current - volts[node] * conductance
-                             for node in range(free) for conductance, current in [self.norton(node, volts)]])
+            return np.array([self.kirchhoff(node, volts) for node in range(free)])
 
         values = np.clip(np.array(guess, dtype=float), low, high)
         found = residual(values)
@@ -169,6 +195,7 @@ class Engine:
         """Run from the initial node volts until every node rests. inputs are Waveforms, supplies fixed volts."""
         loads = loads or {}
         names, free, states, middles = self.names, self.free, self.state_list, self.middles
+        exponential = self.rule == "exponential"
         grounded = [self.stage.grounded.get(name, 0.0) + loads.get(name, 0.0) for name in names[:free]]
         volts = [0.0] * len(names)
         level = [0] * len(names)
@@ -205,8 +232,7 @@ class Engine:
             nonlocal sequence
             version[node] += 1
             here = level[node]
-            conductance, norton_current = self.norton(node, volts)
-            flow = norton_current - volts[node] * conductance
+            conductance, flow = self.node_current(node, volts)
             upper = self.charge(node, volts, middles[here], grounded[node]) if here + 1 < len(states) else math.inf
             lower = self.charge(node, volts, middles[here - 1], grounded[node]) if here > 0 else -math.inf
             if math.isfinite(upper) and math.isfinite(lower):
@@ -240,16 +266,21 @@ class Engine:
             elif position < bottom and not (held and moved == 1):
                 target, delay = here - 1, 0.0
             else:
-                # The node charges through its Norton pair, an RC network, whose equilibrium is where it heads.
+                # The node charges through its Norton pair, an RC network, whose equilibrium decides whether it
+                # moves under either rule.
                 present = flow - conductance * (position - volts[node])
                 if conductance > 0:
                     resting = volts[node] + flow / conductance
                     if resting > top + EQUILIBRIUM_TOLERANCE and present > 0:
-                        target, delay = here + 1, capacitance / conductance * math.log((resting - position) / (resting - top))
+                        target, edge = here + 1, top
                     elif resting < bottom - EQUILIBRIUM_TOLERANCE and present < 0:
-                        target, delay = here - 1, capacitance / conductance * math.log((position - resting) / (bottom - resting))
+                        target, edge = here - 1, bottom
                     else:
                         return
+                    if exponential:
+                        delay = capacitance / conductance * math.log((resting - position) / (resting - edge))
+                    else:
+                        delay = capacitance * (edge - position) / present
                 elif present > 0 and math.isfinite(top):
                     target, delay = here + 1, capacitance * (top - position) / present
                 elif present < 0 and math.isfinite(bottom):
@@ -267,9 +298,15 @@ class Engine:
                     continue
                 capacitance, anchor_charge, anchor_volts, flow, conductance, at_state = motion[node]
                 position = anchor_volts + (charge[node] - anchor_charge) / capacitance
-                if conductance > 0:
+                if conductance > 0 and exponential:
                     resting = at_state + flow / conductance
                     position = resting + (position - resting) * math.exp(-conductance * elapsed / capacitance)
+                elif conductance > 0:
+                    # The first-order charge keeps the current it had when the node was last examined, and stops
+                    # at the equilibrium. A node that rests inside its band would otherwise drift through it.
+                    resting = at_state + flow / conductance
+                    moved = position + (flow - conductance * (position - at_state)) * elapsed / capacitance
+                    position = min(moved, resting) if resting >= position else max(moved, resting)
                 else:
                     position += (flow - conductance * (position - at_state)) * elapsed / capacitance
                 charge[node] = anchor_charge + capacitance * (position - anchor_volts)
