@@ -8,17 +8,46 @@ Every node that is no supply and no input is free. A free node holds one voltage
 
 Each node keeps the charge that its devices have delivered. Its charge as a function of its own voltage, with every other node held at its state, is the sum of the device terminal charges from the tables, its grounded capacitance and its coupling capacitors. A step of a neighbour moves that function, which is how coupling from a fast input pushes the output past the rail before it turns. The charge between the two band edges, divided by the band's width, is C_N.
 
+## The Norton pair of a node
+
+With every other node held at its state, the devices on node N add up to a conductance G_N and a current I_N, and I_N - V_N G_N is the current into N at its state. The tables offer the paper's two device models, and both keep that current equal to the table current. They differ in G_N.
+
+| Model | A device adds to G_N, node at its drain | node at its source | I of the device |
+|---|---|---|---|
+| small-signal | gds | gm + gds | Id - gds Vds |
+| line through origin | Id / Vds | Id / Vds | 0 |
+
+In the small-signal model G_N is minus the slope of the current into N against V_N. Where N is the netlist source of a device, moving N moves Vgs and Vds together, so the device adds both partial derivatives of its table current. Both come from the 5 mV tables. The Vds slope alone puts the equilibrium of such a node in the wrong place. The output of AOI21xp5_ASAP7_75t_R sits on the source of M2 (drain VSS, gate B), and with Y at 0.5 V and B high the Vds slope is 216.0 uS, while the current into Y changes by 21.6 uS per volt. With M2 alone on Y, the Vds slope put the equilibrium of Y at 0.183 V. INVx1 has no free node on a device source, and its library did not change when we made this repair.
+
+The line-through-origin model takes the chord Id / Vds, with the slope at Vds = 0 where Vds is 0, whichever terminal the node is. It gives a far larger G_N than the small-signal model where a device is saturated (137 uS against 21.6 uS for the M2 case above), so the two models stay different. The characteriser uses the small-signal model.
+
 ## A step
 
-The devices on the node give the Norton pair G_N and I_N with every other node at its state, and the node's current at its state is I_N - V_N G_N. The paper takes the time to the next state as C_N dV over that current, a first-order step. We solve the same RC network of its Figure 3 exactly inside the band instead: the node relaxes towards I_N / G_N with time constant C_N / G_N, and the time to the band edge is the logarithm of the two distances to that equilibrium. A node whose equilibrium lies inside its band relaxes towards it and makes no event. When a neighbour steps first, the charge already delivered is kept and the time is computed again (fanout adjustment), and every node next to a step is examined again (activation of latent nodes).
+Two step rules are built, and a node chooses between them by the same test. A node moves only when its current points towards the next state and its equilibrium V_N + (I_N - V_N G_N) / G_N lies beyond the band edge. A node whose equilibrium lies inside its band makes no event.
+
+| Rule | Time from the node's present voltage V to the band edge E |
+|---|---|
+| `first-order` | C_N (E - V) / (I_N - V G_N), the paper's step with the current at V held through the step |
+| `exponential` | (C_N / G_N) ln of the ratio of the distances from V and from E to the equilibrium, the exact relaxation of the RC network of the paper's Figure 3 |
+
+The two rules agree where the equilibrium lies far beyond the edge and part near a rail. A 3-fin R nmos pulling 100 fF down from 0.02 V reaches the 15 mV edge after 49.09 ps under the first-order rule and 56.38 ps under the exponential one. At 0.5 V the same step differs by 0.08%.
+
+The library uses the exponential rule, which `novolt.characterise.RULE` names, and `novolt arc --rule first-order` times one arc with the paper's step. Which rule the library should use is measured on the unseen points and the state-step curve in the next issue. On the unseen points of `novolt correlate` with 10 mV states we measured these worst shares of the 5% or 2 ps bound.
+
+| Cell | exponential | first-order |
+|---|---|---|
+| INVx1 R, L, SL | 0.14, 0.16, 0.31 | 0.45, 0.48, 0.49 |
+| AOI21xp5 R, L, SL | 0.94, 1.60, 1.20 | 2.55, 2.79, 2.56 |
+
+When a neighbour steps first, the charge already delivered is kept and the time is computed again from the new Norton pair (fanout adjustment), and every node next to a step is examined again (activation of latent nodes). The delivered charge follows the rule in force. Under the exponential rule the node relaxes towards its equilibrium. Under the first-order rule it keeps the current it had when it was last examined and stops at its equilibrium. Without that stop a node that rests inside its band drifts through its equilibrium, and NAND2xp5 A to Y and AOI21xp5 A2 to Y then ran past 200000 events at every point we tried.
 
 ## Two guards that the paper does not need
 
-A stack node and the output of AOI21xp5 can each sit on a band edge and push the other across it, so that the pair trades steps forever without time passing. A step back over the edge a node has just crossed therefore needs 1% of a band more, and it never happens at the instant of the crossing. A node that steps back and forth six times with nothing else moving rests until an input or a neighbour makes real progress. Neither guard moves a delay of INVx1 by more than the printed digits of the unseen-point report.
+A stack node and the output of AOI21xp5 can each sit on a band edge and push the other across it, so that the pair trades steps forever without time passing. A step back over the edge a node has just crossed therefore needs 1% of a band more, and it never happens at the instant of the crossing. A node that steps back and forth six times with nothing else moving rests until an input or a neighbour makes real progress. Both guards apply under both step rules. Under the exponential rule neither moves a delay of INVx1 by more than the printed digits of the unseen-point report.
 
 ## Start and end
 
-The run starts from the DC operating point of the cell with the inputs at their first levels. ELogic settles the nodes from half VDD, and a damped Newton solve on the same tables finishes the job. The run ends when no event is left, and a limit on the count of events turns a run that never settles into an error. A node that cannot reach its next state is a stall: the run ends normally, and a threshold it never crossed gives an infinite delay, which the characteriser refuses to write into a table.
+The run starts from the DC operating point of the cell with the inputs at their first levels. ELogic settles the nodes from half VDD, and a damped Newton solve on the table currents finishes the job. The run ends when no event is left, and a limit on the count of events turns a run that never settles into an error. A node that cannot reach its next state is a stall: the run ends normally, and a threshold it never crossed gives an infinite delay, which the characteriser refuses to write into a table.
 
 ## What is not built
 
