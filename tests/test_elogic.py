@@ -262,7 +262,8 @@ def test_event_count_limit_raises(context):
         Engine(stage, uniform(0.01), rule=RULE).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.7}, most_events=5)
 
 
-# The first-order rule on a stack node and the output, which used to trade steps past 200000 events
+# The first-order rule on a stack node and the output. Without the stop at the equilibrium these runs passed
+# 200000 events.
 
 @pytest.mark.parametrize("kind, related, side", [("NAND2xp5", "A", {"B": 1}), ("AOI21xp5", "A2", {"A1": 1, "B": 0})])
 @pytest.mark.parametrize("rising", [True, False])
@@ -338,6 +339,22 @@ def test_arc_command_prints_liberty_names():
     found = json.loads(done.stdout)
     assert set(found) >= {"cell_fall", "fall_transition", "vinv_delay"}
     assert 15 < found["cell_fall"] < 22
+
+
+def test_arc_command_takes_a_rule():
+    command = [sys.executable, "-m", "novolt.cli", "arc", "INVx1_ASAP7_75t_R", "A", "Y", "--edge", "rise",
+               "--slew", "20", "--load", "2.88"]
+    found = {}
+    for rule in (None, *RULES):
+        done = subprocess.run(command + (["--rule", rule] if rule else []), capture_output=True, text=True, check=True)
+        found[rule] = json.loads(done.stdout)
+    assert found[None]["rule"] == RULE
+    assert found[None]["cell_fall"] == found[RULE]["cell_fall"]
+    assert found["first-order"]["rule"] == "first-order"
+    assert found["first-order"]["cell_fall"] != found["exponential"]["cell_fall"]
+    done = subprocess.run(command + ["--rule", "second-order"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "invalid choice" in done.stderr
 
 
 def test_arc_command_refuses_unknown_arc():
