@@ -8,10 +8,10 @@ import sys
 import time
 from pathlib import Path
 
-from novolt.characterise import LIBRARY, VDD, BuildError, Context, Evaluator
+from novolt.characterise import LIBRARY, RULE, VDD, BuildError, Context, Evaluator
 from novolt.characterise import build as build_library
 from novolt.correlate import bench as speed, unseen
-from novolt.elogic.engine import ELogicError
+from novolt.elogic.engine import RULES, ELogicError
 from novolt.elogic.waveform import WaveformError
 from novolt.kit import FLAVOURS, KitError
 from novolt.liberty.model import LibertyError
@@ -86,7 +86,7 @@ def arc(arguments):
     kind, _, flavour = arguments.cell.partition("_ASAP7_75t_")
     if flavour not in FLAVOURS:
         raise SystemExit(f"novolt: {arguments.cell} is no ASAP7 cell of flavour {', '.join(FLAVOURS)}")
-    context = Context("build", step=step / 1e3)
+    context = Context("build", step=step / 1e3, rule=arguments.rule)
     timer = context.timer(kind, flavour)
     evaluator = Evaluator(timer)
     wanted = [found for found in evaluator.arcs if (found.related, found.pin) == (arguments.related, arguments.pin)]
@@ -108,7 +108,7 @@ def arc(arguments):
     print(json.dumps({
         "cell": arguments.cell, "related_pin": arguments.related, "pin": arguments.pin,
         "input_edge": arguments.edge, "when": logic.when(state) or None, "slew_ps": slew, "load_ff": load,
-        "states_mv": step, f"cell_{edge}": round(result[f"cell_{edge}"], 4),
+        "states_mv": step, "rule": timer.engine.rule, f"cell_{edge}": round(result[f"cell_{edge}"], 4),
         f"{edge}_transition": round(result[f"{edge}_transition"], 4), "vinv_delay": round(result["vinv_delay"], 4),
         "vinv": round(timer.vinv, 6), "vdd": VDD,
     }))
@@ -141,6 +141,7 @@ def main(argv=None):
     step.add_argument("--load", required=True, help="fF")
     step.add_argument("--when", help="Boolean expression of the side inputs, such as 'A1 & !B1'")
     step.add_argument("--step", default="10", help="state step in mV")
+    step.add_argument("--rule", choices=RULES, default=RULE, help="ELogic-1 step rule, by default the library's")
     step.set_defaults(function=arc)
 
     step = commands.add_parser("bench", help="ELogic against ngspice on a fixed list of arc points")
