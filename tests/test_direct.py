@@ -93,6 +93,15 @@ def test_measure_arc_takes_thresholds_from_the_header(facts):
     assert found["cell_fall"] == pytest.approx(50.0 + 0.1 * 50)
 
 
+def test_measure_arc_divides_the_transition_by_the_derate(facts):
+    halved = dataclasses.replace(facts, attributes={**facts.attributes, "slew_derate_from_library": "0.5"})
+    time, output = falling_output(0.0)
+    plain = direct.measure_arc(synthetic_bench(), time, output, facts, rising_input=True)
+    found = direct.measure_arc(synthetic_bench(), time, output, halved, rising_input=True)
+    assert found["fall_transition"] == pytest.approx(2 * plain["fall_transition"])
+    assert found["cell_fall"] == pytest.approx(plain["cell_fall"])
+
+
 def test_measure_arc_needs_the_output_settled_within_two_percent(facts):
     time, output = falling_output(0.0139)
     assert direct.measure_arc(synthetic_bench(), time, output, facts, True)["output_end"] == 0.0139

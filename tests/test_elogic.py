@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import subprocess
@@ -278,6 +279,21 @@ def test_first_order_settles_on_stacks(context, kind, related, side, rising, sle
     assert math.isfinite(found[f"cell_{edge}"]) and math.isfinite(found[f"{edge}_transition"])
     assert found["output_end"] == pytest.approx(0.0 if rising else 0.7, abs=0.0101)
     assert found["events"] < 2000
+
+
+# trip points of the header
+
+def test_slew_derate_stretches_the_ramp_and_scales_the_transition(context):
+    header = context.kit.header("R")
+    halved = dataclasses.replace(header, attributes={**header.attributes, "slew_derate_from_library": "0.5"})
+    circuit = context.timer("INVx1", "R").circuit
+    plain, derated = (CellTimer(circuit, context.norton("R"), uniform(0.01), facts, rule=RULE) for facts in (header, halved))
+
+    # Liberty slew 40 ps at derate 0.5 is the same ramp as 20 ps at derate 1
+    same = plain.arc("A", "Y", True, 20.0, 2.88, {})
+    found = derated.arc("A", "Y", True, 40.0, 2.88, {})
+    assert found["cell_fall"] == pytest.approx(same["cell_fall"], abs=1e-9)
+    assert found["fall_transition"] == pytest.approx(2 * same["fall_transition"], abs=1e-9)
 
 
 # R1: the slow input at 10 mV and 5 mV states against ngspice

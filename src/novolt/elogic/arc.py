@@ -36,12 +36,10 @@ class CellTimer:
         self.stage = cell_stage(circuit, tables)
         self.engine = Engine(self.stage, states, vdd, rule=rule)
         self.header = header
+        self.trip = header.trip_points
         self.most_events = most_events
         self.supplies = {circuit.vdd: vdd, circuit.vss: 0.0}
         self.rested = {}
-
-    def threshold(self, name, rising):
-        return self.header.threshold(f"{name}_{'rise' if rising else 'fall'}") / 100
 
     def rest(self, levels):
         """Node volts with the inputs held at levels: ELogic settles from half VDD, then a Newton solve finishes."""
@@ -65,27 +63,30 @@ class CellTimer:
         if set(levels) != set(self.circuit.inputs):
             raise ELogicError(f"the arc needs a level on every input of {self.circuit.name}: {sorted(self.circuit.inputs)}")
         initial = self.rest(levels)
-        lower, upper = self.threshold("slew_lower_threshold_pct", rising_input), self.threshold("slew_upper_threshold_pct", rising_input)
-        middle = self.threshold("input_threshold_pct", rising_input) * self.vdd
+
+        # input ramp at the header's trip points
+        trip, vdd = self.trip, self.vdd
+        input_edge = "rise" if rising_input else "fall"
         t50 = 2 * slew_ps * PS + 5 * PS
-        ramp = Waveform.ramp(slew_ps * PS, rising_input, t50, self.vdd, lower, upper)
-        inputs = {name: Waveform([0.0], [self.vdd * level]) for name, level in side.items()}
+        ramp = Waveform.ramp(slew_ps * trip.derate * PS, rising_input, t50, vdd, trip.lower[input_edge], trip.upper[input_edge])
+        inputs = {name: Waveform([0.0], [vdd * level]) for name, level in side.items()}
         inputs[related] = ramp
         result = self._simulate(inputs, initial, {pin: load_ff * FF})
+
+        # output crossings
         output = result.waveform(pin)
         start, end = output.volts[0], result.final[pin]
         rising_output = end > start
         edge = "rise" if rising_output else "fall"
-        out_low = self.threshold("slew_lower_threshold_pct", rising_output) * self.vdd
-        out_high = self.threshold("slew_upper_threshold_pct", rising_output) * self.vdd
-        out_middle = self.threshold("output_threshold_pct", rising_output) * self.vdd
-        input_middle = ramp.crossings(middle, rising_input)[0]
-        crossed = output.last_crossing(out_middle, rising_output)
-        first, second = output.last_crossing(out_low, rising_output), output.last_crossing(out_high, rising_output)
+        input_middle = ramp.crossings(trip.input[input_edge] * vdd, rising_input)[0]
+        crossed = output.last_crossing(trip.output[edge] * vdd, rising_output)
+        first = output.last_crossing(trip.lower[edge] * vdd, rising_output)
+        second = output.last_crossing(trip.upper[edge] * vdd, rising_output)
+        transition = abs(second - first) / PS / trip.derate if math.isfinite(first) and math.isfinite(second) else math.inf
         found = {
             "edge": edge,
             f"cell_{edge}": (crossed - input_middle) / PS,
-            f"{edge}_transition": abs(second - first) / PS if math.isfinite(first) and math.isfinite(second) else math.inf,
+            f"{edge}_transition": transition,
             "output_start": float(start),
             "output_end": float(end),
             "events": result.events,
