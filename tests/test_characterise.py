@@ -94,8 +94,8 @@ def test_build_refuses_a_grid_past_its_cap():
 # unseen points against the build's record
 
 def test_unseen_points_off_every_slew_and_load_the_build_evaluated():
-    for kind in characterise.LIBRARY:
-        for flavour in FLAVOURS:
+    for flavour in FLAVOURS:
+        for kind in characterise.LIBRARY[flavour]:
             name = characterise.cell_name(kind, flavour)
             path = CELLS / f"{name}.json"
             assert path.is_file(), f"{path} is missing; novolt build writes it"

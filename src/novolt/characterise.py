@@ -23,9 +23,9 @@ from novolt.tables.norton import NortonTable, load_tables
 from novolt.tables.states import uniform
 
 KINDS = ("INVx1", "AOI21xp5")
-# AOI21xp5 is characterised but left out of the written library: at 10 mV states ELogic misses the unseen point at
-# slew 320 ps and 0.72 fF, as signoff/pending records.
-LIBRARY = ("INVx1",)
+# Kinds written to each flavour's library. AOI21xp5 L and SL miss the unseen-point gate at 10 mV states and are
+# measured by novolt correlate but left out, as signoff/pending records.
+LIBRARY = {"R": ("INVx1", "AOI21xp5"), "L": ("INVx1",), "SL": ("INVx1",)}
 KIT_SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 KIT_LOADS = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
 ALWAYS_SLEWS = (120.0, 240.0)
@@ -219,15 +219,18 @@ def _work(job):
     return record["name"]
 
 
-def build(root=".", flavours=FLAVOURS, kinds=LIBRARY, jobs=1, command="novolt build", log=print):
-    """Characterise the named cells, then write each flavour's library from every cell characterised so far."""
+def build(root=".", flavours=FLAVOURS, kinds=KINDS, jobs=1, command="novolt build", log=print):
+    """Characterise the library cells of the named kinds, then write each flavour's library from every cell
+    characterised so far."""
     root = Path(root)
     work = root / "build"
     kit = Kit()
     sweeps = Context(work)
     for flavour in flavours:
         sweeps.norton(flavour)
-    jobs_list = [(str(work), kind, flavour) for flavour in flavours for kind in kinds]
+    jobs_list = [(str(work), kind, flavour) for flavour in flavours for kind in kinds if kind in LIBRARY[flavour]]
+    if not jobs_list:
+        raise BuildError(f"no cell of {', '.join(kinds)} is in the {', '.join(flavours)} library")
     if jobs > 1:
         # Each worker loads libngspice itself, so the pool spawns rather than forks.
         with concurrent.futures.ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("spawn")) as pool:
@@ -239,7 +242,7 @@ def build(root=".", flavours=FLAVOURS, kinds=LIBRARY, jobs=1, command="novolt bu
     written = []
     for flavour in flavours:
         records = []
-        for kind in LIBRARY:
+        for kind in LIBRARY[flavour]:
             path = work / "cells" / CORNER / f"{cell_name(kind, flavour)}.json"
             if path.is_file():
                 records.append(json.loads(path.read_text()))

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from novolt.characterise import LIBRARY, RULE, VDD, BuildError, Context, Evaluator
+from novolt.characterise import KINDS, RULE, VDD, BuildError, Context, Evaluator
 from novolt.characterise import build as build_library
 from novolt.correlate import bench as speed, unseen
 from novolt.elogic.engine import RULES, ELogicError
@@ -43,9 +43,9 @@ def _jobs(text):
 
 def build(arguments):
     flavours = _list(arguments.flavour, FLAVOURS, "--flavour")
-    kinds = _list(arguments.cells, LIBRARY, "--cells")
+    kinds = _list(arguments.cells, KINDS, "--cells")
     command = "novolt build" + (f" --flavour {arguments.flavour}" if arguments.flavour != ",".join(FLAVOURS) else "")
-    command += f" --cells {arguments.cells}" if arguments.cells != ",".join(LIBRARY) else ""
+    command += f" --cells {arguments.cells}" if arguments.cells != ",".join(KINDS) else ""
     started = time.monotonic()
     build_library(".", flavours, kinds, _jobs(arguments.jobs), command, log=lambda text: print(text, flush=True))
     print(f"build took {time.monotonic() - started:.0f} s", flush=True)
@@ -128,7 +128,7 @@ def main(argv=None):
 
     step = commands.add_parser("build", help="characterise cells and write the Liberty and Verilog models")
     step.add_argument("--flavour", default=",".join(FLAVOURS))
-    step.add_argument("--cells", default="INVx1")
+    step.add_argument("--cells", default=",".join(KINDS), help="kinds; only those in a flavour's library are built")
     step.add_argument("--jobs")
     step.set_defaults(function=build)
 

@@ -117,7 +117,8 @@ def run(root=".", jobs=1, log=print):
              "|---|---|---|---|---|---|---|---|"]
     failed = False
     for name, rows in results:
-        gated = name.split("_ASAP7_")[0] in LIBRARY
+        kind, _, flavour = name.partition("_ASAP7_75t_")
+        gated = kind in LIBRARY[flavour]
         findings = ", ".join(finding for _, _, finding in GRID_POINTS)
         groups = (("unseen", "unseen points", [row for row in rows if row["why"] == "unseen"]),
                   (f"grid ({findings})", f"grid points ({findings})", [row for row in rows if row["why"] != "unseen"]))

@@ -1,0 +1,181 @@
+Design review
+=============
+
+This is the project's one review table. Each row is a failing case that a reading of the plan or of the code found, with its severity, the fix or the reason there is none yet, and the test or run that now covers it. Where the part is not built yet, the row names its line in ``signoff/pending``.
+
+The rows come from four sources.
+
+- R1 to R11 come from "Design review of the architecture", where three readers of the plan backed each finding with short ngspice or Python probes.
+- C1 to C5 come from a reading of the first release's code, and D1 to D5 from one more reading of the changed plan with the requirements, both in "Design review of the architecture", section "Review of the changes after the first release".
+- P1 and P2 came from a second reading of the plan and the specification, without simulation.
+- F1 to F9 came up while cells were built, each from the probe or test named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or why there is none
+     - Test or run that covers it
+   * - R1
+     - high
+     - An input enters a voltage state where the ramp reaches it, so it is held half a step low. INVx1_ASAP7_75t_R at slew 320 ps and 0.72 fF with 10 mV states was 2.8 ps late against ngspice, past the 2 ps floor.
+     - A state is entered where the waveform crosses the midpoint between it and the state before. Stored output waveforms follow the same rule.
+     - ``tests/test_elogic.py``, INVx1_ASAP7_75t_R at 320 ps and 0.72 fF with 10 mV and 5 mV states against ngspice, and the grid point (320 ps, 0.72 fF) in the list of ``novolt correlate``
+   * - R2
+     - high
+     - INVx1_R driving a 2 um wire. The 65 ohm branch ties the driver node and the far end so tightly that each sits at the other's equilibrium and ELogic-1 never steps.
+     - Nodes joined by a conductance larger than the node's device conductance are strongly coupled and solved jointly in ELogic-2.
+     - Not built yet. Pending ``spec:r2-wire-branch``
+   * - R3
+     - medium
+     - The SN delay of FAx1 grows about 10.6 ps per fF on CON, so an arc taken with one CON load is wrong in the adder.
+     - Arcs into SN are taken with CON carrying only its own cell, and SN gets CON to SN arcs with ``when``.
+     - Not built yet. Pending ``spec:r3-fax1-con-load``
+   * - R4
+     - low
+     - The plan put every extracted resistor below 20 ohm. XOR2xp5 has 170 ohm on a gate line and FAx1 70 ohm on a via of CON.
+     - Merging is measured per cell, and a cell whose error is too large keeps the resistor as a conductance.
+     - ``tests/test_merge.py`` runs the kit and the merged netlist through the one testbench. INVx1, AOI21xp5 and XOR2xp5 are within 1% or 0.3 ps. FAx1 is not, and stands as pending ``spec:merge-error-fax1``
+   * - R5
+     - high
+     - Yosys ``abc -liberty`` stops on an internal assertion when the library holds only the study kinds and INVx1.
+     - NAND2xp5 and NOR2xp33 join the library, and XOR gates are mapped by techmap.
+     - Not built yet. Pending ``spec:cases``
+   * - R6
+     - medium
+     - With the ELogic-2 fallback removed, AOI21xp5_R at 200 mV states stalls on the way down after crossing 50%, so a test that asks only for a finite delay passes.
+     - A stall is a value. The coarse-step check asks that Y reaches its rail and that the slew stays within a measured bound.
+     - Not built yet. Pending ``spec:elogic2`` and ``spec:fault-elogic2-coarse-step``
+   * - R7
+     - medium
+     - In the non-uniform set {0, 0.2, 0.4, 0.6, 0.7} the INVx1 pull-up needs Vgs = -0.3 V, which is no state.
+     - Tables are looked up at voltage differences on the 5 mV sweep.
+     - ``tests/test_norton.py``, a stacked device in a non-uniform set against direct ngspice DC points
+   * - R8
+     - high
+     - Halfway between kit grid points, interpolation alone misses by 3.0% (INVx1_R at 240 ps and 4.32 fF, 78.5 ps from ngspice and 76.2 ps from the grid).
+     - The error is split, 2% for the engine and 2% for the grid. The build adds slew 120 and 240 ps and refines the grid wherever the lookup misses by more than 2% or 0.8 ps, at axis halfway points and cell centres.
+     - Signoff ``arcs`` judges the written table between grid points. ``novolt correlate`` reruns ELogic at the unseen points and never reads the written table, so it judges the engine alone. (240 ps, 4.32 fF) is a point that the build evaluates, so it is no longer in the unseen list.
+   * - R9
+     - high
+     - CI could not finish with a whole-library rebuild for every planted fault.
+     - Each fault builds only the cells it needs and names the item it fails or the words the build prints.
+     - The two ``[[fault]]`` entries of ``signoff/novolt.toml``, each building INVx1 of the R flavour, and the CI time on a clean clone
+   * - R10
+     - medium
+     - libngspice keeps every plot, and 20 FAx1 transients grew one process to 199 MB.
+     - ``destroy all`` after each point, and only measured vectors are saved.
+     - ``tests/test_session.py``, 200 points in one session with bounded growth of resident memory
+   * - R11
+     - medium
+     - Input coupling drives nodes past the rails, out of a -0.7 to 0.7 V sweep (INVx1 Y at 0.752 V at slew 5 ps and 0.72 fF).
+     - Device sweeps cover -1.0 to 1.0 V, states run from -0.15 to 0.85 V, and a lookup outside the tables raises.
+     - ``tests/test_norton.py``, where a lookup outside the sweep raises, and the grid point (5 ps, 0.72 fF) in the list of ``novolt correlate``
+   * - C1
+     - high
+     - Small-signal G_N took only the Vds slope where the node is a device's netlist source. AOI21xp5_R, M2 (drain VSS, gate B, source Y), Y at 0.5 V and B high gave 216.0 uS where the current into Y moves by 21.6 uS per volt, which put the equilibrium of Y at 0.183 V.
+     - A device adds gm + gds to G_N where the node is its source, and gds where it is the drain. The same M2 case now gives 21.564 uS, against 21.562 uS from ngspice.
+     - ``test_conductance_against_slope_of_table_current`` and ``test_source_conductance_against_ngspice`` in ``tests/test_elogic.py``. AOI21xp5_ASAP7_75t_R now meets every unseen and grid point and is in the library.
+   * - C2
+     - medium
+     - The engine solved the band's RC network exactly and had no first-order step, and its hand test sat where the rules differ by 0.08%.
+     - Both step rules are built and named, and ``novolt arc --rule`` chooses one. The library stays on the exponential rule until the state-step curve measures both.
+     - ``test_near_rail_step_by_rule`` (a 3-fin R nmos pulling 100 fF from 0.02 V, 49.09 ps first-order against 56.38 ps exponential) and ``test_fanout_adjustment_keeps_charge_by_rule``. The curve is pending ``spec:state-step-curve`` and ``spec:step-rule-choice``
+   * - C3
+     - medium
+     - The header of the flipped-sign patch said that signoff ``arcs`` catches it. The build refuses the stalled falling arc before any table is written, and the rising arc moves by 1.48 ps, inside the 2 ps floor.
+     - The header names the build's refusal with the words ``stalls at slew``.
+     - The flipped-sign ``[[fault]]`` entry of ``signoff/novolt.toml``
+   * - C4
+     - medium
+     - Refinement judged only axis halfway points, never cell centres. INVx1_L cell_fall at 200 ps and 8.64 fF interpolated to 65.27 ps against 66.61 ps from ELogic (2.02%), and no point was added. The tested ``bilinear`` and ``refine`` were unused.
+     - Refinement in ``liberty/table.py`` judges halfway points and cell centres with the one bilinear lookup. INVx1_L gains load 8.64 fF and now gives 66.25 ps there.
+     - ``test_build_adds_points_for_a_centre_miss_just_past_the_share`` and ``test_build_leaves_a_centre_miss_just_inside_the_share`` in ``tests/test_characterise.py``, and the ``test_refine_*`` tests in ``tests/test_liberty.py``
+   * - C5
+     - medium
+     - (240 ps, 4.32 fF) was a point that refinement evaluates, and two more "unseen" points were grid corners.
+     - Unseen points sit one third of an interval on a log scale, off every slew and load that the build evaluates. The two corners stay as grid points under the same bound.
+     - ``test_unseen_points_off_every_slew_and_load_the_build_evaluated`` in ``tests/test_characterise.py``, on the record each build keeps
+   * - D1
+     - high
+     - With the flip placed in the first-order formula only, a library built with the exponential rule does not change, and under the first-order rule a negative step clamped to zero drops Y from 0.3 V to 0 at once with no stall.
+     - The flip sits in ``Engine.node_current``, which forms I_N - V_N G_N for both rules and for the step decision. The DC solve sums table currents, so it does not pass through that function.
+     - The flipped-sign ``[[fault]]`` entry. On scratch copies the patched build stopped with ``stalls at slew`` under each rule.
+   * - D2
+     - high
+     - Unseen points at one third of a log interval alone put the slowest at 264 ps and the lightest at 0.91 fF, so the measured AOI21xp5 misses near 290 ps and 1.1 fF drop out of the gate.
+     - Slew 291 ps, two thirds through the last interval, is taken at 0.907 and 1.14 fF, and the R1 and R11 corners are judged against the same bound.
+     - The point list of ``novolt correlate``. The AOI21xp5 L and SL rows of ``signoff/pending`` name misses at 291 ps.
+   * - D3
+     - medium
+     - One numpy lookup over four devices takes 23 us against 2.3 us for four scalar lookups, so arrays per event would make the engine slower.
+     - Precompute per stage, step many arc points together, or use a compiled kernel, chosen by ``novolt bench``.
+     - Not built yet. Pending ``spec:speed-ratio``
+   * - D4
+     - medium
+     - The budgets named one step and one arc set while AOI21xp5 passed only at 5 mV, and centre probes raise refinement to 221 points per 9 by 7 table.
+     - Budgets are stated at the library's step and rule.
+     - The build log gives points and ELogic runs per cell (221 points for INVx1_R, 289 for AOI21xp5_R), and the CI time. The curve's own budget waits for ``spec:state-step-curve``
+   * - D5
+     - medium
+     - A G_N defined as minus the slope for both models makes the line-through-origin model the same as the small-signal one.
+     - The line-through-origin G_N is the Id / Vds chord at either terminal, with I of the device 0.
+     - ``test_models_differ_at_saturated_point`` in ``tests/test_elogic.py`` (137.2 uS against 21.6 uS at a source node)
+   * - P1
+     - medium
+     - The path search keeps one arrival per node, so an earlier arrival on the other edge, or an earlier one with a much slower slew, is dropped and the slowest path can be lost. The result also depends on the order of the search.
+     - Arrivals are kept per node and edge. A new arrival is dropped only when a stored one on that edge is no earlier and has a slew at least as slow.
+     - Not built yet, because the path search is not. Pending ``spec:path-arrivals-per-edge``
+   * - P2
+     - medium
+     - ngspice runs only the path that ELogic chose. If ELogic underestimates the truly slowest path, all three comparisons can pass while OpenSTA is compared with a path it did not report.
+     - ngspice also runs the path that OpenSTA reports, and OpenSTA is compared with that run. ELogic's slowest arrival is compared with the slower of the two ngspice results.
+     - Not built yet. Pending ``spec:path-check-opensta-path``
+   * - F1
+     - high
+     - The OSDI model's own ``ids`` output is the channel current in its forward orientation, whatever the sign of Vds. Tables built from it gave a pmos that never turned off, and INVx1 at slew 320 ps ran 400% late.
+     - The sweep takes the drain current from the Vds source.
+     - ``tests/test_norton.py`` compares the tables with direct operating points on both signs of Vds
+   * - F2
+     - high
+     - A quantised input began the run at its last state instead of its first, so delays at slew 5 ps came out 10 to 16% early.
+     - Inputs start at their first state.
+     - ``tests/test_elogic.py`` checks the start state of the midpoint rule
+   * - F3
+     - medium
+     - A stack node and the output trade steps at the same instant when each sits on a band edge, and the run never ends.
+     - A step back over the edge just crossed needs 1% more of a band and never happens at the instant of the crossing, and a node that bounces six times rests until real progress. ELogic-2 is meant to replace both guards.
+     - Every arc of the build and of ``novolt correlate`` settles within the event limit. Pending ``spec:elogic2``
+   * - F4
+     - high
+     - ELogic-1 at 10 mV states lags in the slow, high-gain part of an AOI21xp5 edge, where the stack node and the output hold each other.
+     - None yet. AOI21xp5 stays out of the library with its measured error.
+     - ``novolt correlate``, and the three ``novolt:liberty:AOI21xp5_ASAP7_75t_*/tt/present`` rows of ``signoff/pending``
+   * - F5
+     - low
+     - The drain current of the tables holds about 0.13 pA of drain leakage to body and gate, which ELogic hands to the source node, so a node held only by leakage climbs past VDD.
+     - None yet.
+     - The expected failure ``test_leakage_held_node_stays_below_vdd`` in ``tests/test_elogic.py``, pending ``spec:drain-leakage-to-source``
+   * - F6
+     - medium
+     - On the one testbench of the direct runs, the merged XOR2xp5 with B falling and the AOI21xp5 that keeps resistors above 2 ohm with A1 falling start their operating point on a singular matrix, even with a 1 Tohm shunt, and the session counts that as a failed run.
+     - The merge runs add ``noopiter`` to the shunt, so the operating point starts with gmin stepping. Their delays agree with runs that converged without it to 1e-3 ps.
+     - ``tests/test_merge.py``
+   * - F7
+     - low
+     - ``measure_arc`` reported an output that had not settled, but was still within 2% of its starting rail, as one that does not switch.
+     - The message names both causes, an arc that does not switch and a run that stops before the output leaves its rail.
+     - ``test_unsettled_output_raises`` in ``tests/test_merge.py``
+   * - F8
+     - medium
+     - Under the first-order rule a node that rests inside its band kept the current it had when last examined and drifted through its equilibrium. NAND2xp5 A to Y and AOI21xp5 A2 to Y at 10 mV then ran past 200000 events at every point tried.
+     - The first-order charge stops at the node's equilibrium, as the exponential relaxation does by itself. The stop never changes a scheduled step, whose band edge lies before the equilibrium.
+     - ``test_first_order_settles_on_stacks`` in ``tests/test_elogic.py``, eight arcs that now settle in 255 to 469 events
+   * - F9
+     - low
+     - The one-third points of the unseen list lie close to values that refinement adds in some cells, 0.55 to 0.83% away (INVx1_L load 7.26 fF against 7.2 fF, AOI21xp5_R 0.907 fF against 0.9 fF).
+     - None. The gate reruns ELogic at each point and never reads the table, so a nearby evaluated point does not help it. The test asks only that no point is shared.
+     - ``test_unseen_points_off_every_slew_and_load_the_build_evaluated``

@@ -32,12 +32,18 @@ Two step rules are built, and a node chooses between them by the same test. A no
 
 The two rules agree where the equilibrium lies far beyond the edge and part near a rail. A 3-fin R nmos pulling 100 fF down from 0.02 V reaches the 15 mV edge after 49.09 ps under the first-order rule and 56.38 ps under the exponential one. At 0.5 V the same step differs by 0.08%.
 
-The library uses the exponential rule, which `novolt.characterise.RULE` names, and `novolt arc --rule first-order` times one arc with the paper's step. Which rule the library should use is measured on the unseen points and the state-step curve in the next issue. On the unseen points of `novolt correlate` with 10 mV states we measured these worst shares of the 5% or 2 ps bound.
+The library uses the exponential rule, which `novolt.characterise.RULE` names, and `novolt arc --rule first-order` times one arc with the paper's step. Which rule the library should use is measured on the unseen points and the state-step curve in the next issue. These are the worst shares of the 5% or 2 ps bound with 10 mV states, over the unseen points and the two grid points of findings R1 and R11. The exponential column is `novolt correlate`. The first-order column ran the same points with the rule changed in the run's own context, since the command has no rule option.
 
-| Cell | exponential | first-order |
-|---|---|---|
-| INVx1 R, L, SL | 0.14, 0.16, 0.31 | 0.45, 0.48, 0.49 |
-| AOI21xp5 R, L, SL | 0.94, 1.60, 1.20 | 2.55, 2.79, 2.56 |
+| Cell | exponential | first-order | first-order figures that miss |
+|---|---|---|---|
+| INVx1 R | 0.14 | 0.48 | 0 of 48 |
+| INVx1 L | 0.18 | 0.53 | 0 of 48 |
+| INVx1 SL | 0.31 | 0.57 | 0 of 48 |
+| AOI21xp5 R | 0.94 | 2.55 | 16 of 240 |
+| AOI21xp5 L | 1.60 | 2.79 | 30 of 240 |
+| AOI21xp5 SL | 1.20 | 2.56 | 32 of 240 |
+
+The first-order step holds the current of the start of the band through the band. Where the current falls as the node moves, as it does near a rail, the step comes out too short (49.09 against 56.38 ps above). Its worst AOI21xp5 figures, at slow inputs and light loads, are 10 to 14% short of ngspice.
 
 When a neighbour steps first, the charge already delivered is kept and the time is computed again from the new Norton pair (fanout adjustment), and every node next to a step is examined again (activation of latent nodes). The delivered charge follows the rule in force. Under the exponential rule the node relaxes towards its equilibrium. Under the first-order rule it keeps the current it had when it was last examined and stops at its equilibrium. Without that stop a node that rests inside its band drifts through its equilibrium, and NAND2xp5 A to Y and AOI21xp5 A2 to Y then ran past 200000 events at every point we tried.
 
