@@ -61,7 +61,7 @@ These come from runs on this machine with 8 cores. `novolt correlate` made the a
 | AOI21xp5_ASAP7_75t_L | 1.56, left out | 1.56, left out | 1.60, left out | not written |
 | AOI21xp5_ASAP7_75t_SL | 1.45, left out | 1.45, left out | 1.20, left out | not written |
 
-Signoff's `reference` check gives 2.50% over the four written cells together, against its bound of 25%, and its `arcs` check passes all 78 items. The medians per cell were taken from the table `build/signoff/novolt/models/reference.tt.csv` of the same run.
+Signoff's `reference` check gives 2.50% over the four written cells together, against its bound of 25%, and its `arcs` check passes all 78 items. The medians per cell were taken from the table `build/signoff/novolt/models/reference.tt.csv` of the same run. A whole `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1`, took 2 min 40 s.
 
 | Figure | Measured | Budget |
 |---|---|---|
