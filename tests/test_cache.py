@@ -31,7 +31,7 @@ def stored(folder):
     return sorted(folder.rglob("*.npz"))
 
 
-# Hits and misses
+# hits and misses
 
 def test_hit_returns_stored_vectors_without_running(tmp_path):
     cache, session = Cache(tmp_path), CountingSession()
@@ -62,7 +62,7 @@ def test_different_deck_runs_again(tmp_path):
     assert len(stored(tmp_path)) == 3
 
 
-# Failures
+# failed and damaged entries
 
 def test_failed_run_stores_nothing(tmp_path):
     cache, session = Cache(tmp_path), FailingSession()

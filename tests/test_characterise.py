@@ -40,7 +40,7 @@ class Surface:
         return np.stack([np.stack([delays, 1.5 * delays]), np.stack([0.9 * delays, 1.4 * delays])])
 
 
-# the arc without when holds the slowest side state
+# slowest side state
 
 def test_slowest_side_state_in_both_orders():
     fast = {"fall": np.array([[[1.0, 5.0]], [[10.0, 50.0]]])}
@@ -64,7 +64,7 @@ def test_grid_miss_rule():
 
 
 def test_build_runs_221_points_on_a_starting_grid_it_keeps():
-    # 9 by 7 grid values, 8 by 7 and 9 by 6 halfway points, 8 by 6 centres
+    # The 221 points are 9 by 7 grid values, 8 by 7 and 9 by 6 halfway points and 8 by 6 centres.
     surface = Surface(plane)
     slews, loads = characterise.refine_grid(surface, START_SLEWS, START_LOADS)
     assert (slews, loads) == (START_SLEWS, START_LOADS)
@@ -91,7 +91,7 @@ def test_build_refuses_a_grid_past_its_cap():
         characterise.refine_grid(Surface(lambda slew, load: math.exp(slew / 20.0) + load), START_SLEWS, START_LOADS)
 
 
-# unseen points against the build's record
+# unseen points against the record
 
 def test_unseen_points_off_every_slew_and_load_the_build_evaluated():
     for flavour in FLAVOURS:

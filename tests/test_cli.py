@@ -47,7 +47,7 @@ def test_garbled_or_unmet_when_is_refused(text, words, capsys):
     assert words in refusal(OAI + ["--when", text], capsys)
 
 
-# bad values end in one line
+# bad option values
 
 @pytest.mark.parametrize("option, value, words", [
     ("--slew", "-5", "--slew must be a finite number above 0, not '-5'"),

@@ -36,7 +36,7 @@ def crossing_of(points, volts):
     return float(np.interp(volts, levels, times))
 
 
-# ramp
+# input ramp
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_ramp_crosses_its_thresholds_at_hand_times(rising):
@@ -124,7 +124,7 @@ def test_edge_charge_removes_the_standing_current():
     assert direct.edge_charge(bench, time, pulse + standing) == pytest.approx(40e-18, rel=1e-3)
 
 
-# testbench
+# testbench construction
 
 def test_maximum_step_is_the_smaller_of_one_picosecond_and_a_fiftieth_of_the_slew(session, folder):
     fine = direct.arc_bench(session.kit, INVERTER, "A", "Y", True, 40.0, 2.88, {}, folder)
@@ -182,6 +182,7 @@ def test_inverter_delay_against_a_finer_run(session, folder, rising_input, name)
     assert found["edge"] == name[5:]
     assert set(found) == {"edge", name, f"{name[5:]}_transition", "vinv_delay", "output_start", "output_end"}
 
+    # finer run read by hand
     bench = direct.arc_bench(session.kit, INVERTER, "A", "Y", rising_input, 20.0, 2.88, {}, folder)
     finer = session.run(bench.deck, bench.commands(bench.max_step_ps / 5), ["v(y)"])
     time_ps = finer["time"] / 1e-12
@@ -190,9 +191,11 @@ def test_inverter_delay_against_a_finer_run(session, folder, rising_input, name)
 
 
 def test_load_step_against_the_pull_down_current(session, folder):
+    # delays at two loads
     light = direct.arc_point(session, INVERTER, "A", "Y", True, 20.0, 0.72, {}, folder)
     heavy = direct.arc_point(session, INVERTER, "A", "Y", True, 20.0, 46.08, {}, folder)
 
+    # pull-down current estimate
     netlist = session.kit.cell_netlist(INVERTER, folder).read_text()
     deck = (f"* pull-down at Vgs = Vds = VDD\n{header(session.kit)}{netlist}\n"
             f"vvdd vdd 0 {VDD}\nvvss vss 0 0\nva a 0 {VDD}\nvy y 0 {VDD}\nxcell vss vdd a y {INVERTER}\n.end\n")
@@ -207,6 +210,7 @@ def test_inverter_pin_capacitance_against_charge_from_operating_points(session, 
     assert found["capacitance"] == pytest.approx((found["rise_capacitance"] + found["fall_capacitance"]) / 2)
     assert found["states"][0]["side"] == {}
 
+    # by hand from operating points
     netlist = session.kit.cell_netlist(INVERTER, folder).read_text()
     wiring = re.search(r"(?ms)^\.subckt PM_INVx1_ASAP7_75t_R%A .*?^\.ends", netlist)[0]
     grounded = sum(float(line.split()[3].rstrip("f")) for line in wiring.split("\n") if re.match(r"c\d", line))

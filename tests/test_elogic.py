@@ -69,7 +69,7 @@ def test_first_step_matches_hand_calculation(context, rule):
     result = engine.simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.5})
     first_time = result.waveform("n").times[1]
 
-    # By hand: the drain current of three fins at Vgs 0.7 V, Vds 0.5 V, and the node's charge over its band.
+    # the same step by hand
     current = 3 * tables["n"].current(0.7, 0.5)
     charge = [farads * volts + 3 * tables["n"].charges(0.7, volts)[1] for volts in (0.495, 0.505)]
     band = (charge[1] - charge[0]) / 0.01
@@ -99,7 +99,7 @@ def test_near_rail_step_by_rule(context):
     found = {rule: Engine(stage, uniform(0.01), rule=rule).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.02})
              for rule in RULES}
 
-    # By hand: the Norton pair of three fins at Vgs 0.7 V, Vds 0.02 V, and the charge over the band 15 to 25 mV.
+    # the first step by hand
     charge = pull_down(tables, farads)
     band = (charge(0.025, 0.7) - charge(0.015, 0.7)) / 0.01
     conductance, current = tables["n"].norton(0.7, 0.02, 3)
@@ -122,7 +122,7 @@ def test_fanout_adjustment_keeps_charge_by_rule(context):
     charge = pull_down(tables, farads)
 
     def by_hand(before, after):
-        # from 1 ps to 20 ps with the gate at 0.70 V, the charge delivered by the rule before
+        # charge delivered before 20 ps
         band = (charge(0.025, 0.70) - charge(0.015, 0.70)) / 0.01
         position = 0.015 + (charge(0.02, 0.71) - charge(0.015, 0.70)) / band
         conductance, current = tables["n"].norton(0.70, 0.02, 3)
@@ -134,7 +134,7 @@ def test_fanout_adjustment_keeps_charge_by_rule(context):
             position = resting + (position - resting) * math.exp(-conductance * 19e-12 / band)
         delivered = charge(0.015, 0.70) + band * (position - 0.015)
 
-        # from 20 ps with the gate at 0.69 V, the charge kept
+        # charge kept after 20 ps
         band = (charge(0.025, 0.69) - charge(0.015, 0.69)) / 0.01
         position = 0.015 + (delivered - charge(0.015, 0.69)) / band
         conductance, current = tables["n"].norton(0.69, 0.02, 3)
@@ -159,7 +159,7 @@ def test_unknown_rule_raises(context):
         Engine(stage, uniform(0.01))
 
 
-# G_N against the slope of the node current
+# G_N against the current slope
 
 def single_device(tables, polarity, terminals, nfin, model="small-signal"):
     """A stage whose one free node Y sits on one device, with the other terminals held."""
@@ -169,7 +169,7 @@ def single_device(tables, polarity, terminals, nfin, model="small-signal"):
     return Engine(Stage(["Y"], held, [Device(drain, gate, source, table, nfin)], {}, {}), uniform(0.01), rule=RULE)
 
 
-# Y as the netlist source of AOI21xp5 M2 with B high, as the drain of a pull-down, and as the source of a pmos
+# The nmos source case is AOI21xp5 M2 with B high, whose netlist source is Y.
 NODE_CASES = {
     "nmos source": ("n", ("VSS", "B", "Y"), 2, {"Y": 0.5, "VSS": 0.0, "B": 0.7}),
     "nmos drain": ("n", ("Y", "A", "VSS"), 3, {"Y": 0.3, "VSS": 0.0, "A": 0.7}),
@@ -203,7 +203,7 @@ def test_source_conductance_against_ngspice(context):
     conductance = engine.norton(0, [where[name] for name in engine.names])[0]
     deck = header(context.kit) + (
         f"vy y 0 0.5\nvb b 0 0.7\nn1 0 b y 0 nmos_{DEVICE_MODELS['R']} l=2e-08 nfin={nfin}\n")
-    # the current that the device drives into y is the current that vy sinks
+    # The current that the device drives into y is the current that vy sinks.
     into = [float(context.session.run(deck, [f"alter vy {volts}", "op"], ["i(vy)"])["i(vy)"][0])
             for volts in (0.4975, 0.5025)]
     slope = -(into[1] - into[0]) / 0.005
@@ -263,8 +263,7 @@ def test_event_count_limit_raises(context):
         Engine(stage, uniform(0.01), rule=RULE).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.7}, most_events=5)
 
 
-# The first-order rule on a stack node and the output. Without the stop at the equilibrium these runs passed
-# 200000 events.
+# first-order rule on stacks
 
 @pytest.mark.parametrize("kind, related, side", [("NAND2xp5", "A", {"B": 1}), ("AOI21xp5", "A2", {"A1": 1, "B": 0})])
 @pytest.mark.parametrize("rising", [True, False])
@@ -278,6 +277,7 @@ def test_first_order_settles_on_stacks(context, kind, related, side, rising, sle
           f"{edge}_transition {found[f'{edge}_transition']:.2f} ps, {found['events']} events")
     assert math.isfinite(found[f"cell_{edge}"]) and math.isfinite(found[f"{edge}_transition"])
     assert found["output_end"] == pytest.approx(0.0 if rising else 0.7, abs=0.0101)
+    # Without the stop at the equilibrium these runs passed 200000 events.
     assert found["events"] < 2000
 
 
@@ -289,14 +289,14 @@ def test_slew_derate_stretches_the_ramp_and_scales_the_transition(context):
     circuit = context.timer("INVx1", "R").circuit
     plain, derated = (CellTimer(circuit, context.norton("R"), uniform(0.01), facts, rule=RULE) for facts in (header, halved))
 
-    # Liberty slew 40 ps at derate 0.5 is the same ramp as 20 ps at derate 1
+    # Liberty slew 40 ps at derate 0.5 is the same ramp as 20 ps at derate 1.
     same = plain.arc("A", "Y", True, 20.0, 2.88, {})
     found = derated.arc("A", "Y", True, 40.0, 2.88, {})
     assert found["cell_fall"] == pytest.approx(same["cell_fall"], abs=1e-9)
     assert found["fall_transition"] == pytest.approx(2 * same["fall_transition"], abs=1e-9)
 
 
-# R1: the slow input at 10 mV and 5 mV states against ngspice
+# R1 slow input against ngspice
 
 @pytest.mark.parametrize("step", [0.01, 0.005])
 @pytest.mark.parametrize("rising", [True, False])

@@ -24,7 +24,7 @@ def header_text(kit):
     return text[:cut.start()] + "  cell (NOCELL) {\n  }\n}\n"
 
 
-# Header facts
+# header facts
 
 @pytest.mark.parametrize("flavour", FLAVOURS)
 def test_header_facts(kit, flavour):
@@ -78,7 +78,7 @@ def test_copied_header_reads_like_the_shipped_one(kit, header_text, tmp_path):
     assert read_header(path).attributes == kit.header("R").attributes
 
 
-# Missing and broken inputs
+# missing and broken inputs
 
 def test_unknown_kit_name():
     with pytest.raises(KitError, match="nokit"):
@@ -137,7 +137,7 @@ def test_header_without_cells(header_text, tmp_path):
         read_header(path)
 
 
-# Netlists for ngspice
+# netlists for ngspice
 
 def test_runtime_netlist_renames_devices_and_drops_w(kit, tmp_path):
     raw = kit.netlist("R").read_text(errors="replace")
@@ -158,6 +158,7 @@ def resistor_values(text):
 
 
 def test_cell_netlist_keeps_the_cell_and_raises_small_resistors(kit, tmp_path):
+    # small resistors in the kit
     raw = kit.netlist("R").read_text(errors="replace")
     parts = re.findall(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b", raw)
     bodies = re.findall(r"(?ims)^\.subckt\s+\S+.*?^\.ends\b", raw)
@@ -168,6 +169,7 @@ def test_cell_netlist_keeps_the_cell_and_raises_small_resistors(kit, tmp_path):
     print(f"{CELL}: {len(raw_values)} resistors, {small} under 0.05 ohm")
     assert small > 0
 
+    # the written cell netlist
     text = kit.cell_netlist(CELL, tmp_path).read_text()
     assert sorted(subcircuits(text)) == sorted(names)
     values = resistor_values(text)
@@ -183,7 +185,7 @@ def test_cell_netlist_of_an_absent_cell(kit, tmp_path):
         kit.cell_netlist("NOCELLx1_ASAP7_75t_R", tmp_path)
 
 
-# Cell area
+# cell area
 
 def test_area_from_lef(kit):
     assert kit.area(CELL) == pytest.approx(0.162 * 0.27, rel=1e-12)

@@ -18,7 +18,7 @@ KIT_LOADS = np.array([0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08])
 COMMAND = "novolt build --flavour R"
 
 
-# Made-up tables: smooth surfaces whose entries all differ
+# made-up tables, every entry different
 
 def surface(slews, loads, base, per_slew, per_load):
     slew, load = np.meshgrid(slews, loads, indexing="ij")
@@ -79,7 +79,7 @@ def text(value):
     return str(value).strip('"')
 
 
-# Liberty
+# Liberty file
 
 def test_liberty_reads_back_as_the_model(tmp_path):
     model = library()
@@ -90,6 +90,7 @@ def test_liberty_reads_back_as_the_model(tmp_path):
     assert "date" not in content and content.count("/*") == 1
     group = parsed(path)
 
+    # library header
     header = Kit().header("R")
     for key in HEADER_KEYS:
         assert text(group[key]) == header.attributes[key] or float(group[key]) == float(header.attributes[key]), key
@@ -101,10 +102,12 @@ def test_liberty_reads_back_as_the_model(tmp_path):
     assert text(group["default_operating_conditions"]) == conditions.args[0]
     assert (float(conditions["voltage"]), float(conditions["temperature"])) == (0.7, 25)
 
+    # table templates
     templates = group.get_groups("lu_table_template")
     assert len(templates) == 3
     assert {tuple(template.get_array("index_1")[0]) for template in templates} == {tuple(KIT_SLEWS), tuple(FINE_SLEWS)}
 
+    # cells, pins and tables
     for cell in model.cells:
         written = group.get_group("cell", cell.name)
         assert float(written["area"]) == pytest.approx(cell.area_um2, rel=1e-6)
@@ -256,7 +259,7 @@ def test_library_off_its_header_corner_is_refused(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-# Verilog
+# Verilog model
 
 def test_expressions_keep_liberty_precedence_in_verilog():
     assert verilog_expression(parse_expression("A ^ B & C")) == "(A ^ B) & C"
@@ -345,11 +348,13 @@ def test_verilog_compiles_and_follows_the_function(tmp_path):
         write_verilog(files[-1], cell)
         assert files[-1].read_text().splitlines()[1] == "`timescale 1ps/1ps"
 
+    # compile with and without specify
     for flags in (["-g2012"], ["-g2012", "-gspecify"]):
         result = subprocess.run([iverilog, *flags, "-Wall", "-o", str(tmp_path / "all.vvp"), *map(str, files)],
                                 capture_output=True, text=True, timeout=60)
         assert result.returncode == 0, result.stderr
 
+    # bench over all eight vectors
     bench = tmp_path / "bench.v"
     bench.write_text("""`timescale 1ps/1ps
 module bench;
@@ -372,6 +377,8 @@ endmodule
     assert result.returncode == 0, result.stderr
     run = subprocess.run([vvp, "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
+
+    # outputs against the functions
     rows = [line.split() for line in run.stdout.splitlines() if re.match(r"\d ", line)]
     assert len(rows) == 8
     for vector, aoi, xor, con, sn in rows:
@@ -390,7 +397,7 @@ def test_verilog_refuses_a_garbled_cell(tmp_path):
     assert not (tmp_path / "INVx1.v").exists()
 
 
-# Interpolation
+# bilinear interpolation
 
 SLEW_AXIS = [10.0, 20.0, 40.0]
 LOAD_AXIS = [1.0, 2.0, 4.0, 8.0]
@@ -435,7 +442,7 @@ def test_bilinear_takes_arrays_and_refuses_a_garbled_table():
         bilinear(SLEW_AXIS, LOAD_AXIS, np.where(np.eye(3, 4) > 0, np.nan, VALUES), 15.0, 3.0)
 
 
-# Grid refinement
+# grid refinement
 
 def plane(x, y):
     """Bilinear, so the lookup meets it everywhere; no two corners of any cell are equal."""

@@ -109,7 +109,7 @@ def test_when_orders_names():
     assert when(SideState({"A2": 1, "B": 0}, "fall")) == "A2 & !B"
 
 
-# Quine-McCluskey
+# Quine-McCluskey covers
 def test_consensus_term_is_left_out():
     assert minimal_cover([3, 4, 5, 7], 3) == ["-11", "10-"]
 

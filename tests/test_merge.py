@@ -83,7 +83,7 @@ def test_unsettled_output_raises(session, folder, monkeypatch):
         merge_error("INVx1", "R", session, folder, 20.0, 46.08)
 
 
-# bound
+# bound just past each limit
 @pytest.mark.parametrize("unmerged, merged, over", [
     (10.0, 10.29, False),
     (10.0, 10.31, True),

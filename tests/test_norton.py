@@ -41,7 +41,7 @@ def relative(value, reference):
     return abs(value - reference) / abs(reference)
 
 
-# Fins and body
+# fins and body
 
 @pytest.mark.parametrize("nfin", [
     3,
@@ -93,7 +93,7 @@ def test_body_bias_leaves_off_current(swept):
     assert max(changes) < 1e-5
 
 
-# Table against direct operating points
+# table against operating points
 
 OFF_GRID = [
     ("n", 0.4123, 0.2371),
@@ -143,7 +143,7 @@ def test_line_through_origin(swept):
     assert current == 0.0
 
 
-# Range (R11)
+# table range (R11)
 
 @pytest.mark.parametrize("vgs, vds", [(1.001, 0.3), (0.3, -1.001), (-1.001, 0.3), (0.3, 1.001)])
 def test_lookup_outside_the_sweep(swept, vgs, vds):
@@ -157,7 +157,7 @@ def test_lookup_at_the_sweep_edges(swept):
     assert table.current(-1.0, -1.0) == swept.n.arrays["ids"][0, 0]
 
 
-# Non-uniform states (R7)
+# non-uniform states (R7)
 
 STATES = checked([0, 0.2, 0.4, 0.6, 0.7])
 
@@ -171,7 +171,7 @@ def test_stack_in_non_uniform_states(swept, internal):
         "n1 t g x 0 nmos_rvt l=2e-08 nfin=1\n"
         "n2 x g 0 0 nmos_rvt l=2e-08 nfin=1\n")
     found = swept.session.run(deck, [f"alter vx {internal:.10g}", "op"], ["i(vx)"])
-    # current that the two devices drive into x is the current that vx sinks
+    # The current that the two devices drive into x is the current that vx sinks.
     direct = float(found["i(vx)"][0])
     tabled = table.current(0.7 - internal, 0.6 - internal) - table.current(0.7, internal)
     print(f"internal node at {internal} V: {direct:.5e} A direct, {tabled:.5e} A from the tables, "
@@ -198,7 +198,7 @@ def test_inverter_pull_up_at_non_state_vgs(swept, tmp_path):
         assert relative(tabled, direct) < 0.01
 
 
-# Cost of one sweep
+# cost of one sweep
 
 def test_sweep_time_and_memory(swept):
     megabytes = sum(swept.n.arrays[name].nbytes for name in QUANTITIES) / 1e6
@@ -213,7 +213,7 @@ def test_sweep_memory_budget(swept):
     assert sum(swept.n.arrays[name].nbytes for name in QUANTITIES) <= 3e6
 
 
-# Interpolation on a made-up table
+# interpolation on made-up tables
 
 def made_up_table():
     volts = SWEEP_START + SWEEP_STEP * np.arange(401)
@@ -245,7 +245,7 @@ def test_bilinear_surface_is_exact_off_grid(vgs, vds):
     assert current == pytest.approx(1e-5 * (1 + 2 * vgs), rel=1e-9)
     assert table.current(vgs, vds, nfin=3) == pytest.approx(3 * table.current(vgs, vds), rel=1e-15)
 
-    # at the source, gm + gds
+    # source terminal, gm + gds
     at_drain, at_source, current = table.terminals(vgs, vds, nfin=3)
     assert at_drain == pytest.approx(3e-5 * (3 + 5 * vgs), rel=1e-12)
     assert at_source == pytest.approx(3e-5 * (3 + 5 * vgs + 2 + 5 * vds), rel=1e-12)

@@ -27,6 +27,8 @@ def block(raw, name):
 def expected_capacitance(raw, cell):
     """Grounded sums per PM_ net label and coupling sums per label pair, straight from the text."""
     body = block(raw, cell)
+
+    # grounded sums per net label
     net = {}
     grounded = defaultdict(float)
     for line in re.findall(r"^x\S+ .*$", body, re.M):
@@ -36,6 +38,8 @@ def expected_capacitance(raw, cell):
             net[node] = label
         for value in re.findall(r"^c\S+ \S+ vss ([\d.e+-]+)f", block(raw, words[-1]), re.M):
             grounded[label] += float(value) * 1e-15
+
+    # coupling sums per label pair
     couplings = defaultdict(float)
     for first, second, value in re.findall(r"^cc_\d+ (\S+) (\S+) ([\d.e+-]+)f", body, re.M):
         pair = tuple(sorted((net.get(first, first), net.get(second, second))))
@@ -43,7 +47,7 @@ def expected_capacitance(raw, cell):
     return dict(grounded), dict(couplings)
 
 
-# INVx1
+# INVx1 netlist
 def test_inverter_devices_and_nodes(netlist):
     circuit = read_cell(netlist, "INVx1_ASAP7_75t_R")
     assert [(device.name, device.polarity, device.flavour, device.nfin) for device in circuit.devices] == [
@@ -67,7 +71,7 @@ def test_inverter_capacitance(netlist, raw):
     assert circuit.resistors == ()
 
 
-# AOI21xp5
+# AOI21xp5 netlist
 def test_aoi21_devices_and_nodes(netlist):
     circuit = read_cell(netlist, "AOI21xp5_ASAP7_75t_R")
     assert len(circuit.devices) == 6

@@ -12,7 +12,8 @@ from novolt.spice.session import Session, SpiceError, header
 
 INVERTER = "INVx1_ASAP7_75t_R"
 
-# Growth from point 20 to point 200 measured 340 kB in a fresh process; without destroy all it was 2416 kB.
+# Allow 512 kB of growth. From point 20 to point 200 it measured 340 kB in a fresh process, and 2416 kB without
+# destroy all.
 GROWTH_BOUND_KB = 512
 
 
@@ -37,13 +38,14 @@ def resident_kb():
     return int(match[1])
 
 
-# Operating point against a second ngspice
+# operating point against batch ngspice
 
 def test_operating_point_matches_batch_ngspice(kit, session, tmp_path):
     deck = nmos_deck(kit, 0.5, 0.3)
     library = session.run(deck, ["op"], ["i(vds)"])["i(vds)"]
     assert len(library) == 1
 
+    # same point in batch ngspice
     program = shutil.which("ngspice")
     assert program, "ngspice is not on PATH"
     path = tmp_path / "op.sp"
@@ -59,7 +61,7 @@ def test_operating_point_matches_batch_ngspice(kit, session, tmp_path):
     assert library[0] == pytest.approx(batch, rel=1e-6)
 
 
-# Failures
+# ngspice failures
 
 def test_unknown_model(kit, session):
     deck = nmos_deck(kit, 0.5, 0.3).replace("nmos_rvt", "nmos_nokit")
@@ -81,7 +83,7 @@ def test_resistor_without_value(kit, session):
 
 def test_transient_that_stops_short(kit, session):
     deck = header(kit) + "vin a 0 pwl(0 0 20p 0.7)\nr1 a b 1k\nc1 b 0 10f\n"
-    # a breakpoint halts the transient halfway, with no error in the output
+    # A breakpoint halts the transient halfway, with no error in the output.
     with pytest.raises(SpiceError, match="stopped short of 2e-10 s"):
         session.run(deck, ["stop when time > 1e-10", "tran 1p 200p"], ["v(b)"])
     finished = session.run(deck, ["delete all", "tran 1p 200p"], ["v(b)"])
@@ -102,7 +104,7 @@ def test_session_goes_on_after_failures(kit, session):
     assert session.run(nmos_deck(kit, 0.5, 0.3), ["op"], ["i(vds)"])["i(vds)"][0] < 0
 
 
-# Memory over many points
+# memory over many points
 
 def run_points(folder):
     """200 INVx1 transients in one new session; resident kB at points 20 and 200, Y at 40 ps of points 1 and 200."""
@@ -112,7 +114,7 @@ def run_points(folder):
     deck = header(kit) + (
         f".include {netlist}\nvdd vdd 0 0.7\nvss vss 0 0\nvin a 0 pwl(0 0 10p 0 30p 0.7)\n"
         f"x1 vss vdd a y {INVERTER}\ncload y 0 1f\n")
-    # a fixed 0.2 ps step makes each kept plot about 8 kB, so a missing destroy grows by megabytes
+    # A fixed 0.2 ps step makes each kept plot about 8 kB, so a missing destroy grows by megabytes.
     commands = ["tran 0.2p 100p 0 0.2p"]
     marks, middle = {}, {}
     for point in range(1, 201):
@@ -127,7 +129,7 @@ def run_points(folder):
 
 
 def test_resident_memory_over_200_points(tmp_path):
-    # The points run in a fresh process. Heap that earlier tests freed hides growth: after the Norton tests,
+    # Run the points in a fresh process, since heap that earlier tests freed hides growth. After the Norton tests,
     # 200 kept plots of 32 kB each raised this process's VmRSS by 0 kB.
     with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as executor:
         marks, middle = executor.submit(run_points, str(tmp_path)).result()

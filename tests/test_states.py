@@ -4,7 +4,7 @@ import pytest
 from novolt.tables.states import StateError, checked, nearest, uniform
 
 
-# Uniform sets
+# uniform sets
 
 def test_ten_millivolt_set():
     states = uniform(0.01)
@@ -35,7 +35,7 @@ def test_step_that_does_not_divide_vdd():
         uniform(0.03)
 
 
-# Any set
+# any sorted set
 
 def test_non_uniform_set():
     assert checked([0, 0.2, 0.4, 0.6, 0.7]).tolist() == [0, 0.2, 0.4, 0.6, 0.7]
@@ -54,7 +54,7 @@ def test_bad_sets(states, message):
         checked(states)
 
 
-# Nearest state
+# nearest state
 
 def test_nearest_around_a_midpoint():
     states = checked([0.0, 0.25, 0.5, 0.7])
@@ -62,7 +62,7 @@ def test_nearest_around_a_midpoint():
     assert nearest(states, 0.125 + 1e-9) == 1
     assert nearest(states, 0.375 - 1e-9) == 1
     assert nearest(states, 0.375 + 1e-9) == 2
-    # an exact tie goes to the lower state
+    # exact ties go lower
     assert nearest(states, 0.125) == 0
     assert nearest(states, 0.375) == 1
 

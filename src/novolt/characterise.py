@@ -23,8 +23,8 @@ from novolt.tables.norton import NortonTable, load_tables
 from novolt.tables.states import uniform
 
 KINDS = ("INVx1", "AOI21xp5")
-# Kinds written to each flavour's library. AOI21xp5 L and SL miss the unseen-point gate at 10 mV states and are
-# measured by novolt correlate but left out, as signoff/pending records.
+# Leave AOI21xp5 out of the L and SL libraries. At 10 mV states it misses the unseen-point gate there, and novolt
+# correlate still measures it.
 LIBRARY = {"R": ("INVx1", "AOI21xp5"), "L": ("INVx1",), "SL": ("INVx1",)}
 KIT_SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 KIT_LOADS = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
@@ -137,6 +137,7 @@ def characterise(context, kind, flavour, log=print):
     grid = evaluator.values(slews, loads)
     circuit = timer.circuit
 
+    # arc tables, conditional and slowest
     arcs = []
     for arc_index, arc in enumerate(evaluator.arcs):
         tables = {}
@@ -151,6 +152,7 @@ def characterise(context, kind, flavour, log=print):
                 arcs.append(_arc_record(arc, logic.when(state), slews, loads, tables[state_index]))
         arcs.append(_arc_record(arc, None, slews, loads, _slowest([tables[index] for index in tables])))
 
+    # pin capacitances and functions
     pins = []
     for pin in circuit.inputs:
         states = [state.values for arc in evaluator.arcs if arc.related == pin for state in arc.side_states]
@@ -225,6 +227,8 @@ def build(root=".", flavours=FLAVOURS, kinds=KINDS, jobs=1, command="novolt buil
     root = Path(root)
     work = root / "build"
     kit = Kit()
+
+    # device sweeps first
     sweeps = Context(work)
     for flavour in flavours:
         sweeps.norton(flavour)
@@ -232,13 +236,15 @@ def build(root=".", flavours=FLAVOURS, kinds=KINDS, jobs=1, command="novolt buil
     if not jobs_list:
         raise BuildError(f"no cell of {', '.join(kinds)} is in the {', '.join(flavours)} library")
     if jobs > 1:
-        # Each worker loads libngspice itself, so the pool spawns rather than forks.
+        # Spawn rather than fork, so that each worker loads its own libngspice.
         with concurrent.futures.ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("spawn")) as pool:
             for name in pool.map(_work, jobs_list):
                 log(f"characterised {name}")
     else:
         for job in jobs_list:
             log(f"characterised {_work(job)}")
+
+    # one library per flavour
     written = []
     for flavour in flavours:
         records = []

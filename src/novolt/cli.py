@@ -86,6 +86,8 @@ def arc(arguments):
     kind, _, flavour = arguments.cell.partition("_ASAP7_75t_")
     if flavour not in FLAVOURS:
         raise SystemExit(f"novolt: {arguments.cell} is no ASAP7 cell of flavour {', '.join(FLAVOURS)}")
+
+    # arc and side states
     context = Context("build", step=step / 1e3, rule=arguments.rule)
     timer = context.timer(kind, flavour)
     evaluator = Evaluator(timer)
@@ -97,7 +99,7 @@ def arc(arguments):
         raise SystemExit(f"novolt: no side state of {arguments.related} to {arguments.pin} meets {arguments.when!r}; "
                          f"they are {', '.join(logic.when(state) or '1' for state in wanted[0].side_states)}")
 
-    # slowest of the matching side states
+    # slowest matching side state
     rising = arguments.edge == "rise"
     found = []
     for state in states:

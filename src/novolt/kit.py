@@ -60,6 +60,8 @@ class HeaderFacts:
         found = TripPoints(shares["input_threshold_pct"], shares["output_threshold_pct"],
                            shares["slew_lower_threshold_pct"], shares["slew_upper_threshold_pct"],
                            self.threshold("slew_derate_from_library"))
+
+        # thresholds and derate checked
         for edge in ("rise", "fall"):
             if not 0 <= found.lower[edge] < found.upper[edge] <= 1:
                 raise KitError(f"{self.source} puts the {edge} slew thresholds at {found.lower[edge]:.0%} and {found.upper[edge]:.0%}")
@@ -171,7 +173,6 @@ class Kit:
         temporary.replace(target)
         return target
 
-
     def cell_netlist(self, cell, folder, least_ohms=0.05):
         """The cell's subcircuit and its PM_ parts alone, for ngspice, with no resistor under least_ohms.
 
@@ -182,6 +183,8 @@ class Kit:
         source = self.netlist(flavour)
         if target.is_file() and target.stat().st_mtime >= source.stat().st_mtime:
             return target
+
+        # cell and its PM_ subcircuits
         parts = re.split(r"(?im)^(?=\.subckt\s)", source.read_text(errors="replace"))
         kept = []
         for part in parts:
@@ -191,6 +194,8 @@ class Kit:
                 kept.append(body.rstrip() + "\n.ends\n")
         if not any(re.match(rf"(?i)\.subckt\s+{re.escape(cell)}\s", part) for part in kept):
             raise KitError(f"the {flavour} netlist has no subcircuit {cell}")
+
+        # ngspice devices, small resistors raised
         lines = []
         for line in "\n".join(kept).split("\n"):
             line = ngspice_device(line)
@@ -227,6 +232,8 @@ def read_header(path):
     opener = gzip.open if path.suffix == ".gz" else open
     with opener(path, "rt", errors="replace") as stream:
         text = stream.read()
+
+    # header before the first cell
     cut = re.search(r"^\s*cell\s*\(", text, re.M)
     if not cut:
         raise KitError(f"{path} has no cell group, so its header cannot be told from the rest")
@@ -247,6 +254,8 @@ def read_header(path):
             load = (float(attribute.value[0]), str(attribute.value[1]).strip('"'))
     if load is None:
         raise KitError(f"the header of {path} has no capacitive_load_unit")
+
+    # thresholds and time unit readable
     facts = HeaderFacts(str(path), attributes, load)
     for key in HEADER_KEYS[5:17]:
         try:

@@ -26,8 +26,12 @@ def run(flavour="R", build="build", log=print):
     for kind, related, side, rising, slew, load in POINTS:
         timer = context.timer(kind, flavour)
         name = cell_name(kind, flavour)
+
+        # untimed first runs
         timer.arc(related, "Y", rising, slew, load, side)
         direct.arc_point(context.session, name, related, "Y", rising, slew, load, side, folder)
+
+        # timed repeats
         elogic, ngspice = [], []
         for _ in range(REPEATS):
             started = time.perf_counter()

@@ -7,11 +7,9 @@ from novolt.spice import direct
 LIMIT_SHARE = 0.01
 LIMIT_PS = 0.3
 
-# A 1 Tohm shunt on every node, and gmin stepping from the start of the operating point. The kit FAx1
-# has nets that float under some vectors, and the merged XOR2xp5 and AOI21xp5 with B held high start
-# their operating point on a singular matrix, which the session counts as a failure. With noopiter
-# every run of the merge tests converged, and the delays agreed with the runs that converged with the
-# shunt alone to the printed 1e-3 ps.
+# Shunt every node with 1 Tohm for the FAx1 nets that float under some vectors, and step gmin from the start of the
+# operating point, where the merged XOR2xp5 and AOI21xp5 with B high otherwise meet a singular matrix. With both,
+# every merge test run converged, and the delays agreed with the runs that converged on the shunt alone to 1e-3 ps.
 SHUNT = ".option rshunt=1e12 noopiter"
 
 
@@ -24,6 +22,8 @@ def merge_error(cell, flavour, session, folder, slew_ps, load_ff, related=None, 
     """Delays of the kit netlist and of the merged circuit at one point, for both output edges, in ps."""
     if not slew_ps > 0 or not load_ff >= 0:
         raise MergeError(f"the slew must be positive and the load not negative, not {slew_ps} ps and {load_ff} fF")
+
+    # arc and side state
     kit = session.kit
     name = f"{cell}_ASAP7_75t_{flavour}"
     circuit = read_cell(kit.netlist(flavour), name, keep_above_ohms)
@@ -39,7 +39,7 @@ def merge_error(cell, flavour, session, folder, slew_ps, load_ff, related=None, 
             raise MergeError(f"{side_state} does not make {arc.related} control {arc.pin} of {name}")
         side = matching[0]
 
-    # both netlists through the one testbench
+    # both netlists, one testbench
     results = {}
     for label, netlist in (("unmerged", None), ("merged", circuit.to_spice())):
         delays = results[label] = {}

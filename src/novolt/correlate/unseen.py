@@ -11,12 +11,10 @@ from novolt.kit import FLAVOURS
 from novolt.netlist import logic
 from novolt.spice import direct
 
-# The build runs ELogic at every grid value, at the halfway point of every interval along each axis and at every
-# cell centre, and refinement adds further halfway values. We therefore place unseen points one third of the way
-# through an interval on a log scale of the starting grid (the kit's, with slew 120 and 240 ps added), one in each
-# slew and each load interval and one in the last interval of both axes. One third alone would leave out the slow,
-# light corner where AOI21xp5 misses, so slew 291 ps, two thirds through the last interval, is also taken at the
-# one-third and two-thirds loads of the first load interval.
+# Place unseen points a third of the way through intervals of the starting grid on a log scale, one in each slew and
+# each load interval and one in the last of both, since the build runs every grid value, halfway point and centre.
+# Slew 291 ps, two thirds through the last interval, is added at the thirds of the first load interval, to reach the
+# slow, light corner where AOI21xp5 misses.
 UNSEEN = (
     (6.3, 0.907),
     (12.6, 7.26),
@@ -29,8 +27,8 @@ UNSEEN = (
     (291.0, 0.907),
     (291.0, 1.14),
 )
-# Grid corners that findings R11 and R1 of the design review name. The build evaluates them, and they are judged
-# against the same bound because sign-off judges the written table there too.
+# Also judge the grid corners that findings R11 and R1 of the design review name. The build evaluates them, but
+# sign-off judges the written table there too, so they take the same bound.
 GRID_POINTS = (
     (5.0, 0.72, "R11"),
     (320.0, 0.72, "R1"),
@@ -39,7 +37,7 @@ POINTS = tuple((slew, load, "unseen") for slew, load in UNSEEN) + tuple(
     (slew, load, f"grid {finding}") for slew, load, finding in GRID_POINTS)
 SHARE, FLOOR_PS = 0.05, 2.0
 STEP = 0.01
-# The build's record holds slews and loads rounded to six decimals, so agreeing to one part in a million is sharing.
+# Count agreement to one part in a million as sharing, since the build's record rounds to six decimals.
 NEAR = 1e-6
 
 
@@ -104,11 +102,15 @@ def run(root=".", jobs=1, log=print):
     """
     build = str(Path(root) / "build")
     cells = [(build, kind, flavour) for kind in KINDS for flavour in FLAVOURS]
+
+    # ELogic and ngspice per cell
     if jobs > 1:
         with concurrent.futures.ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("spawn")) as pool:
             results = list(pool.map(_cell, cells))
     else:
         results = [_cell(job) for job in cells]
+
+    # summary table
     lines = ["# Unseen points", "", "ELogic at 10 mV states against direct ngspice runs of the kit netlist, made by `novolt correlate`.",
              "Unseen points lie off every slew and load that the build evaluates. The grid points are the corners of "
              "findings R11 and R1, which the build evaluates, judged against the same bound.",
@@ -122,6 +124,8 @@ def run(root=".", jobs=1, log=print):
         findings = ", ".join(finding for _, _, finding in GRID_POINTS)
         groups = (("unseen", "unseen points", [row for row in rows if row["why"] == "unseen"]),
                   (f"grid ({findings})", f"grid points ({findings})", [row for row in rows if row["why"] != "unseen"]))
+
+        # worst share of each group
         summaries = []
         for label, said, chosen in groups:
             worst = max(chosen, key=lambda row: row["share"])

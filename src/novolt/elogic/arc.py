@@ -17,8 +17,12 @@ def cell_stage(circuit, tables):
         if device.polarity not in tables:
             raise ELogicError(f"no table for the {device.polarity}mos of {device.name}")
         devices.append(Device(device.drain, device.gate, device.source, tables[device.polarity], device.nfin))
+
+    # nodes that reach a device
     used = {terminal for device in devices for terminal in (device.drain, device.gate, device.source)}
     nodes = [node for node in nodes if node in used]
+
+    # capacitors on free nodes
     grounded = {node: farads for node, farads in circuit.grounded.items() if node in nodes}
     couplings = {}
     for (first, second), farads in circuit.couplings.items():
@@ -91,6 +95,8 @@ class CellTimer:
             "output_end": float(end),
             "events": result.events,
         }
+
+        # delay at V_inv
         if self.vinv is not None:
             found["vinv_delay"] = (output.last_crossing(self.vinv, rising_output) - ramp.crossings(self.vinv, rising_input)[0]) / PS
         return found

@@ -63,6 +63,8 @@ class Engine:
         self.states = state_sets.checked(states, vdd)
         self.state_list = self.states.tolist()
         self.middles = ((self.states[1:] + self.states[:-1]) / 2).tolist()
+
+        # free nodes first, then sources
         names = list(stage.nodes) + list(stage.sources)
         if len(set(names)) != len(names):
             raise ELogicError("a node is also named as a source")
@@ -75,6 +77,8 @@ class Engine:
                     raise ELogicError(f"device terminal {terminal} is neither a node nor a source")
             self.devices.append((self.index[device.drain], self.index[device.gate], self.index[device.source],
                                  device.table, device.nfin))
+
+        # devices at each node
         self.channel = [[] for _ in names]
         self.charged = [[] for _ in names]
         for number, (drain, gate, source, _, _) in enumerate(self.devices):
@@ -83,12 +87,16 @@ class Engine:
                 self.channel[source].append((number, False))
             for terminal in {drain, gate, source}:
                 self.charged[terminal].append(number)
+
+        # coupling capacitors both ways
         self.coupled = [[] for _ in names]
         for (first, second), farads in stage.couplings.items():
             a, b = self.index[first], self.index[second]
             if a != b:
                 self.coupled[a].append((b, farads))
                 self.coupled[b].append((a, farads))
+
+        # free neighbours of each node
         self.neighbours = [set() for _ in names]
         for drain, gate, source, _, _ in self.devices:
             for terminal in (drain, gate, source):
@@ -169,6 +177,7 @@ class Engine:
                 volts[node] = float(values[node])
             return np.array([self.kirchhoff(node, volts) for node in range(free)])
 
+        # damped Newton from the guess
         values = np.clip(np.array(guess, dtype=float), low, high)
         found = residual(values)
         for _ in range(most_steps):
@@ -181,7 +190,7 @@ class Engine:
                 step = np.linalg.lstsq(jacobian, -found, rcond=None)[0]
             except np.linalg.LinAlgError as error:
                 raise ELogicError(f"the DC solve failed with the sources at {levels}: {error}") from None
-            # Steps of at most 20 mV keep leakage-held nodes inside the tables.
+            # Cap each step at 20 mV, so that leakage-held nodes stay inside the tables.
             step *= min(1.0, 0.02 / max(np.abs(step).max(), 1e-30))
             values = np.clip(values + step, low, high)
             found = residual(values)
@@ -189,7 +198,7 @@ class Engine:
                 return {name: float(values[at]) for at, name in enumerate(self.names[:free])}
         raise ELogicError(f"no DC operating point within {most_steps} Newton steps with the sources at {levels}")
 
-    # simulation
+    # event simulation
 
     def simulate(self, inputs, supplies, initial, loads=None, most_events=MOST_EVENTS):
         """Run from the initial node volts until every node rests. inputs are Waveforms, supplies fixed volts."""
@@ -204,6 +213,8 @@ class Engine:
                 volts[self.index[name]] = float(supplies[name])
             elif name not in inputs:
                 raise ELogicError(f"source {name} has neither a waveform nor a supply")
+
+        # input events
         queue, sequence = [], 0
         for name, waveform in inputs.items():
             at = self.index[name]
@@ -212,6 +223,8 @@ class Engine:
             for time, entered in found:
                 sequence += 1
                 queue.append((time, sequence, at, entered, -1))
+
+        # initial node states
         for name in self.stage.nodes:
             at = self.index[name]
             if name not in initial:
@@ -219,6 +232,7 @@ class Engine:
             level[at] = state_sets.nearest(self.states, initial[name])
             volts[at] = states[level[at]]
 
+        # charge and motion per node
         charge = [self.charge(n, volts, volts[n], grounded[n]) for n in range(free)]
         motion = [None] * free
         updated = [0.0] * free
@@ -233,6 +247,8 @@ class Engine:
             version[node] += 1
             here = level[node]
             conductance, flow = self.node_current(node, volts)
+
+            # capacitance over the band
             upper = self.charge(node, volts, middles[here], grounded[node]) if here + 1 < len(states) else math.inf
             lower = self.charge(node, volts, middles[here - 1], grounded[node]) if here > 0 else -math.inf
             if math.isfinite(upper) and math.isfinite(lower):
@@ -247,13 +263,13 @@ class Engine:
             motion[node] = (capacitance, anchor[0], anchor[1], flow, conductance, volts[node])
             position = anchor[1] + (charge[node] - anchor[0]) / capacitance
 
-            # Stepping back over the edge just crossed takes a little more voltage, and never happens at the
-            # instant of the crossing. Strongly coupled pairs such as a stack node and the output otherwise
-            # trade steps forever without time passing.
+            # Make a step back over the edge just crossed take a little more voltage, and never at the instant
+            # of the crossing. Strongly coupled pairs such as a stack node and the output otherwise trade steps
+            # forever without time passing.
             moved_at, moved = last[node]
             if bounces[node] >= BOUNCES:
-                # A node that has stepped back and forth between two states, with nothing else moving,
-                # rests until an input or a neighbour makes real progress.
+                # Rest a node that bounces between two states while nothing else moves, until an input or a
+                # neighbour makes real progress.
                 motion[node] = (capacitance, anchor[0], anchor[1], 0.0, 0.0, volts[node])
                 return
             top = middles[here] + (HYSTERESIS * (states[here + 1] - states[here]) if moved == -1 else 0.0) \
@@ -266,8 +282,7 @@ class Engine:
             elif position < bottom and not (held and moved == 1):
                 target, delay = here - 1, 0.0
             else:
-                # The node charges through its Norton pair, an RC network, whose equilibrium decides whether it
-                # moves under either rule.
+                # charging through the Norton pair
                 present = flow - conductance * (position - volts[node])
                 if conductance > 0:
                     resting = volts[node] + flow / conductance
@@ -287,6 +302,8 @@ class Engine:
                     target, delay = here - 1, capacitance * (position - bottom) / -present
                 else:
                     return
+
+            # next step on the queue
             sequence += 1
             heapq.heappush(queue, (now + max(delay, 0.0), sequence, node, target, version[node]))
 
@@ -302,8 +319,8 @@ class Engine:
                     resting = at_state + flow / conductance
                     position = resting + (position - resting) * math.exp(-conductance * elapsed / capacitance)
                 elif conductance > 0:
-                    # The first-order charge keeps the current it had when the node was last examined, and stops
-                    # at the equilibrium. A node that rests inside its band would otherwise drift through it.
+                    # Stop the first-order charge at the equilibrium, since it keeps the current the node had when
+                    # last examined. A node resting inside its band would otherwise drift through it.
                     resting = at_state + flow / conductance
                     moved = position + (flow - conductance * (position - at_state)) * elapsed / capacitance
                     position = min(moved, resting) if resting >= position else max(moved, resting)
@@ -317,6 +334,7 @@ class Engine:
         for node in range(free):
             schedule(node, start_time)
 
+        # event loop
         events = 0
         while queue:
             now, _, at, entered, stamp = heapq.heappop(queue)
@@ -343,6 +361,8 @@ class Engine:
                 last[at] = (now, direction)
             else:
                 bounces[:] = [0] * free
+
+            # step and reschedule
             level[at], volts[at] = entered, states[entered]
             for node in touched:
                 schedule(node, now)

@@ -39,6 +39,7 @@ def bilinear(index_1, index_2, values, x, y):
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
         raise LibertyError(f"lookup point ({x}, {y}) is not finite")
 
+    # weights along each axis
     low_1, high_1, t = _interval(index_1, x)
     low_2, high_2, u = _interval(index_2, y)
     result = ((1 - t) * (1 - u) * values[low_1, low_2] + t * (1 - u) * values[high_1, low_2]
@@ -96,17 +97,18 @@ def refine(index_1, index_2, values_at, share, floor, most):
     def worst(interpolated, point):
         return float(np.max(excess(interpolated, known[point], share, floor)))
 
+    # rounds until nothing misses
     run_at = [[], []]
     added = 0
     while True:
-        # every pair of grid and halfway values, of which only the new ones are run
+        # run only the new pairs
         wanted = [sorted(axis + _halfway(axis)) for axis in axes]
         fresh = [[value for value in wanted[number] if value not in run_at[number]] for number in (0, 1)]
         evaluate(fresh[0], wanted[1])
         evaluate([value for value in wanted[0] if value not in fresh[0]], fresh[1])
         run_at = wanted
 
-        # halfway along index_1, halfway along index_2, and cell centres
+        # halfway points and centres
         middles = [_halfway(axis) for axis in axes]
         judged = ([(x, y, "along 1") for x in middles[0] for y in axes[1]]
                   + [(x, y, "along 2") for x in axes[0] for y in middles[1]]
@@ -118,14 +120,14 @@ def refine(index_1, index_2, values_at, share, floor, most):
         shares = {(x, y): worst(interpolated[number].reshape(leading[0]), (x, y))
                   for number, (x, y, _) in enumerate(judged)}
 
+        # halfway values that miss
         additions = [{x for x, y, kind in judged if kind == "along 1" and shares[x, y] > 1},
                      {y for x, y, kind in judged if kind == "along 2" and shares[x, y] > 1}]
         for x, y, kind in judged:
             if kind != "centre" or shares[x, y] <= 1 or x in additions[0] or y in additions[1]:
                 continue
-            # With either halfway value added, the lookup at the centre becomes the mean of the two
-            # halfway points on the new line, which are already evaluated. We add the one that leaves
-            # the smaller miss, and the next round judges the centre again on that line.
+            # Add the halfway value that leaves the smaller miss, and judge the centre again on that line next
+            # round. Either one makes the centre lookup the mean of two halfway points that are already evaluated.
             interval_1, interval_2 = middles[0].index(x), middles[1].index(y)
             along_1 = worst((known[x, axes[1][interval_2]] + known[x, axes[1][interval_2 + 1]]) / 2, (x, y))
             along_2 = worst((known[axes[0][interval_1], y] + known[axes[0][interval_1 + 1], y]) / 2, (x, y))
@@ -134,6 +136,7 @@ def refine(index_1, index_2, values_at, share, floor, most):
             else:
                 additions[1].add(y)
 
+        # done, capped or another round
         if not any(additions):
             return np.array(axes[0]), np.array(axes[1])
         if added + len(additions[0]) + len(additions[1]) > most:

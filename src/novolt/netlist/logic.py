@@ -42,6 +42,7 @@ def node_values(circuit, vector):
     nodes = [node for node in circuit.nodes if node not in sources]
     decided = dict(values)
 
+    # decide nodes until nothing changes
     for _ in range(len(nodes) + 1):
         certain, possible = [], []
         for device in circuit.devices:
@@ -141,7 +142,7 @@ def _vector_text(inputs, vector):
     return ", ".join(f"{name}={value}" for name, value in zip(inputs, vector))
 
 
-# Quine-McCluskey
+# Quine-McCluskey minimisation
 def _prime_implicants(minterms, width):
     """Implicants as strings over '0', '1' and '-', most significant input first."""
     terms = {format(term, f"0{width}b") for term in minterms}
@@ -174,11 +175,15 @@ def minimal_cover(minterms, width):
     if not minterms:
         return []
     primes = _prime_implicants(minterms, width)
+
+    # essential primes
     essential = []
     for minterm in minterms:
         covering = [prime for prime in primes if _covers(prime, minterm, width)]
         if len(covering) == 1 and covering[0] not in essential:
             essential.append(covering[0])
+
+    # fewest primes for the rest
     left = [term for term in minterms if not any(_covers(prime, term, width) for prime in essential)]
     others = [prime for prime in primes if prime not in essential]
     for count in range(len(others) + 1):
@@ -213,10 +218,14 @@ def function(circuit, output):
     names = circuit.inputs
     table = truth_table(circuit)
     width = len(names)
+
+    # minterms of ones and zeros
     ones, zeros = [], []
     for vector, row in table.items():
         index = int("".join(map(str, vector)), 2)
         (ones if row[output] else zeros).append(index)
+
+    # cheaper of direct and inverse
     direct = minimal_cover(ones, width)
     inverse = minimal_cover(zeros, width)
     candidates = [_sum_of_products(direct, names)]

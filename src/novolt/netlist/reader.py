@@ -193,6 +193,8 @@ class _Netlist:
         raw = self.path.read_text(errors="replace").split("\n")
         self.definitions = {}
         self.broken = {}
+
+        # logical lines, continuations joined
         logical = []
         for number, text in enumerate(raw, 1):
             stripped = text.strip()
@@ -206,6 +208,8 @@ class _Netlist:
                 logical[-1] = _Line(previous.number, previous.text + " " + stripped, previous.words + words)
             else:
                 logical.append(_Line(number, stripped, _words(stripped)))
+
+        # subcircuit bodies
         opened = None
         body = []
         for line in logical:
@@ -324,6 +328,7 @@ def _flatten(path, cell):
     def top(node):
         return flat.top_nodes.setdefault(node.lower(), node)
 
+    # devices, parasitics and instances
     for element in netlist.elements(definition):
         if element.kind == "device":
             flat.devices.append(dataclasses.replace(element, nodes=tuple(top(node) for node in element.nodes)))
@@ -350,6 +355,8 @@ def _expand(netlist, flat, instance, nodes):
             f"{netlist.path}:{instance.line.number}: {instance.name} has {len(nodes)} nodes "
             f"but {definition.name} has {len(definition.ports)} ports"
         )
+
+    # ports to instance nodes
     label = instance.name.rsplit("%", 1)[-1]
     mapping = {port.lower(): node for port, node in zip(definition.ports, nodes)}
 
@@ -362,6 +369,7 @@ def _expand(netlist, flat, instance, nodes):
             mapping[key] = name
         return mapping[key]
 
+    # resistors and capacitors only
     for element in netlist.elements(definition):
         if element.kind not in ("resistor", "capacitor"):
             raise NetlistError(
@@ -384,6 +392,8 @@ def read_cell(path, cell, keep_above_ohms=None):
             order.setdefault(node.lower(), node)
     for key in order:
         joined.add(key)
+
+    # merged and kept resistors
     kept = []
     for name, first, second, ohms in flat.resistors:
         if keep_above_ohms is not None and ohms > keep_above_ohms:
@@ -413,13 +423,14 @@ def read_cell(path, cell, keep_above_ohms=None):
     def node(name):
         return names[joined.find(name.lower())]
 
+    # devices on merged nodes
     devices = tuple(
         Device(element.name, *(node(each) for each in element.nodes), element.model, element.nfin, element.length)
         for element in flat.devices
     )
     vss, vdd = node(ports["vss"]), node(ports["vdd"])
 
-    # capacitors
+    # grounded and coupling capacitors
     grounded, couplings = {}, {}
     for _, first, second, farads in flat.capacitors:
         first, second = node(first), node(second)

@@ -19,10 +19,10 @@ PIN_SLEW_PS = 10.0
 PIN_LOAD_FF = 0.72
 RAIL_SHARE = 0.02
 
-# The stop time waits SETTLE_TAUS of R C after the ramp, where R is the slowest channel path of the cell
-# at 22 kohm per fin (V/I of one RVT pmos fin at Vgs = Vds = 0.7 V, the weakest of the six devices).
-# Over the nine kinds at slews 20 and 320 ps and loads 0.72 and 46.08 fF, outputs came within 2% of
-# the rail at most 1.9 R C after the ramp, so four leaves a factor of two.
+# Stop SETTLE_TAUS of R C after the ramp, with R the slowest channel path of the cell at 22 kohm per fin, the V/I of
+# one RVT pmos fin at Vgs = Vds = 0.7 V and the weakest of the six devices. Over the nine kinds at slews 20 and 320 ps
+# and loads 0.72 and 46.08 fF, outputs came within 2% of the rail by 1.9 R C after the ramp, so four leaves a factor
+# of two.
 OHMS_PER_FIN = 22e3
 SETTLE_TAUS = 4.0
 
@@ -98,6 +98,7 @@ def cell_pins(kit, cell, folder):
         raise DirectError(f"the runtime netlist of {cell} has no .subckt line")
     ports = tuple(match[1].replace("\n+", " ").split())
 
+    # directions from the schematic
     schematic = kit.netlist(_flavour(cell)).with_suffix(".cdl")
     try:
         circuit = read_cell(schematic, cell)
@@ -111,6 +112,7 @@ def cell_pins(kit, cell, folder):
     if not outputs or not inputs or len(inputs) + len(outputs) + len(SUPPLIES) != len(ports):
         raise DirectError(f"cannot tell the direction of every port of {cell} (inputs {inputs}, outputs {outputs})")
 
+    # slowest channel path
     rails = {spelt.get(name.upper(), name) for name in (circuit.vdd, circuit.vss)}
     named = {name: spelt.get(name.upper(), name) for device in circuit.devices for name in device.channel + (device.gate,)}
     devices = [(named[device.drain], named[device.source], OHMS_PER_FIN / device.nfin) for device in circuit.devices]
@@ -168,7 +170,7 @@ def _netlist_capacitance(netlist):
 
 
 def node(pin):
-    # ngspice folds node names to lower case, and its save command only finds them in that case.
+    # Name nodes in lower case, since ngspice folds them and its save command only finds them that way.
     return pin.lower()
 
 
@@ -282,7 +284,7 @@ def measure_arc(bench, time, output, facts, rising_input, vinv=None):
     time_ps = np.asarray(time) / 1e-12
     input_edge = "rise" if rising_input else "fall"
 
-    # input crossings from the ramp, output crossings from the run
+    # input and output crossings
     trip = facts.trip_points
     input_at = _crossing_time(bench.points, trip.input[input_edge] * vdd)
     output_at = last_crossing(time_ps, output, trip.output[edge] * vdd, final)
@@ -290,6 +292,7 @@ def measure_arc(bench, time, output, facts, rising_input, vinv=None):
     upper = last_crossing(time_ps, output, trip.upper[edge] * vdd, final)
     transition = (upper - lower if final else lower - upper) / trip.derate
 
+    # delay at V_inv
     vinv_delay = None
     if vinv is not None:
         vinv_delay = last_crossing(time_ps, output, vinv, final) - _crossing_time(bench.points, vinv)
@@ -333,6 +336,8 @@ def pin_capacitance(session, cell, pin, side_states, folder, cache=None, slew_ps
     if not side_states:
         raise DirectError(f"no side state is given for {pin} of {cell}")
     pins = cell_pins(kit, cell, folder)
+
+    # each side state, both edges
     states = []
     for side in side_states:
         found = {"side": dict(side)}
@@ -342,6 +347,8 @@ def pin_capacitance(session, cell, pin, side_states, folder, cache=None, slew_ps
             vectors = _run(session, bench, cache)
             for output in pins.outputs:
                 _rail(float(vectors[f"v({node(output)})"][-1]), bench.vdd, f"{output} at the end of the run")
+
+            # charge over swing
             swing = bench.points[-1][1] - bench.points[0][1]
             farads = edge_charge(bench, vectors["time"], vectors[f"i(vin_{node(pin)})"]) / swing
             if not farads > 0:
@@ -373,6 +380,8 @@ def inverter_vinv(session, flavour, folder, step_mv=1.0):
     steps = round(vdd / (step_mv * 1e-3)) + 1
     if len(vectors[save[0]]) != steps:
         raise DirectError(f"the DC sweep of {cell} gave {len(vectors[save[0]])} points, not {steps}")
+
+    # where Vout meets Vin
     vin = vectors[save[0]]
     gap = vectors[save[1]] - vin
     found = np.flatnonzero((gap[:-1] > 0) & (gap[1:] <= 0))

@@ -56,6 +56,7 @@ def _library():
     except OSError as error:
         raise SpiceError(f"cannot load libngspice ({name}): {error}") from None
 
+    # output, status and exit callbacks
     def send_char(text, ident, user):
         _OUTPUT.append(text.decode(errors="replace"))
         return 0
@@ -87,9 +88,12 @@ class Session:
         self.library = _library()
         self.loaded = None
         self.points = 0
+
+        # session options
         self._command("set num_threads=1")
         self._command("set norefvalue")
         self._command("set ng_nomodcheck")
+        # OSDI model, once per process
         if not getattr(Session, "_osdi_loaded", False):
             self._command(f"osdi {self.kit.osdi}")
             self._raise_on_errors("loading the OSDI model")
@@ -111,6 +115,8 @@ class Session:
         """Load the circuit, unless this very text is loaded already."""
         if deck == self.loaded:
             return
+
+        # drop the previous circuit
         if self.loaded is not None:
             self._command("remcirc")
             self.loaded = None
@@ -127,7 +133,7 @@ class Session:
             if "circuit not parsed" in "".join(_OUTPUT[start:]).lower():
                 raise SpiceError("ngspice could not parse the circuit")
         except SpiceError:
-            # A circuit that failed to load stays in ngspice's list unless it is removed here.
+            # Remove a circuit that failed to load, or it stays in ngspice's list.
             if loaded:
                 self.library.ngSpice_Command(b"remcirc")
             raise
@@ -140,11 +146,13 @@ class Session:
         if len(_OUTPUT) > 4000:
             del _OUTPUT[:-1000]
         start = len(_OUTPUT)
-        # ngspice saves nothing for a node named in upper case, so names go in as it spells them.
+        # Save names in lower case, since ngspice saves nothing for a node named in upper case.
         self._command("save " + " ".join(name.lower() for name in save))
         for command in commands:
             self._command(command)
         self._raise_on_errors(f"running {'; '.join(commands)[:120]}", start)
+
+        # saved vectors, then destroy all
         try:
             found = self._vectors(save)
             for command in commands:

@@ -29,8 +29,8 @@ def sweep(session, kit, flavour, polarity, cache=None, corner="tt", temperature=
     deck = device_deck(kit, flavour, polarity, corner, temperature)
     points = round((SWEEP_STOP - SWEEP_START) / SWEEP_STEP) + 1
     commands = [f"dc vds {SWEEP_START:g} {SWEEP_STOP:g} {SWEEP_STEP:g} vgs {SWEEP_START:g} {SWEEP_STOP:g} {SWEEP_STEP:g}"]
-    # The model's own ids is the channel current in its forward orientation, whatever the sign of Vds, so the
-    # drain current is taken from the Vds source instead. The terminal charges are the physical ones.
+    # Take the drain current from the Vds source, since the model's own ids is the channel current in its forward
+    # orientation whatever the sign of Vds. The terminal charges are the physical ones.
     save = ["i(vds)", "@n1[qg]", "@n1[qd]", "@n1[qs]"]
     vectors = cache.run(session, deck, commands, save) if cache else session.run(deck, commands, save)
     vectors = {**vectors, "@n1[ids]": -np.asarray(vectors["i(vds)"])}
@@ -39,7 +39,7 @@ def sweep(session, kit, flavour, polarity, cache=None, corner="tt", temperature=
         values = np.asarray(vectors[f"@n1[{name}]"], dtype=np.float64)
         if values.size != points * points:
             raise TableError(f"the {flavour} {polarity}mos sweep gave {values.size} points of {name}, not {points * points}")
-        # vds is the inner sweep, so rows are Vgs and columns Vds
+        # rows are Vgs, columns Vds
         arrays[name] = values.reshape(points, points)
     return DeviceTable(flavour, polarity, arrays)
 
@@ -84,6 +84,8 @@ class NortonTable:
             raise TableError(
                 f"{self.table.flavour} {self.table.polarity}mos looked up at Vgs {vgs:.4f} V, Vds {vds:.4f} V, "
                 f"outside the swept {SWEEP_START:g} to {SWEEP_STOP:g} V")
+
+        # lower corner and weights
         i, j = min(int(math.floor(x + 1e-9)), last - 1), min(int(math.floor(y + 1e-9)), last - 1)
         i, j = max(i, 0), max(j, 0)
         u, w = x - i, y - j
@@ -91,6 +93,8 @@ class NortonTable:
             u = 0.0
         if abs(w) < 1e-6:
             w = 0.0
+
+        # bilinear in each quantity
         at = i * self.points + j
         values = []
         for name in ("ids", "g", "gm", "qg", "qd", "qs"):
