@@ -126,3 +126,25 @@ def test_shared_finds_a_slew_or_load_the_build_ran():
 def test_shared_refuses_a_missing_or_garbled_record(record):
     with pytest.raises(ValueError):
         unseen.shared(record)
+
+
+# the gate refuses to run on a missing or overlapping record
+
+def test_correlate_fails_without_the_build_record(tmp_path):
+    said = []
+    assert unseen.run(tmp_path, log=said.append) == 1
+    assert "cannot read the build's record" in said[-1]
+
+
+def test_correlate_fails_when_the_build_ran_an_unseen_load(tmp_path):
+    folder = tmp_path / "build" / "cells" / characterise.CORNER
+    folder.mkdir(parents=True)
+    for flavour in FLAVOURS:
+        for kind in characterise.LIBRARY[flavour]:
+            name = characterise.cell_name(kind, flavour)
+            evaluated = [[5.0, 0.72], [320.0, 0.72]] + ([[10.0, unseen.UNSEEN[3][1]]] if flavour == "L" else [])
+            (folder / f"{name}.json").write_text(json.dumps({"name": name, "evaluated": evaluated}))
+    said = []
+    assert unseen.run(tmp_path, log=said.append) == 1
+    assert said[-1].startswith("INVx1_ASAP7_75t_L: the build evaluated")
+

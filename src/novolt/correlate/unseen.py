@@ -6,7 +6,7 @@ import math
 import multiprocessing
 from pathlib import Path
 
-from novolt.characterise import KINDS, LIBRARY, Context, Evaluator, cell_name
+from novolt.characterise import CORNER, KINDS, LIBRARY, Context, Evaluator, cell_name
 from novolt.kit import FLAVOURS
 from novolt.netlist import logic
 from novolt.spice import direct
@@ -102,6 +102,19 @@ def run(root=".", jobs=1, log=print):
     """
     build = str(Path(root) / "build")
     cells = [(build, kind, flavour) for kind in KINDS for flavour in FLAVOURS]
+
+    # no unseen point that the build ran
+    for flavour in FLAVOURS:
+        for kind in LIBRARY[flavour]:
+            path = Path(build) / "cells" / CORNER / f"{cell_name(kind, flavour)}.json"
+            try:
+                found = shared(json.loads(path.read_text()))
+            except (OSError, ValueError) as error:
+                log(f"cannot read the build's record of {cell_name(kind, flavour)}: {error}")
+                return 1
+            if found:
+                log(f"{cell_name(kind, flavour)}: the build evaluated a slew or load of the unseen points {found}")
+                return 1
 
     # ELogic and ngspice per cell
     if jobs > 1:
