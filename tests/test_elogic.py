@@ -18,7 +18,7 @@ from novolt.spice.session import header
 from novolt.tables.norton import NortonTable
 from novolt.tables.states import uniform
 
-RULE = characterise.RULE
+RULE, SCHEME = characterise.RULE, characterise.SCHEME
 
 
 @pytest.fixture(scope="module")
@@ -65,7 +65,7 @@ def test_first_step_matches_hand_calculation(context, rule):
     tables = context.norton("R")
     farads = 100e-15
     stage = Stage(["n"], ["VDD", "VSS"], [Device("n", "VDD", "VSS", tables["n"], 3)], {"n": farads}, {})
-    engine = Engine(stage, uniform(0.01), rule=rule)
+    engine = Engine(stage, uniform(0.01), rule=rule, scheme=SCHEME)
     result = engine.simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.5})
     first_time = result.waveform("n").times[1]
 
@@ -96,7 +96,7 @@ def test_near_rail_step_by_rule(context):
     tables = context.norton("R")
     farads = 100e-15
     stage = Stage(["n"], ["VDD", "VSS"], [Device("n", "VDD", "VSS", tables["n"], 3)], {"n": farads}, {})
-    found = {rule: Engine(stage, uniform(0.01), rule=rule).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.02})
+    found = {rule: Engine(stage, uniform(0.01), rule=rule, scheme=SCHEME).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.02})
              for rule in RULES}
 
     # the first step by hand
@@ -142,7 +142,7 @@ def test_fanout_adjustment_keeps_charge_by_rule(context):
         return 20e-12 + step_by_rule(after, band, position, 0.015, flow, conductance, 0.02)
 
     for rule, other in (RULES, RULES[::-1]):
-        result = Engine(stage, uniform(0.01), rule=rule).simulate({"G": gate}, {"VSS": 0.0}, {"n": 0.02})
+        result = Engine(stage, uniform(0.01), rule=rule, scheme=SCHEME).simulate({"G": gate}, {"VSS": 0.0}, {"n": 0.02})
         found = float(result.waveform("n").times[1])
         print(f"{rule}: {found * 1e12:.4f} ps, by hand {by_hand(rule, rule) * 1e12:.4f} ps, "
               f"{by_hand(other, rule) * 1e12:.4f} ps with the charge of the other rule")
@@ -150,13 +150,17 @@ def test_fanout_adjustment_keeps_charge_by_rule(context):
         assert abs(found / by_hand(other, rule) - 1) > 1e-2
 
 
-def test_unknown_rule_raises(context):
+def test_unknown_rule_or_scheme_raises(context):
     tables = context.norton("R")
     stage = Stage(["n"], ["VDD", "VSS"], [Device("n", "VDD", "VSS", tables["n"], 3)], {"n": 1e-15}, {})
     with pytest.raises(ELogicError, match="step rule"):
-        Engine(stage, uniform(0.01), rule="second-order")
+        Engine(stage, uniform(0.01), rule="second-order", scheme=SCHEME)
+    with pytest.raises(ELogicError, match="scheme"):
+        Engine(stage, uniform(0.01), rule=RULE, scheme="elogic3")
     with pytest.raises(TypeError):
         Engine(stage, uniform(0.01))
+    with pytest.raises(TypeError):
+        Engine(stage, uniform(0.01), rule=RULE)
 
 
 # G_N against the current slope
@@ -166,7 +170,7 @@ def single_device(tables, polarity, terminals, nfin, model="small-signal"):
     table = tables[polarity] if model == "small-signal" else NortonTable(tables[polarity].table, model)
     drain, gate, source = terminals
     held = sorted({drain, gate, source} - {"Y"})
-    return Engine(Stage(["Y"], held, [Device(drain, gate, source, table, nfin)], {}, {}), uniform(0.01), rule=RULE)
+    return Engine(Stage(["Y"], held, [Device(drain, gate, source, table, nfin)], {}, {}), uniform(0.01), rule=RULE, scheme=SCHEME)
 
 
 # The nmos source case is AOI21xp5 M2 with B high, whose netlist source is Y.
@@ -235,7 +239,7 @@ def test_stall_is_a_value_not_an_error(context):
     tables = context.norton("R")
     devices = [Device("n", "VSS", "VDD", tables["p"], 3), Device("n", "VDD", "VSS", tables["n"], 3)]
     stage = Stage(["n"], ["VDD", "VSS"], devices, {"n": 1e-15}, {})
-    result = Engine(stage, uniform(0.01), rule=RULE).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.0})
+    result = Engine(stage, uniform(0.01), rule=RULE, scheme=SCHEME).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.0})
     assert 0.1 < result.final["n"] < 0.6
     assert result.waveform("n").last_crossing(0.63, True) == math.inf
 
@@ -245,7 +249,7 @@ def test_stall_is_a_value_not_an_error(context):
 def test_leakage_held_node_stays_below_vdd(context):
     tables = context.norton("R")
     stage = Stage(["n"], ["VDD", "VSS", "G"], [Device("VDD", "G", "n", tables["n"], 3)], {"n": 1e-15}, {})
-    result = Engine(stage, uniform(0.01), rule=RULE).simulate({}, {"VDD": 0.7, "VSS": 0.0, "G": 0.4}, {"n": 0.0})
+    result = Engine(stage, uniform(0.01), rule=RULE, scheme=SCHEME).simulate({}, {"VDD": 0.7, "VSS": 0.0, "G": 0.4}, {"n": 0.0})
     assert result.final["n"] <= 0.7
 
 
@@ -253,14 +257,14 @@ def test_missing_initial_voltage_raises(context):
     tables = context.norton("R")
     stage = Stage(["n"], ["VDD", "VSS"], [Device("n", "VDD", "VSS", tables["n"], 3)], {"n": 1e-15}, {})
     with pytest.raises(ELogicError):
-        Engine(stage, uniform(0.01), rule=RULE).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {})
+        Engine(stage, uniform(0.01), rule=RULE, scheme=SCHEME).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {})
 
 
 def test_event_count_limit_raises(context):
     tables = context.norton("R")
     stage = Stage(["n"], ["VDD", "VSS"], [Device("n", "VDD", "VSS", tables["n"], 3)], {"n": 1e-15}, {})
     with pytest.raises(ELogicError, match="events"):
-        Engine(stage, uniform(0.01), rule=RULE).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.7}, most_events=5)
+        Engine(stage, uniform(0.01), rule=RULE, scheme=SCHEME).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.7}, most_events=5)
 
 
 # first-order rule on stacks
@@ -270,7 +274,7 @@ def test_event_count_limit_raises(context):
 @pytest.mark.parametrize("slew, load", [(20.0, 2.88), (320.0, 0.72)])
 def test_first_order_settles_on_stacks(context, kind, related, side, rising, slew, load):
     circuit = context.timer(kind, "R").circuit
-    timer = CellTimer(circuit, context.norton("R"), uniform(0.01), context.kit.header("R"), rule="first-order")
+    timer = CellTimer(circuit, context.norton("R"), uniform(0.01), context.kit.header("R"), rule="first-order", scheme=SCHEME)
     found = timer.arc(related, "Y", rising, slew, load, side)
     edge = found["edge"]
     print(f"{kind} {related} {'rise' if rising else 'fall'}: cell_{edge} {found[f'cell_{edge}']:.2f} ps, "
@@ -287,7 +291,7 @@ def test_slew_derate_stretches_the_ramp_and_scales_the_transition(context):
     header = context.kit.header("R")
     halved = dataclasses.replace(header, attributes={**header.attributes, "slew_derate_from_library": "0.5"})
     circuit = context.timer("INVx1", "R").circuit
-    plain, derated = (CellTimer(circuit, context.norton("R"), uniform(0.01), facts, rule=RULE) for facts in (header, halved))
+    plain, derated = (CellTimer(circuit, context.norton("R"), uniform(0.01), facts, rule=RULE, scheme=SCHEME) for facts in (header, halved))
 
     # Liberty slew 40 ps at derate 0.5 is the same ramp as 20 ps at derate 1.
     same = plain.arc("A", "Y", True, 20.0, 2.88, {})
@@ -302,7 +306,7 @@ def test_slew_derate_stretches_the_ramp_and_scales_the_transition(context):
 @pytest.mark.parametrize("rising", [True, False])
 def test_slow_input_against_ngspice(context, step, rising):
     timer = CellTimer(context.timer("INVx1", "R").circuit, context.norton("R"), uniform(step), context.kit.header("R"),
-                      rule=RULE)
+                      rule=RULE, scheme=SCHEME)
     mine = timer.arc("A", "Y", rising, 320.0, 0.72, {})
     theirs = direct.arc_point(context.session, "INVx1_ASAP7_75t_R", "A", "Y", rising, 320.0, 0.72, {},
                               context.build / "kit" / "cells", context.cache)

@@ -31,6 +31,7 @@ KIT_LOADS = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
 ALWAYS_SLEWS = (120.0, 240.0)
 STEP = 0.01
 RULE = "exponential"
+SCHEME = "mixed"
 CORNER, VDD, TEMPERATURE = "tt", 0.7, 25.0
 # The grid may miss by 2%, or 0.8 ps where that is more, which is its share of the sign-off's 5% or 2 ps.
 GRID_SHARE, GRID_FLOOR_PS = 0.02, 0.8
@@ -48,12 +49,13 @@ def cell_name(kind, flavour):
 class Context:
     """What one worker keeps between cells: its ngspice session, the cache and the tables."""
 
-    def __init__(self, build, model_name="small-signal", step=STEP, rule=RULE):
+    def __init__(self, build, model_name="small-signal", step=STEP, rule=RULE, scheme=SCHEME, states=None):
         self.build = Path(build)
         self.kit = Kit()
         self.session = Session(self.build / "run" / f"worker{os.getpid()}", self.kit)
         self.cache = Cache(self.build / "cache")
-        self.model_name, self.step, self.rule = model_name, step, rule
+        self.model_name, self.step, self.rule, self.scheme = model_name, step, rule, scheme
+        self.states = uniform(step, VDD) if states is None else states
         self.tables = {}
 
     def norton(self, flavour):
@@ -78,8 +80,8 @@ class Context:
 
     def timer(self, kind, flavour):
         circuit = read_cell(self.kit.netlist(flavour), cell_name(kind, flavour))
-        return CellTimer(circuit, self.norton(flavour), uniform(self.step, VDD), self.kit.header(flavour), VDD, self.vinv(flavour),
-                         rule=self.rule)
+        return CellTimer(circuit, self.norton(flavour), self.states, self.kit.header(flavour), VDD, self.vinv(flavour),
+                         rule=self.rule, scheme=self.scheme)
 
 
 class Evaluator:
@@ -167,6 +169,7 @@ def characterise(context, kind, flavour, log=print):
         f"{len(evaluator.known)} ELogic runs")
     return {"name": name, "kind": kind, "flavour": flavour, "area": context.kit.area(name), "pins": pins, "arcs": arcs,
             "slews": slews, "loads": loads, "states_mv": context.step * 1e3, "model": context.model_name, "rule": context.rule,
+            "scheme": context.scheme,
             "evaluated": [list(point) for point in evaluated]}
 
 

@@ -31,14 +31,14 @@ def cell_stage(circuit, tables):
                 if end not in nodes and end not in sources:
                     raise ELogicError(f"coupling capacitor to {end}, which is neither a node nor a source")
             couplings[first, second] = couplings.get((first, second), 0.0) + farads
-    return Stage(nodes, sources, devices, grounded, couplings)
+    return Stage(nodes, sources, devices, grounded, couplings, tuple(circuit.outputs))
 
 
 class CellTimer:
-    def __init__(self, circuit, tables, states, header, vdd=0.7, vinv=None, most_events=None, *, rule):
+    def __init__(self, circuit, tables, states, header, vdd=0.7, vinv=None, most_events=None, *, rule, scheme):
         self.circuit, self.vdd, self.vinv = circuit, vdd, vinv
         self.stage = cell_stage(circuit, tables)
-        self.engine = Engine(self.stage, states, vdd, rule=rule)
+        self.engine = Engine(self.stage, states, vdd, rule=rule, scheme=scheme)
         self.header = header
         self.trip = header.trip_points
         self.most_events = most_events
@@ -94,6 +94,7 @@ class CellTimer:
             "output_start": float(start),
             "output_end": float(end),
             "events": result.events,
+            "elogic2_calls": result.elogic2,
         }
 
         # delay at V_inv

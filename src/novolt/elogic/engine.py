@@ -6,6 +6,8 @@ import math
 
 import numpy as np
 
+from scipy.optimize import brentq
+
 from novolt.elogic.waveform import Waveform
 from novolt.tables import states as state_sets
 
@@ -14,6 +16,12 @@ EQUILIBRIUM_TOLERANCE = 1e-6
 HYSTERESIS = 0.01
 BOUNCES = 6
 RULES = ("first-order", "exponential")
+SCHEMES = ("elogic1", "mixed")
+# A coupling capacitor counts as strong when it is more than this share of the node's own capacitance.
+COUPLED_SHARE = 0.25
+# ELogic-2 searches for a step time up to this long before it calls the node stalled.
+LONGEST_STEP = 1e-6
+JOINT = "joint"
 
 
 class ELogicError(Exception):
@@ -38,6 +46,7 @@ class Stage:
     devices: list
     grounded: dict
     couplings: dict
+    outputs: tuple = ()
 
 
 @dataclasses.dataclass
@@ -45,21 +54,22 @@ class Result:
     waveforms: dict
     events: int
     final: dict
+    elogic2: int = 0
 
     def waveform(self, node):
         return self.waveforms[node]
 
 
 class Engine:
-    """ELogic-1 on one stage, with the paper's first-order step or the exact relaxation of the band's RC network.
+    """ELogic on one stage: ELogic-1 with the paper's first-order step or the exact relaxation of the band's RC
+    network, and under the mixed scheme ELogic-2 where ELogic-1 cannot make a step that must happen."""
 
-    The mixed scheme with ELogic-2 is not built yet.
-    """
-
-    def __init__(self, stage, states, vdd=0.7, *, rule):
+    def __init__(self, stage, states, vdd=0.7, *, rule, scheme):
         if rule not in RULES:
             raise ELogicError(f"step rule {rule!r} is none of {', '.join(RULES)}")
-        self.stage, self.vdd, self.rule = stage, vdd, rule
+        if scheme not in SCHEMES:
+            raise ELogicError(f"scheme {scheme!r} is none of {', '.join(SCHEMES)}")
+        self.stage, self.vdd, self.rule, self.scheme = stage, vdd, rule, scheme
         self.states = state_sets.checked(states, vdd)
         self.state_list = self.states.tolist()
         self.middles = ((self.states[1:] + self.states[:-1]) / 2).tolist()
@@ -106,6 +116,19 @@ class Engine:
         self.neighbours = [sorted(other for other in group if other < self.free and other != at)
                            for at, group in enumerate(self.neighbours)]
 
+        # candidates for strong coupling
+        self.partners = [set() for _ in names]
+        for drain, _, source, _, _ in self.devices:
+            self.partners[drain].add(source)
+            self.partners[source].add(drain)
+        for at, pairs in enumerate(self.coupled):
+            self.partners[at] |= {other for other, _ in pairs}
+        self.partners = [sorted(other for other in group if other < self.free and other != at)
+                         for at, group in enumerate(self.partners)]
+        gates = {gate for _, gate, _, _, _ in self.devices}
+        outputs = {self.index[name] for name in stage.outputs if name in self.index}
+        self.internal = [at < self.free and at not in gates and at not in outputs for at in range(len(names))]
+
     # node equations
 
     def norton(self, node, volts):
@@ -132,6 +155,30 @@ class Engine:
         """
         conductance, current = self.norton(node, volts)
         return conductance, current - volts[node] * conductance
+
+    def jacobian(self, members, volts, first=None):
+        """Minus G and the mutual conductances among members, and the current into each at its state.
+
+        Row a, column b is the slope of the current into a against the voltage of b, with every node outside
+        members held at its state. Only channels join two members, so the slopes come from the drain and source
+        conductances of the Norton pairs.
+        """
+        where = {node: row for row, node in enumerate(members)}
+        matrix = [[0.0] * len(members) for _ in members]
+        flows = []
+        devices = self.devices
+        for row, node in enumerate(members):
+            conductance, flow = first if row == 0 and first is not None else self.node_current(node, volts)
+            matrix[row][row] = -conductance
+            flows.append(flow)
+            for number, is_drain in self.channel[node]:
+                drain, gate, source, table, nfin = devices[number]
+                other = where.get(source if is_drain else drain)
+                if other is None or other == row:
+                    continue
+                at_drain, at_source, _ = table.terminals(volts[gate] - volts[source], volts[drain] - volts[source], nfin)
+                matrix[row][other] += at_source if is_drain else at_drain
+        return matrix, flows
 
     def kirchhoff(self, node, volts):
         """The current that the devices drive into a node, summed from the table currents."""
@@ -170,7 +217,7 @@ class Engine:
         for name, value in {**supplies, **levels}.items():
             volts[self.index[name]] = float(value)
         free = self.free
-        low, high = self.states[0] + 0.01, self.states[-1] - 0.01
+        low, high = state_sets.LOWEST + 0.01, state_sets.HIGHEST - 0.01
 
         def residual(values):
             for node in range(free):
@@ -205,7 +252,9 @@ class Engine:
         loads = loads or {}
         names, free, states, middles = self.names, self.free, self.state_list, self.middles
         exponential = self.rule == "exponential"
+        mixed = self.scheme == "mixed"
         grounded = [self.stage.grounded.get(name, 0.0) + loads.get(name, 0.0) for name in names[:free]]
+        internal = [self.internal[at] and not loads.get(names[at]) for at in range(free)]
         volts = [0.0] * len(names)
         level = [0] * len(names)
         for name in self.stage.sources:
@@ -239,16 +288,13 @@ class Engine:
         version = [0] * free
         last = [(-math.inf, 0)] * free
         bounces = [0] * free
+        calls = 0
         records = {name: ([-math.inf], [volts[self.index[name]]]) for name in names[:free]}
         heapq.heapify(queue)
 
-        def schedule(node, now):
-            nonlocal sequence
-            version[node] += 1
+        def band(node):
+            """C_N over the node's band, a point of its charge line, and its position on that line."""
             here = level[node]
-            conductance, flow = self.node_current(node, volts)
-
-            # capacitance over the band
             upper = self.charge(node, volts, middles[here], grounded[node]) if here + 1 < len(states) else math.inf
             lower = self.charge(node, volts, middles[here - 1], grounded[node]) if here > 0 else -math.inf
             if math.isfinite(upper) and math.isfinite(lower):
@@ -259,9 +305,21 @@ class Engine:
                 capacitance = (edge - centre) / (middle - states[here])
             if not capacitance > 0:
                 raise ELogicError(f"node {names[node]} has a charge that does not rise with its voltage at {states[here]:.3f} V")
-            anchor = (lower, middles[here - 1]) if math.isfinite(lower) else (upper, middles[here])
-            motion[node] = (capacitance, anchor[0], anchor[1], flow, conductance, volts[node])
-            position = anchor[1] + (charge[node] - anchor[0]) / capacitance
+            anchor_charge, anchor_volts = (lower, middles[here - 1]) if math.isfinite(lower) else (upper, middles[here])
+            return capacitance, anchor_charge, anchor_volts, anchor_volts + (charge[node] - anchor_charge) / capacitance
+
+        def push(node, delay, target, now):
+            nonlocal sequence
+            sequence += 1
+            heapq.heappush(queue, (now + max(delay, 0.0), sequence, node, target, version[node]))
+
+        def first_step(node, now):
+            """ELogic-1. Where the node's own equilibrium keeps it in its band, its Norton pair and band instead."""
+            version[node] += 1
+            here = level[node]
+            conductance, flow = self.node_current(node, volts)
+            capacitance, anchor_charge, anchor_volts, position = band(node)
+            motion[node] = (capacitance, anchor_charge, anchor_volts, flow, conductance, volts[node])
 
             # Make a step back over the edge just crossed take a little more voltage, and never at the instant
             # of the crossing. Strongly coupled pairs such as a stack node and the output otherwise trade steps
@@ -270,48 +328,127 @@ class Engine:
             if bounces[node] >= BOUNCES:
                 # Rest a node that bounces between two states while nothing else moves, until an input or a
                 # neighbour makes real progress.
-                motion[node] = (capacitance, anchor[0], anchor[1], 0.0, 0.0, volts[node])
-                return
+                motion[node] = (capacitance, anchor_charge, anchor_volts, 0.0, 0.0, volts[node])
+                return None
             top = middles[here] + (HYSTERESIS * (states[here + 1] - states[here]) if moved == -1 else 0.0) \
                 if here + 1 < len(states) else math.inf
             bottom = middles[here - 1] - (HYSTERESIS * (states[here] - states[here - 1]) if moved == 1 else 0.0) \
                 if here > 0 else -math.inf
             held = moved_at == now
             if position > top and not (held and moved == -1):
-                target, delay = here + 1, 0.0
-            elif position < bottom and not (held and moved == 1):
-                target, delay = here - 1, 0.0
-            else:
-                # charging through the Norton pair
-                present = flow - conductance * (position - volts[node])
-                if conductance > 0:
-                    resting = volts[node] + flow / conductance
-                    if resting > top + EQUILIBRIUM_TOLERANCE and present > 0:
-                        target, edge = here + 1, top
-                    elif resting < bottom - EQUILIBRIUM_TOLERANCE and present < 0:
-                        target, edge = here - 1, bottom
-                    else:
-                        return
-                    if exponential:
-                        delay = capacitance / conductance * math.log((resting - position) / (resting - edge))
-                    else:
-                        delay = capacitance * (edge - position) / present
-                elif present > 0 and math.isfinite(top):
-                    target, delay = here + 1, capacitance * (top - position) / present
-                elif present < 0 and math.isfinite(bottom):
-                    target, delay = here - 1, capacitance * (position - bottom) / -present
-                else:
-                    return
+                push(node, 0.0, here + 1, now)
+                return None
+            if position < bottom and not (held and moved == 1):
+                push(node, 0.0, here - 1, now)
+                return None
 
-            # next step on the queue
-            sequence += 1
-            heapq.heappush(queue, (now + max(delay, 0.0), sequence, node, target, version[node]))
+            # charging through the Norton pair
+            present = flow - conductance * (position - volts[node])
+            if conductance > 0:
+                resting = volts[node] + flow / conductance
+                if resting > top + EQUILIBRIUM_TOLERANCE and present > 0:
+                    target, edge = here + 1, top
+                elif resting < bottom - EQUILIBRIUM_TOLERANCE and present < 0:
+                    target, edge = here - 1, bottom
+                else:
+                    return conductance, flow, capacitance, anchor_charge, anchor_volts
+                if exponential:
+                    delay = capacitance / conductance * math.log((resting - position) / (resting - edge))
+                else:
+                    delay = capacitance * (edge - position) / present
+            elif present > 0 and math.isfinite(top):
+                target, delay = here + 1, capacitance * (top - position) / present
+            elif present < 0 and math.isfinite(bottom):
+                target, delay = here - 1, capacitance * (position - bottom) / -present
+            else:
+                return conductance, flow, capacitance, anchor_charge, anchor_volts
+            push(node, delay, target, now)
+            return None
+
+        def coupled_set(node, conductance, capacitance):
+            """The free nodes strongly coupled to node: internal stack nodes on its channels, nodes behind a
+            coupling capacitor above COUPLED_SHARE of its capacitance, and nodes joined by more conductance
+            than the rest of its devices give it."""
+            found = []
+            for other in self.partners[node]:
+                if internal[other] and other not in found:
+                    found.append(other)
+                    continue
+                farads = sum(value for partner, value in self.coupled[node] if partner == other)
+                joined = own = 0.0
+                for number, is_drain in self.channel[node]:
+                    drain, gate, source, table, nfin = self.devices[number]
+                    if (source if is_drain else drain) != other:
+                        continue
+                    at_drain, at_source, _ = table.terminals(volts[gate] - volts[source], volts[drain] - volts[source], nfin)
+                    joined += at_source if is_drain else at_drain
+                    own += at_drain if is_drain else at_source
+                if farads > COUPLED_SHARE * capacitance or joined > conductance - own:
+                    found.append(other)
+            return found
+
+        def second_step(node, now, own):
+            """ELogic-2: the time the node takes to its next state, with its strongly coupled nodes as unknowns
+            beside it and their capacitors discretised by the trapezoidal rule. False where their joint
+            equilibrium keeps the node in its band."""
+            nonlocal calls
+            conductance, flow, capacitance, anchor_charge, anchor_volts = own
+            members = [node, *coupled_set(node, conductance, capacitance)]
+            if len(members) == 1:
+                return False
+
+            # joint equilibrium of the linearised members
+            matrix, flows = self.jacobian(members, volts, (conductance, flow))
+            shift = _solve(matrix, [-flow for flow in flows])
+            if shift is None:
+                return False
+            here = level[node]
+            top = middles[here] if here + 1 < len(states) else math.inf
+            bottom = middles[here - 1] if here > 0 else -math.inf
+            resting = volts[node] + shift[0]
+            if not (resting > top + EQUILIBRIUM_TOLERANCE or resting < bottom - EQUILIBRIUM_TOLERANCE):
+                return False
+            calls += 1
+
+            # one trapezoidal step of length tau from the present positions
+            lines = [band(member) for member in members]
+            position = [line[3] for line in lines]
+            farads = [line[0] for line in lines]
+            offset = [position[row] - volts[member] for row, member in enumerate(members)]
+            current = [flows[row] + sum(matrix[row][column] * offset[column] for column in range(len(members)))
+                       for row in range(len(members))]
+
+            # In the modes of C^-1 J the step is a sum of simple fractions of tau, cheap to evaluate again.
+            rates, vectors = np.linalg.eig(np.array(matrix) / np.array(farads)[:, None])
+            try:
+                weights = vectors[0] * np.linalg.solve(vectors, np.array(current) / np.array(farads))
+            except np.linalg.LinAlgError:
+                raise ELogicError(f"the ELogic-2 system of node {names[node]} has no full set of modes") from None
+            pairs = list(zip(weights.tolist(), (rates / 2).tolist()))
+
+            def displacement(tau):
+                return sum(weight * tau / (1 - tau * rate) for weight, rate in pairs).real
+
+            goal = top if resting > top else bottom
+            tau = _first_reach(lambda tau: displacement(tau) - (goal - position[0]),
+                               capacitance * abs(goal - position[0]) / max(abs(current[0]), 1e-18))
+            if tau is None:
+                return False
+            motion[node] = (JOINT, now, position[0], capacitance, anchor_charge, anchor_volts, displacement)
+            push(node, tau, here + (1 if goal == top else -1), now)
+            return True
 
         def advance(nodes, now):
             for node in nodes:
                 elapsed = now - updated[node]
                 updated[node] = now
                 if elapsed <= 0 or motion[node] is None:
+                    continue
+                if motion[node][0] is JOINT:
+                    # The joint motion is one trapezoidal step from its start, so it is taken afresh each time.
+                    _, start, origin, capacitance, anchor_charge, anchor_volts, displacement = motion[node]
+                    position = origin + displacement(now - start)
+                    charge[node] = anchor_charge + capacitance * (position - anchor_volts)
                     continue
                 capacitance, anchor_charge, anchor_volts, flow, conductance, at_state = motion[node]
                 position = anchor_volts + (charge[node] - anchor_charge) / capacitance
@@ -328,11 +465,17 @@ class Engine:
                     position += (flow - conductance * (position - at_state)) * elapsed / capacitance
                 charge[node] = anchor_charge + capacitance * (position - anchor_volts)
 
+        def schedule(nodes, now):
+            """ELogic-1 for each node, and under the mixed scheme ELogic-2 where it must step but cannot."""
+            for node in nodes:
+                own = first_step(node, now)
+                if own is not None and mixed:
+                    second_step(node, now, own)
+
         start_time = queue[0][0] if queue else 0.0
         for node in range(free):
             updated[node] = start_time
-        for node in range(free):
-            schedule(node, start_time)
+        schedule(range(free), start_time)
 
         # event loop
         events = 0
@@ -364,10 +507,7 @@ class Engine:
 
             # step and reschedule
             level[at], volts[at] = entered, states[entered]
-            for node in touched:
-                schedule(node, now)
-            if at < free:
-                schedule(at, now)
+            schedule([*touched, at] if at < free else touched, now)
 
         waveforms = {}
         for name in names[:free]:
@@ -375,4 +515,39 @@ class Engine:
             times[0] = min([start_time, *times[1:]])
             waveforms[name] = Waveform(times, levels)
         final = {name: volts[self.index[name]] for name in names[:free]}
-        return Result(waveforms, events, final)
+        return Result(waveforms, events, final, calls)
+
+
+def _solve(matrix, vector):
+    """Gaussian elimination with partial pivoting on a few unknowns; None where the matrix is singular."""
+    size = len(vector)
+    rows = [list(matrix[row]) + [vector[row]] for row in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-30:
+            return None
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            if factor:
+                for other in range(column, size + 1):
+                    rows[row][other] -= factor * rows[column][other]
+    found = [0.0] * size
+    for row in range(size - 1, -1, -1):
+        total = rows[row][size] - sum(rows[row][other] * found[other] for other in range(row + 1, size))
+        found[row] = total / rows[row][row]
+    return found
+
+
+def _first_reach(gap, guess):
+    """The shortest step, widened from a sixteenth of guess up to LONGEST_STEP, at which gap changes sign; None
+    where it does not."""
+    tau = min(guess / 16, LONGEST_STEP)
+    before = gap(tau)
+    while tau < LONGEST_STEP:
+        wider = min(tau * 4, LONGEST_STEP)
+        after = gap(wider)
+        if (after > 0) != (before > 0):
+            return brentq(gap, tau, wider, xtol=1e-17, rtol=1e-9)
+        tau, before = wider, after
+    return None

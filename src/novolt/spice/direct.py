@@ -25,6 +25,9 @@ RAIL_SHARE = 0.02
 # of two.
 OHMS_PER_FIN = 22e3
 SETTLE_TAUS = 4.0
+# Give every node a path to ground. Some kit netlists hold nodes tied only by capacitors, such as N_B_3 of
+# NAND2xp5_ASAP7_75t_L, and ngspice then finds a singular matrix at the operating point.
+SHUNT = ".option rshunt=1e12"
 
 
 class DirectError(Exception):
@@ -194,7 +197,7 @@ class Bench:
         return [f"tran {step} {_seconds(self.stop_ps)} 0 {step}"]
 
 
-def _deck(kit, cell, pins, netlist, title, sources, loads, options=""):
+def _deck(kit, cell, pins, netlist, title, sources, loads, options=SHUNT):
     return TEMPLATE.read_text().format(
         cell=cell,
         title=title,
@@ -208,7 +211,7 @@ def _deck(kit, cell, pins, netlist, title, sources, loads, options=""):
     )
 
 
-def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder, save, netlist=None, options=""):
+def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder, save, netlist=None, options=SHUNT):
     """The testbench of one cell with a ramp on driven, DC levels on side and load_ff on every output.
 
     netlist replaces the kit's subcircuit of the cell with other text that defines it, and options adds lines.
@@ -250,7 +253,7 @@ def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder,
     )
 
 
-def arc_bench(kit, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, netlist=None, options=""):
+def arc_bench(kit, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, netlist=None, options=SHUNT):
     pins = cell_pins(kit, cell, folder)
     if pin not in pins.outputs:
         raise DirectError(f"{cell} has no output {pin!r}; its outputs are {', '.join(pins.outputs)}")
@@ -307,7 +310,7 @@ def measure_arc(bench, time, output, facts, rising_input, vinv=None):
 
 
 def arc_point(session, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, cache=None, vinv=None,
-              netlist=None, options=""):
+              netlist=None, options=SHUNT):
     """Delay and transition of one arc at one slew and load, from one ngspice transient of the kit netlist."""
     kit = session.kit
     bench = arc_bench(kit, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, netlist, options)

@@ -21,6 +21,17 @@ def uniform(step, vdd=0.7, low=LOWEST, high=HIGHEST):
     return checked(np.round(np.arange(-below, inside + above + 1) * step, 12), vdd)
 
 
+def stepped(step, vdd=0.7, low=LOWEST, high=HIGHEST):
+    """States every step volts up from 0 and from VDD, so that the interval below VDD is short where the step
+    does not divide VDD, as in the paper's 0.2 V set {0, 0.2, 0.4, 0.6, 0.7}."""
+    if not 0 < step <= vdd:
+        raise StateError(f"a state step of {step} V is not between 0 and VDD")
+    below = np.arange(-int(np.floor(-low / step + 1e-9)), 0) * step
+    inside = np.arange(0, int(np.ceil(vdd / step - 1e-9))) * step
+    above = vdd + np.arange(0, int(np.floor((high - vdd) / step + 1e-9)) + 1) * step
+    return checked(np.round(np.concatenate([below, inside, above]), 12), vdd)
+
+
 def checked(states, vdd=0.7):
     states = np.asarray(states, dtype=np.float64)
     if states.ndim != 1 or len(states) < 2:
