@@ -8,10 +8,11 @@ import sys
 import time
 from pathlib import Path
 
-from novolt.characterise import KINDS, RULE, VDD, BuildError, Context, Evaluator
+from novolt.characterise import KINDS, RULE, SCHEME, VDD, BuildError, Context, Evaluator
 from novolt.characterise import build as build_library
-from novolt.correlate import bench as speed, unseen
-from novolt.elogic.engine import RULES, ELogicError
+from novolt.correlate import bench as speed, coarse, unseen
+from novolt.correlate.coarse import CoarseError
+from novolt.elogic.engine import RULES, SCHEMES, ELogicError
 from novolt.elogic.waveform import WaveformError
 from novolt.kit import FLAVOURS, KitError
 from novolt.liberty.model import LibertyError
@@ -25,7 +26,7 @@ from novolt.tables.norton import TableError
 from novolt.tables.states import StateError
 
 # Failures of the package end the command in one line. Anything else is a fault of novolt and keeps its traceback.
-ERRORS = (BuildError, CacheError, DirectError, ELogicError, KitError, LibertyError, NetlistError, SpiceError,
+ERRORS = (BuildError, CacheError, CoarseError, DirectError, ELogicError, KitError, LibertyError, NetlistError, SpiceError,
           StateError, TableError, WaveformError)
 
 
@@ -88,7 +89,7 @@ def arc(arguments):
         raise SystemExit(f"novolt: {arguments.cell} is no ASAP7 cell of flavour {', '.join(FLAVOURS)}")
 
     # arc and side states
-    context = Context("build", step=step / 1e3, rule=arguments.rule)
+    context = Context("build", step=step / 1e3, rule=arguments.rule, scheme=arguments.scheme)
     timer = context.timer(kind, flavour)
     evaluator = Evaluator(timer)
     wanted = [found for found in evaluator.arcs if (found.related, found.pin) == (arguments.related, arguments.pin)]
@@ -110,7 +111,8 @@ def arc(arguments):
     print(json.dumps({
         "cell": arguments.cell, "related_pin": arguments.related, "pin": arguments.pin,
         "input_edge": arguments.edge, "when": logic.when(state) or None, "slew_ps": slew, "load_ff": load,
-        "states_mv": step, "rule": timer.engine.rule, f"cell_{edge}": round(result[f"cell_{edge}"], 4),
+        "states_mv": step, "rule": timer.engine.rule, "scheme": timer.engine.scheme,
+        "elogic2_calls": sum(entry[2]["elogic2_calls"] for entry in found), f"cell_{edge}": round(result[f"cell_{edge}"], 4),
         f"{edge}_transition": round(result[f"{edge}_transition"], 4), "vinv_delay": round(result["vinv_delay"], 4),
         "vinv": round(timer.vinv, 6), "vdd": VDD,
     }))
@@ -121,6 +123,8 @@ def bench(arguments):
 
 
 def correlate(arguments):
+    if arguments.coarse:
+        sys.exit(coarse.run(".", log=lambda text: print(text, flush=True)))
     sys.exit(unseen.run(".", _jobs(arguments.jobs), log=lambda text: print(text, flush=True)))
 
 
@@ -144,6 +148,7 @@ def main(argv=None):
     step.add_argument("--when", help="Boolean expression of the side inputs, such as 'A1 & !B1'")
     step.add_argument("--step", default="10", help="state step in mV")
     step.add_argument("--rule", choices=RULES, default=RULE, help="ELogic-1 step rule, by default the library's")
+    step.add_argument("--scheme", choices=SCHEMES, default=SCHEME, help="ELogic-1 alone or the mixed scheme, by default the library's")
     step.set_defaults(function=arc)
 
     step = commands.add_parser("bench", help="ELogic against ngspice on a fixed list of arc points")
@@ -151,6 +156,7 @@ def main(argv=None):
 
     step = commands.add_parser("correlate", help="the unseen-point gate against direct ngspice runs")
     step.add_argument("--jobs")
+    step.add_argument("--coarse", action="store_true", help="the coarse-step check of the mixed scheme instead")
     step.set_defaults(function=correlate)
 
     arguments = parser.parse_args(argv)

@@ -99,19 +99,19 @@ class Engine:
                 self.charged[terminal].append(number)
 
         # coupling capacitors both ways
-        self.coupled = [[] for _ in names]
+        self.coupled_to = [[] for _ in names]
         for (first, second), farads in stage.couplings.items():
             a, b = self.index[first], self.index[second]
             if a != b:
-                self.coupled[a].append((b, farads))
-                self.coupled[b].append((a, farads))
+                self.coupled_to[a].append((b, farads))
+                self.coupled_to[b].append((a, farads))
 
         # free neighbours of each node
         self.neighbours = [set() for _ in names]
         for drain, gate, source, _, _ in self.devices:
             for terminal in (drain, gate, source):
                 self.neighbours[terminal] |= {drain, gate, source}
-        for at, pairs in enumerate(self.coupled):
+        for at, pairs in enumerate(self.coupled_to):
             self.neighbours[at] |= {other for other, _ in pairs}
         self.neighbours = [sorted(other for other in group if other < self.free and other != at)
                            for at, group in enumerate(self.neighbours)]
@@ -121,7 +121,7 @@ class Engine:
         for drain, _, source, _, _ in self.devices:
             self.partners[drain].add(source)
             self.partners[source].add(drain)
-        for at, pairs in enumerate(self.coupled):
+        for at, pairs in enumerate(self.coupled_to):
             self.partners[at] |= {other for other, _ in pairs}
         self.partners = [sorted(other for other in group if other < self.free and other != at)
                          for at, group in enumerate(self.partners)]
@@ -155,6 +155,28 @@ class Engine:
         """
         conductance, current = self.norton(node, volts)
         return conductance, current - volts[node] * conductance
+
+    def coupled(self, node, volts, conductance, capacitance, internal):
+        """The free nodes strongly coupled to node: internal stack nodes on its channels, nodes behind a coupling
+        capacitor above COUPLED_SHARE of its capacitance, and nodes joined to it by more conductance than the rest
+        of its devices give it. conductance is the node's G_N and internal flags the stack nodes."""
+        found = []
+        for other in self.partners[node]:
+            if internal[other]:
+                found.append(other)
+                continue
+            farads = sum(value for partner, value in self.coupled_to[node] if partner == other)
+            joined = own = 0.0
+            for number, is_drain in self.channel[node]:
+                drain, gate, source, table, nfin = self.devices[number]
+                if (source if is_drain else drain) != other:
+                    continue
+                at_drain, at_source, _ = table.terminals(volts[gate] - volts[source], volts[drain] - volts[source], nfin)
+                joined += at_source if is_drain else at_drain
+                own += at_drain if is_drain else at_source
+            if farads > COUPLED_SHARE * capacitance or joined > conductance - own:
+                found.append(other)
+        return found
 
     def jacobian(self, members, volts, first=None):
         """Minus G and the mutual conductances among members, and the current into each at its state.
@@ -194,7 +216,7 @@ class Engine:
     def charge(self, node, volts, level, grounded):
         """The node's charge with it at level and every other node at its present state."""
         total = grounded * level
-        for other, farads in self.coupled[node]:
+        for other, farads in self.coupled_to[node]:
             total += farads * (level - volts[other])
         devices = self.devices
         for number in self.charged[node]:
@@ -325,9 +347,9 @@ class Engine:
             # of the crossing. Strongly coupled pairs such as a stack node and the output otherwise trade steps
             # forever without time passing.
             moved_at, moved = last[node]
-            if bounces[node] >= BOUNCES:
-                # Rest a node that bounces between two states while nothing else moves, until an input or a
-                # neighbour makes real progress.
+            if bounces[node] >= BOUNCES and not mixed:
+                # Under ELogic-1 alone, rest a node that bounces between two states while nothing else moves, until
+                # an input or a neighbour makes real progress. The mixed scheme hands such a node to ELogic-2.
                 motion[node] = (capacitance, anchor_charge, anchor_volts, 0.0, 0.0, volts[node])
                 return None
             top = middles[here] + (HYSTERESIS * (states[here + 1] - states[here]) if moved == -1 else 0.0) \
@@ -365,35 +387,13 @@ class Engine:
             push(node, delay, target, now)
             return None
 
-        def coupled_set(node, conductance, capacitance):
-            """The free nodes strongly coupled to node: internal stack nodes on its channels, nodes behind a
-            coupling capacitor above COUPLED_SHARE of its capacitance, and nodes joined by more conductance
-            than the rest of its devices give it."""
-            found = []
-            for other in self.partners[node]:
-                if internal[other] and other not in found:
-                    found.append(other)
-                    continue
-                farads = sum(value for partner, value in self.coupled[node] if partner == other)
-                joined = own = 0.0
-                for number, is_drain in self.channel[node]:
-                    drain, gate, source, table, nfin = self.devices[number]
-                    if (source if is_drain else drain) != other:
-                        continue
-                    at_drain, at_source, _ = table.terminals(volts[gate] - volts[source], volts[drain] - volts[source], nfin)
-                    joined += at_source if is_drain else at_drain
-                    own += at_drain if is_drain else at_source
-                if farads > COUPLED_SHARE * capacitance or joined > conductance - own:
-                    found.append(other)
-            return found
-
         def second_step(node, now, own):
             """ELogic-2: the time the node takes to its next state, with its strongly coupled nodes as unknowns
             beside it and their capacitors discretised by the trapezoidal rule. False where their joint
             equilibrium keeps the node in its band."""
             nonlocal calls
             conductance, flow, capacitance, anchor_charge, anchor_volts = own
-            members = [node, *coupled_set(node, conductance, capacitance)]
+            members = [node, *self.coupled(node, volts, conductance, capacitance, internal)]
             if len(members) == 1:
                 return False
 
