@@ -540,9 +540,9 @@ def _solve(matrix, vector):
 
 
 def _first_reach(gap, guess):
-    """The shortest step, widened from a sixteenth of guess up to LONGEST_STEP, at which gap changes sign; None
-    where it does not."""
-    tau = min(guess / 16, LONGEST_STEP)
+    """The shortest step, widened from a sixteenth of guess (but no less than an attosecond) up to LONGEST_STEP, at
+    which gap changes sign; None where it does not."""
+    tau = min(max(guess / 16, 1e-18), LONGEST_STEP)
     before = gap(tau)
     while tau < LONGEST_STEP:
         wider = min(tau * 4, LONGEST_STEP)
