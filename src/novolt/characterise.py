@@ -5,6 +5,7 @@ import json
 import math
 import multiprocessing
 import os
+import time
 from pathlib import Path
 
 import numpy as np
@@ -22,14 +23,12 @@ from novolt.spice.session import Session
 from novolt.tables.norton import NortonTable, load_tables
 from novolt.tables.states import uniform
 
-KINDS = ("INVx1", "AOI21xp5")
-# Leave AOI21xp5 out of the L and SL libraries. At 10 mV states it misses the unseen-point gate there, and novolt
-# correlate still measures it.
-LIBRARY = {"R": ("INVx1", "AOI21xp5"), "L": ("INVx1",), "SL": ("INVx1",)}
+KINDS = ("INVx1", "NAND2xp5", "NOR2xp33", "AOI21xp5", "OAI22xp33", "MAJIxp5")
+LIBRARY = {flavour: KINDS for flavour in FLAVOURS}
 KIT_SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 KIT_LOADS = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
 ALWAYS_SLEWS = (120.0, 240.0)
-STEP = 0.01
+STEP = 0.005
 RULE = "exponential"
 SCHEME = "mixed"
 CORNER, VDD, TEMPERATURE = "tt", 0.7, 25.0
@@ -133,6 +132,7 @@ def refine_grid(evaluator, slews, loads):
 def characterise(context, kind, flavour, log=print):
     """One cell's pins, capacitances and arc tables, as plain data."""
     name = cell_name(kind, flavour)
+    started = time.monotonic()
     timer = context.timer(kind, flavour)
     evaluator = Evaluator(timer)
     slews, loads = refine_grid(evaluator, sorted({*KIT_SLEWS, *ALWAYS_SLEWS}), list(KIT_LOADS))
@@ -166,7 +166,7 @@ def characterise(context, kind, flavour, log=print):
                      "max_capacitance": loads[-1]})
     evaluated = sorted({(slew, load) for _, slew, load in evaluator.known})
     log(f"{name}: {len(arcs)} arcs, {len(slews)} slews by {len(loads)} loads, {len(evaluated)} points evaluated, "
-        f"{len(evaluator.known)} ELogic runs")
+        f"{len(evaluator.known)} ELogic runs in {time.monotonic() - started:.0f} s")
     return {"name": name, "kind": kind, "flavour": flavour, "area": context.kit.area(name), "pins": pins, "arcs": arcs,
             "slews": slews, "loads": loads, "states_mv": context.step * 1e3, "model": context.model_name, "rule": context.rule,
             "scheme": context.scheme,
@@ -235,7 +235,9 @@ def build(root=".", flavours=FLAVOURS, kinds=KINDS, jobs=1, command="novolt buil
     sweeps = Context(work)
     for flavour in flavours:
         sweeps.norton(flavour)
-    jobs_list = [(str(work), kind, flavour) for flavour in flavours for kind in kinds if kind in LIBRARY[flavour]]
+    # Hand out the cells with the most arcs first, so that the last worker does not finish alone.
+    jobs_list = [(str(work), kind, flavour) for kind in reversed(KINDS) for flavour in flavours
+                 if kind in kinds and kind in LIBRARY[flavour]]
     if not jobs_list:
         raise BuildError(f"no cell of {', '.join(kinds)} is in the {', '.join(flavours)} library")
     if jobs > 1:

@@ -1,4 +1,5 @@
-"""The unseen-point gate: ELogic at 10 mV against direct ngspice runs of the same cell, off every point the build runs."""
+"""The unseen-point gate: ELogic at the library's state step, rule and scheme against direct ngspice runs of the same
+cell, off every point the build runs."""
 
 import concurrent.futures
 import json
@@ -6,7 +7,7 @@ import math
 import multiprocessing
 from pathlib import Path
 
-from novolt.characterise import CORNER, KINDS, LIBRARY, Context, Evaluator, cell_name
+from novolt.characterise import CORNER, KINDS, LIBRARY, RULE, SCHEME, STEP, Context, Evaluator, cell_name
 from novolt.kit import FLAVOURS
 from novolt.netlist import logic
 from novolt.spice import direct
@@ -36,7 +37,6 @@ GRID_POINTS = (
 POINTS = tuple((slew, load, "unseen") for slew, load in UNSEEN) + tuple(
     (slew, load, f"grid {finding}") for slew, load, finding in GRID_POINTS)
 SHARE, FLOOR_PS = 0.05, 2.0
-STEP = 0.01
 # Count agreement to one part in a million as sharing, since the build's record rounds to six decimals.
 NEAR = 1e-6
 
@@ -124,7 +124,8 @@ def run(root=".", jobs=1, log=print):
         results = [_cell(job) for job in cells]
 
     # summary table
-    lines = ["# Unseen points", "", "ELogic at 10 mV states against direct ngspice runs of the kit netlist, made by `novolt correlate`.",
+    lines = ["# Unseen points", "", f"ELogic at {STEP * 1e3:g} mV states with the {RULE} rule and the {SCHEME} scheme against "
+             "direct ngspice runs of the kit netlist, made by `novolt correlate`.",
              "Unseen points lie off every slew and load that the build evaluates. The grid points are the corners of "
              "findings R11 and R1, which the build evaluates, judged against the same bound.",
              "A share of 1 is the bound of 5% or 2 ps, whichever is larger.", "",

@@ -125,6 +125,14 @@ class Engine:
             self.partners[at] |= {other for other, _ in pairs}
         self.partners = [sorted(other for other in group if other < self.free and other != at)
                          for at, group in enumerate(self.partners)]
+        # nodes whose states fix each node's charge line and Norton pair
+        self.charge_inputs, self.current_inputs = [], []
+        for at in range(len(names)):
+            around = {terminal for number in self.charged[at] for terminal in self.devices[number][:3]}
+            around |= {other for other, _ in self.coupled_to[at]}
+            self.charge_inputs.append(tuple(sorted(around - {at})))
+            self.current_inputs.append(tuple(sorted({terminal for number, _ in self.channel[at]
+                                                     for terminal in self.devices[number][:3]})))
         gates = {gate for _, gate, _, _, _ in self.devices}
         outputs = {self.index[name] for name in stage.outputs if name in self.index}
         self.internal = [at < self.free and at not in gates and at not in outputs for at in range(len(names))]
@@ -178,7 +186,7 @@ class Engine:
                 found.append(other)
         return found
 
-    def jacobian(self, members, volts, first=None):
+    def jacobian(self, members, volts, first=None, pair=None):
         """Minus G and the mutual conductances among members, and the current into each at its state.
 
         Row a, column b is the slope of the current into a against the voltage of b, with every node outside
@@ -190,7 +198,10 @@ class Engine:
         flows = []
         devices = self.devices
         for row, node in enumerate(members):
-            conductance, flow = first if row == 0 and first is not None else self.node_current(node, volts)
+            if row == 0 and first is not None:
+                conductance, flow = first
+            else:
+                conductance, flow = pair(node) if pair else self.node_current(node, volts)
             matrix[row][row] = -conductance
             flows.append(flow)
             for number, is_drain in self.channel[node]:
@@ -312,11 +323,17 @@ class Engine:
         bounces = [0] * free
         calls = 0
         records = {name: ([-math.inf], [volts[self.index[name]]]) for name in names[:free]}
+        lines, pairs = {}, {}
         heapq.heapify(queue)
 
         def band(node):
             """C_N over the node's band, a point of its charge line, and its position on that line."""
             here = level[node]
+            key = (node, here, *[level[other] for other in self.charge_inputs[node]])
+            found = lines.get(key)
+            if found is not None:
+                capacitance, anchor_charge, anchor_volts = found
+                return capacitance, anchor_charge, anchor_volts, anchor_volts + (charge[node] - anchor_charge) / capacitance
             upper = self.charge(node, volts, middles[here], grounded[node]) if here + 1 < len(states) else math.inf
             lower = self.charge(node, volts, middles[here - 1], grounded[node]) if here > 0 else -math.inf
             if math.isfinite(upper) and math.isfinite(lower):
@@ -328,7 +345,16 @@ class Engine:
             if not capacitance > 0:
                 raise ELogicError(f"node {names[node]} has a charge that does not rise with its voltage at {states[here]:.3f} V")
             anchor_charge, anchor_volts = (lower, middles[here - 1]) if math.isfinite(lower) else (upper, middles[here])
+            lines[key] = (capacitance, anchor_charge, anchor_volts)
             return capacitance, anchor_charge, anchor_volts, anchor_volts + (charge[node] - anchor_charge) / capacitance
+
+        def pair(node):
+            """The node's G_N and current at its state, remembered by the states around it."""
+            key = (node, *[level[other] for other in self.current_inputs[node]])
+            found = pairs.get(key)
+            if found is None:
+                found = pairs[key] = self.node_current(node, volts)
+            return found
 
         def push(node, delay, target, now):
             nonlocal sequence
@@ -339,7 +365,7 @@ class Engine:
             """ELogic-1. Where the node's own equilibrium keeps it in its band, its Norton pair and band instead."""
             version[node] += 1
             here = level[node]
-            conductance, flow = self.node_current(node, volts)
+            conductance, flow = pair(node)
             capacitance, anchor_charge, anchor_volts, position = band(node)
             motion[node] = (capacitance, anchor_charge, anchor_volts, flow, conductance, volts[node])
 
@@ -398,7 +424,7 @@ class Engine:
                 return False
 
             # joint equilibrium of the linearised members
-            matrix, flows = self.jacobian(members, volts, (conductance, flow))
+            matrix, flows = self.jacobian(members, volts, (conductance, flow), pair)
             shift = _solve(matrix, [-flow for flow in flows])
             if shift is None:
                 return False
