@@ -10,7 +10,7 @@ import pytest
 from novolt import characterise
 from novolt.correlate import unseen
 from novolt.elogic.arc import CellTimer
-from novolt.elogic.engine import RULES, Device, ELogicError, Engine, Stage
+from novolt.elogic.engine import RULES, SCHEMES, Device, ELogicError, Engine, Stage
 from novolt.elogic.waveform import Waveform, WaveformError
 from novolt.kit import DEVICE_MODELS
 from novolt.spice import direct
@@ -355,6 +355,24 @@ def test_arc_command_takes_a_rule():
     assert found["first-order"]["rule"] == "first-order"
     assert found["first-order"]["cell_fall"] != found["exponential"]["cell_fall"]
     done = subprocess.run(command + ["--rule", "second-order"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "invalid choice" in done.stderr
+
+
+def test_arc_command_takes_a_scheme_and_counts_elogic2_calls():
+    command = [sys.executable, "-m", "novolt.cli", "arc", "AOI21xp5_ASAP7_75t_L", "A2", "Y", "--edge", "fall",
+               "--slew", "291", "--load", "0.907", "--when", "A1 & !B", "--step", "10"]
+    found = {}
+    for scheme in (None, *SCHEMES):
+        done = subprocess.run(command + (["--scheme", scheme] if scheme else []), capture_output=True, text=True,
+                              check=True)
+        found[scheme] = json.loads(done.stdout)
+    assert found[None]["scheme"] == SCHEME
+    assert found[None]["cell_rise"] == found[SCHEME]["cell_rise"]
+    assert found["elogic1"]["elogic2_calls"] == 0
+    assert found["mixed"]["elogic2_calls"] > 0
+    assert found["elogic1"]["rise_transition"] != found["mixed"]["rise_transition"]
+    done = subprocess.run(command + ["--scheme", "elogic2"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "invalid choice" in done.stderr
 

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from novolt.characterise import KINDS, RULE, SCHEME, VDD, BuildError, Context, Evaluator
+from novolt.characterise import KINDS, RULE, SCHEME, STEP, VDD, BuildError, Context, Evaluator
 from novolt.characterise import build as build_library
 from novolt.correlate import bench as speed, coarse, unseen
 from novolt.correlate.coarse import CoarseError
@@ -146,7 +146,7 @@ def main(argv=None):
     step.add_argument("--slew", required=True, help="ps")
     step.add_argument("--load", required=True, help="fF")
     step.add_argument("--when", help="Boolean expression of the side inputs, such as 'A1 & !B1'")
-    step.add_argument("--step", default="10", help="state step in mV")
+    step.add_argument("--step", default=f"{STEP * 1e3:g}", help="state step in mV, by default the library's")
     step.add_argument("--rule", choices=RULES, default=RULE, help="ELogic-1 step rule, by default the library's")
     step.add_argument("--scheme", choices=SCHEMES, default=SCHEME, help="ELogic-1 alone or the mixed scheme, by default the library's")
     step.set_defaults(function=arc)

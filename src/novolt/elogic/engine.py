@@ -373,9 +373,12 @@ class Engine:
             # of the crossing. Strongly coupled pairs such as a stack node and the output otherwise trade steps
             # forever without time passing.
             moved_at, moved = last[node]
-            if bounces[node] >= BOUNCES and not mixed:
-                # Under ELogic-1 alone, rest a node that bounces between two states while nothing else moves, until
-                # an input or a neighbour makes real progress. The mixed scheme hands such a node to ELogic-2.
+            if bounces[node] >= BOUNCES:
+                # A node that bounces between two states while nothing else moves rests under ELogic-1 alone until an
+                # input or a neighbour makes real progress. The mixed scheme hands it to ELogic-2 instead, which moves
+                # it only the way the joint equilibrium lies.
+                if mixed:
+                    return conductance, flow, capacitance, anchor_charge, anchor_volts
                 motion[node] = (capacitance, anchor_charge, anchor_volts, 0.0, 0.0, volts[node])
                 return None
             top = middles[here] + (HYSTERESIS * (states[here + 1] - states[here]) if moved == -1 else 0.0) \
@@ -456,12 +459,16 @@ class Engine:
                 return sum(weight * tau / (1 - tau * rate) for weight, rate in pairs).real
 
             goal = top if resting > top else bottom
+            target = here + (1 if goal == top else -1)
+            if (goal - position[0]) * (resting - position[0]) <= 0:
+                push(node, 0.0, target, now)
+                return True
             tau = _first_reach(lambda tau: displacement(tau) - (goal - position[0]),
                                capacitance * abs(goal - position[0]) / max(abs(current[0]), 1e-18))
             if tau is None:
                 return False
             motion[node] = (JOINT, now, position[0], capacitance, anchor_charge, anchor_volts, displacement)
-            push(node, tau, here + (1 if goal == top else -1), now)
+            push(node, tau, target, now)
             return True
 
         def advance(nodes, now):
