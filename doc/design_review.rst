@@ -8,7 +8,7 @@ The rows come from four sources.
 - R1 to R11 come from "Design review of the architecture", where three readers of the plan backed each finding with short ngspice or Python probes.
 - C1 to C5 come from a reading of the first release's code, and D1 to D5 from one more reading of the changed plan with the requirements, both in "Design review of the architecture", section "Review of the changes after the first release".
 - P1 and P2 came from a second reading of the plan and the specification, without simulation.
-- F1 to F9 came up while cells were built, each from the probe or test named in its row.
+- F1 to F15 came up while cells were built, each from the probe or test named in its row.
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +47,8 @@ The rows come from four sources.
    * - R6
      - medium
      - With the ELogic-2 fallback removed, AOI21xp5_R at 200 mV states stalls on the way down after crossing 50%, so a test that asks only for a finite delay passes.
-     - A stall is a value. The coarse-step check asks that Y reaches its rail and that the slew stays within a measured bound.
-     - Not built yet. Pending ``spec:elogic2`` and ``spec:fault-elogic2-coarse-step``
+     - A stall is a value. The mixed scheme falls back to ELogic-2, and the coarse-step check asks that every output reaches its rail and that delay and slew stay within 10% or 4 ps of ngspice. At 200 mV the lowest band edge, 0.1 V, lies above the 10% threshold, so no slew can be measured at that step. The test of the finding's own case asks for the rail, and a 70 mV case asks for the slew.
+     - ``test_finding_r6_stack_reaches_the_rail`` and ``test_coarse_step_stall_after_the_middle_crossing`` in ``tests/test_mixed.py``, ``novolt correlate --coarse``, and the fault ``tests/faults/no_elogic2_fallback.patch``
    * - R7
      - medium
      - In the non-uniform set {0, 0.2, 0.4, 0.6, 0.7} the INVx1 pull-up needs Vgs = -0.3 V, which is no state.
@@ -147,13 +147,13 @@ The rows come from four sources.
    * - F3
      - medium
      - A stack node and the output trade steps at the same instant when each sits on a band edge, and the run never ends.
-     - A step back over the edge just crossed needs 1% more of a band and never happens at the instant of the crossing, and a node that bounces six times rests until real progress. ELogic-2 is meant to replace both guards.
-     - Every arc of the build and of ``novolt correlate`` settles within the event limit. Pending ``spec:elogic2``
+     - A step back over the edge just crossed needs 1% more of a band and never happens at the instant of the crossing, under both schemes. A node that bounces six times rests under ELogic-1 alone and goes to ELogic-2 under the mixed scheme (F13). The method note gives the case that needs each guard.
+     - Every arc of the build and of ``novolt correlate`` settles within the event limit
    * - F4
      - high
      - ELogic-1 at 10 mV states lags in the slow, high-gain part of an AOI21xp5 edge, where the stack node and the output hold each other.
-     - None yet. AOI21xp5 stays out of the library with its measured error.
-     - ``novolt correlate``, and the three ``novolt:liberty:AOI21xp5_ASAP7_75t_*/tt/present`` rows of ``signoff/pending``
+     - The mixed scheme at 5 mV. ELogic-2 moves the output with the stack node, and AOI21xp5 meets the gate in all three flavours (worst share 0.37).
+     - ``novolt correlate``
    * - F5
      - low
      - The drain current of the tables holds about 0.13 pA of drain leakage to body and gate, which ELogic hands to the source node, so a node held only by leakage climbs past VDD.
@@ -179,3 +179,33 @@ The rows come from four sources.
      - The one-third points of the unseen list lie close to values that refinement adds in some cells, 0.55 to 0.83% away (INVx1_L load 7.26 fF against 7.2 fF, AOI21xp5_R 0.907 fF against 0.9 fF).
      - None. The gate reruns ELogic at each point and never reads the table, so a nearby evaluated point does not help it. The test asks only that no point is shared.
      - ``test_unseen_points_off_every_slew_and_load_the_build_evaluated``
+   * - F10
+     - medium
+     - The kit netlist of NAND2xp5_ASAP7_75t_L holds N_B_3, a node tied only by capacitors. With A falling and B high the direct run's operating point is a singular matrix, and 24 of its unseen-point runs failed.
+     - Every direct run carries ``.option rshunt=1e12``, which gives each node a path to ground.
+     - ``test_capacitor_only_node_runs_with_the_shunt`` in ``tests/test_direct.py``
+   * - F11
+     - high
+     - A first ELogic-2 moved N and its strongly coupled nodes as one group and cancelled their own events. A floating pmos stack node of OAI22xp33_ASAP7_75t_R then took Y into a group whose step lasted 1.6 ns, and A1 rising at 5 ps gave cell_fall 1649 ps against 10.6 ps from ngspice.
+     - ELogic-2 solves only for the time of N. The other members are unknowns of that solve and keep their own ELogic-1 motion and events.
+     - ``novolt correlate`` on OAI22xp33 at 5 ps and 6.3 ps
+   * - F12
+     - medium
+     - The ELogic-2 step search started from a sixteenth of a guess that was zero when the node sat on its band edge, and never widened. AOI21xp5_L at 10 mV hung with A2 rising at 6.3 ps.
+     - The search starts no lower than an attosecond.
+     - ``test_step_search_starts_above_zero`` in ``tests/test_mixed.py``
+   * - F13
+     - high
+     - Under the mixed scheme the bounce rest stopped both Y and the stack node of OAI22xp33_ASAP7_75t_R at 0.07 V (B2 rising at 91.6 ps and 3.63 fF, 70 mV). Without the rest the stack node crossed its lowest band edge 5465 times in one run at 10 mV (291 ps, 0.907 fF).
+     - A bouncing node goes to ELogic-2 under the mixed scheme, which steps it only the way the joint equilibrium lies. ELogic-1 alone keeps the rest.
+     - ``test_coarse_step_stall_after_the_middle_crossing`` and ``novolt correlate --coarse``, whose OAI22xp33_R runs all reach their rails
+   * - F14
+     - high
+     - At 10 mV the mixed scheme meets the unseen-point gate on every cell but MAJIxp5_ASAP7_75t_L, whose rise slew with A falling at the R1 corner is at 1.00 of the bound, while AOI21xp5_L is at 0.99 and OAI22xp33 at 0.96 to 0.97.
+     - The library runs at 5 mV, where the worst share over the 18 cells is 0.82.
+     - ``novolt correlate`` at the library's step
+   * - F15
+     - medium
+     - At 70 mV, the paper's 10-state set scaled to 0.7 V, the mixed scheme misses 10% or 4 ps on 7 of the 56 runs of the coarse-step list, up to 2.84 times that bound on the AOI21xp5_L rise slew at 291 ps and 0.907 fF.
+     - The coarse-step check runs at 28 mV, the coarsest step of the curve where the mixed scheme meets that bound (worst 0.84 of it).
+     - ``novolt correlate --coarse``

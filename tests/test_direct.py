@@ -253,3 +253,12 @@ def test_arc_point_with_a_cache_gives_the_same_figures(session, folder, tmp_path
     assert session.points == points
     assert len(list(tmp_path.rglob("*.npz"))) == 1
     assert first["vinv_delay"] == pytest.approx(first["cell_rise"], rel=1e-9)
+
+
+def test_capacitor_only_node_runs_with_the_shunt(session, folder):
+    # NAND2xp5_ASAP7_75t_L holds N_B_3, a node tied only by capacitors. Without a shunt its operating point is
+    # a singular matrix whenever A falls with B high.
+    found = direct.arc_point(session, "NAND2xp5_ASAP7_75t_L", "A", "Y", False, 5.0, 0.72, {"B": 1}, folder)
+    assert 2.0 < found["cell_rise"] < 20.0
+    with pytest.raises(Exception, match="singular matrix"):
+        direct.arc_point(session, "NAND2xp5_ASAP7_75t_L", "A", "Y", False, 5.0, 0.72, {"B": 1}, folder, options="")

@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 from novolt import characterise
 from novolt.correlate import unseen
 from novolt.elogic.arc import CellTimer
-from novolt.elogic.engine import COUPLED_SHARE, SCHEMES, Device, Engine, Stage
+from novolt.elogic.engine import COUPLED_SHARE, SCHEMES, Device, Engine, Stage, _first_reach
 from novolt.spice import direct
 from novolt.tables.states import stepped, uniform
 
@@ -166,3 +166,10 @@ def test_arc_reports_elogic2_calls(context):
     assert alone["elogic2_calls"] == 0
     assert mixed["elogic2_calls"] > 0
     assert unseen.error_share(alone["rise_transition"], mixed["rise_transition"]) > 0
+
+
+def test_step_search_starts_above_zero():
+    # A guess of zero once kept the search at tau = 0 for ever, on AOI21xp5_L at 10 mV.
+    assert _first_reach(lambda tau: tau - 1e-12, 0.0) == pytest.approx(1e-12, rel=1e-6)
+    assert _first_reach(lambda tau: tau - 1e-12, 1e-12) == pytest.approx(1e-12, rel=1e-6)
+    assert _first_reach(lambda tau: -1.0, 1e-12) is None

@@ -4,7 +4,7 @@ This note says how `src/novolt/elogic/engine.py` carries out ELogic-1 of "An Acc
 
 ## Nodes, states and charge
 
-Every node that is no supply and no input is free. A free node holds one voltage state at a time and may only step to an adjacent one. The state set is any sorted array that holds 0 and VDD, and the default runs from -0.15 to 0.85 V in 10 mV. A node counts as being in state k while its voltage lies between the midpoints below and above V_k, so a state is entered where the waveform crosses the midpoint. Inputs are quantised by the same rule, and a node's stored waveform is the list of those midpoint crossings.
+Every node that is no supply and no input is free. A free node holds one voltage state at a time and may only step to an adjacent one. The state set is any sorted array that holds 0 and VDD, and the default runs from -0.15 to 0.85 V in 5 mV, the library's step. A node counts as being in state k while its voltage lies between the midpoints below and above V_k, so a state is entered where the waveform crosses the midpoint. Inputs are quantised by the same rule, and a node's stored waveform is the list of those midpoint crossings.
 
 Each node keeps the charge that its devices have delivered. Its charge as a function of its own voltage, with every other node held at its state, is the sum of the device terminal charges from the tables, its grounded capacitance and its coupling capacitors. A step of a neighbour moves that function, which is how coupling from a fast input pushes the output past the rail before it turns. The charge between the two band edges, divided by the band's width, is C_N.
 
@@ -32,29 +32,61 @@ Two step rules are built, and a node chooses between them by the same test. A no
 
 The two rules agree where the equilibrium lies far beyond the edge and part near a rail. A 3-fin R nmos pulling 100 fF down from 0.02 V reaches the 15 mV edge after 49.09 ps under the first-order rule and 56.38 ps under the exponential one. At 0.5 V the same step differs by 0.08%.
 
-The library uses the exponential rule, which `novolt.characterise.RULE` names, and `novolt arc --rule first-order` times one arc with the paper's step. Which rule the library should use is measured on the unseen points and the state-step curve in the next issue. These are the worst shares of the 5% or 2 ps bound with 10 mV states, over the unseen points and the two grid points of findings R1 and R11. The exponential column is `novolt correlate`. The first-order column ran the same points with the rule changed in the run's own context, since the command has no rule option.
+The library uses the exponential rule at 5 mV states under the mixed scheme (`novolt.characterise.RULE`, `STEP` and `SCHEME`), the cheapest combination of the state-step curve that meets the unseen-point gate on every arc of the six kinds. `novolt arc --rule first-order` times one arc with the paper's step. These are the worst shares of the 5% or 2 ps bound at 5 mV under the mixed scheme, over the ten unseen points and the grid points of findings R1 and R11. Both columns came from one script that runs the points of `novolt correlate` with the rule set in its own context.
 
 | Cell | exponential | first-order | first-order figures that miss |
 |---|---|---|---|
-| INVx1 R | 0.14 | 0.48 | 0 of 48 |
-| INVx1 L | 0.18 | 0.53 | 0 of 48 |
-| INVx1 SL | 0.31 | 0.57 | 0 of 48 |
-| AOI21xp5 R | 0.94 | 2.55 | 16 of 240 |
-| AOI21xp5 L | 1.60 | 2.79 | 30 of 240 |
-| AOI21xp5 SL | 1.20 | 2.56 | 32 of 240 |
+| INVx1 R, L, SL | 0.15, 0.19, 0.23 | 0.32, 0.37, 0.40 | none of 48 each |
+| NAND2xp5 R, L, SL | 0.19, 0.24, 0.27 | 1.34, 1.22, 0.98 | 3, 3 and 0 of 96 |
+| NOR2xp33 R, L, SL | 0.14, 0.17, 0.12 | 0.80, 0.97, 0.98 | none of 96 each |
+| AOI21xp5 R, L, SL | 0.24, 0.25, 0.37 | 1.73, 1.49, 1.47 | 10, 8 and 5 of 240 |
+| OAI22xp33 R, L, SL | 0.82, 0.49, 0.41 | 2.56, 1.74, 1.95 | 23, 28 and 21 of 576 |
+| MAJIxp5 R, L, SL | 0.51, 0.59, 0.76 | 1.76, 1.57, 1.39 | 25, 37 and 33 of 288 |
 
-The first-order step holds the current of the start of the band through the band. Where the current falls as the node moves, as it does near a rail, the step comes out too short (49.09 against 56.38 ps above). Its worst AOI21xp5 figures, at slow inputs and light loads, are 10 to 14% short of ngspice.
+The first-order step holds the current of the start of the band through the band. Where the current falls as the node moves, as it does near a rail, the step comes out too short (49.09 against 56.38 ps above). Its misses are the rise delays at the R1 corner, 320 ps and 0.72 fF, up to 13% short of ngspice on OAI22xp33_R.
 
 When a neighbour steps first, the charge already delivered is kept and the time is computed again from the new Norton pair (fanout adjustment), and every node next to a step is examined again (activation of latent nodes). The delivered charge follows the rule in force. Under the exponential rule the node relaxes towards its equilibrium. Under the first-order rule it keeps the current it had when it was last examined and stops at its equilibrium. Without that stop a node that rests inside its band drifts through its equilibrium, and NAND2xp5 A to Y and AOI21xp5 A2 to Y then ran past 200000 events at every point we tried.
 
-## Two guards that the paper does not need
+## ELogic-2 and the mixed scheme
 
-A stack node and the output of AOI21xp5 can each sit on a band edge and push the other across it, so that the pair trades steps forever without time passing. A step back over the edge a node has just crossed therefore needs 1% of a band more, and it never happens at the instant of the crossing. A node that steps back and forth six times with nothing else moving rests until an input or a neighbour makes real progress. Both guards apply under both step rules. Under the exponential rule neither moves a delay of INVx1 by more than the printed digits of the unseen-point report.
+The library runs the paper's mixed scheme of section 2 ("Implementation of ELogic Model in a Timing Verifier"). Each node first tries ELogic-1. Where its own equilibrium keeps it in its band, ELogic-2 decides whether the step must still happen and how long it takes.
+
+ELogic-2 takes node N and the free nodes strongly coupled to it as unknowns. Every other node stays an ideal source at its state. A node counts as strongly coupled by any of three tests.
+
+| Test | Example |
+|---|---|
+| an internal stack node on one of N's channels, one that gates no device and is no output | the node between the series nmos of AOI21xp5 |
+| a coupling capacitor to N larger than 25% of C_N (`COUPLED_SHARE`) | none in the six one-stage kinds today |
+| a channel conductance to N larger than the rest of G_N | a wire branch, and a series device that is on while the others on N are off |
+
+The members' Norton pairs are linearised at their states into a small conductance matrix, whose rows are the slopes of each member's current against every member's voltage. Its solution with no current flowing is the joint equilibrium. ELogic-2 acts only where N's component of that equilibrium lies beyond one of N's band edges, and it then discretises the members' capacitors with the trapezoidal rule over one step of length tau and solves for the tau at which N lands on the edge. In the modes of C^-1 G the landing is a sum of simple fractions of tau, so `scipy.optimize.brentq` finds it cheaply once the modes are known. Until its step, N follows that trapezoidal solution, and the other members keep their own ELogic-1 motion and events. When any of them steps, N is examined again.
+
+Each run counts its ELogic-2 calls, and `novolt arc` prints the count.
+
+A node that still cannot move stalls. The run ends normally with the node at the voltage where it stopped, and a threshold it never crossed gives an infinite delay.
+
+Two cases show what ELogic-2 adds. Both are tests in `tests/test_mixed.py`.
+
+| Case | ELogic-1 alone | mixed scheme |
+|---|---|---|
+| OAI22xp33_ASAP7_75t_R, B2 rising with A1 and A2 high, 70 mV states, 25.2 ps and 1.81 fF | Y stops at 0.07 V after it has passed 50%, so the delay is finite and the fall slew is not | Y reaches 0 V. cell_fall 24.15 ps and fall_transition 32.05 ps against 23.87 and 31.59 ps from ngspice |
+| finding R6, AOI21xp5_ASAP7_75t_R, A1 rising, 200 mV states, line-through-origin model | Y stops at 0.6 V | Y reaches 0 V |
+
+At 200 mV the lowest band edge is 0.1 V, above the 10% threshold of 0.07 V, so no slew can be measured at that step, whichever scheme runs.
+
+## Guards that the paper does not need
+
+A stack node and the output can each sit on a band edge and push the other across it, so that the pair trades steps forever without time passing. Two guards deal with that, and the scheme decides which of them act.
+
+| Guard | ELogic-1 alone | mixed scheme | Why it stays |
+|---|---|---|---|
+| a step back over the edge just crossed needs 1% of a band more and never happens at the instant of the crossing | yes | yes | Without it under the mixed scheme, MAJIxp5_SL with A rising (B low, C high, 12.6 ps, 7.26 fF, 10 mV) ran past 200000 events. At 5 mV the 18 cells met the gate without it too, with a worst share of 0.83 |
+| a node that bounces six times with nothing else moving rests | yes | no. The node goes to ELogic-2, which moves it only the way the joint equilibrium lies | Under ELogic-1 alone it ends runs that would otherwise chatter. Under the mixed scheme the rest stopped both Y and the stack node of OAI22xp33_R at 0.07 V at 70 mV, and without the hand-over the stack node crossed its lowest edge 5465 times in one run at 10 mV |
 
 ## Start and end
 
-The run starts from the DC operating point of the cell with the inputs at their first levels. ELogic settles the nodes from half VDD, and a damped Newton solve on the table currents finishes the job. The run ends when no event is left, and a limit on the count of events turns a run that never settles into an error. A node that cannot reach its next state is a stall: the run ends normally, and a threshold it never crossed gives an infinite delay, which the characteriser refuses to write into a table.
+The run starts from the DC operating point of the cell with the inputs at their first levels. ELogic settles the nodes from half VDD, and a damped Newton solve on the table currents finishes the job. The run ends when no event is left, and a limit on the count of events turns a run that never settles into an error. The characteriser refuses to write a stalled arc into a table.
 
 ## What is not built
 
-ELogic-2, the mixed scheme and stage tracing are not built yet. The whole cell is one stage. The line-through-origin model is in the tables but the characteriser uses the small-signal model.
+Stage tracing is not built yet, so the whole cell is one stage. The line-through-origin model is in the tables but the characteriser uses the small-signal model.
