@@ -15,9 +15,9 @@ Data moves in one direction through six steps, and each step reads only what the
 | liberty | writes `build/lib/tt/novolt_{R,L,SL}_tt.lib` and a Verilog model per cell under `build/verilog/` |
 | correlate | runs the same cells directly in ngspice at a fixed list of unseen points and reports the errors |
 
-The library is planned as nine kinds in the R, L and SL flavours. This release writes INVx1 in all three flavours and AOI21xp5 in the R flavour at the typical corner (TT, 0.7 V and 25 C). AOI21xp5 L and SL are measured too, but they are left out of the written library because ELogic at 10 mV states misses the grid point of finding R1 (slew 320 ps, 0.72 fF) and the unseen point at 291 ps and 0.907 fF. The other kinds and the parts of the design that are not built yet are listed as open items.
+The library is planned as nine kinds in the R, L and SL flavours. This release writes the six one-stage kinds, INVx1, NAND2xp5, NOR2xp33, AOI21xp5, OAI22xp33 and MAJIxp5, in all three flavours at the typical corner (TT, 0.7 V and 25 C), 18 of the 27 cells. XOR2xp5, FAx1 and BUFx4 wait for stage tracing, and they and the other parts not built yet are listed as open items.
 
-ELogic-1 has two step rules. The paper's `first-order` rule holds the node current of the start of a band through the band, and the `exponential` rule solves the band's RC network exactly. The library uses the exponential rule at 10 mV states, as the first release did, until the state-step curve of the next release measures both. At 10 mV the first-order rule misses AOI21xp5 in every flavour (the method note, section "A step").
+ELogic runs the paper's mixed scheme. Each node first tries ELogic-1, and where its own equilibrium holds it in its band but the joint equilibrium with its strongly coupled nodes does not, ELogic-2 solves those nodes together with the trapezoidal rule. ELogic-1 has two step rules. The paper's `first-order` rule holds the node current of the start of a band through the band, and the `exponential` rule solves the band's RC network exactly. The library uses the exponential rule at 5 mV states under the mixed scheme, the cheapest combination of the state-step curve that meets the unseen-point gate on every arc of the six kinds (section "Choice of step, rule and scheme" below). The method note, `doc/method.md`, says how the engine works.
 
 ## Set-up and use
 
@@ -26,11 +26,15 @@ The package needs Python 3.11 or newer with venv, ngspice's shared library and t
 | Command | What it does |
 |---|---|
 | `make lib` | creates `.venv` if it is missing, installs novolt with its test extra and characterises the library with one job per core |
-| `make test` | does the same, then runs pytest, `novolt correlate` and the whole sign-off |
+| `make test` | does the same, then runs pytest, `novolt correlate`, `novolt correlate --coarse`, `novolt curve` and the whole sign-off |
 
-`novolt correlate` runs ELogic and ngspice at a fixed list of points and fails when a figure of a written cell is outside 5% or 2 ps of ngspice, whichever is larger. Its unseen points lie off every slew and load that the build evaluates, and two grid corners (findings R1 and R11) are judged against the same bound. It writes its table to `build/reports/unseen.md`. `novolt build --flavour R --cells INVx1` characterises only the cells it names and keeps the rest of the library from the earlier build. `novolt bench` prints the speed ratio of ngspice to ELogic on the same points.
+`novolt correlate` runs ELogic and ngspice at a fixed list of points and fails when a figure of a written cell is outside 5% or 2 ps of ngspice, whichever is larger. Its unseen points lie off every slew and load that the build evaluates, and two grid corners (findings R1 and R11) are judged against the same bound. It writes its table to `build/reports/unseen.md`. `novolt build --flavour R --cells INVx1` characterises only the cells it names and keeps the rest of the library from the earlier build. `novolt bench` prints the speed ratio of ngspice to ELogic on the same points, per kind.
 
-`novolt arc` times one arc point and prints it as JSON, for example `novolt arc OAI22xp33_ASAP7_75t_R B2 Y --edge rise --slew 20 --load 1.44 --when 'A1 & !A2 & !B1'`. The `--when` expression is matched against the side states by value, and where several states meet it the slowest is printed. `--rule` and `--step` choose the step rule and the state step in mV.
+`novolt correlate --coarse` is the coarse-step check of the mixed scheme. It runs seven stacked arcs at four unseen points with both input edges at 28 mV states and asks that every output reaches its rail and that delay and transition lie within 10% or 4 ps of ngspice. It writes `build/reports/coarse.md`. We wanted 70 mV, the paper's 10-state set scaled to 0.7 V, but there the mixed scheme missed that bound on 7 of the 56 runs, up to 2.84 times it on the AOI21xp5_L rise slew at 291 ps and 0.907 fF. At 28 mV, the paper's 25-state set and the coarsest step of the curve where the mixed scheme meets the bound, its worst run is at 0.84 of it (MAJIxp5_R rise slew with A falling at 291 ps). ELogic-1 alone misses there, which is how the check catches a build without the fallback.
+
+`novolt curve` writes the state-step curve to `build/reports/state-step.md`, and CI prints it. It is a report, not a gate.
+
+`novolt arc` times one arc point and prints it as JSON, for example `novolt arc OAI22xp33_ASAP7_75t_R B2 Y --edge rise --slew 20 --load 1.44 --when 'A1 & !A2 & !B1'`. The `--when` expression is matched against the side states by value, and where several states meet it the slowest is printed. `--rule`, `--scheme` and `--step` choose the step rule, the scheme (`elogic1` or `mixed`) and the state step in mV, and the output counts the run's ELogic-2 calls.
 
 CI runs `.ci/run`, which installs the few tools it needs, runs `make test` and prints the open items.
 
@@ -38,7 +42,7 @@ CI runs `.ci/run`, which installs the few tools it needs, runs `make test` and p
 
 The project needs the `signoff` command. `make test` runs `signoff run signoff/novolt.toml` whole, which judges the written Liberty and Verilog against fresh ngspice runs and the kit's own tables. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on `signoff/pending`, so the release is not signed off yet.
 
-The kind, kit and corner are in `signoff/novolt.limits.toml`, a locked copy that the project does not edit. The Liberty files committed under `lib/` must equal each fresh build within signoff's tolerance. Each planted fault in `tests/faults/` rebuilds only INVx1 of the R flavour. Signoff's `arcs` check must catch the SL tables used for an R cell, and the build must refuse the stalled arc that a flipped sign in the node current gives.
+The kind, kit and corner are in `signoff/novolt.limits.toml`, a locked copy that the project does not edit. The Liberty files committed under `lib/` must equal each fresh build within signoff's tolerance. Each planted fault in `tests/faults/` is checked in a copy of the project, and none rebuilds more than INVx1 of the R flavour. Signoff's `arcs` check must catch the SL tables used for an R cell, the build must refuse the stalled arc that a flipped sign in the node current gives, and the coarse-step check must fail once the ELogic-2 fallback is removed. Without the fallback 11 of its 56 runs miss, 5 of them short of their rails.
 
 ## Simulation
 
@@ -50,21 +54,24 @@ We drive libngspice directly through ctypes. InSpice 1.6.3.3, the version the re
 
 ## Measured figures
 
-These come from runs on this machine with 8 cores. `novolt correlate` made the accuracy figures, `novolt bench` the speed, and `signoff run signoff/novolt.toml` the comparison with the kit's tables. A share is the worst error as a fraction of the 5% or 2 ps bound, over 10 unseen points and the two grid corners, with 10 mV states and the exponential rule. The "before" column is the first release's engine (without the source-node repair) on the same points, and the "first release" column is the first release's own list of seven points.
+These come from runs on this machine with 8 cores, at the library's 5 mV states with the exponential rule and the mixed scheme. `novolt correlate` made the accuracy figures, `novolt bench` the speed, and `signoff run signoff/novolt.toml` the comparison with the kit's tables. A share is the worst error as a fraction of the 5% or 2 ps bound, over the ten unseen points and the two grid corners of findings R1 and R11. The kit medians per cell were taken from the table `build/signoff/novolt/models/reference.tt.csv` of the same signoff run. The first-order column is the paper's ELogic-1 step under the same mixed scheme and step, run on the same points by a script that sets the rule in its own context.
 
-| Cell | Share, first release | Share before | Share now | Median error against the kit's tables |
-|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | 0.14 | 0.14 | 0.14 | 2.83% |
-| INVx1_ASAP7_75t_L | 0.16 | 0.18 | 0.18 | 2.03% |
-| INVx1_ASAP7_75t_SL | 0.31 | 0.31 | 0.31 | 1.92% |
-| AOI21xp5_ASAP7_75t_R | 1.12, left out | 1.15, left out | 0.94 | 2.61% |
-| AOI21xp5_ASAP7_75t_L | 1.56, left out | 1.56, left out | 1.60, left out | not written |
-| AOI21xp5_ASAP7_75t_SL | 1.45, left out | 1.45, left out | 1.20, left out | not written |
+| Kind | Share R, L, SL | Kit median R, L, SL | Share with the first-order rule, R, L, SL |
+|---|---|---|---|
+| INVx1 | 0.15, 0.19, 0.23 | 2.83%, 1.98%, 1.92% | 0.32, 0.37, 0.40 |
+| NAND2xp5 | 0.19, 0.24, 0.27 | 3.06%, 2.55%, 2.39% | 1.34, 1.22, 0.98 |
+| NOR2xp33 | 0.14, 0.17, 0.12 | 2.44%, 1.70%, 1.59% | 0.80, 0.97, 0.98 |
+| AOI21xp5 | 0.24, 0.25, 0.37 | 2.49%, 1.86%, 2.01% | 1.73, 1.49, 1.47 |
+| OAI22xp33 | 0.82, 0.49, 0.41 | 2.38%, 1.87%, 1.80% | 2.56, 1.74, 1.95 |
+| MAJIxp5 | 0.51, 0.59, 0.76 | 2.22%, 2.06%, 2.37% | 1.76, 1.57, 1.39 |
 
-Signoff's `reference` check gives 2.50% over the four written cells together, against its bound of 25%, and its `arcs` check passes all 78 items. The medians per cell were taken from the table `build/signoff/novolt/models/reference.tt.csv` of the same run. A whole `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1`, took 2 min 40 s.
+Signoff's `reference` check gives 2.10% over the 18 written cells together, against its bound of 25%, and its `arcs` check passes all 909 items.
 
 | Figure | Measured | Budget |
 |---|---|---|
-| speed ratio ngspice/ELogic, all points, two runs | 9.97 and 9.20 | at least 10 (not met, see `spec:speed-ratio`) |
-| speed ratio, INVx1 | 10.17 and 9.20 | at least 10 |
-| speed ratio, AOI21xp5_R | 9.08 and 10.61 | at least 10 |
+| speed ratio ngspice/ELogic, all points of `novolt bench` | 2.57 | at least 10 (not met, see `spec:speed-ratio`) |
+| speed ratio per kind | INVx1 3.55, NAND2xp5 2.53, NOR2xp33 1.88, AOI21xp5 2.31, OAI22xp33 1.04, MAJIxp5 1.94 | at least 10 |
+| the same points at 10 mV with ELogic-1 alone, in the same conditions | 5.72 | |
+| build of the 18 cells, 6 jobs | 9 min 30 s, 39 min 28 s of processor time | 10 minutes on 2 cores for 27 cells (not met, see `spec:build-budget`) |
+
+The speed runs were made while other jobs shared the machine, so the ratios are of ELogic and ngspice in the same conditions rather than absolute times.
