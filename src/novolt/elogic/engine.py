@@ -440,23 +440,24 @@ class Engine:
             calls += 1
 
             # one trapezoidal step of length tau from the present positions
-            lines = [band(member) for member in members]
-            position = [line[3] for line in lines]
-            farads = [line[0] for line in lines]
+            bands = [band(member) for member in members]
+            position = [found[3] for found in bands]
+            farads = [found[0] for found in bands]
             offset = [position[row] - volts[member] for row, member in enumerate(members)]
             current = [flows[row] + sum(matrix[row][column] * offset[column] for column in range(len(members)))
                        for row in range(len(members))]
 
-            # In the modes of C^-1 J the step is a sum of simple fractions of tau, cheap to evaluate again.
+            # In the modes of the conductance matrix over C the step is a sum of simple fractions of tau, cheap to
+            # evaluate again.
             rates, vectors = np.linalg.eig(np.array(matrix) / np.array(farads)[:, None])
             try:
                 weights = vectors[0] * np.linalg.solve(vectors, np.array(current) / np.array(farads))
             except np.linalg.LinAlgError:
                 raise ELogicError(f"the ELogic-2 system of node {names[node]} has no full set of modes") from None
-            pairs = list(zip(weights.tolist(), (rates / 2).tolist()))
+            modes = list(zip(weights.tolist(), (rates / 2).tolist()))
 
             def displacement(tau):
-                return sum(weight * tau / (1 - tau * rate) for weight, rate in pairs).real
+                return sum(weight * tau / (1 - tau * rate) for weight, rate in modes).real
 
             goal = top if resting > top else bottom
             target = here + (1 if goal == top else -1)

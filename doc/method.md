@@ -59,7 +59,7 @@ ELogic-2 takes node N and the free nodes strongly coupled to it as unknowns. Eve
 | a coupling capacitor to N larger than 25% of C_N (`COUPLED_SHARE`) | none in the six one-stage kinds today |
 | a channel conductance to N larger than the rest of G_N | a wire branch, and a series device that is on while the others on N are off |
 
-The members' Norton pairs are linearised at their states into a small conductance matrix, whose rows are the slopes of each member's current against every member's voltage. Its solution with no current flowing is the joint equilibrium. ELogic-2 acts only where N's component of that equilibrium lies beyond one of N's band edges, and it then discretises the members' capacitors with the trapezoidal rule over one step of length tau and solves for the tau at which N lands on the edge. In the modes of C^-1 G the landing is a sum of simple fractions of tau, so `scipy.optimize.brentq` finds it cheaply once the modes are known. Until its step, N follows that trapezoidal solution, and the other members keep their own ELogic-1 motion and events. When any of them steps, N is examined again.
+The members' Norton pairs are linearised at their states into a small conductance matrix, whose rows are the slopes of each member's current against every member's voltage. Its solution with no current flowing is the joint equilibrium. ELogic-2 acts only where N's component of that equilibrium lies beyond one of N's band edges, and it then discretises the members' capacitors with the trapezoidal rule over one step of length tau and solves for the tau at which N lands on the edge. In the modes of the conductance matrix over the capacitances the landing is a sum of simple fractions of tau, so `scipy.optimize.brentq` finds it cheaply once the modes are known. Until its step, N follows that trapezoidal solution, and the other members keep their own ELogic-1 motion and events. When any of them steps, N is examined again.
 
 Each run counts its ELogic-2 calls, and `novolt arc` prints the count.
 
