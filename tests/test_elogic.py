@@ -269,12 +269,14 @@ def test_event_count_limit_raises(context):
 
 # first-order rule on stacks
 
+@pytest.mark.parametrize("scheme", SCHEMES)
 @pytest.mark.parametrize("kind, related, side", [("NAND2xp5", "A", {"B": 1}), ("AOI21xp5", "A2", {"A1": 1, "B": 0})])
 @pytest.mark.parametrize("rising", [True, False])
 @pytest.mark.parametrize("slew, load", [(20.0, 2.88), (320.0, 0.72)])
-def test_first_order_settles_on_stacks(context, kind, related, side, rising, slew, load):
+def test_first_order_settles_on_stacks(context, scheme, kind, related, side, rising, slew, load):
+    # The case of the repairs issue, the first-order step on a stack node at 10 mV, settles under both schemes.
     circuit = context.timer(kind, "R").circuit
-    timer = CellTimer(circuit, context.norton("R"), uniform(0.01), context.kit.header("R"), rule="first-order", scheme=SCHEME)
+    timer = CellTimer(circuit, context.norton("R"), uniform(0.01), context.kit.header("R"), rule="first-order", scheme=scheme)
     found = timer.arc(related, "Y", rising, slew, load, side)
     edge = found["edge"]
     print(f"{kind} {related} {'rise' if rising else 'fall'}: cell_{edge} {found[f'cell_{edge}']:.2f} ps, "

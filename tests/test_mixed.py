@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 from novolt import characterise
 from novolt.correlate import unseen
 from novolt.elogic.arc import CellTimer
-from novolt.elogic.engine import COUPLED_SHARE, SCHEMES, Device, Engine, Stage, _first_reach
+from novolt.elogic.engine import COUPLED_SHARE, Device, Engine, Stage, _first_reach
 from novolt.spice import direct
 from novolt.tables.states import stepped, uniform
 
@@ -140,23 +140,6 @@ def test_finding_r6_stack_reaches_the_rail(context):
     assert alone["output_end"] == pytest.approx(0.6)
     assert mixed["output_end"] == pytest.approx(0.0)
     assert math.isfinite(mixed["cell_fall"])
-
-
-# the paper's rule on stacks
-
-@pytest.mark.parametrize("scheme", SCHEMES)
-@pytest.mark.parametrize("kind, related, side", [("NAND2xp5", "A", {"B": 1}), ("AOI21xp5", "A2", {"A1": 1, "B": 0})])
-@pytest.mark.parametrize("rising", [True, False])
-def test_first_order_settles_on_stacks_at_10_mv(context, scheme, kind, related, side, rising):
-    # The case of the repairs issue: the first-order step on a stack node at 10 mV. It ran past 200000 events
-    # before the first-order advance stopped at the equilibrium, and it settles under both schemes now.
-    circuit = context.timer(kind, "R").circuit
-    found = CellTimer(circuit, context.norton("R"), uniform(0.01), context.kit.header("R"), rule="first-order",
-                      scheme=scheme).arc(related, "Y", rising, 320.0, 0.72, side)
-    edge = found["edge"]
-    assert math.isfinite(found[f"cell_{edge}"]) and math.isfinite(found[f"{edge}_transition"])
-    assert found["output_end"] == pytest.approx(0.0 if rising else 0.7, abs=1e-9)
-    assert found["events"] < 2000
 
 
 def test_arc_reports_elogic2_calls(context):
