@@ -8,6 +8,7 @@ lib: install
 test: lib
 	.venv/bin/pytest -q
 	.venv/bin/novolt correlate --jobs $(JOBS)
+	.venv/bin/novolt curve --jobs $(JOBS)
 	signoff run signoff/novolt.toml
 
 install: .venv/bin/python

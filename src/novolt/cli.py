@@ -10,7 +10,7 @@ from pathlib import Path
 
 from novolt.characterise import KINDS, RULE, VDD, BuildError, Context, Evaluator
 from novolt.characterise import build as build_library
-from novolt.correlate import bench as speed, unseen
+from novolt.correlate import bench as speed, curve as steps, unseen
 from novolt.elogic.engine import RULES, ELogicError
 from novolt.elogic.waveform import WaveformError
 from novolt.kit import FLAVOURS, KitError
@@ -124,6 +124,10 @@ def correlate(arguments):
     sys.exit(unseen.run(".", _jobs(arguments.jobs), log=lambda text: print(text, flush=True)))
 
 
+def curve(arguments):
+    sys.exit(steps.run(".", _jobs(arguments.jobs), log=lambda text: print(text, flush=True)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="novolt", description="ELogic timing of ASAP7 cells, written as Liberty")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -152,6 +156,10 @@ def main(argv=None):
     step = commands.add_parser("correlate", help="the unseen-point gate against direct ngspice runs")
     step.add_argument("--jobs")
     step.set_defaults(function=correlate)
+
+    step = commands.add_parser("curve", help="the state-step curve: error and time by state set, rule and scheme")
+    step.add_argument("--jobs")
+    step.set_defaults(function=curve)
 
     arguments = parser.parse_args(argv)
     try:

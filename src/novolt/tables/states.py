@@ -1,6 +1,7 @@
 """Voltage states: any sorted set that holds 0 and VDD, uniform or not."""
 
 import numpy as np
+from scipy.optimize import brentq
 
 LOWEST, HIGHEST = -0.15, 0.85
 
@@ -30,6 +31,27 @@ def stepped(step, vdd=0.7, low=LOWEST, high=HIGHEST):
     inside = np.arange(0, int(np.ceil(vdd / step - 1e-9))) * step
     above = vdd + np.arange(0, int(np.floor((high - vdd) / step + 1e-9)) + 1) * step
     return checked(np.round(np.concatenate([below, inside, above]), 12), vdd)
+
+
+def graded(count, centre, ratio, vdd=0.7, beyond=(-0.15, -0.075, 0.775, 0.85)):
+    """count states, finest at centre: between the rails they follow a sinh curve whose steps at the rails are about
+    ratio times the step at centre, and past the rails they are the states of beyond."""
+    inside = count - len(beyond)
+    if not 0 < centre < vdd:
+        raise StateError(f"the centre of a graded set must lie between 0 and VDD, not at {centre} V")
+    if not ratio > 1:
+        raise StateError(f"a graded set needs a ratio of its steps above 1, not {ratio}")
+    if inside < 3:
+        raise StateError(f"a graded set of {count} states leaves fewer than three between the rails")
+
+    # sinh curve through 0 at u = 0 and VDD at u = 1
+    spread = 2 * np.arccosh(ratio)
+    tilt = (vdd - centre) / centre
+    middle = brentq(lambda u: np.sinh(spread * (1 - u)) / np.sinh(spread * u) - tilt, 1e-6, 1 - 1e-6)
+    scale = centre / np.sinh(spread * middle)
+    volts = centre + scale * np.sinh(spread * (np.linspace(0, 1, inside) - middle))
+    volts[0], volts[-1] = 0.0, vdd
+    return checked(np.round(np.sort(np.concatenate([volts, beyond])), 6), vdd)
 
 
 def checked(states, vdd=0.7):
