@@ -198,7 +198,8 @@ def test_report_has_a_row_for_every_combination():
     assert len(curve.combinations()) == 40
     assert sum(line.startswith("| ") and " | P2 transition | " in line for line in text.split("\n")) == 40
     assert "| P15 | MAJIxp5_ASAP7_75t_L | B to Y | A=1 C=0 | rise | 183 | 3.63 |" in text
-    assert "lower median share in 0 of 4 combinations" in text
+    assert "lower median share in 0 of 4 combinations and the lower worst share in 0" in text
+    assert "fail to settle in 0 combinations, more in 0 and as many in 4." in text
     assert "With the 200 mV states the outermost midpoint on the falling side is 100 mV, beyond the 10% slew" in text
     assert sum("outermost midpoint" in line for line in text.split("\n")) == 1
 

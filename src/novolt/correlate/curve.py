@@ -314,12 +314,13 @@ def report(table, references, seconds, jobs, lower, upper):
         lower_worst = sum(mine["worst_share"] < theirs["worst_share"] for mine, theirs in pairs)
         fewer = sum(mine["not_settled"] < theirs["not_settled"] for mine, theirs in pairs)
         more = sum(mine["not_settled"] > theirs["not_settled"] for mine, theirs in pairs)
+        same = len(pairs) - fewer - more
         lines += [
             f"The {label} set holds {len(states)} states, as the {partner} set does: "
             f"{', '.join(f'{volts:.3f}' for volts in states)} V.",
             f"Against the {partner} set it has the lower median share in {lower_median} of {len(pairs)} combinations "
             f"and the lower worst share in {lower_worst}. Fewer of its points fail to settle in {fewer} "
-            f"combinations and more in {more}.",
+            f"combinations, more in {more} and as many in {same}.",
             "",
             f"| rule | scheme | worst {label} | worst {partner} | median {label} | median {partner} | "
             f"not settled {label} | not settled {partner} |",
