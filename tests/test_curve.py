@@ -260,3 +260,21 @@ def test_mixed_scheme_ends_at_the_curve_points(counted, states, rule, number):
     found = context.timer(point.kind, point.flavour).arc(point.related, curve.PIN, point.rising, point.slew_ps,
                                                          point.load_ff, point.levels)
     assert found["edge"] in ("rise", "fall")
+
+
+def test_report_compares_graded_sets_both_ways():
+    summary = curve.summary(ROWS)
+    table = [{**{key: combination[key] for key in ("states", "count", "rule", "scheme")}, **summary}
+             for combination in curve.combinations()]
+    by_name = {(row["states"], row["rule"], row["scheme"]): row for row in table}
+
+    # graded 21 ahead under one combination and behind under another, on each figure
+    by_name["graded 21", "first-order", "elogic1"].update(median_share=0.5, worst_share=3.0, not_settled=1)
+    by_name["50 mV", "first-order", "elogic1"].update(median_share=0.6, worst_share=2.0, not_settled=0)
+    by_name["graded 21", "exponential", "mixed"].update(median_share=0.7, worst_share=1.0, not_settled=0)
+    by_name["50 mV", "exponential", "mixed"].update(median_share=0.6, worst_share=2.0, not_settled=2)
+    references = [{"delay_ps": 10.0, "transition_ps": 20.0, "ngspice_ms": 30.0} for _ in curve.POINTS]
+    text = curve.report(table, references, 100.0, 2, 0.1, 0.9)
+    assert ("Against the 50 mV set it has the lower median share in 1 of 4 combinations and the lower worst share "
+            "in 1. Fewer of its points fail to settle in 1 combinations, more in 1 and as many in 2.") in text
+    assert "| first-order | elogic1 | 3.00 | 2.00 | 0.50 | 0.60 | 1 | 0 |" in text
