@@ -10,7 +10,7 @@ from pathlib import Path
 
 from novolt.characterise import KINDS, RULE, SCHEME, STEP, VDD, BuildError, Context, Evaluator
 from novolt.characterise import build as build_library
-from novolt.correlate import bench as speed, coarse, unseen
+from novolt.correlate import bench as speed, coarse, curve as steps, unseen
 from novolt.correlate.coarse import CoarseError
 from novolt.elogic.engine import RULES, SCHEMES, ELogicError
 from novolt.elogic.waveform import WaveformError
@@ -128,6 +128,10 @@ def correlate(arguments):
     sys.exit(unseen.run(".", _jobs(arguments.jobs), log=lambda text: print(text, flush=True)))
 
 
+def curve(arguments):
+    sys.exit(steps.run(".", _jobs(arguments.jobs), log=lambda text: print(text, flush=True)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="novolt", description="ELogic timing of ASAP7 cells, written as Liberty")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -158,6 +162,10 @@ def main(argv=None):
     step.add_argument("--jobs")
     step.add_argument("--coarse", action="store_true", help="the coarse-step check of the mixed scheme instead")
     step.set_defaults(function=correlate)
+
+    step = commands.add_parser("curve", help="the state-step curve: error and time by state set, rule and scheme")
+    step.add_argument("--jobs")
+    step.set_defaults(function=curve)
 
     arguments = parser.parse_args(argv)
     try:
