@@ -52,6 +52,19 @@ We drive libngspice directly through ctypes. InSpice 1.6.3.3, the version the re
 
 `signoff/pending` lists every part that is not built yet and every figure that is not met yet, a row each with its reason. CI prints the list and fails when it holds an accuracy row. `doc/design_review.rst` names for each finding of "Design review of the architecture" the test or run that now stands for it, or its pending row.
 
+## Choice of step, rule and scheme
+
+`novolt curve` runs 15 fixed arc points of INVx1, NAND2xp5, AOI21xp5, OAI22xp33 and MAJIxp5 at unseen points under 8 uniform state steps, two graded sets, both step rules and both schemes, and writes `build/reports/state-step.md`. The library takes the cheapest combination that meets the unseen-point gate of `novolt correlate`, with the grid corners of findings R1 and R11, on every arc of the six kinds. On the curve's own points 10 mV with the exponential rule and the mixed scheme already stays within the bound (worst share 0.66), but on the whole gate it misses MAJIxp5_ASAP7_75t_L at the R1 corner (1.00 of the bound, with AOI21xp5_L at 0.99 and OAI22xp33 at 0.96 to 0.97). 5 mV with the exponential rule and the mixed scheme meets the gate on all 18 cells, worst share 0.82. These are the lines of the curve for the chosen combination and for the paper's first-order rule beside it, from `novolt curve --jobs 2` held to two cores on this machine, which took 12 s with the ngspice results cached.
+
+| states | rule | scheme | worst share | median share | not settled | ELogic ms | ngspice ms | ELogic-2 calls |
+|---|---|---|---|---|---|---|---|---|
+| 5 mV | exponential | mixed (library) | 0.38 | 0.07 | 0 | 52.8 | 65.6 | 1940 |
+| 5 mV | first-order | mixed | 1.30 | 0.28 | 0 | 111.6 | 65.6 | 2232 |
+| 10 mV | exponential | mixed | 0.66 | 0.13 | 0 | 32.4 | 65.6 | 1270 |
+| 10 mV | first-order | mixed | 1.69 | 0.46 | 0 | 33.6 | 65.6 | 1341 |
+
+The paper's first-order ELogic-1 under the mixed scheme, the method our users asked about, misses at every step of the curve. Its worst point is the rise delay of MAJIxp5_SL at 291 ps and 0.907 fF, and over the whole gate at 5 mV it misses on 13 of the 18 cells, by up to 2.56 times the bound (the per-cell figures are in the next section). The graded sets, finer near V_inv, beat the uniform sets of the same count on the median in some combinations but not on the worst share, because the worst figures are transitions, which depend on the states near the 10% and 90% thresholds.
+
 ## Measured figures
 
 These come from runs on this machine with 8 cores, at the library's 5 mV states with the exponential rule and the mixed scheme. `novolt correlate` made the accuracy figures, `novolt bench` the speed, and `signoff run signoff/novolt.toml` the comparison with the kit's tables. A share is the worst error as a fraction of the 5% or 2 ps bound, over the ten unseen points and the two grid corners of findings R1 and R11. The kit medians per cell were taken from the table `build/signoff/novolt/models/reference.tt.csv` of the same signoff run. The first-order column is the paper's ELogic-1 step under the same mixed scheme and step, run on the same points by a script that sets the rule in its own context.
