@@ -63,7 +63,7 @@ We drive libngspice directly through ctypes. InSpice 1.6.3.3, the version the re
 | 10 mV | exponential | mixed | 0.66 | 0.13 | 0 | 32.4 | 65.6 | 1270 |
 | 10 mV | first-order | mixed | 1.69 | 0.46 | 0 | 33.6 | 65.6 | 1341 |
 
-The paper's first-order ELogic-1 under the mixed scheme, the method our users asked about, misses at every step of the curve. Its worst point is the rise delay of MAJIxp5_SL at 291 ps and 0.907 fF, and over the whole gate at 5 mV it misses on 13 of the 18 cells, by up to 2.56 times the bound (the per-cell figures are in the next section). The graded sets, finer near V_inv, beat the uniform sets of the same count on the median in some combinations but not on the worst share, because the worst figures are transitions, which depend on the states near the 10% and 90% thresholds.
+The paper's first-order ELogic-1 under the mixed scheme, the method our users asked about, misses at every step of the curve. Its worst point on the curve at 5 and 10 mV is the delay of MAJIxp5_SL with A rising at 291 ps and 0.907 fF (point P13), and over the whole gate at 5 mV it misses on 13 of the 18 cells, by up to 2.56 times the bound (the per-cell figures are in the next section). The graded sets, finer near V_inv, beat the uniform sets of the same count on the median in some combinations but not on the worst share, because the worst figures are transitions, which depend on the states near the 10% and 90% thresholds.
 
 ## Measured figures
 
