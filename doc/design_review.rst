@@ -173,7 +173,7 @@ The rows come from four sources.
      - medium
      - Under the first-order rule a node that rests inside its band kept the current it had when last examined and drifted through its equilibrium. NAND2xp5 A to Y and AOI21xp5 A2 to Y at 10 mV then ran past 200000 events at every point tried.
      - The first-order charge stops at the node's equilibrium, as the exponential relaxation does by itself. The stop never changes a scheduled step, whose band edge lies before the equilibrium.
-     - ``test_first_order_settles_on_stacks`` in ``tests/test_elogic.py``, eight arcs that now settle in 255 to 469 events
+     - ``test_first_order_settles_on_stacks`` in ``tests/test_elogic.py``, eight arcs under each scheme that settle within 2000 events
    * - F9
      - low
      - The one-third points of the unseen list lie close to values that refinement adds in some cells, 0.55 to 0.83% away (INVx1_L load 7.26 fF against 7.2 fF, AOI21xp5_R 0.907 fF against 0.9 fF).

@@ -86,5 +86,7 @@ Signoff's `reference` check gives 2.10% over the 18 written cells together, agai
 | speed ratio per kind | INVx1 3.55, NAND2xp5 2.53, NOR2xp33 1.88, AOI21xp5 2.31, OAI22xp33 1.04, MAJIxp5 1.94 | at least 10 |
 | the same points at 10 mV with ELogic-1 alone, in the same conditions | 5.72 | |
 | build of the 18 cells, 6 jobs | 9 min 30 s, 39 min 28 s of processor time | 10 minutes on 2 cores for 27 cells (not met, see `spec:build-budget`) |
+| build of the 18 cells within a whole `.ci/run`, held to two cores with `taskset -c 2,3` | 18 min 30 s | |
+| whole `.ci/run` on a clean clone, held to two cores | 24 min 11 s | 45 minutes, hard limit 60 |
 
 The speed runs were made while other jobs shared the machine, so the ratios are of ELogic and ngspice in the same conditions rather than absolute times.
