@@ -4,6 +4,7 @@ import math
 from pathlib import Path
 
 from novolt.characterise import RULE, Context, cell_name
+from novolt.correlate import unseen
 from novolt.spice import direct
 
 # The paper's 25-state set scaled to 0.7 V. At 70 mV, its 10-state set, the mixed scheme missed 10% or 4 ps on
@@ -45,10 +46,9 @@ def judge(row):
     for quantity, mine, theirs in pairs:
         if not math.isfinite(theirs):
             raise CoarseError(f"the ngspice {quantity} is not finite")
-        allowed = max(SHARE * abs(theirs), FLOOR_PS)
-        if not (math.isfinite(mine) and abs(mine - theirs) <= allowed):
+        if unseen.error_share(mine, theirs, SHARE, FLOOR_PS) > 1:
             reasons.append(f"{quantity} {mine:.2f} ps against {theirs:.2f} ps is past the coarse-step bound of "
-                           f"{allowed:.2f} ps")
+                           f"{unseen.allowed(theirs, SHARE, FLOOR_PS):.2f} ps")
     return reasons
 
 

@@ -60,15 +60,15 @@ def shared(record):
     return [(slew, load) for slew, load in UNSEEN if near(slew, slews) or near(load, loads)]
 
 
-def allowed(reference):
-    return max(SHARE * abs(reference), FLOOR_PS)
+def allowed(reference, share=SHARE, floor_ps=FLOOR_PS):
+    return max(share * abs(reference), floor_ps)
 
 
-def error_share(found, reference):
+def error_share(found, reference, share=SHARE, floor_ps=FLOOR_PS):
     """The error as a share of what is allowed: above 1 is a miss."""
     if not (math.isfinite(found) and math.isfinite(reference)):
         return math.inf
-    return abs(found - reference) / allowed(reference)
+    return abs(found - reference) / allowed(reference, share, floor_ps)
 
 
 def _cell(job):

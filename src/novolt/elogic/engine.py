@@ -125,14 +125,6 @@ class Engine:
             self.partners[at] |= {other for other, _ in pairs}
         self.partners = [sorted(other for other in group if other < self.free and other != at)
                          for at, group in enumerate(self.partners)]
-        # nodes whose states fix each node's charge line and Norton pair
-        self.charge_inputs, self.current_inputs = [], []
-        for at in range(len(names)):
-            around = {terminal for number in self.charged[at] for terminal in self.devices[number][:3]}
-            around |= {other for other, _ in self.coupled_to[at]}
-            self.charge_inputs.append(tuple(sorted(around - {at})))
-            self.current_inputs.append(tuple(sorted({terminal for number, _ in self.channel[at]
-                                                     for terminal in self.devices[number][:3]})))
         gates = {gate for _, gate, _, _, _ in self.devices}
         outputs = {self.index[name] for name in stage.outputs if name in self.index}
         self.internal = [at < self.free and at not in gates and at not in outputs for at in range(len(names))]
@@ -186,22 +178,19 @@ class Engine:
                 found.append(other)
         return found
 
-    def jacobian(self, members, volts, first=None, pair=None):
+    def jacobian(self, members, volts, first=None):
         """Minus G and the mutual conductances among members, and the current into each at its state.
 
         Row a, column b is the slope of the current into a against the voltage of b, with every node outside
         members held at its state. Only channels join two members, so the slopes come from the drain and source
-        conductances of the Norton pairs.
+        conductances of the Norton pairs. first, where given, is the first member's (G_N, current), already known.
         """
         where = {node: row for row, node in enumerate(members)}
         matrix = [[0.0] * len(members) for _ in members]
         flows = []
         devices = self.devices
         for row, node in enumerate(members):
-            if row == 0 and first is not None:
-                conductance, flow = first
-            else:
-                conductance, flow = pair(node) if pair else self.node_current(node, volts)
+            conductance, flow = first if row == 0 and first is not None else self.node_current(node, volts)
             matrix[row][row] = -conductance
             flows.append(flow)
             for number, is_drain in self.channel[node]:
@@ -323,17 +312,11 @@ class Engine:
         bounces = [0] * free
         calls = 0
         records = {name: ([-math.inf], [volts[self.index[name]]]) for name in names[:free]}
-        lines, pairs = {}, {}
         heapq.heapify(queue)
 
         def band(node):
             """C_N over the node's band, a point of its charge line, and its position on that line."""
             here = level[node]
-            key = (node, here, *[level[other] for other in self.charge_inputs[node]])
-            found = lines.get(key)
-            if found is not None:
-                capacitance, anchor_charge, anchor_volts = found
-                return capacitance, anchor_charge, anchor_volts, anchor_volts + (charge[node] - anchor_charge) / capacitance
             upper = self.charge(node, volts, middles[here], grounded[node]) if here + 1 < len(states) else math.inf
             lower = self.charge(node, volts, middles[here - 1], grounded[node]) if here > 0 else -math.inf
             if math.isfinite(upper) and math.isfinite(lower):
@@ -345,16 +328,7 @@ class Engine:
             if not capacitance > 0:
                 raise ELogicError(f"node {names[node]} has a charge that does not rise with its voltage at {states[here]:.3f} V")
             anchor_charge, anchor_volts = (lower, middles[here - 1]) if math.isfinite(lower) else (upper, middles[here])
-            lines[key] = (capacitance, anchor_charge, anchor_volts)
             return capacitance, anchor_charge, anchor_volts, anchor_volts + (charge[node] - anchor_charge) / capacitance
-
-        def pair(node):
-            """The node's G_N and current at its state, remembered by the states around it."""
-            key = (node, *[level[other] for other in self.current_inputs[node]])
-            found = pairs.get(key)
-            if found is None:
-                found = pairs[key] = self.node_current(node, volts)
-            return found
 
         def push(node, delay, target, now):
             nonlocal sequence
@@ -365,7 +339,7 @@ class Engine:
             """ELogic-1. Where the node's own equilibrium keeps it in its band, its Norton pair and band instead."""
             version[node] += 1
             here = level[node]
-            conductance, flow = pair(node)
+            conductance, flow = self.node_current(node, volts)
             capacitance, anchor_charge, anchor_volts, position = band(node)
             motion[node] = (capacitance, anchor_charge, anchor_volts, flow, conductance, volts[node])
 
@@ -427,14 +401,15 @@ class Engine:
                 return False
 
             # joint equilibrium of the linearised members
-            matrix, flows = self.jacobian(members, volts, (conductance, flow), pair)
-            shift = _solve(matrix, [-flow for flow in flows])
-            if shift is None:
+            matrix, flows = self.jacobian(members, volts, (conductance, flow))
+            try:
+                shift = np.linalg.solve(np.array(matrix), -np.array(flows))
+            except np.linalg.LinAlgError:
                 return False
             here = level[node]
             top = middles[here] if here + 1 < len(states) else math.inf
             bottom = middles[here - 1] if here > 0 else -math.inf
-            resting = volts[node] + shift[0]
+            resting = volts[node] + float(shift[0])
             if not (resting > top + EQUILIBRIUM_TOLERANCE or resting < bottom - EQUILIBRIUM_TOLERANCE):
                 return False
             calls += 1
@@ -550,27 +525,6 @@ class Engine:
             waveforms[name] = Waveform(times, levels)
         final = {name: volts[self.index[name]] for name in names[:free]}
         return Result(waveforms, events, final, calls)
-
-
-def _solve(matrix, vector):
-    """Gaussian elimination with partial pivoting on a few unknowns; None where the matrix is singular."""
-    size = len(vector)
-    rows = [list(matrix[row]) + [vector[row]] for row in range(size)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if abs(rows[pivot][column]) < 1e-30:
-            return None
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(column + 1, size):
-            factor = rows[row][column] / rows[column][column]
-            if factor:
-                for other in range(column, size + 1):
-                    rows[row][other] -= factor * rows[column][other]
-    found = [0.0] * size
-    for row in range(size - 1, -1, -1):
-        total = rows[row][size] - sum(rows[row][other] * found[other] for other in range(row + 1, size))
-        found[row] = total / rows[row][row]
-    return found
 
 
 def _first_reach(gap, guess):
