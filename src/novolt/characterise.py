@@ -15,7 +15,7 @@ from novolt.elogic.arc import CellTimer
 from novolt.kit import FLAVOURS, Kit
 from novolt.liberty import model, table
 from novolt.liberty.writer import write_library, write_verilog
-from novolt.netlist import logic
+from novolt.netlist import logic, stages
 from novolt.netlist.reader import read_cell
 from novolt.spice import direct
 from novolt.spice.cache import Cache
@@ -23,7 +23,7 @@ from novolt.spice.session import Session
 from novolt.tables.norton import NortonTable, load_tables
 from novolt.tables.states import uniform
 
-KINDS = ("INVx1", "NAND2xp5", "NOR2xp33", "AOI21xp5", "OAI22xp33", "MAJIxp5")
+KINDS = ("INVx1", "NAND2xp5", "NOR2xp33", "AOI21xp5", "OAI22xp33", "MAJIxp5", "BUFx4", "XOR2xp5", "FAx1")
 LIBRARY = {flavour: KINDS for flavour in FLAVOURS}
 KIT_SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 KIT_LOADS = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
@@ -88,11 +88,13 @@ class Evaluator:
 
     def __init__(self, timer):
         self.timer = timer
-        self.arcs = logic.arcs(timer.circuit)
+        found = [(arc, [(True, False)] * len(arc.side_states)) for arc in logic.arcs(timer.circuit)]
+        found += [(arc, [(edge,) for edge in rising]) for arc, rising in stages.driven_arcs(timer.circuit)]
+        self.arcs = [arc for arc, _ in found]
         self.cases = [(arc_index, state_index, rising)
-                      for arc_index, arc in enumerate(self.arcs)
+                      for arc_index, (arc, edges) in enumerate(found)
                       for state_index in range(len(arc.side_states))
-                      for rising in (True, False)]
+                      for rising in edges[state_index]]
         self.known = {}
 
     def point(self, case, slew, load):
@@ -143,11 +145,10 @@ def characterise(context, kind, flavour, log=print):
     arcs = []
     for arc_index, arc in enumerate(evaluator.arcs):
         tables = {}
-        for state_index in range(len(arc.side_states)):
-            for rising in (True, False):
-                case = evaluator.cases.index((arc_index, state_index, rising))
-                edge = evaluator.point(evaluator.cases[case], slews[0], loads[0])[0]
-                tables.setdefault(state_index, {})[edge] = grid[case]
+        for number, case in enumerate(evaluator.cases):
+            if case[0] == arc_index:
+                edge = evaluator.point(case, slews[0], loads[0])[0]
+                tables.setdefault(case[1], {})[edge] = grid[number]
         conditional = len(arc.side_states) > 1
         for state_index, state in enumerate(arc.side_states):
             if conditional:
@@ -174,10 +175,14 @@ def characterise(context, kind, flavour, log=print):
 
 
 def _slowest(by_state):
-    """Per grid point, the delay of the slowest side state and that state's transition."""
+    """Per grid point and output edge, the delay of the slowest side state that makes the edge, and that state's
+    transition."""
     result = {}
-    for edge in by_state[0]:
-        stack = np.stack([tables[edge] for tables in by_state])
+    for edge in ("rise", "fall"):
+        making = [tables[edge] for tables in by_state if edge in tables]
+        if not making:
+            continue
+        stack = np.stack(making)
         slowest = np.argmax(stack[:, 0], axis=0)
         rows, columns = np.indices(slowest.shape)
         result[edge] = np.stack([stack[slowest, 0, rows, columns], stack[slowest, 1, rows, columns]])

@@ -1,72 +1,179 @@
-"""One timing arc of a cell, simulated with ELogic and measured at the Liberty thresholds and at V_inv."""
+"""One timing arc of a cell, simulated with ELogic stage by stage and measured at the Liberty thresholds and at V_inv."""
 
 import math
 
 from novolt.elogic.engine import Device, ELogicError, Engine, Stage
 from novolt.elogic.waveform import Waveform
+from novolt.netlist import stages as tracing
 
 PS, FF = 1e-12, 1e-15
+# A stage is first run with the nodes of the stages it drives held at rest, which drops the Miller charge of a
+# strong output stage on its driver (BUFx4 Y slew 20% fast). Later passes run each stage again with the waveforms
+# the previous pass gave those nodes, until no crossing between stages moves by more than SETTLED_PS. BUFx4 at slew
+# 320 ps and 0.72 fF swings for six passes before it settles.
+SETTLED_PS = 0.05
+MOST_PASSES = 16
+
+
+def engine_stage(circuit, tables, devices, nodes, outputs):
+    """An engine stage of the named devices with nodes free. Every other device whose gate is one of those nodes
+    joins it too, so the node carries the gate charge of the stages it drives. The device terminals and coupling
+    ends outside nodes are its sources."""
+    nodes = list(nodes)
+    free = set(nodes)
+    named = set(devices)
+    chosen = [device for device in circuit.devices if device.name in named or device.gate in free]
+    found = []
+    for device in chosen:
+        if device.polarity not in tables:
+            raise ELogicError(f"no table for the {device.polarity}mos of {device.name}")
+        found.append(Device(device.drain, device.gate, device.source, tables[device.polarity], device.nfin))
+
+    # capacitors on free nodes
+    grounded = {node: farads for node, farads in circuit.grounded.items() if node in free}
+    couplings = {}
+    for (first, second), farads in circuit.couplings.items():
+        if first in free or second in free:
+            couplings[first, second] = couplings.get((first, second), 0.0) + farads
+
+    # supplies, then inputs, then the rest in netlist order
+    touched = {terminal for device in found for terminal in (device.drain, device.gate, device.source)}
+    touched |= {end for pair in couplings for end in pair}
+    touched -= free
+    sources = [*circuit.supplies, *(name for name in circuit.inputs if name in touched)]
+    sources += [node for node in circuit.nodes if node in touched and node not in sources]
+    unknown = touched - set(circuit.nodes)
+    if unknown:
+        raise ELogicError(f"{circuit.name}: {', '.join(sorted(unknown))} is no node of the cell")
+    return Stage(nodes, sources, found, grounded, couplings, tuple(outputs))
 
 
 def cell_stage(circuit, tables):
     """The whole cell as one stage: every node that is no supply and no input is free."""
-    sources = [*circuit.supplies, *circuit.inputs]
-    nodes = [node for node in circuit.nodes if node not in sources and node != circuit.vss]
-    devices = []
-    for device in circuit.devices:
-        if device.polarity not in tables:
-            raise ELogicError(f"no table for the {device.polarity}mos of {device.name}")
-        devices.append(Device(device.drain, device.gate, device.source, tables[device.polarity], device.nfin))
-
-    # nodes that reach a device
-    used = {terminal for device in devices for terminal in (device.drain, device.gate, device.source)}
-    nodes = [node for node in nodes if node in used]
-
-    # capacitors on free nodes
-    grounded = {node: farads for node, farads in circuit.grounded.items() if node in nodes}
-    couplings = {}
-    for (first, second), farads in circuit.couplings.items():
+    sources = {*circuit.supplies, *circuit.inputs}
+    used = {terminal for device in circuit.devices for terminal in (device.drain, device.gate, device.source)}
+    nodes = [node for node in circuit.nodes if node not in sources and node != circuit.vss and node in used]
+    for first, second in circuit.couplings:
         if first in nodes or second in nodes:
             for end in (first, second):
                 if end not in nodes and end not in sources:
                     raise ELogicError(f"coupling capacitor to {end}, which is neither a node nor a source")
-            couplings[first, second] = couplings.get((first, second), 0.0) + farads
-    return Stage(nodes, sources, devices, grounded, couplings, tuple(circuit.outputs))
+    return engine_stage(circuit, tables, [device.name for device in circuit.devices], nodes, circuit.outputs)
 
 
 class CellTimer:
-    def __init__(self, circuit, tables, states, header, vdd=0.7, vinv=None, most_events=None, *, rule, scheme):
-        self.circuit, self.vdd, self.vinv = circuit, vdd, vinv
-        self.stage = cell_stage(circuit, tables)
-        self.engine = Engine(self.stage, states, vdd, rule=rule, scheme=scheme)
+    """A cell's arcs from ELogic on its completed stages in order (chain), or on the whole cell as one stage. A
+    stage's output waveforms are the input waveforms of the stages it drives."""
+
+    def __init__(self, circuit, tables, states, header, vdd=0.7, vinv=None, most_events=None, *, rule, scheme,
+                 chain=True):
+        self.circuit, self.vdd, self.vinv, self.chain = circuit, vdd, vinv, chain
+        if chain:
+            self.stages = tracing.stages(circuit)
+            self.parts = [engine_stage(circuit, tables, stage.devices, stage.nodes, stage.outputs) for stage in self.stages]
+        else:
+            self.parts = [cell_stage(circuit, tables)]
+        self.engines = [Engine(part, states, vdd, rule=rule, scheme=scheme) for part in self.parts]
         self.header = header
         self.trip = header.trip_points
         self.most_events = most_events
         self.supplies = {circuit.vdd: vdd, circuit.vss: 0.0}
         self.rested = {}
 
-    def rest(self, levels):
-        """Node volts with the inputs held at levels: ELogic settles from half VDD, then a Newton solve finishes."""
-        key = tuple(sorted(levels.items()))
-        if key not in self.rested:
-            inputs = {pin: Waveform([0.0], [self.vdd * level]) for pin, level in levels.items()}
-            start = {node: self.vdd / 2 for node in self.stage.nodes}
-            settled = self._simulate(inputs, start, {}).final
-            guess = [settled[node] for node in self.stage.nodes]
-            volts = {pin: self.vdd * level for pin, level in levels.items()}
-            self.rested[key] = self.engine.operating_point(volts, self.supplies, guess)
+    @property
+    def engine(self):
+        return self.engines[-1]
+
+    def driven(self):
+        """Stage inputs that a stage of the cell drives (FAx1 CON), with the stage they feed."""
+        found = {}
+        if self.chain:
+            own = {node for part in self.parts for node in part.nodes}
+            for stage in self.stages:
+                for node in stage.inputs:
+                    if node in own:
+                        found.setdefault(node, []).append(stage)
+        return found
+
+    def rest(self, levels, forced=None):
+        """Node volts with the inputs held at levels, stage by stage: ELogic settles each from half VDD, then a
+        Newton solve finishes. A forced node (a stage input that an arc drives directly) is held at its level
+        for the stages after its own."""
+        forced = forced or {}
+        key = (tuple(sorted(levels.items())), tuple(sorted(forced.items())))
+        if key in self.rested:
+            return self.rested[key]
+        values = {name: self.vdd * level for name, level in levels.items()}
+        for engine, part in zip(self.engines, self.parts):
+            held = {name: values.get(name, self.vdd / 2) for name in part.sources if name not in self.supplies}
+            inputs = {name: Waveform([0.0], [volts]) for name, volts in held.items()}
+            start = {node: self.vdd / 2 for node in part.nodes}
+            settled = self._simulate(engine, inputs, start, {}).final
+            guess = [settled[node] for node in part.nodes]
+            values.update(engine.operating_point(held, self.supplies, guess))
+            for name, level in forced.items():
+                if name in part.nodes:
+                    values[name] = self.vdd * level
+        self.rested[key] = {name: volts for name, volts in values.items() if name not in levels}
         return self.rested[key]
 
-    def _simulate(self, inputs, initial, loads):
+    def _simulate(self, engine, inputs, initial, loads, until=()):
         options = {"most_events": self.most_events} if self.most_events else {}
-        return self.engine.simulate(inputs, self.supplies, initial, loads, **options)
+        return engine.simulate(inputs, self.supplies, initial, loads, until=until, **options)
+
+    def run(self, waveforms, initial, loads):
+        """Each stage in order from the given source waveforms, in passes until the waveforms between stages settle:
+        (node waveforms, final volts, events, ELogic-2 calls). A stage none of whose sources moves stays at rest, and
+        so does the stage of a node that has a given waveform."""
+        known = dict(waveforms)
+        final = {name: initial[name] for name in initial}
+        events = calls = 0
+        boundary = [node for part in self.parts for node in part.nodes
+                    if any(node in other.sources for other in self.parts)]
+        before = None
+        for _ in range(MOST_PASSES):
+            for engine, part in zip(self.engines, self.parts):
+                sources = [name for name in part.sources if name not in self.supplies]
+                held = {name: known.get(name) or Waveform([0.0], [initial[name]]) for name in sources}
+                if any(node in waveforms for node in part.nodes):
+                    continue
+                if not any(len(waveform.times) > 1 for waveform in held.values()):
+                    continue
+                result = self._simulate(engine, held, {node: initial[node] for node in part.nodes},
+                                        {node: farads for node, farads in loads.items() if node in part.nodes}, part.outputs)
+                for node in part.nodes:
+                    known[node] = result.waveform(node)
+                    final[node] = result.final[node]
+                events += result.events
+                calls += result.elogic2
+
+            # crossings between stages
+            found = [self._crossings(known[node], final[node]) for node in boundary if node in known]
+            if before is not None and all(abs(now - then) <= SETTLED_PS * PS or now == then
+                                          for new, old in zip(found, before) for now, then in zip(new, old)):
+                return known, final, events, calls
+            if len(self.parts) == 1 or not found:
+                return known, final, events, calls
+            before = found
+        raise ELogicError(f"{self.circuit.name}: the waveforms between its stages still move by more than "
+                          f"{SETTLED_PS} ps after {MOST_PASSES} passes")
+
+    def _crossings(self, waveform, end):
+        rising = end > waveform.volts[0]
+        return [waveform.last_crossing(share * self.vdd, rising) for share in (0.1, 0.5, 0.9)]
 
     def arc(self, related, pin, rising_input, slew_ps, load_ff, side):
-        """Liberty's names for the output edge, in ps, and the delay at V_inv."""
-        levels = {**side, related: 0 if rising_input else 1}
+        """Liberty's names for the output edge, in ps, and the delay at V_inv. related is an input of the cell, or a
+        stage input that a stage drives (FAx1 CON), which is then driven by the ramp in place of its stage."""
+        start_level = 0 if rising_input else 1
+        driven = self.driven()
+        if related in driven:
+            levels, forced = dict(side), {related: start_level}
+        else:
+            levels, forced = {**side, related: start_level}, {}
         if set(levels) != set(self.circuit.inputs):
             raise ELogicError(f"the arc needs a level on every input of {self.circuit.name}: {sorted(self.circuit.inputs)}")
-        initial = self.rest(levels)
+        initial = self.rest(levels, forced)
 
         # input ramp at the header's trip points
         trip, vdd = self.trip, self.vdd
@@ -75,11 +182,14 @@ class CellTimer:
         ramp = Waveform.ramp(slew_ps * trip.derate * PS, rising_input, t50, vdd, trip.lower[input_edge], trip.upper[input_edge])
         inputs = {name: Waveform([0.0], [vdd * level]) for name, level in side.items()}
         inputs[related] = ramp
-        result = self._simulate(inputs, initial, {pin: load_ff * FF})
+        known, final, events, calls = self.run(inputs, {**initial, **{name: vdd * level for name, level in levels.items()}},
+                                               {pin: load_ff * FF})
+        if pin not in known:
+            raise ELogicError(f"{self.circuit.name}: {pin} does not move when {related} {input_edge}s")
 
         # output crossings
-        output = result.waveform(pin)
-        start, end = output.volts[0], result.final[pin]
+        output = known[pin]
+        start, end = output.volts[0], final[pin]
         rising_output = end > start
         edge = "rise" if rising_output else "fall"
         input_middle = ramp.crossings(trip.input[input_edge] * vdd, rising_input)[0]
@@ -93,8 +203,8 @@ class CellTimer:
             f"{edge}_transition": transition,
             "output_start": float(start),
             "output_end": float(end),
-            "events": result.events,
-            "elogic2_calls": result.elogic2,
+            "events": events,
+            "elogic2_calls": calls,
         }
 
         # delay at V_inv

@@ -259,18 +259,31 @@ class Engine:
                 step = np.linalg.lstsq(jacobian, -found, rcond=None)[0]
             except np.linalg.LinAlgError as error:
                 raise ELogicError(f"the DC solve failed with the sources at {levels}: {error}") from None
-            # Cap each step at 20 mV, so that leakage-held nodes stay inside the tables.
+            # Cap each step at 20 mV, so that leakage-held nodes stay inside the tables, and halve it until the
+            # residual falls. A stack pair held only by leakage has a nearly singular Jacobian, and full steps then
+            # swing it 20 mV either side of its rest for ever (FAx1 SN stage, N_M5_d and N_M6_d).
             step *= min(1.0, 0.02 / max(np.abs(step).max(), 1e-30))
-            values = np.clip(values + step, low, high)
-            found = residual(values)
+            size = np.abs(found).max()
+            for _ in range(20):
+                trial = np.clip(values + step, low, high)
+                tried = residual(trial)
+                if np.abs(tried).max() < size:
+                    break
+                step /= 2
+            values, found = trial, tried
             if np.abs(step).max() < 1e-7 and np.abs(found).max() < 1e-9:
                 return {name: float(values[at]) for at, name in enumerate(self.names[:free])}
         raise ELogicError(f"no DC operating point within {most_steps} Newton steps with the sources at {levels}")
 
     # event simulation
 
-    def simulate(self, inputs, supplies, initial, loads=None, most_events=MOST_EVENTS):
-        """Run from the initial node volts until every node rests. inputs are Waveforms, supplies fixed volts."""
+    def simulate(self, inputs, supplies, initial, loads=None, most_events=MOST_EVENTS, until=()):
+        """Run from the initial node volts until every node rests. inputs are Waveforms, supplies fixed volts.
+
+        With until, the run ends sooner, once the inputs are done and each node it names has left its state and
+        sits at a rail. A floating stack pair held only by leakage otherwise crawls on for microseconds in tens of
+        thousands of events after the output has switched (FAx1 SN stage, N_M5_d and N_M6_d).
+        """
         loads = loads or {}
         names, free, states, middles = self.names, self.free, self.state_list, self.middles
         exponential = self.rule == "exponential"
@@ -294,6 +307,7 @@ class Engine:
             for time, entered in found:
                 sequence += 1
                 queue.append((time, sequence, at, entered, -1))
+        pending = len(queue)
 
         # initial node states
         for name in self.stage.nodes:
@@ -487,6 +501,9 @@ class Engine:
         schedule(range(free), start_time)
 
         # event loop
+        watched = [self.index[name] for name in until]
+        starting = {node: level[node] for node in watched}
+        rails = {state_sets.nearest(self.states, 0.0), state_sets.nearest(self.states, self.vdd)}
         events = 0
         while queue:
             now, _, at, entered, stamp = heapq.heappop(queue)
@@ -517,6 +534,12 @@ class Engine:
             # step and reschedule
             level[at], volts[at] = entered, states[entered]
             schedule([*touched, at] if at < free else touched, now)
+
+            # outputs switched
+            if at >= free:
+                pending -= 1
+            if watched and not pending and all(level[node] != starting[node] and level[node] in rails for node in watched):
+                break
 
         waveforms = {}
         for name in names[:free]:

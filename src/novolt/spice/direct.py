@@ -211,10 +211,13 @@ def _deck(kit, cell, pins, netlist, title, sources, loads, options=SHUNT):
     )
 
 
-def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder, save, netlist=None, options=SHUNT):
-    """The testbench of one cell with a ramp on driven, DC levels on side and load_ff on every output.
+def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder, save, netlist=None, options=SHUNT,
+                pins=None, loaded=None):
+    """The testbench of one cell with a ramp on driven, DC levels on side and load_ff on each output of loaded (every
+    output when None).
 
-    netlist replaces the kit's subcircuit of the cell with other text that defines it, and options adds lines.
+    netlist replaces the kit's subcircuit of the cell with other text that defines it, options adds lines, and pins
+    replaces the port directions read from the kit.
     """
     if not load_ff >= 0:
         raise DirectError(f"the load must not be negative, not {load_ff}")
@@ -223,7 +226,7 @@ def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder,
     vdd = CORNERS["tt"]["vdd"]
     if netlist is None:
         netlist = kit.cell_netlist(cell, folder).read_text()
-    pins = cell_pins(kit, cell, folder)
+    pins = pins or cell_pins(kit, cell, folder)
     if driven not in pins.inputs:
         raise DirectError(f"{cell} has no input {driven!r}; its inputs are {', '.join(pins.inputs)}")
     _side_levels(pins, cell, driven, side)
@@ -236,10 +239,11 @@ def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder,
     wave = " ".join(f"{_seconds(time)} {volts:.9g}" for time, volts in points)
     sources = [f"vin_{node(driven)} {node(driven)} 0 pwl({wave})"]
     sources += [f"vin_{node(pin)} {node(pin)} 0 {level * vdd:.9g}" for pin, level in sorted(side.items())]
-    loads = [f"cload_{node(pin)} {node(pin)} 0 {load_ff * 1e-15:.9g}" for pin in pins.outputs]
+    loaded = pins.outputs if loaded is None else loaded
+    loads = [f"cload_{node(pin)} {node(pin)} 0 {load_ff * 1e-15:.9g}" for pin in pins.outputs if pin in loaded]
 
     # stop time
-    capacitance = len(pins.outputs) * load_ff * 1e-15 + 2 * _netlist_capacitance(netlist)
+    capacitance = len(loads) * load_ff * 1e-15 + 2 * _netlist_capacitance(netlist)
     tau_ps = pins.slowest_ohms * capacitance / 1e-12
     deck = _deck(kit, cell, pins, netlist, f"{driven} {edge} slew {slew_ps:g} ps load {load_ff:g} fF",
                  "\n".join(sources), "\n".join(loads), options)
@@ -254,11 +258,13 @@ def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder,
 
 
 def arc_bench(kit, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, netlist=None, options=SHUNT):
+    """The bench of one arc. Only pin carries the load, so another output (FAx1 CON) carries its own cell alone, as
+    the build characterises it."""
     pins = cell_pins(kit, cell, folder)
     if pin not in pins.outputs:
         raise DirectError(f"{cell} has no output {pin!r}; its outputs are {', '.join(pins.outputs)}")
     return stage_bench(kit, cell, related, rising_input, slew_ps, load_ff, side, folder, [f"v({node(pin)})"],
-                       netlist, options)
+                       netlist, options, loaded=(pin,))
 
 
 def _run(session, bench, cache):
@@ -317,6 +323,32 @@ def arc_point(session, cell, related, pin, rising_input, slew_ps, load_ff, side,
     vectors = _run(session, bench, cache)
     facts = _header(kit, _flavour(cell))
     return measure_arc(bench, vectors["time"], vectors[f"v({node(pin)})"], facts, rising_input, vinv)
+
+
+def driven_arc_point(session, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, removed, cache=None):
+    """A stage arc from a node that another stage of the cell drives (FAx1 CON to SN): the kit netlist with the
+    driving stage's devices taken out, related driven by the ramp and load_ff on pin alone."""
+    kit = session.kit
+    pins = cell_pins(kit, cell, folder)
+    if related not in pins.outputs or pin not in pins.outputs:
+        raise DirectError(f"{related} and {pin} of {cell} must both be outputs; the outputs are {', '.join(pins.outputs)}")
+
+    # driving stage out
+    names = {"N" + name[1:] if name[:1] in "Mm" else name for name in removed}
+    kept, dropped = [], set()
+    for line in kit.cell_netlist(cell, folder).read_text().split("\n"):
+        words = line.split()
+        if words and words[0] in names:
+            dropped.add(words[0])
+            continue
+        kept.append(line)
+    if dropped != names:
+        raise DirectError(f"the netlist of {cell} has no device {', '.join(sorted(names - dropped))}")
+    stage_pins = Pins(pins.ports, (*pins.inputs, related), (pin,), pins.slowest_ohms)
+    bench = stage_bench(kit, cell, related, rising_input, slew_ps, load_ff, side, folder, [f"v({node(pin)})"],
+                        "\n".join(kept), pins=stage_pins)
+    vectors = _run(session, bench, cache)
+    return measure_arc(bench, vectors["time"], vectors[f"v({node(pin)})"], _header(kit, _flavour(cell)), rising_input)
 
 
 def edge_charge(bench, time, current):
