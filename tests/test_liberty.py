@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import re
 import shutil
 import subprocess
@@ -270,51 +271,160 @@ def test_expressions_keep_liberty_precedence_in_verilog():
             parse_expression(garbled)
 
 
-def specify(content):
-    return {(match[1], match[3]): (match[2], float(match[4]), float(match[5])) for match in
-            re.finditer(r"^\s*\((\w+) (=>|\*>) (\w+)\) = \(([-\d.e+]+), ([-\d.e+]+)\);", content, re.M)}
+PATH_LINE = re.compile(r"^\s*(?:if \((.+)\) |(ifnone) )?\((\w+) (=>|\*>) (\w+)\) = \(([-\d.e+]+), ([-\d.e+]+)\);$", re.M)
 
 
-def test_specify_delays_are_middle_entries_of_the_tables(tmp_path):
-    model = {cell.name: cell for cell in cells()}
+YOSYS_BRANCHES = re.compile(r"^`ifdef YOSYS\n(.*?)^`else\n(.*?)^`endif\n", re.M | re.S)
+
+
+def branch(content, yosys=False):
+    """The model text as a reader with or without the YOSYS macro sees it."""
+    return YOSYS_BRANCHES.sub(lambda match: match[1] if yosys else match[2], content)
+
+
+def specify(content, yosys=False):
+    """{(input, output, condition): (connection, rise, fall)}, with "ifnone" or None as the condition where there is none."""
     paths = {}
-    for cell in model.values():
-        paths[cell.name] = specify(verilog_text(cell))
+    for match in PATH_LINE.finditer(branch(content, yosys)):
+        key = (match[3], match[5], match[1] or match[2])
+        assert key not in paths, f"{key} has two paths"
+        paths[key] = (match[4], float(match[6]), float(match[7]))
+    return paths
+
+
+def middle(arc):
+    row, column = len(arc.slews_ps) // 2, len(arc.loads_ff) // 2
+    return float(arc.cell_rise[row, column]), float(arc.cell_fall[row, column])
+
+
+def same_paths(found, expected):
+    """Same keys and connections, and delays within the six digits that the writer keeps."""
+    assert set(found) == set(expected)
+    for key, (connection, *delays) in expected.items():
+        assert found[key][0] == connection, key
+        assert found[key][1:] == pytest.approx(delays, rel=5e-6), key
+    return True
+
+
+def test_each_arc_gets_its_own_specify_path():
+    model = {cell.name: cell for cell in cells()}
+    paths = {name: specify(verilog_text(cell)) for name, cell in model.items()}
 
     inverter = model["INVx1_ASAP7_75t_R"].arcs[0]
-    assert paths["INVx1_ASAP7_75t_R"] == {("A", "Y"): ("=>", inverter.cell_rise[3, 3], inverter.cell_fall[3, 3])}
+    assert same_paths(paths["INVx1_ASAP7_75t_R"], {("A", "Y", None): ("=>", *middle(inverter))})
 
-    plain_b = model["AOI21xp5_ASAP7_75t_R"].arcs[2]
-    assert paths["AOI21xp5_ASAP7_75t_R"][("B", "Y")] == pytest.approx(("=>", plain_b.cell_rise[4, 3], plain_b.cell_fall[4, 3]))
-    assert len(paths["AOI21xp5_ASAP7_75t_R"]) == 3
+    # three side states of B and the arc without when
+    aoi = model["AOI21xp5_ASAP7_75t_R"].arcs
+    assert same_paths(paths["AOI21xp5_ASAP7_75t_R"], {
+        ("A1", "Y", None): ("=>", *middle(aoi[0])),
+        ("A2", "Y", None): ("=>", *middle(aoi[1])),
+        ("B", "Y", "~A1 & ~A2"): ("=>", *middle(aoi[3])),
+        ("B", "Y", "A1 & ~A2"): ("=>", *middle(aoi[4])),
+        ("B", "Y", "~A1 & A2"): ("=>", *middle(aoi[5])),
+        ("B", "Y", "ifnone"): ("=>", *middle(aoi[2]))})
 
-    xor = model["XOR2xp5_ASAP7_75t_R"]
-    assert paths["XOR2xp5_ASAP7_75t_R"][("A", "Y")][0] == "*>"
-    assert paths["XOR2xp5_ASAP7_75t_R"][("A", "Y")][1] == pytest.approx(xor.arcs[0].cell_rise[3, 3])
-    slower = xor.arcs[3]
-    assert paths["XOR2xp5_ASAP7_75t_R"][("B", "Y")] == pytest.approx(("*>", slower.cell_rise[3, 3], slower.cell_fall[3, 3]))
+    # unate conditions under a non_unate arc, and a pair with conditions only
+    xor = model["XOR2xp5_ASAP7_75t_R"].arcs
+    assert same_paths(paths["XOR2xp5_ASAP7_75t_R"], {
+        ("A", "Y", "ifnone"): ("*>", *middle(xor[0])),
+        ("A", "Y", "~B"): ("=>", *middle(xor[1])),
+        ("A", "Y", "B"): ("=>", *middle(xor[2])),
+        ("B", "Y", "~A"): ("=>", *middle(xor[3])),
+        ("B", "Y", "A"): ("=>", *middle(xor[4]))})
 
-    assert ("CON", "SN") not in paths["FAx1_ASAP7_75t_R"]
-    assert set(paths["FAx1_ASAP7_75t_R"]) == {("A", "CON"), ("B", "CON"), ("CI", "CON"), ("CI", "SN")}
-
-    for cell in model.values():
-        for (related, pin), (_, rise, fall) in paths[cell.name].items():
-            arcs = [arc for arc in cell.arcs if (arc.related, arc.pin) == (related, pin)]
-            assert min(arc.cell_rise.min() for arc in arcs) <= rise <= max(arc.cell_rise.max() for arc in arcs)
-            assert min(arc.cell_fall.min() for arc in arcs) <= fall <= max(arc.cell_fall.max() for arc in arcs)
+    adder = model["FAx1_ASAP7_75t_R"].arcs
+    assert same_paths(paths["FAx1_ASAP7_75t_R"], {
+        ("A", "CON", None): ("=>", *middle(adder[0])),
+        ("B", "CON", None): ("=>", *middle(adder[1])),
+        ("CI", "CON", None): ("=>", *middle(adder[2])),
+        ("CI", "SN", None): ("*>", *middle(adder[3]))})
 
 
-@pytest.mark.parametrize("order", [(3, 4), (4, 3)])
-def test_specify_takes_the_slowest_conditional_arc_in_either_order(order):
+def test_comments_name_the_table_entry_of_each_path():
+    content = verilog_text(cells()[1])
+    lines = content.splitlines()
+    for condition, when in (("~A1 & ~A2", "!A1 & !A2"), ("A1 & ~A2", "A1 & !A2"), ("~A1 & A2", "!A1 & A2")):
+        place = [row for row, line in enumerate(lines) if line.startswith(f"    if ({condition}) (B => Y) = ")]
+        assert len(place) == 1
+        assert lines[place[0] - 1] == f'    // B to Y when "{when}": cell_rise and cell_fall at slew 80 ps, load 5.76 fF'
+    assert "    // B to Y: cell_rise and cell_fall at slew 80 ps, load 5.76 fF of the arc without when" in lines
+    assert "    // A1 to Y: cell_rise and cell_fall at slew 40 ps, load 5.76 fF of the arc without when" in lines
+
+
+def test_a_condition_over_two_lines_keeps_its_comment_on_one():
+    aoi = cells()[1]
+    aoi.arcs[3].when = "!A1 &\n  !A2"
+    content = verilog_text(aoi)
+    assert '    // B to Y when "!A1 & !A2": cell_rise and cell_fall at slew 80 ps, load 5.76 fF' in content.splitlines()
+    assert ("B", "Y", "~A1 & ~A2") in specify(content)
+
+
+def two_side_states():
+    """XOR2xp5 whose B arcs have middle entries that differ both ways: rise is slower when !A, fall when A."""
     xor = cells()[2]
-    xor.arcs[4].cell_fall = xor.arcs[4].cell_fall + 5.0
-    rise_from, fall_from = xor.arcs[3], xor.arcs[4]
-    assert rise_from.cell_rise[3, 3] > fall_from.cell_rise[3, 3] and fall_from.cell_fall[3, 3] > rise_from.cell_fall[3, 3]
-    xor.arcs = xor.arcs[:3] + [xor.arcs[order[0]], xor.arcs[order[1]]]
-    content = verilog_text(xor)
-    assert specify(content)[("B", "Y")][1:] == pytest.approx((rise_from.cell_rise[3, 3], fall_from.cell_fall[3, 3]))
-    assert 'cell_rise at slew 40 ps, load 5.76 fF of the slowest conditional arc, when "!A"' in content
-    assert 'cell_fall at slew 40 ps, load 5.76 fF of the slowest conditional arc, when "A"' in content
+    when_not_a, when_a = xor.arcs[3], xor.arcs[4]
+    when_a.cell_fall = when_a.cell_fall + 5.0
+    assert middle(when_not_a)[0] > middle(when_a)[0] and middle(when_a)[1] > middle(when_not_a)[1]
+    return xor, when_not_a, when_a
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_conditional_paths_carry_their_own_arcs_numbers_in_either_order(reverse):
+    xor, when_not_a, when_a = two_side_states()
+    if reverse:
+        xor.arcs = xor.arcs[:3] + [when_a, when_not_a]
+    paths = specify(verilog_text(xor))
+    assert same_paths({key: value for key, value in paths.items() if key[0] == "B"},
+                      {("B", "Y", "~A"): ("=>", *middle(when_not_a)), ("B", "Y", "A"): ("=>", *middle(when_a))})
+
+
+def test_a_pair_with_only_a_plain_arc_keeps_its_plain_path():
+    inverter = cells()[0]
+    content = verilog_text(inverter)
+    assert same_paths(specify(content), {("A", "Y", None): ("=>", *middle(inverter.arcs[0]))})
+    assert "ifnone" not in content and "if (" not in content and "`ifdef" not in content
+
+
+def test_non_unate_arcs_take_a_full_connection():
+    xor = cells()[2]
+    xor.arcs[1].sense = "non_unate"
+    paths = specify(verilog_text(xor))
+    assert {key: value[0] for key, value in paths.items() if key[0] == "A"} == {
+        ("A", "Y", "ifnone"): "*>", ("A", "Y", "~B"): "*>", ("A", "Y", "B"): "=>"}
+
+
+def test_output_to_output_arcs_get_comments_and_no_path():
+    adder = cells()[3]
+    adder.arcs.append(arc("CON", "SN", "negative_unate", base=2.5, loads=KIT_LOADS[:4]))
+    content = verilog_text(adder)
+    assert not any(key[0] == "CON" for key in specify(content))
+    assert not any(key[0] == "CON" for key in specify(content, yosys=True))
+    assert re.findall(r"^.*\bCON to SN\b.*$", content, re.M) == [
+        '    // CON to SN when "A & !B & CI" is an output-to-output arc and is timed in the Liberty only',
+        "    // CON to SN is an output-to-output arc and is timed in the Liberty only"]
+
+
+@pytest.mark.parametrize("when, message", [("A &", "expected a name"), ("~A", "cannot read the expression"), ("A B)", "left over")])
+def test_a_garbled_when_writes_no_model(tmp_path, when, message):
+    xor = cells()[2]
+    xor.arcs[4].when = when
+    with pytest.raises(LibertyError, match=message):
+        write_verilog(tmp_path / "XOR2xp5.v", xor)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_an_arc_without_one_edge_is_named():
+    xor = cells()[2]
+    xor.arcs[4] = arc("B", "Y", "negative_unate", "A", base=7.5, fall=False)
+    with pytest.raises(LibertyError, match="XOR2xp5_ASAP7_75t_R arc B -> Y when A has no cell_fall table"):
+        verilog_text(xor)
+
+
+def test_yosys_branch_has_the_same_delays_on_the_complement():
+    content = verilog_text(cells()[1])
+    simulators, yosys = specify(content), specify(content, yosys=True)
+    assert yosys.pop(("B", "Y", "~((~A1 & ~A2) | (A1 & ~A2) | (~A1 & A2))")) == simulators.pop(("B", "Y", "ifnone"))
+    assert yosys == simulators
 
 
 def longest_slew(cell):
@@ -395,6 +505,119 @@ def test_verilog_refuses_a_garbled_cell(tmp_path):
     with pytest.raises(LibertyError, match="shape"):
         write_verilog(tmp_path / "INVx1.v", cell)
     assert not (tmp_path / "INVx1.v").exists()
+
+
+# Verilog readers
+
+def top_of(cell):
+    """A top that drives every input of the cell from a reg and reads every output on a wire."""
+    inputs = [pin.name for pin in cell.pins if pin.direction == "input"]
+    outputs = [pin.name for pin in cell.pins if pin.direction == "output"]
+    ports = ", ".join(f".{name}({name.lower()})" for name in inputs + outputs)
+    return (f"`timescale 1ps/1ps\nmodule top;\n  reg {', '.join(name.lower() for name in inputs)};\n"
+            f"  wire {', '.join(name.lower() for name in outputs)};\n  {cell.name} gate ({ports});\nendmodule\n")
+
+
+def test_iverilog_elaborates_every_model_with_specify(tmp_path):
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog must be on PATH"
+    for cell in cells():
+        model, top = tmp_path / f"{cell.name}.v", tmp_path / f"top_{cell.name}.v"
+        write_verilog(model, cell)
+        top.write_text(top_of(cell))
+        result = subprocess.run([iverilog, "-g2005", "-gspecify", "-Wall", "-s", "top", "-o", str(tmp_path / "top.vvp"),
+                                 str(top), str(model)], capture_output=True, text=True, timeout=60)
+        assert result.returncode == 0, f"{cell.name}: {result.stderr}"
+        assert result.stderr == "", f"{cell.name}: {result.stderr}"
+
+
+def test_iverilog_takes_the_delay_of_the_side_state(tmp_path):
+    # B to Y with two of its three side states conditional, so !A1 & A2 falls to the ifnone path
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "iverilog and vvp must be on PATH"
+    aoi = cells()[1]
+    aoi.arcs = [found for found in aoi.arcs if found.when != "!A1 & A2"]
+    aoi.arcs[3].cell_rise = aoi.arcs[3].cell_rise + 9.0
+    aoi.arcs[4].cell_rise = aoi.arcs[4].cell_rise - 4.0
+    aoi.arcs[4].cell_fall = aoi.arcs[4].cell_fall + 3.0
+    write_verilog(tmp_path / "aoi.v", aoi)
+    (tmp_path / "bench.v").write_text("""`timescale 1ps/1ps
+module bench;
+  reg a1, a2, b;
+  wire y;
+  time start;
+  AOI21xp5_ASAP7_75t_R gate (.A1(a1), .A2(a2), .B(b), .Y(y));
+  task edges(input side_one, input side_two);
+    begin
+      a1 = side_one; a2 = side_two; b = 0;
+      #1000 b = 1; start = $time;
+      @(y) $display("%b%b fall %0d", a1, a2, $time - start);
+      #1000 b = 0; start = $time;
+      @(y) $display("%b%b rise %0d", a1, a2, $time - start);
+      #1000;
+    end
+  endtask
+  initial begin
+    edges(0, 0);
+    edges(1, 0);
+    edges(0, 1);
+  end
+endmodule
+""")
+    result = subprocess.run([iverilog, "-g2005", "-gspecify", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"),
+                             str(tmp_path / "aoi.v")], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    run = subprocess.run([vvp, "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    measured = {(state, edge): int(delay) for state, edge, delay in re.findall(r"^([01]{2}) (rise|fall) (\d+)$", run.stdout, re.M)}
+    expected = {}
+    for state, source in (("00", aoi.arcs[3]), ("10", aoi.arcs[4]), ("01", aoi.arcs[2])):
+        rise, fall = middle(source)
+        expected[(state, "rise")], expected[(state, "fall")] = round(rise), round(fall)
+    assert len(set(expected.values())) == 6
+    assert measured == expected
+
+
+def specify_cells(path, name):
+    """(source, destination, full, rise, fall, always) of every $specify2 cell that Yosys reads from the model."""
+    module = json.loads(path.read_text())["modules"][name]
+    bits = {bit: port for port, found in module["ports"].items() for bit in found["bits"]}
+
+    def delay(value):
+        return float(value) if "." in value else float(int(value, 2))
+
+    found = []
+    for cell in module["cells"].values():
+        if cell["type"] != "$specify2":
+            continue
+        parameters, connections = cell["parameters"], cell["connections"]
+        found.append((bits[connections["SRC"][0]], bits[connections["DST"][0]], parameters["FULL"] == "1",
+                      delay(parameters["T_RISE_TYP"]), delay(parameters["T_FALL_TYP"]), connections["EN"] == ["1"]))
+    return sorted(found)
+
+
+def test_yosys_reads_each_path_with_its_arcs_numbers(tmp_path):
+    yosys = shutil.which("yosys")
+    assert yosys, "yosys must be on PATH"
+    for cell in cells():
+        model, written = tmp_path / f"{cell.name}.v", tmp_path / f"{cell.name}.json"
+        write_verilog(model, cell)
+        result = subprocess.run([yosys, "-q", "-p", f"read_verilog -specify {model}; hierarchy -top {cell.name}; write_json {written}"],
+                                capture_output=True, text=True, timeout=120)
+        assert result.returncode == 0, f"{cell.name}: {result.stdout}{result.stderr}"
+
+        # one path per arc from an input, enabled always only where its pair has no condition
+        input_names = {pin.name for pin in cell.pins if pin.direction == "input"}
+        expected = []
+        for found in cell.arcs:
+            if found.related in input_names:
+                alone = all(other.when is None for other in cell.arcs if (other.related, other.pin) == (found.related, found.pin))
+                expected.append((found.related, found.pin, found.sense == "non_unate", *middle(found), alone))
+        paths = specify_cells(written, cell.name)
+        assert len(paths) == len(expected), cell.name
+        for path, wanted in zip(paths, sorted(expected)):
+            assert path[:3] == wanted[:3] and path[5] == wanted[5], cell.name
+            assert path[3:5] == pytest.approx(wanted[3:5], rel=5e-6), cell.name
 
 
 # bilinear interpolation

@@ -448,32 +448,62 @@ def write_library(path, library, command):
 
 # Verilog model
 
-def _middle(arc, delay):
-    values = np.asarray(getattr(arc, delay), dtype=float)
-    row, column = values.shape[0] // 2, values.shape[1] // 2
-    return float(values[row, column]), row, column
+def _arc_name(cell, arc):
+    return f"{cell.name} arc {arc.related} -> {arc.pin}" + (f" when {arc.when}" if arc.when else "")
 
 
-def _specify_entry(arcs, delay):
-    """The middle entry of the arc without when, or else the largest middle entry of the conditional arcs."""
-    candidates = [arc for arc in arcs if getattr(arc, delay) is not None]
-    if not candidates:
-        return None
-    plain = [arc for arc in candidates if arc.when is None]
-    if plain:
-        return plain[0], _middle(plain[0], delay)
-    return max(((arc, _middle(arc, delay)) for arc in candidates), key=lambda pair: pair[1][0])
+def _middle(cell, arc):
+    """Middle entries of the arc's own cell_rise and cell_fall, and the slew and load they sit at."""
+    row, column = len(arc.slews_ps) // 2, len(arc.loads_ff) // 2
+    found = []
+    for delay in ("cell_rise", "cell_fall"):
+        if getattr(arc, delay) is None:
+            raise LibertyError(f"{_arc_name(cell, arc)} has no {delay} table, so it gets no specify path")
+        found.append(float(np.asarray(getattr(arc, delay), dtype=float)[row, column]))
+    entry = f"cell_rise and cell_fall at slew {number(arc.slews_ps[row])} ps, load {number(arc.loads_ff[column])} fF"
+    return found, entry
 
 
-def _describe(rise, fall):
-    def place(arc, entry):
-        _, row, column = entry
-        source = "the arc without when" if arc.when is None else f'the slowest conditional arc, when "{arc.when}"'
-        return f"slew {number(arc.slews_ps[row])} ps, load {number(arc.loads_ff[column])} fF of {source}"
+def _path(arc, delays, condition=""):
+    connection = "*>" if arc.sense == "non_unate" else "=>"
+    return f"{condition}({arc.related} {connection} {arc.pin}) = ({number(delays[0])}, {number(delays[1])});"
 
-    if rise[0] is fall[0] and rise[1][1:] == fall[1][1:]:
-        return f"cell_rise and cell_fall at {place(*rise)}"
-    return f"cell_rise at {place(*rise)}; cell_fall at {place(*fall)}"
+
+def _pair_paths(cell, related, pin, arcs):
+    plain = [arc for arc in arcs if arc.when is None]
+    conditional = [arc for arc in arcs if arc.when is not None]
+    lines = []
+
+    # state-dependent paths
+    for arc in conditional:
+        delays, entry = _middle(cell, arc)
+        condition = verilog_expression(parse_expression(arc.when))
+        lines.append(f'    // {related} to {pin} when "{" ".join(arc.when.split())}": {entry}')
+        lines.append(f"    {_path(arc, delays, f'if ({condition}) ')}")
+    if not plain:
+        return lines
+
+    # the arc without when
+    delays, entry = _middle(cell, plain[0])
+    lines.append(f"    // {related} to {pin}: {entry} of the arc without when")
+    if not conditional:
+        lines.append(f"    {_path(plain[0], delays)}")
+        return lines
+
+    # Yosys stops on ifnone with a syntax error (the open Yosys issue "Appearance of ifnone in specify blocks
+    # crashes Verilog frontend"), so under its YOSYS macro we give the same delays on the complement of the
+    # pair's conditions, which is where ifnone applies while the side inputs are 0 or 1.
+    either = parse_expression(conditional[0].when)
+    for arc in conditional[1:]:
+        either = ("or", either, parse_expression(arc.when))
+    complement = verilog_expression(("not", either))
+    lines.append("    // Yosys reads no ifnone, so it takes the complement of the conditions above")
+    lines.append("`ifdef YOSYS")
+    lines.append(f"    {_path(plain[0], delays, f'if ({complement}) ')}")
+    lines.append("`else")
+    lines.append(f"    {_path(plain[0], delays, 'ifnone ')}")
+    lines.append("`endif")
+    return lines
 
 
 def verilog_text(cell):
@@ -489,26 +519,20 @@ def verilog_text(cell):
     lines.append("")
     lines.append("  specify")
 
-    # one specify path per pair
+    # one specify path per arc and condition
     pairs = {}
     for arc in cell.arcs:
         pairs.setdefault((arc.related, arc.pin), []).append(arc)
     input_names = {pin.name for pin in inputs}
     for (related, pin), arcs in pairs.items():
-        if related not in input_names:
-            # Give an output-to-output arc no specify path, since a module path must start at an input port.
-            lines.append(f"    // {related} to {pin} is an output-to-output arc and is timed in the Liberty only")
+        if related in input_names:
+            lines += _pair_paths(cell, related, pin, arcs)
             continue
-        rise = _specify_entry(arcs, "cell_rise")
-        fall = _specify_entry(arcs, "cell_fall")
-        for entry, delay in ((rise, "cell_rise"), (fall, "cell_fall")):
-            if entry is None:
-                raise LibertyError(f"{cell.name} has no {delay} table from {related} to {pin}")
-        plain = [arc for arc in arcs if arc.when is None]
-        sense = plain[0].sense if plain else ("non_unate" if len({arc.sense for arc in arcs}) > 1 else arcs[0].sense)
-        connection = "*>" if sense == "non_unate" else "=>"
-        lines.append(f"    // {related} to {pin}: {_describe(rise, fall)}")
-        lines.append(f"    ({related} {connection} {pin}) = ({number(rise[1][0])}, {number(fall[1][0])});")
+        # Give an output-to-output arc no specify path, since a module path must start at an input port. Each
+        # conditional one still gets its own comment line, so every Liberty arc has a line in the block.
+        for arc in arcs:
+            condition = f' when "{" ".join(arc.when.split())}"' if arc.when is not None else ""
+            lines.append(f"    // {related} to {pin}{condition} is an output-to-output arc and is timed in the Liberty only")
     lines.append("  endspecify")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
