@@ -231,22 +231,17 @@ class Endless(Exception):
 
 @pytest.fixture
 def counted(monkeypatch):
-    """Stop any one ELogic-2 step search after 1000 evaluations, which a search that ends never needs."""
-    search = engine._first_reach
+    """Fail any run in which one ELogic-2 step search took more than 1000 evaluations, which a search that ends
+    never needs."""
+    simulate = engine.Engine.simulate
 
-    def bounded(gap, guess):
-        calls = 0
+    def bounded(self, *args, **options):
+        result = simulate(self, *args, **options)
+        if result.searched > 1000:
+            raise Endless(f"one step search took {result.searched} evaluations")
+        return result
 
-        def counting(tau):
-            nonlocal calls
-            calls += 1
-            if calls > 1000:
-                raise Endless(f"1000 evaluations from a guess of {guess} s, the last at tau = {tau} s")
-            return gap(tau)
-
-        return search(counting, guess)
-
-    monkeypatch.setattr(engine, "_first_reach", bounded)
+    monkeypatch.setattr(engine.Engine, "simulate", bounded)
 
 
 # At these points a node sits exactly on its band edge, where the step search once stayed at tau = 0 for ever

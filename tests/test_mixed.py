@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 from novolt import characterise
 from novolt.correlate import unseen
 from novolt.elogic.arc import CellTimer
-from novolt.elogic.engine import COUPLED_SHARE, Device, Engine, Stage, _first_reach
+from novolt.elogic.engine import COUPLED_SHARE, REACHED, UNREACHED, Device, Engine, Stage, _first_reach
 from novolt.spice import direct
 from novolt.tables.states import stepped, uniform
 
@@ -151,8 +151,34 @@ def test_arc_reports_elogic2_calls(context):
     assert unseen.error_share(alone["rise_transition"], mixed["rise_transition"]) > 0
 
 
+def line(goal, rate=1.0):
+    """A joint system of one member with no conductance, whose gap is rate * tau - goal."""
+    return np.array([1.0, goal, 0.0, rate])
+
+
 def test_step_search_starts_above_zero():
     # A guess of zero once kept the search at tau = 0 for ever, on AOI21xp5_L at 10 mV.
-    assert _first_reach(lambda tau: tau - 1e-12, 0.0) == pytest.approx(1e-12, rel=1e-6)
-    assert _first_reach(lambda tau: tau - 1e-12, 1e-12) == pytest.approx(1e-12, rel=1e-6)
-    assert _first_reach(lambda tau: -1.0, 1e-12) is None
+    for guess in (0.0, 1e-12):
+        outcome, tau, _ = _first_reach(guess, line(1e-12))
+        assert outcome == REACHED
+        assert tau == pytest.approx(1e-12, rel=1e-6)
+    assert _first_reach(1e-12, line(1.0, 0.0))[0] == UNREACHED
+
+
+def test_step_search_against_brentq():
+    # Two members with unequal rates, so that the landing curves; brentq on the same bracket finds the same root.
+    matrix = np.array([[-3e-5, 1e-5], [2e-5, -5e-5]])
+    farads = np.array([1e-15, 4e-16])
+    current = np.array([-2e-6, 1e-6])
+    system = np.concatenate([[2.0, -0.01], (matrix / farads[:, None]).ravel(), current / farads])
+
+    def landing(tau):
+        return np.linalg.solve(np.diag(farads / tau) - matrix / 2, current)[0] + 0.01
+
+    outcome, tau, evaluations = _first_reach(1e-12, system)
+    assert outcome == REACHED
+    assert evaluations < 60
+    low = 1e-12 / 16
+    while (landing(low) > 0) == (landing(low * 4) > 0):
+        low *= 4
+    assert tau == pytest.approx(brentq(landing, low, low * 4, xtol=1e-17, rtol=1e-9), rel=1e-12, abs=1e-17)

@@ -3,12 +3,15 @@
 import math
 
 import numpy as np
+from numba import njit
 
 from novolt.kit import DEVICE_MODELS
 from novolt.spice.session import header
 
 SWEEP_START, SWEEP_STOP, SWEEP_STEP = -1.0, 1.0, 0.005
 QUANTITIES = ("ids", "qg", "qd", "qs")
+# layers of a table's grid
+LAYERS = ("ids", "gds", "gm", "qg", "qd", "qs")
 MODELS = ("small-signal", "origin")
 
 
@@ -33,14 +36,14 @@ def sweep(session, kit, flavour, polarity, cache=None, corner="tt", temperature=
     # orientation whatever the sign of Vds. The terminal charges are the physical ones.
     save = ["i(vds)", "@n1[qg]", "@n1[qd]", "@n1[qs]"]
     vectors = cache.run(session, deck, commands, save) if cache else session.run(deck, commands, save)
-    vectors = {**vectors, "@n1[ids]": -np.asarray(vectors["i(vds)"])}
     arrays = {}
-    for name in QUANTITIES:
-        values = np.asarray(vectors[f"@n1[{name}]"], dtype=np.float64)
+    for name, vector in zip(QUANTITIES, save):
+        values = np.asarray(vectors[vector], dtype=np.float64)
         if values.size != points * points:
             raise TableError(f"the {flavour} {polarity}mos sweep gave {values.size} points of {name}, not {points * points}")
         # rows are Vgs, columns Vds
         arrays[name] = values.reshape(points, points)
+    arrays["ids"] = -arrays["ids"]
     return DeviceTable(flavour, polarity, arrays)
 
 
@@ -53,9 +56,67 @@ class DeviceTable:
         for name in QUANTITIES:
             if arrays[name].shape != (self.points, self.points) or not np.isfinite(arrays[name]).all():
                 raise TableError(f"the {name} table of {flavour} {polarity}mos is damaged")
-        self.arrays = arrays
-        self.conductance = np.gradient(arrays["ids"], SWEEP_STEP, axis=1)
-        self.transconductance = np.gradient(arrays["ids"], SWEEP_STEP, axis=0)
+
+        # One grid holds every layer that a lookup reads, and the arrays are views of it.
+        self.grid = np.empty((len(LAYERS), self.points, self.points))
+        for name in QUANTITIES:
+            self.grid[LAYERS.index(name)] = arrays[name]
+        self.grid[LAYERS.index("gds")] = np.gradient(self.grid[0], SWEEP_STEP, axis=1)
+        self.grid[LAYERS.index("gm")] = np.gradient(self.grid[0], SWEEP_STEP, axis=0)
+        self.arrays = {name: self.grid[LAYERS.index(name)] for name in QUANTITIES}
+        self.conductance = self.grid[LAYERS.index("gds")]
+        self.transconductance = self.grid[LAYERS.index("gm")]
+
+    def outside(self, vgs, vds):
+        return TableError(
+            f"{self.flavour} {self.polarity}mos looked up at Vgs {vgs:.4f} V, Vds {vds:.4f} V, "
+            f"outside the swept {SWEEP_START:g} to {SWEEP_STOP:g} V")
+
+
+@njit(cache=True)
+def interpolate(grid, vgs, vds):
+    """(inside, ids, gds, gm, qg, qd, qs) per fin, bilinear on the 5 mV grid; inside is False off the sweep."""
+    last = grid.shape[1] - 1
+    x = (vgs - SWEEP_START) / SWEEP_STEP
+    y = (vds - SWEEP_START) / SWEEP_STEP
+    if not (-1e-6 <= x <= last + 1e-6 and -1e-6 <= y <= last + 1e-6):
+        return False, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0
+
+    # lower corner and weights
+    i = max(min(int(math.floor(x + 1e-9)), last - 1), 0)
+    j = max(min(int(math.floor(y + 1e-9)), last - 1), 0)
+    u, w = x - i, y - j
+    if abs(u) < 1e-6:
+        u = 0.0
+    if abs(w) < 1e-6:
+        w = 0.0
+    if u == 0.0 and w == 0.0:
+        return True, grid[0, i, j], grid[1, i, j], grid[2, i, j], grid[3, i, j], grid[4, i, j], grid[5, i, j]
+
+    # bilinear in each layer
+    return (True, _bilinear(grid, 0, i, j, u, w), _bilinear(grid, 1, i, j, u, w), _bilinear(grid, 2, i, j, u, w),
+            _bilinear(grid, 3, i, j, u, w), _bilinear(grid, 4, i, j, u, w), _bilinear(grid, 5, i, j, u, w))
+
+
+@njit(cache=True, inline="always")
+def _bilinear(grid, layer, i, j, u, w):
+    low = grid[layer, i, j] + (grid[layer, i, j + 1] - grid[layer, i, j]) * w
+    high = grid[layer, i + 1, j] + (grid[layer, i + 1, j + 1] - grid[layer, i + 1, j]) * w
+    return low + (high - low) * u
+
+
+@njit(cache=True)
+def terminals(grid, model, vgs, vds, nfin):
+    """(inside, G at the drain, G at the source, I), with I the Norton current of the drain-source port.
+
+    In the small-signal model (model 0) a source terminal moves Vgs and Vds together, so its conductance is
+    gm + gds. The line through the origin (model 1) has the one chord Id / Vds at both terminals.
+    """
+    inside, ids, slope, transconductance, _, _, _ = interpolate(grid, vgs, vds)
+    if model == 0:
+        return inside, nfin * slope, nfin * (slope + transconductance), nfin * (ids - slope * vds)
+    chord = slope if abs(vds) < 1e-9 else ids / vds
+    return inside, nfin * chord, nfin * chord, 0.0
 
 
 class NortonTable:
@@ -65,50 +126,14 @@ class NortonTable:
         if model not in MODELS:
             raise TableError(f"model {model!r} is none of {', '.join(MODELS)}")
         self.table, self.model = table, model
-        self.flat = {name: table.arrays[name].ravel().tolist() for name in QUANTITIES}
-        self.flat["g"] = table.conductance.ravel().tolist()
-        self.flat["gm"] = table.transconductance.ravel().tolist()
+        self.code = MODELS.index(model)
+        self.grid = table.grid
         self.points = table.points
-        self.memory = {}
 
     def _interpolate(self, vgs, vds):
-        """(ids, gds, gm, qg, qd, qs) per fin, bilinear on the 5 mV grid."""
-        where = (round(vgs * 1e7), round(vds * 1e7))
-        found = self.memory.get(where)
-        if found is not None:
-            return found
-        x = (vgs - SWEEP_START) / SWEEP_STEP
-        y = (vds - SWEEP_START) / SWEEP_STEP
-        last = self.points - 1
-        if not (-1e-6 <= x <= last + 1e-6 and -1e-6 <= y <= last + 1e-6):
-            raise TableError(
-                f"{self.table.flavour} {self.table.polarity}mos looked up at Vgs {vgs:.4f} V, Vds {vds:.4f} V, "
-                f"outside the swept {SWEEP_START:g} to {SWEEP_STOP:g} V")
-
-        # lower corner and weights
-        i, j = min(int(math.floor(x + 1e-9)), last - 1), min(int(math.floor(y + 1e-9)), last - 1)
-        i, j = max(i, 0), max(j, 0)
-        u, w = x - i, y - j
-        if abs(u) < 1e-6:
-            u = 0.0
-        if abs(w) < 1e-6:
-            w = 0.0
-
-        # bilinear in each quantity
-        at = i * self.points + j
-        values = []
-        for name in ("ids", "g", "gm", "qg", "qd", "qs"):
-            data = self.flat[name]
-            if u == 0.0 and w == 0.0:
-                values.append(data[at])
-                continue
-            low = data[at] + (data[at + 1] - data[at]) * w
-            high = data[at + self.points] + (data[at + self.points + 1] - data[at + self.points]) * w
-            values.append(low + (high - low) * u)
-        found = tuple(values)
-        if len(self.memory) > 200_000:
-            self.memory.clear()
-        self.memory[where] = found
+        inside, *found = interpolate(self.grid, float(vgs), float(vds))
+        if not inside:
+            raise self.table.outside(vgs, vds)
         return found
 
     def current(self, vgs, vds, nfin=1):
@@ -119,16 +144,11 @@ class NortonTable:
         return self.terminals(vgs, vds, nfin)[::2]
 
     def terminals(self, vgs, vds, nfin=1):
-        """(G at the drain, G at the source, I), with I the Norton current of the drain-source port.
-
-        In the small-signal model a source terminal moves Vgs and Vds together, so its conductance is
-        gm + gds. The line through the origin has the one chord Id / Vds at both terminals.
-        """
-        ids, slope, transconductance = self._interpolate(vgs, vds)[:3]
-        if self.model == "small-signal":
-            return nfin * slope, nfin * (slope + transconductance), nfin * (ids - slope * vds)
-        chord = slope if abs(vds) < 1e-9 else ids / vds
-        return nfin * chord, nfin * chord, 0.0
+        """(G at the drain, G at the source, I), with I the Norton current of the drain-source port."""
+        inside, *found = terminals(self.grid, self.code, float(vgs), float(vds), float(nfin))
+        if not inside:
+            raise self.table.outside(vgs, vds)
+        return tuple(found)
 
     def charges(self, vgs, vds, nfin=1):
         _, _, _, qg, qd, qs = self._interpolate(vgs, vds)

@@ -1,0 +1,679 @@
+"""The compiled part of the ELogic engine: node equations, ELogic-1 and ELogic-2 steps and the event loop.
+
+Everything here runs under numba on flat arrays that `Engine` packs once per stage. A failure is recorded in the
+fault array and the run returns, so that the Python side raises it with its own words.
+"""
+
+import math
+
+import numpy as np
+from numba import njit, types
+from numba.experimental import structref
+
+from novolt.tables.norton import interpolate, terminals
+
+EQUILIBRIUM_TOLERANCE = 1e-6
+HYSTERESIS = 0.01
+BOUNCES = 6
+# A coupling capacitor counts as strong when it is more than this share of the node's own capacitance.
+COUPLED_SHARE = 0.25
+# ELogic-2 searches for a step time up to this long before it calls the node stalled.
+LONGEST_STEP = 1e-6
+# Brent's method on the step time, with the tolerances and iteration limit of scipy.optimize.brentq
+XTOL, RTOL, MOST_ITERATIONS = 1e-17, 1e-9, 100
+
+# fault codes
+TABLE_RANGE, NOT_RISING, TOO_MANY_EVENTS, NO_CONVERGENCE = 1, 2, 3, 4
+# outcomes of a step search
+REACHED, UNREACHED, UNCONVERGED = 0, 1, 2
+# kinds of motion
+RESTING, FIRST, JOINT = 0, 1, 2
+
+
+
+# Stage and run data go to the kernel as structure references, one pointer each. A named tuple of the same arrays
+# is passed by value into every compiled call, which made one charge sum three times slower.
+
+@structref.register
+class _StageType(types.StructRef):
+    def preprocess_fields(self, fields):
+        return tuple((name, types.unliteral(kind)) for name, kind in fields)
+
+
+class Packed(structref.StructRefProxy):
+    """Per-stage arrays: device terminals, tables and fins, and per-node lists as CSR offsets."""
+
+
+STAGE_FIELDS = (
+    "drain", "gate", "source", "table", "nfin", "grids", "models",
+    "channel_start", "channel_device", "channel_drain",
+    "charged_start", "charged_device",
+    "coupled_start", "coupled_node", "coupled_farads",
+    "neighbour_start", "neighbour_node",
+    "partner_start", "partner_node",
+)
+structref.define_proxy(Packed, _StageType, STAGE_FIELDS)
+
+
+def packed(**arrays):
+    return Packed(*(arrays[name] for name in STAGE_FIELDS))
+
+
+# node equations
+
+@njit(cache=True)
+def _table_fault(fault, table, vgs, vds):
+    if fault[0] == 0:
+        fault[0], fault[1], fault[2], fault[3] = TABLE_RANGE, table, vgs, vds
+
+
+@njit(cache=True)
+def device_terminals(stage, number, volts, fault):
+    """(G at the drain, G at the source, I) of one device at the present node volts."""
+    vs = volts[stage.source[number]]
+    vgs = volts[stage.gate[number]] - vs
+    vds = volts[stage.drain[number]] - vs
+    table = stage.table[number]
+    inside, at_drain, at_source, current = terminals(stage.grids[table], stage.models[table], vgs, vds,
+                                                     stage.nfin[number])
+    if not inside:
+        _table_fault(fault, table, vgs, vds)
+    return at_drain, at_source, current
+
+
+@njit(cache=True)
+def norton(stage, node, volts, fault):
+    """(G_N, I_N) of a node, with every other node held at its present state."""
+    conductance = 0.0
+    current = 0.0
+    for at in range(stage.channel_start[node], stage.channel_start[node + 1]):
+        number = stage.channel_device[at]
+        at_drain, at_source, i = device_terminals(stage, number, volts, fault)
+        vs = volts[stage.source[number]]
+        if stage.channel_drain[at]:
+            conductance += at_drain
+            current += at_drain * vs - i
+        else:
+            conductance += at_source
+            current += at_drain * (volts[stage.drain[number]] - vs) + i + at_source * vs
+    return conductance, current
+
+
+@njit(cache=True)
+def node_current(stage, node, volts, fault):
+    """(G_N, I_N - V_N G_N): the node's conductance and the current into it at its state.
+
+    Both step rules and the decision whether a node moves take the current from here.
+    """
+    conductance, current = norton(stage, node, volts, fault)
+    return conductance, current - volts[node] * conductance
+
+
+@njit(cache=True)
+def kirchhoff(stage, node, volts, fault):
+    """The current that the devices drive into a node, summed from the table currents."""
+    total = 0.0
+    for at in range(stage.channel_start[node], stage.channel_start[node + 1]):
+        number = stage.channel_device[at]
+        vs = volts[stage.source[number]]
+        vgs = volts[stage.gate[number]] - vs
+        vds = volts[stage.drain[number]] - vs
+        table = stage.table[number]
+        inside, ids, _, _, _, _, _ = interpolate(stage.grids[table], vgs, vds)
+        if not inside:
+            _table_fault(fault, table, vgs, vds)
+        ids *= stage.nfin[number]
+        total += -ids if stage.channel_drain[at] else ids
+    return total
+
+
+@njit(cache=True)
+def residuals(stage, volts, free, found, fault):
+    for node in range(free):
+        found[node] = kirchhoff(stage, node, volts, fault)
+
+
+@njit(cache=True)
+def charge(stage, node, volts, level, grounded, fault):
+    """The node's charge with it at level and every other node at its present state."""
+    total = grounded * level
+    for at in range(stage.coupled_start[node], stage.coupled_start[node + 1]):
+        total += stage.coupled_farads[at] * (level - volts[stage.coupled_node[at]])
+    for at in range(stage.charged_start[node], stage.charged_start[node + 1]):
+        number = stage.charged_device[at]
+        drain, gate, source = stage.drain[number], stage.gate[number], stage.source[number]
+        vd = level if drain == node else volts[drain]
+        vg = level if gate == node else volts[gate]
+        vs = level if source == node else volts[source]
+        table = stage.table[number]
+        inside, _, _, _, qg, qd, qs = interpolate(stage.grids[table], vg - vs, vd - vs)
+        if not inside:
+            _table_fault(fault, table, vg - vs, vd - vs)
+        nfin = stage.nfin[number]
+        if drain == node:
+            total += nfin * qd
+        if gate == node:
+            total += nfin * qg
+        if source == node:
+            total += nfin * qs
+    return total
+
+
+@njit(cache=True)
+def coupled(stage, node, volts, conductance, capacitance, internal, found, fault):
+    """How many free nodes are strongly coupled to node, written to the front of found: internal stack nodes on
+    its channels, nodes behind a coupling capacitor above COUPLED_SHARE of its capacitance, and nodes joined to
+    it by more conductance than the rest of its devices give it."""
+    count = 0
+    for at in range(stage.partner_start[node], stage.partner_start[node + 1]):
+        other = stage.partner_node[at]
+        if internal[other]:
+            found[count] = other
+            count += 1
+            continue
+        farads = 0.0
+        for near in range(stage.coupled_start[node], stage.coupled_start[node + 1]):
+            if stage.coupled_node[near] == other:
+                farads += stage.coupled_farads[near]
+        joined = 0.0
+        own = 0.0
+        for channel in range(stage.channel_start[node], stage.channel_start[node + 1]):
+            number = stage.channel_device[channel]
+            is_drain = stage.channel_drain[channel]
+            if (stage.source[number] if is_drain else stage.drain[number]) != other:
+                continue
+            at_drain, at_source, _ = device_terminals(stage, number, volts, fault)
+            joined += at_source if is_drain else at_drain
+            own += at_drain if is_drain else at_source
+        if farads > COUPLED_SHARE * capacitance or joined > conductance - own:
+            found[count] = other
+            count += 1
+    return count
+
+
+@njit(cache=True)
+def jacobian(stage, members, count, volts, given, first_conductance, first_flow, matrix, flows, fault):
+    """Minus G and the mutual conductances among the first count members into matrix, and the current into each
+    at its state into flows.
+
+    Row a, column b is the slope of the current into a against the voltage of b, with every node outside
+    members held at its state. Only channels join two members, so the slopes come from the drain and source
+    conductances of the Norton pairs. Where given is true, the first member's G_N and current are those passed.
+    """
+    matrix[:count, :count] = 0.0
+    for row in range(count):
+        node = members[row]
+        if row == 0 and given:
+            conductance, flow = first_conductance, first_flow
+        else:
+            conductance, flow = node_current(stage, node, volts, fault)
+        matrix[row, row] = -conductance
+        flows[row] = flow
+        for at in range(stage.channel_start[node], stage.channel_start[node + 1]):
+            number = stage.channel_device[at]
+            is_drain = stage.channel_drain[at]
+            far = stage.source[number] if is_drain else stage.drain[number]
+            other = -1
+            for column in range(count):
+                if members[column] == far:
+                    other = column
+                    break
+            if other < 0 or other == row:
+                continue
+            at_drain, at_source, _ = device_terminals(stage, number, volts, fault)
+            matrix[row, other] += at_source if is_drain else at_drain
+
+
+# small dense solves
+
+@njit(cache=True)
+def solve(matrix, vector, count, result):
+    """result = matrix^-1 vector over the first count rows, by elimination with partial pivoting. False where a
+    pivot is exactly zero, as LAPACK reports a singular matrix. matrix and vector are overwritten."""
+    for column in range(count):
+        pivot = column
+        for row in range(column + 1, count):
+            if abs(matrix[row, column]) > abs(matrix[pivot, column]):
+                pivot = row
+        if matrix[pivot, column] == 0.0:
+            return False
+        if pivot != column:
+            for at in range(column, count):
+                matrix[column, at], matrix[pivot, at] = matrix[pivot, at], matrix[column, at]
+            vector[column], vector[pivot] = vector[pivot], vector[column]
+        for row in range(column + 1, count):
+            share = matrix[row, column] / matrix[column, column]
+            if share != 0.0:
+                for at in range(column, count):
+                    matrix[row, at] -= share * matrix[column, at]
+                vector[row] -= share * vector[column]
+    for row in range(count - 1, -1, -1):
+        total = vector[row]
+        for at in range(row + 1, count):
+            total -= matrix[row, at] * result[at]
+        result[row] = total / matrix[row, row]
+    return True
+
+
+@njit(cache=True)
+def displacement(system, tau):
+    """How far the first member moves in one trapezoidal step of length tau: the first component of x in
+    (I - tau/2 A) x = tau b, with A the conductance matrix over C and b the members' currents over C.
+
+    system holds the count, then the goal, then A by rows, then b.
+    """
+    count = int(system[0])
+    matrix = np.empty((count, count))
+    vector = np.empty(count)
+    for row in range(count):
+        for column in range(count):
+            matrix[row, column] = -tau / 2 * system[2 + row * count + column]
+        matrix[row, row] += 1.0
+        vector[row] = tau * system[2 + count * count + row]
+    result = np.empty(count)
+    if not solve(matrix, vector, count, result):
+        return math.nan
+    return result[0]
+
+
+@njit(cache=True)
+def joint_gap(tau, system):
+    return displacement(system, tau) - system[1]
+
+
+# step search
+
+@njit(cache=True)
+def _brent(low, high, system):
+    """(outcome, root, evaluations) of the joint gap between low and high, whose signs differ: the method of
+    scipy.optimize.brentq, with its tolerances and iteration limit."""
+    previous, current = low, high
+    f_previous, f_current = joint_gap(previous, system), joint_gap(current, system)
+    if f_previous == 0.0:
+        return REACHED, previous, 2
+    if f_current == 0.0:
+        return REACHED, current, 2
+    block = f_block = 0.0
+    step_before = step = 0.0
+    for iteration in range(MOST_ITERATIONS):
+        if f_previous != 0.0 and f_current != 0.0 and (f_previous < 0.0) != (f_current < 0.0):
+            block, f_block = previous, f_previous
+            step_before = step = current - previous
+        if abs(f_block) < abs(f_current):
+            previous, current, block = current, block, current
+            f_previous, f_current, f_block = f_current, f_block, f_current
+        delta = (XTOL + RTOL * abs(current)) / 2
+        bisect = (block - current) / 2
+        if f_current == 0.0 or abs(bisect) < delta:
+            return REACHED, current, 2 + iteration
+        if abs(step_before) > delta and abs(f_current) < abs(f_previous):
+            if previous == block:
+                trial = -f_current * (current - previous) / (f_current - f_previous)
+            else:
+                slope_previous = (f_previous - f_current) / (previous - current)
+                slope_block = (f_block - f_current) / (block - current)
+                trial = -f_current * (f_block * slope_block - f_previous * slope_previous) \
+                    / (slope_block * slope_previous * (f_block - f_previous))
+            if 2 * abs(trial) < min(abs(step_before), 3 * abs(bisect) - delta):
+                step_before, step = step, trial
+            else:
+                step_before = step = bisect
+        else:
+            step_before = step = bisect
+        previous, f_previous = current, f_current
+        if abs(step) > delta:
+            current += step
+        else:
+            current += delta if bisect > 0 else -delta
+        f_current = joint_gap(current, system)
+    return UNCONVERGED, current, 2 + MOST_ITERATIONS
+
+
+@njit(cache=True)
+def _first_reach(guess, system):
+    """(outcome, tau, evaluations): the shortest step, widened from a sixteenth of guess (but no less than an
+    attosecond) up to LONGEST_STEP, at which the joint gap of system changes sign, and UNREACHED where it does
+    not."""
+    tau = min(max(guess / 16, 1e-18), LONGEST_STEP)
+    before = joint_gap(tau, system)
+    evaluations = 1
+    while tau < LONGEST_STEP:
+        wider = min(tau * 4, LONGEST_STEP)
+        after = joint_gap(wider, system)
+        evaluations += 1
+        if (after > 0) != (before > 0):
+            outcome, root, more = _brent(tau, wider, system)
+            return outcome, root, evaluations + more
+        tau, before = wider, after
+    return UNREACHED, math.nan, evaluations
+
+
+# one run
+
+@structref.register
+class _RunType(types.StructRef):
+    def preprocess_fields(self, fields):
+        return tuple((name, types.unliteral(kind)) for name, kind in fields)
+
+
+class Run(structref.StructRefProxy):
+    """Per-node state of one run, and room for the ELogic-2 system."""
+
+
+RUN_FIELDS = (
+    "states", "middles", "grounded", "internal", "level", "volts", "charge", "updated", "version", "last_time",
+    "last_direction", "bounces", "motion", "first", "joint", "joint_start", "pending", "pending_time",
+    "pending_order", "pending_target", "counters", "members", "matrix", "flows", "shift", "bands", "fault",
+)
+structref.define_proxy(Run, _RunType, RUN_FIELDS)
+
+
+def run_state(**arrays):
+    return Run(*(arrays[name] for name in RUN_FIELDS))
+# counters: the last order given to an event, ELogic-2 calls, and the most gap evaluations of one step search
+SEQUENCE, CALLS, SEARCHED = 0, 1, 2
+
+
+@njit(cache=True)
+def band(stage, run, node):
+    """(C_N over the node's band, a point of its charge line, and its position on that line); C_N is 0 where the
+    charge does not rise, with the fault set."""
+    states, middles, volts, fault = run.states, run.middles, run.volts, run.fault
+    here = run.level[node]
+    last = len(states) - 1
+    grounded = run.grounded[node]
+    upper = charge(stage, node, volts, middles[here], grounded, fault) if here < last else math.inf
+    lower = charge(stage, node, volts, middles[here - 1], grounded, fault) if here > 0 else -math.inf
+    if math.isfinite(upper) and math.isfinite(lower):
+        capacitance = (upper - lower) / (middles[here] - middles[here - 1])
+    else:
+        centre = charge(stage, node, volts, states[here], grounded, fault)
+        if math.isfinite(upper):
+            capacitance = (upper - centre) / (middles[here] - states[here])
+        else:
+            capacitance = (lower - centre) / (middles[here - 1] - states[here])
+    if not capacitance > 0:
+        if fault[0] == 0:
+            fault[0], fault[1], fault[2] = NOT_RISING, node, states[here]
+        return 0.0, 0.0, 0.0, 0.0
+    if math.isfinite(lower):
+        anchor_charge, anchor_volts = lower, middles[here - 1]
+    else:
+        anchor_charge, anchor_volts = upper, middles[here]
+    return capacitance, anchor_charge, anchor_volts, anchor_volts + (run.charge[node] - anchor_charge) / capacitance
+
+
+@njit(cache=True)
+def push(run, node, delay, target, now):
+    run.counters[SEQUENCE] += 1
+    run.pending[node] = True
+    run.pending_time[node] = now + max(delay, 0.0)
+    run.pending_order[node] = run.counters[SEQUENCE]
+    run.pending_target[node] = target
+
+
+@njit(cache=True)
+def first_step(stage, run, node, now, exponential, mixed):
+    """ELogic-1. True where the node's own equilibrium keeps it in its band and ELogic-2 may take it, with its
+    Norton pair and band left in run.first."""
+    states, middles, volts = run.states, run.middles, run.volts
+    run.version[node] += 1
+    run.pending[node] = False
+    here = run.level[node]
+    conductance, flow = node_current(stage, node, volts, run.fault)
+    if run.fault[0] != 0:
+        return False
+    capacitance, anchor_charge, anchor_volts, position = band(stage, run, node)
+    if run.fault[0] != 0:
+        return False
+    motion = run.first[node]
+    run.motion[node] = FIRST
+    motion[0], motion[1], motion[2], motion[3], motion[4], motion[5] = \
+        capacitance, anchor_charge, anchor_volts, flow, conductance, volts[node]
+
+    # Make a step back over the edge just crossed take a little more voltage, and never at the instant of the
+    # crossing. Strongly coupled pairs such as a stack node and the output otherwise trade steps forever without
+    # time passing.
+    moved = run.last_direction[node]
+    if run.bounces[node] >= BOUNCES:
+        # A node that bounces between two states while nothing else moves rests under ELogic-1 alone until an
+        # input or a neighbour makes real progress. The mixed scheme hands it to ELogic-2 instead, which moves it
+        # only the way the joint equilibrium lies.
+        if mixed:
+            return True
+        motion[3], motion[4] = 0.0, 0.0
+        return False
+    last = len(states) - 1
+    if here < last:
+        top = middles[here] + (HYSTERESIS * (states[here + 1] - states[here]) if moved == -1 else 0.0)
+    else:
+        top = math.inf
+    if here > 0:
+        bottom = middles[here - 1] - (HYSTERESIS * (states[here] - states[here - 1]) if moved == 1 else 0.0)
+    else:
+        bottom = -math.inf
+    held = run.last_time[node] == now
+    if position > top and not (held and moved == -1):
+        push(run, node, 0.0, here + 1, now)
+        return False
+    if position < bottom and not (held and moved == 1):
+        push(run, node, 0.0, here - 1, now)
+        return False
+
+    # charging through the Norton pair
+    present = flow - conductance * (position - volts[node])
+    if conductance > 0:
+        resting = volts[node] + flow / conductance
+        if resting > top + EQUILIBRIUM_TOLERANCE and present > 0:
+            target, edge = here + 1, top
+        elif resting < bottom - EQUILIBRIUM_TOLERANCE and present < 0:
+            target, edge = here - 1, bottom
+        else:
+            return True
+        if exponential:
+            delay = capacitance / conductance * math.log((resting - position) / (resting - edge))
+        else:
+            delay = capacitance * (edge - position) / present
+    elif present > 0 and math.isfinite(top):
+        target, delay = here + 1, capacitance * (top - position) / present
+    elif present < 0 and math.isfinite(bottom):
+        target, delay = here - 1, capacitance * (position - bottom) / -present
+    else:
+        return True
+    push(run, node, delay, target, now)
+    return False
+
+
+@njit(cache=True)
+def second_step(stage, run, node, now):
+    """ELogic-2: the time the node takes to its next state, with its strongly coupled nodes as unknowns beside it
+    and their capacitors discretised by the trapezoidal rule. Nothing happens where their joint equilibrium keeps
+    the node in its band."""
+    states, middles, volts, fault = run.states, run.middles, run.volts, run.fault
+    own = run.first[node]
+    capacitance, flow, conductance = own[0], own[3], own[4]
+    members = run.members
+    members[0] = node
+    count = 1 + coupled(stage, node, volts, conductance, capacitance, run.internal, members[1:], fault)
+    if fault[0] != 0 or count == 1:
+        return
+
+    # joint equilibrium of the linearised members
+    matrix, flows = run.matrix, run.flows
+    jacobian(stage, members, count, volts, True, conductance, flow, matrix, flows, fault)
+    if fault[0] != 0:
+        return
+    work = matrix[:count, :count].copy()
+    right = -flows[:count]
+    if not solve(work, right, count, run.shift):
+        return
+    here = run.level[node]
+    last = len(states) - 1
+    top = middles[here] if here < last else math.inf
+    bottom = middles[here - 1] if here > 0 else -math.inf
+    resting = volts[node] + run.shift[0]
+    if not (resting > top + EQUILIBRIUM_TOLERANCE or resting < bottom - EQUILIBRIUM_TOLERANCE):
+        return
+    run.counters[CALLS] += 1
+
+    # one trapezoidal step of length tau from the present positions
+    bands = run.bands
+    for row in range(count):
+        found = band(stage, run, members[row])
+        if fault[0] != 0:
+            return
+        bands[row, 0], bands[row, 1], bands[row, 2] = found[0], found[3], found[3] - volts[members[row]]
+    system = run.joint[node]
+    system[0] = count
+    first_current = 0.0
+    for row in range(count):
+        current = flows[row]
+        for column in range(count):
+            current += matrix[row, column] * bands[column, 2]
+        for column in range(count):
+            system[2 + row * count + column] = matrix[row, column] / bands[row, 0]
+        system[2 + count * count + row] = current / bands[row, 0]
+        if row == 0:
+            first_current = current
+    position = bands[0, 1]
+
+    goal = top if resting > top else bottom
+    target = here + 1 if goal == top else here - 1
+    if (goal - position) * (resting - position) <= 0:
+        push(run, node, 0.0, target, now)
+        return
+    system[1] = goal - position
+    outcome, tau, evaluations = _first_reach(capacitance * abs(goal - position) / max(abs(first_current), 1e-18),
+                                             system)
+    run.counters[SEARCHED] = max(run.counters[SEARCHED], evaluations)
+    if outcome == UNREACHED:
+        return
+    if outcome == UNCONVERGED:
+        if fault[0] == 0:
+            fault[0], fault[1] = NO_CONVERGENCE, node
+        return
+    run.motion[node] = JOINT
+    run.joint_start[node, 0], run.joint_start[node, 1] = now, position
+    push(run, node, tau, target, now)
+
+
+@njit(cache=True)
+def advance(run, node, now, exponential):
+    elapsed = now - run.updated[node]
+    run.updated[node] = now
+    if elapsed <= 0 or run.motion[node] == RESTING:
+        return
+    motion = run.first[node]
+    capacitance, anchor_charge, anchor_volts = motion[0], motion[1], motion[2]
+    if run.motion[node] == JOINT:
+        # The joint motion is one trapezoidal step from its start, so it is taken afresh each time.
+        position = run.joint_start[node, 1] + displacement(run.joint[node], now - run.joint_start[node, 0])
+        run.charge[node] = anchor_charge + capacitance * (position - anchor_volts)
+        return
+    flow, conductance, at_state = motion[3], motion[4], motion[5]
+    position = anchor_volts + (run.charge[node] - anchor_charge) / capacitance
+    if conductance > 0 and exponential:
+        resting = at_state + flow / conductance
+        position = resting + (position - resting) * math.exp(-conductance * elapsed / capacitance)
+    elif conductance > 0:
+        # Stop the first-order charge at the equilibrium, since it keeps the current the node had when last
+        # examined. A node resting inside its band would otherwise drift through it.
+        resting = at_state + flow / conductance
+        moved = position + (flow - conductance * (position - at_state)) * elapsed / capacitance
+        position = min(moved, resting) if resting >= position else max(moved, resting)
+    else:
+        position += (flow - conductance * (position - at_state)) * elapsed / capacitance
+    run.charge[node] = anchor_charge + capacitance * (position - anchor_volts)
+
+
+@njit(cache=True)
+def schedule(stage, run, node, now, exponential, mixed):
+    """ELogic-1 for the node, and under the mixed scheme ELogic-2 where it must step but cannot."""
+    if first_step(stage, run, node, now, exponential, mixed) and mixed and run.fault[0] == 0:
+        second_step(stage, run, node, now)
+
+
+@njit(cache=True)
+def simulate(stage, run, free, input_time, input_order, input_node, input_level, exponential, mixed, most_events):
+    """Run from the initial states until every node rests. Input events come sorted by time and then by order.
+    Returns the count of events and the crossings of free nodes as (node, time, middle) arrays."""
+    fault = run.fault
+    level, volts, states, middles = run.level, run.volts, run.states, run.middles
+    for node in range(free):
+        run.charge[node] = charge(stage, node, volts, volts[node], run.grounded[node], fault)
+    run.counters[SEQUENCE] = len(input_time)
+    size = 0
+    record_node = np.empty(1024, np.int64)
+    record_time = np.empty(1024)
+    record_volts = np.empty(1024)
+    if fault[0] != 0:
+        return 0, record_node[:0], record_time[:0], record_volts[:0]
+
+    start_time = input_time[0] if len(input_time) else 0.0
+    for node in range(free):
+        run.updated[node] = start_time
+    for node in range(free):
+        schedule(stage, run, node, start_time, exponential, mixed)
+        if fault[0] != 0:
+            return 0, record_node[:0], record_time[:0], record_volts[:0]
+
+    # event loop
+    events = 0
+    next_input = 0
+    while True:
+        # the earliest pending event, by time and then by order of scheduling
+        at = -1
+        now = math.inf
+        order = 0
+        if next_input < len(input_time):
+            at, now, order = input_node[next_input], input_time[next_input], input_order[next_input]
+        for node in range(free):
+            if run.pending[node] and (run.pending_time[node] < now
+                                      or (run.pending_time[node] == now and run.pending_order[node] < order)):
+                at, now, order = node, run.pending_time[node], run.pending_order[node]
+        if at < 0:
+            break
+        if at < free:
+            entered = run.pending_target[at]
+            run.pending[at] = False
+        else:
+            entered = input_level[next_input]
+            next_input += 1
+        events += 1
+        if events > most_events:
+            fault[0] = TOO_MANY_EVENTS
+            return events, record_node[:0], record_time[:0], record_volts[:0]
+
+        for near in range(stage.neighbour_start[at], stage.neighbour_start[at + 1]):
+            advance(run, stage.neighbour_node[near], now, exponential)
+        if at < free:
+            advance(run, at, now, exponential)
+            if size == len(record_node):
+                record_node = np.concatenate((record_node, np.empty(size, np.int64)))
+                record_time = np.concatenate((record_time, np.empty(size)))
+                record_volts = np.concatenate((record_volts, np.empty(size)))
+            record_node[size], record_time[size] = at, now
+            record_volts[size] = middles[min(level[at], entered)]
+            size += 1
+            direction = 1 if entered > level[at] else -1
+            if direction == -run.last_direction[at]:
+                run.bounces[at] += 1
+            else:
+                run.bounces[at] = 0
+                for near in range(stage.neighbour_start[at], stage.neighbour_start[at + 1]):
+                    run.bounces[stage.neighbour_node[near]] = 0
+            run.last_time[at], run.last_direction[at] = now, direction
+        else:
+            run.bounces[:] = 0
+
+        # step and reschedule
+        level[at], volts[at] = entered, states[entered]
+        for near in range(stage.neighbour_start[at], stage.neighbour_start[at + 1]):
+            schedule(stage, run, stage.neighbour_node[near], now, exponential, mixed)
+            if fault[0] != 0:
+                return events, record_node[:0], record_time[:0], record_volts[:0]
+        if at < free:
+            schedule(stage, run, at, now, exponential, mixed)
+            if fault[0] != 0:
+                return events, record_node[:0], record_time[:0], record_volts[:0]
+    return events, record_node[:size], record_time[:size], record_volts[:size]
