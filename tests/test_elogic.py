@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import math
+import os
 import subprocess
 import sys
 
@@ -15,7 +16,7 @@ from novolt.elogic.waveform import Waveform, WaveformError
 from novolt.kit import DEVICE_MODELS
 from novolt.spice import direct
 from novolt.spice.session import header
-from novolt.tables.norton import NortonTable
+from novolt.tables.norton import NortonTable, TableError
 from novolt.tables.states import uniform
 
 RULE, SCHEME = characterise.RULE, characterise.SCHEME
@@ -76,6 +77,66 @@ def test_first_step_matches_hand_calculation(context, rule):
     by_hand = band * 0.005 / current
     assert first_time == pytest.approx(by_hand, rel=0.01)
     assert result.waveform("n").volts[1] == pytest.approx(0.495)
+
+
+# devices with one free terminal
+
+def first_fall_time(tables, farads, extra, nfin=3, start=0.5):
+    """The first step of a node pulled down by a 3-fin R nmos, with extra devices on it, by the engine."""
+    devices = [Device("n", "VDD", "VSS", tables["n"], nfin), *extra]
+    stage = Stage(["n"], ["VDD", "VSS"], devices, {"n": farads}, {})
+    result = Engine(stage, uniform(0.01), rule=RULE, scheme=SCHEME).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": start})
+    assert result.final["n"] == pytest.approx(0.0)
+    return result.waveform("n").times[1]
+
+
+def step_by_hand(tables, band):
+    """The exponential step from 0.5 V to the 0.495 V edge, with the pull-down's Norton pair at 0.5 V."""
+    conductance, current = tables["n"].norton(0.7, 0.5, 3)
+    flow = -(conductance * 0.5 + current)
+    return step_by_rule("exponential", band, 0.5, 0.495, flow, conductance, 0.5)
+
+
+def test_gate_is_the_only_free_terminal(context):
+    # The gate of a following stage: drain and source are held, so the device adds gate charge and no current.
+    tables = context.norton("R")
+    farads = 1e-15
+    load = Device("VDD", "n", "VSS", tables["n"], 2)
+    found = first_fall_time(tables, farads, [load])
+    alone = first_fall_time(tables, farads, [])
+
+    def charge(volts):
+        return farads * volts + 3 * tables["n"].charges(0.7, volts)[1] + 2 * tables["n"].charges(volts, 0.7)[0]
+
+    by_hand = step_by_hand(tables, (charge(0.505) - charge(0.495)) / 0.01)
+    print(f"with the gate load {found * 1e12:.4f} ps, by hand {by_hand * 1e12:.4f} ps, without it {alone * 1e12:.4f} ps")
+    assert found == pytest.approx(by_hand, rel=1e-6)
+    assert found > 1.05 * alone
+
+
+def test_drain_is_the_source(context):
+    # A device whose drain is its source carries no channel current, and its drain and source charges both land
+    # on that node.
+    tables = context.norton("R")
+    farads = 1e-15
+    shorted = Device("n", "VDD", "n", tables["n"], 6)
+    found = first_fall_time(tables, farads, [shorted])
+    alone = first_fall_time(tables, farads, [])
+
+    def charge(volts):
+        _, qd, qs = tables["n"].charges(0.7 - volts, 0.0)
+        return farads * volts + 3 * tables["n"].charges(0.7, volts)[1] + 6 * (qd + qs)
+
+    by_hand = step_by_hand(tables, (charge(0.505) - charge(0.495)) / 0.01)
+    print(f"with the shorted device {found * 1e12:.4f} ps, by hand {by_hand * 1e12:.4f} ps, without it "
+          f"{alone * 1e12:.4f} ps")
+    assert found == pytest.approx(by_hand, rel=1e-6)
+    assert found > 1.05 * alone
+
+    # no channel current, and no conductance
+    engine = Engine(Stage(["n"], ["VDD"], [shorted], {"n": farads}, {}), uniform(0.01), rule=RULE, scheme=SCHEME)
+    assert engine.norton(0, [0.3, 0.7]) == (0.0, 0.0)
+    assert engine.kirchhoff(0, [0.3, 0.7]) == 0.0
 
 
 def pull_down(tables, farads):
@@ -260,6 +321,39 @@ def test_missing_initial_voltage_raises(context):
         Engine(stage, uniform(0.01), rule=RULE, scheme=SCHEME).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {})
 
 
+def test_source_without_waveform_or_supply_raises(context):
+    tables = context.norton("R")
+    stage = Stage(["n"], ["VDD", "VSS"], [Device("n", "VDD", "VSS", tables["n"], 3)], {"n": 1e-15}, {})
+    with pytest.raises(ELogicError, match="neither a waveform nor a supply"):
+        Engine(stage, uniform(0.01), rule=RULE, scheme=SCHEME).simulate({}, {"VDD": 0.7}, {"n": 0.5})
+
+
+def test_lookup_outside_the_tables_raises_from_the_run(context):
+    # A 1.5 V gate puts Vgs past the 1 V edge of the sweep on the first step.
+    tables = context.norton("R")
+    stage = Stage(["n"], ["VDD", "VSS"], [Device("n", "VDD", "VSS", tables["n"], 3)], {"n": 1e-15}, {})
+    with pytest.raises(TableError, match="outside the swept"):
+        Engine(stage, uniform(0.01), rule=RULE, scheme=SCHEME).simulate({}, {"VDD": 1.5, "VSS": 0.0}, {"n": 0.5})
+
+
+def test_charge_that_falls_with_voltage_raises(context):
+    tables = context.norton("R")
+    stage = Stage(["n"], ["VDD", "VSS"], [Device("n", "VDD", "VSS", tables["n"], 3)], {"n": -1e-15}, {})
+    with pytest.raises(ELogicError, match="does not rise with its voltage at 0.500 V"):
+        Engine(stage, uniform(0.01), rule=RULE, scheme=SCHEME).simulate({}, {"VDD": 0.7, "VSS": 0.0}, {"n": 0.5})
+
+
+def test_node_equations_refuse_a_node_outside_the_stage(context):
+    tables = context.norton("R")
+    stage = Stage(["n"], ["VDD", "VSS"], [Device("n", "VDD", "VSS", tables["n"], 3)], {"n": 1e-15}, {})
+    engine = Engine(stage, uniform(0.01), rule=RULE, scheme=SCHEME)
+    assert engine.norton(2, [0.3, 0.7, 0.0])[0] > 0
+    with pytest.raises(ELogicError, match="not one of the 3"):
+        engine.norton(3, [0.3, 0.7, 0.0])
+    with pytest.raises(ELogicError, match="node volts"):
+        engine.charge(0, [0.3, 0.7], 0.3, 1e-15)
+
+
 def test_event_count_limit_raises(context):
     tables = context.norton("R")
     stage = Stage(["n"], ["VDD", "VSS"], [Device("n", "VDD", "VSS", tables["n"], 3)], {"n": 1e-15}, {})
@@ -377,6 +471,14 @@ def test_arc_command_takes_a_scheme_and_counts_elogic2_calls():
     done = subprocess.run(command + ["--scheme", "elogic2"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "invalid choice" in done.stderr
+
+
+def test_arc_command_with_an_empty_home():
+    # CI runs with an empty HOME, and the compiled kernel must still load or build its cache.
+    done = subprocess.run([sys.executable, "-m", "novolt.cli", "arc", "INVx1_ASAP7_75t_R", "A", "Y", "--edge", "rise",
+                           "--slew", "20", "--load", "2.88"], capture_output=True, text=True, check=True,
+                          env={**os.environ, "HOME": ""})
+    assert 15 < json.loads(done.stdout)["cell_fall"] < 22
 
 
 def test_arc_command_refuses_unknown_arc():

@@ -7,7 +7,8 @@ from scipy.optimize import brentq
 from novolt import characterise
 from novolt.correlate import unseen
 from novolt.elogic.arc import CellTimer
-from novolt.elogic.engine import COUPLED_SHARE, REACHED, UNREACHED, Device, Engine, Stage, _first_reach
+from novolt.elogic.engine import (
+    COUPLED_SHARE, MALFORMED, REACHED, UNREACHED, Device, Engine, Stage, _first_reach, joint_system)
 from novolt.spice import direct
 from novolt.tables.states import stepped, uniform
 
@@ -153,7 +154,7 @@ def test_arc_reports_elogic2_calls(context):
 
 def line(goal, rate=1.0):
     """A joint system of one member with no conductance, whose gap is rate * tau - goal."""
-    return np.array([1.0, goal, 0.0, rate])
+    return joint_system([[0.0]], [rate], goal)
 
 
 def test_step_search_starts_above_zero():
@@ -165,12 +166,22 @@ def test_step_search_starts_above_zero():
     assert _first_reach(1e-12, line(1.0, 0.0))[0] == UNREACHED
 
 
+def test_step_search_refuses_a_system_without_room():
+    whole = line(1e-12)
+    assert _first_reach(1e-12, whole)[0] == REACHED
+    assert _first_reach(1e-12, whole[:-1])[0] == MALFORMED
+    assert _first_reach(1e-12, np.empty(0))[0] == MALFORMED
+    garbled = whole.copy()
+    garbled[0] = 0.0
+    assert _first_reach(1e-12, garbled)[0] == MALFORMED
+
+
 def test_step_search_against_brentq():
     # Two members with unequal rates, so that the landing curves; brentq on the same bracket finds the same root.
     matrix = np.array([[-3e-5, 1e-5], [2e-5, -5e-5]])
     farads = np.array([1e-15, 4e-16])
     current = np.array([-2e-6, 1e-6])
-    system = np.concatenate([[2.0, -0.01], (matrix / farads[:, None]).ravel(), current / farads])
+    system = joint_system(matrix / farads[:, None], current / farads, -0.01)
 
     def landing(tau):
         return np.linalg.solve(np.diag(farads / tau) - matrix / 2, current)[0] + 0.01

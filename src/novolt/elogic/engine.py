@@ -1,14 +1,14 @@
 """The ELogic event engine: nodes step between adjacent voltage states in the time their Norton current takes."""
 
 import dataclasses
-import math
+from collections.abc import Mapping
 
 import numpy as np
 
 from novolt.elogic import kernel
 from novolt.elogic.kernel import (  # noqa: F401
-    BOUNCES, COUPLED_SHARE, EQUILIBRIUM_TOLERANCE, HYSTERESIS, LONGEST_STEP, REACHED, UNCONVERGED, UNREACHED,
-    _first_reach)
+    BOUNCES, COUPLED_SHARE, EQUILIBRIUM_TOLERANCE, HYSTERESIS, LONGEST_STEP, MALFORMED, REACHED, UNCONVERGED,
+    UNREACHED, _first_reach, joint_system, system_size)
 from novolt.elogic.waveform import Waveform
 from novolt.tables import states as state_sets
 
@@ -180,6 +180,7 @@ class Engine:
             partner_start=partner_start,
             partner_node=whole(partner_flat),
         )
+        self._buffers = self._structure = None
 
     # faults of the kernel
 
@@ -195,8 +196,15 @@ class Engine:
         if code == kernel.NO_CONVERGENCE:
             raise ELogicError(f"the ELogic-2 step search of node {self.names[int(fault[1])]} did not converge in "
                               f"{kernel.MOST_ITERATIONS} iterations")
+        if code == kernel.NO_ROOM:
+            raise ELogicError(f"the ELogic-2 system of node {self.names[int(fault[1])]} has no room for its solve")
         if code:
             raise ELogicError(f"the kernel stopped with fault {code}")
+
+    def _node(self, node):
+        if not 0 <= node < len(self.names):
+            raise ELogicError(f"node {node} is not one of the {len(self.names)} nodes and sources of the stage")
+        return node
 
     def _volts(self, volts):
         volts = np.array(volts, dtype=np.float64)
@@ -209,14 +217,14 @@ class Engine:
     def norton(self, node, volts):
         """(G_N, I_N) of a node, with every other node held at its present state."""
         fault = np.zeros(4)
-        found = kernel.norton(self.packed, node, self._volts(volts), fault)
+        found = kernel.norton(self.packed, self._node(node), self._volts(volts), fault)
         self._raise(fault)
         return found
 
     def node_current(self, node, volts):
         """(G_N, I_N - V_N G_N): the node's conductance and the current into it at its state."""
         fault = np.zeros(4)
-        found = kernel.node_current(self.packed, node, self._volts(volts), fault)
+        found = kernel.node_current(self.packed, self._node(node), self._volts(volts), fault)
         self._raise(fault)
         return found
 
@@ -225,8 +233,11 @@ class Engine:
         nodes."""
         fault = np.zeros(4)
         found = np.empty(len(self.names), dtype=np.int64)
-        count = kernel.coupled(self.packed, node, self._volts(volts), float(conductance), float(capacitance),
-                               np.array(internal, dtype=np.bool_), found, fault)
+        internal = np.array(internal, dtype=np.bool_)
+        if internal.shape != (self.free,):
+            raise ELogicError(f"{len(internal)} stack-node flags for a stage of {self.free} free nodes")
+        count = kernel.coupled(self.packed, self._node(node), self._volts(volts), float(conductance), float(capacitance),
+                               internal, found, fault)
         self._raise(fault)
         return found[:count].tolist()
 
@@ -237,7 +248,8 @@ class Engine:
         count = len(members)
         matrix, flows = np.empty((count, count)), np.empty(count)
         conductance, flow = first if first is not None else (0.0, 0.0)
-        kernel.jacobian(self.packed, np.array(members, dtype=np.int64), count, self._volts(volts), first is not None,
+        members = np.array([self._node(member) for member in members], dtype=np.int64)
+        kernel.jacobian(self.packed, members, count, self._volts(volts), first is not None,
                         float(conductance), float(flow), matrix, flows, fault)
         self._raise(fault)
         return matrix, flows
@@ -245,14 +257,14 @@ class Engine:
     def kirchhoff(self, node, volts):
         """The current that the devices drive into a node, summed from the table currents."""
         fault = np.zeros(4)
-        found = kernel.kirchhoff(self.packed, node, self._volts(volts), fault)
+        found = kernel.kirchhoff(self.packed, self._node(node), self._volts(volts), fault)
         self._raise(fault)
         return found
 
     def charge(self, node, volts, level, grounded):
         """The node's charge with it at level and every other node at its present state."""
         fault = np.zeros(4)
-        found = kernel.charge(self.packed, node, self._volts(volts), float(level), float(grounded), fault)
+        found = kernel.charge(self.packed, self._node(node), self._volts(volts), float(level), float(grounded), fault)
         self._raise(fault)
         return found
 
@@ -299,30 +311,31 @@ class Engine:
         """Run from the initial node volts until every node rests. inputs are Waveforms, supplies fixed volts."""
         loads = loads or {}
         names, free, states = self.names, self.free, self.states
-        count = len(names)
-        grounded = np.array([self.stage.grounded.get(name, 0.0) + loads.get(name, 0.0) for name in names[:free]])
-        internal = np.array([self.internal[at] and not loads.get(names[at]) for at in range(free)], dtype=np.bool_)
-        volts = np.zeros(count)
-        level = np.zeros(count, dtype=np.int64)
+        buffers, run = self._run()
+        volts, level = buffers["volts"], buffers["level"]
+        volts[:], level[:] = 0.0, 0
+        buffers["grounded"][:] = [self.stage.grounded.get(name, 0.0) + loads.get(name, 0.0) for name in names[:free]]
+        buffers["internal"][:] = [self.internal[at] and not loads.get(names[at]) for at in range(free)]
         for name in self.stage.sources:
             if name in supplies:
                 volts[self.index[name]] = float(supplies[name])
             elif name not in inputs:
                 raise ELogicError(f"source {name} has neither a waveform nor a supply")
 
-        # input events, in the order they are numbered
+        # input events, numbered in the order they come
         times, nodes, entered = [], [], []
         for name, waveform in inputs.items():
             at = self.index[name]
-            start, found = waveform.events(states)
+            start, moments, indices = waveform.event_arrays(states)
             level[at], volts[at] = start, states[start]
-            for time, state in found:
-                times.append(time)
-                nodes.append(at)
-                entered.append(state)
+            times.append(moments)
+            nodes.append(np.full(len(moments), at, dtype=np.int64))
+            entered.append(indices)
+        times = np.concatenate(times) if times else np.empty(0)
+        nodes = np.concatenate(nodes) if nodes else np.empty(0, dtype=np.int64)
+        entered = np.concatenate(entered) if entered else np.empty(0, dtype=np.int64)
         order = np.arange(1, len(times) + 1, dtype=np.int64)
-        times = np.array(times, dtype=np.float64)
-        sort = np.lexsort((order, times))
+        sort = np.argsort(times, kind="stable")
 
         # initial node states
         for name in self.stage.nodes:
@@ -333,34 +346,61 @@ class Engine:
             volts[at] = states[level[at]]
         start_volts = volts[:free].copy()
 
-        # per-node state of the run
-        width = 2 + free * free + free
-        run_arrays = dict(
-            states=states, middles=self.middles, grounded=grounded, internal=internal, level=level, volts=volts,
-            charge=np.zeros(free), updated=np.zeros(free), version=np.zeros(free, dtype=np.int64),
-            last_time=np.full(free, -math.inf), last_direction=np.zeros(free, dtype=np.int64),
-            bounces=np.zeros(free, dtype=np.int64), motion=np.zeros(free, dtype=np.int64), first=np.zeros((free, 6)),
-            joint=np.zeros((free, width)), joint_start=np.zeros((free, 2)), pending=np.zeros(free, dtype=np.bool_),
-            pending_time=np.zeros(free), pending_order=np.zeros(free, dtype=np.int64),
-            pending_target=np.zeros(free, dtype=np.int64), counters=np.zeros(3, dtype=np.int64),
-            members=np.zeros(free, dtype=np.int64), matrix=np.zeros((free, free)), flows=np.zeros(free),
-            shift=np.zeros(free), bands=np.zeros((free, 3)), fault=np.zeros(4),
-        )
-        run = kernel.run_state(**run_arrays)
-        fault, counters = run_arrays["fault"], run_arrays["counters"]
         events, crossed_node, crossed_time, crossed_volts = kernel.simulate(
-            self.packed, run, free, times[sort], order[sort], np.array(nodes, dtype=np.int64)[sort],
-            np.array(entered, dtype=np.int64)[sort], self.rule == "exponential", self.scheme == "mixed", most_events)
-        self._raise(fault, most_events)
-
-        # waveforms from the midpoint crossings
-        start_time = times[sort][0] if len(times) else 0.0
-        waveforms = {}
-        for at, name in enumerate(names[:free]):
-            mine = crossed_node == at
-            moments = crossed_time[mine]
-            first = min(start_time, moments.min()) if len(moments) else start_time
-            waveforms[name] = Waveform(np.concatenate(([first], moments)),
-                                       np.concatenate(([start_volts[at]], crossed_volts[mine])))
-        final = {name: float(volts[self.index[name]]) for name in names[:free]}
+            self.packed, run, free, times[sort], order[sort], nodes[sort], entered[sort], self.rule == "exponential",
+            self.scheme == "mixed", most_events)
+        self._raise(buffers["fault"], most_events)
+        start_time = times[sort[0]] if len(times) else 0.0
+        waveforms = _Waveforms(names[:free], crossed_node, crossed_time, crossed_volts, start_time, start_volts)
+        final = {name: float(volts[at]) for at, name in enumerate(names[:free])}
+        counters = buffers["counters"]
         return Result(waveforms, events, final, int(counters[kernel.CALLS]), int(counters[kernel.SEARCHED]))
+
+    def _run(self):
+        """The arrays of a run and their structure, made once per engine and reset by the kernel."""
+        if self._buffers is None:
+            free, count = self.free, len(self.names)
+            self._buffers = dict(
+                states=self.states, middles=self.middles, grounded=np.zeros(free),
+                internal=np.zeros(free, dtype=np.bool_), level=np.zeros(count, dtype=np.int64), volts=np.zeros(count),
+                charge=np.zeros(free), updated=np.zeros(free), version=np.zeros(free, dtype=np.int64),
+                last_time=np.zeros(free), last_direction=np.zeros(free, dtype=np.int64),
+                bounces=np.zeros(free, dtype=np.int64), motion=np.zeros(free, dtype=np.int64),
+                first=np.zeros((free, 6)), joint=np.zeros((free, system_size(free))),
+                joint_start=np.zeros((free, 2)), pending=np.zeros(free, dtype=np.bool_), pending_time=np.zeros(free),
+                pending_order=np.zeros(free, dtype=np.int64), pending_target=np.zeros(free, dtype=np.int64),
+                counters=np.zeros(3, dtype=np.int64), members=np.zeros(free, dtype=np.int64),
+                matrix=np.zeros((free, free)), flows=np.zeros(free), scratch=np.zeros(free * free + 2 * free),
+                bands=np.zeros((free, 3)),
+                fault=np.zeros(4),
+            )
+            self._structure = kernel.run_state(**self._buffers)
+        return self._buffers, self._structure
+
+
+class _Waveforms(Mapping):
+    """The stored waveform of each free node, made from its midpoint crossings when it is first asked for."""
+
+    def __init__(self, names, crossed_node, crossed_time, crossed_volts, start_time, start_volts):
+        self.names, self.start_time, self.start_volts = names, start_time, start_volts
+        self.where = {name: at for at, name in enumerate(names)}
+        self.order = np.argsort(crossed_node, kind="stable")
+        self.bounds = np.searchsorted(crossed_node[self.order], np.arange(len(names) + 1))
+        self.crossed_time, self.crossed_volts = crossed_time, crossed_volts
+        self.made = {}
+
+    def __getitem__(self, name):
+        if name not in self.made:
+            at = self.where[name]
+            mine = self.order[self.bounds[at]:self.bounds[at + 1]]
+            moments = self.crossed_time[mine]
+            first = min(self.start_time, moments.min()) if len(moments) else self.start_time
+            self.made[name] = Waveform(np.concatenate(([first], moments)),
+                                       np.concatenate(([self.start_volts[at]], self.crossed_volts[mine])))
+        return self.made[name]
+
+    def __iter__(self):
+        return iter(self.names)
+
+    def __len__(self):
+        return len(self.names)

@@ -10,7 +10,7 @@ import numpy as np
 from numba import njit, types
 from numba.experimental import structref
 
-from novolt.tables.norton import interpolate, terminals
+from novolt.tables.norton import charges, corner, bilinear, terminals
 
 EQUILIBRIUM_TOLERANCE = 1e-6
 HYSTERESIS = 0.01
@@ -23,9 +23,9 @@ LONGEST_STEP = 1e-6
 XTOL, RTOL, MOST_ITERATIONS = 1e-17, 1e-9, 100
 
 # fault codes
-TABLE_RANGE, NOT_RISING, TOO_MANY_EVENTS, NO_CONVERGENCE = 1, 2, 3, 4
+TABLE_RANGE, NOT_RISING, TOO_MANY_EVENTS, NO_CONVERGENCE, NO_ROOM = 1, 2, 3, 4, 5
 # outcomes of a step search
-REACHED, UNREACHED, UNCONVERGED = 0, 1, 2
+REACHED, UNREACHED, UNCONVERGED, MALFORMED = 0, 1, 2, 3
 # kinds of motion
 RESTING, FIRST, JOINT = 0, 1, 2
 
@@ -61,13 +61,13 @@ def packed(**arrays):
 
 # node equations
 
-@njit(cache=True)
+@njit(cache=True, inline="always")
 def _table_fault(fault, table, vgs, vds):
     if fault[0] == 0:
         fault[0], fault[1], fault[2], fault[3] = TABLE_RANGE, table, vgs, vds
 
 
-@njit(cache=True)
+@njit(cache=True, inline="always")
 def device_terminals(stage, number, volts, fault):
     """(G at the drain, G at the source, I) of one device at the present node volts."""
     vs = volts[stage.source[number]]
@@ -81,7 +81,7 @@ def device_terminals(stage, number, volts, fault):
     return at_drain, at_source, current
 
 
-@njit(cache=True)
+@njit(cache=True, inline="always")
 def norton(stage, node, volts, fault):
     """(G_N, I_N) of a node, with every other node held at its present state."""
     conductance = 0.0
@@ -99,7 +99,7 @@ def norton(stage, node, volts, fault):
     return conductance, current
 
 
-@njit(cache=True)
+@njit(cache=True, inline="always")
 def node_current(stage, node, volts, fault):
     """(G_N, I_N - V_N G_N): the node's conductance and the current into it at its state.
 
@@ -119,10 +119,11 @@ def kirchhoff(stage, node, volts, fault):
         vgs = volts[stage.gate[number]] - vs
         vds = volts[stage.drain[number]] - vs
         table = stage.table[number]
-        inside, ids, _, _, _, _, _ = interpolate(stage.grids[table], vgs, vds)
+        grid = stage.grids[table]
+        inside, i, j, u, w = corner(grid, vgs, vds)
         if not inside:
             _table_fault(fault, table, vgs, vds)
-        ids *= stage.nfin[number]
+        ids = stage.nfin[number] * bilinear(grid, 0, i, j, u, w)
         total += -ids if stage.channel_drain[at] else ids
     return total
 
@@ -133,7 +134,7 @@ def residuals(stage, volts, free, found, fault):
         found[node] = kirchhoff(stage, node, volts, fault)
 
 
-@njit(cache=True)
+@njit(cache=True, inline="always")
 def charge(stage, node, volts, level, grounded, fault):
     """The node's charge with it at level and every other node at its present state."""
     total = grounded * level
@@ -146,7 +147,7 @@ def charge(stage, node, volts, level, grounded, fault):
         vg = level if gate == node else volts[gate]
         vs = level if source == node else volts[source]
         table = stage.table[number]
-        inside, _, _, _, qg, qd, qs = interpolate(stage.grids[table], vg - vs, vd - vs)
+        inside, qg, qd, qs = charges(stage.grids[table], vg - vs, vd - vs)
         if not inside:
             _table_fault(fault, table, vg - vs, vd - vs)
         nfin = stage.nfin[number]
@@ -227,31 +228,33 @@ def jacobian(stage, members, count, volts, given, first_conductance, first_flow,
 # small dense solves
 
 @njit(cache=True)
-def solve(matrix, vector, count, result):
-    """result = matrix^-1 vector over the first count rows, by elimination with partial pivoting. False where a
-    pivot is exactly zero, as LAPACK reports a singular matrix. matrix and vector are overwritten."""
+def solve(data, matrix, vector, result, count):
+    """Solves the count by count system whose matrix lies by rows at offset matrix of data and whose right side
+    lies at offset vector, into offset result, by elimination with partial pivoting. False where a pivot is
+    exactly zero, as LAPACK reports a singular matrix. The matrix and right side are overwritten."""
     for column in range(count):
         pivot = column
         for row in range(column + 1, count):
-            if abs(matrix[row, column]) > abs(matrix[pivot, column]):
+            if abs(data[matrix + row * count + column]) > abs(data[matrix + pivot * count + column]):
                 pivot = row
-        if matrix[pivot, column] == 0.0:
+        if data[matrix + pivot * count + column] == 0.0:
             return False
         if pivot != column:
             for at in range(column, count):
-                matrix[column, at], matrix[pivot, at] = matrix[pivot, at], matrix[column, at]
-            vector[column], vector[pivot] = vector[pivot], vector[column]
+                first, second = matrix + column * count + at, matrix + pivot * count + at
+                data[first], data[second] = data[second], data[first]
+            data[vector + column], data[vector + pivot] = data[vector + pivot], data[vector + column]
         for row in range(column + 1, count):
-            share = matrix[row, column] / matrix[column, column]
+            share = data[matrix + row * count + column] / data[matrix + column * count + column]
             if share != 0.0:
                 for at in range(column, count):
-                    matrix[row, at] -= share * matrix[column, at]
-                vector[row] -= share * vector[column]
+                    data[matrix + row * count + at] -= share * data[matrix + column * count + at]
+                data[vector + row] -= share * data[vector + column]
     for row in range(count - 1, -1, -1):
-        total = vector[row]
+        total = data[vector + row]
         for at in range(row + 1, count):
-            total -= matrix[row, at] * result[at]
-        result[row] = total / matrix[row, row]
+            total -= data[matrix + row * count + at] * data[result + at]
+        data[result + row] = total / data[matrix + row * count + row]
     return True
 
 
@@ -260,20 +263,38 @@ def displacement(system, tau):
     """How far the first member moves in one trapezoidal step of length tau: the first component of x in
     (I - tau/2 A) x = tau b, with A the conductance matrix over C and b the members' currents over C.
 
-    system holds the count, then the goal, then A by rows, then b.
+    system holds the count, the goal, A by rows and b, and then room for the solve.
     """
     count = int(system[0])
-    matrix = np.empty((count, count))
-    vector = np.empty(count)
+    rates, currents = 2, 2 + count * count
+    matrix, vector, result = currents + count, currents + count + count * count, currents + 2 * count + count * count
     for row in range(count):
         for column in range(count):
-            matrix[row, column] = -tau / 2 * system[2 + row * count + column]
-        matrix[row, row] += 1.0
-        vector[row] = tau * system[2 + count * count + row]
-    result = np.empty(count)
-    if not solve(matrix, vector, count, result):
+            system[matrix + row * count + column] = -tau / 2 * system[rates + row * count + column]
+        system[matrix + row * count + row] += 1.0
+        system[vector + row] = tau * system[currents + row]
+    if not solve(system, matrix, vector, result, count):
         return math.nan
-    return result[0]
+    return system[result]
+
+
+@njit(cache=True)
+def system_size(count):
+    return 2 + 2 * count * count + 3 * count
+
+
+def joint_system(rates, currents, goal):
+    """The layout that displacement reads: A (the conductance matrix over C), b (the currents over C) and the
+    goal, with room for the solve."""
+    rates, currents = np.asarray(rates, dtype=np.float64), np.asarray(currents, dtype=np.float64)
+    count = len(currents)
+    if rates.shape != (count, count):
+        raise ValueError(f"a joint system of {count} members needs a {count} by {count} matrix, not {rates.shape}")
+    system = np.zeros(system_size(count))
+    system[0], system[1] = count, goal
+    system[2:2 + count * count] = rates.ravel()
+    system[2 + count * count:2 + count * count + count] = currents
+    return system
 
 
 @njit(cache=True)
@@ -333,7 +354,9 @@ def _brent(low, high, system):
 def _first_reach(guess, system):
     """(outcome, tau, evaluations): the shortest step, widened from a sixteenth of guess (but no less than an
     attosecond) up to LONGEST_STEP, at which the joint gap of system changes sign, and UNREACHED where it does
-    not."""
+    not. A system without room for its solve is MALFORMED."""
+    if len(system) < 1 or not 1 <= system[0] <= 64 or len(system) < system_size(int(system[0])):
+        return MALFORMED, math.nan, 0
     tau = min(max(guess / 16, 1e-18), LONGEST_STEP)
     before = joint_gap(tau, system)
     evaluations = 1
@@ -363,7 +386,7 @@ class Run(structref.StructRefProxy):
 RUN_FIELDS = (
     "states", "middles", "grounded", "internal", "level", "volts", "charge", "updated", "version", "last_time",
     "last_direction", "bounces", "motion", "first", "joint", "joint_start", "pending", "pending_time",
-    "pending_order", "pending_target", "counters", "members", "matrix", "flows", "shift", "bands", "fault",
+    "pending_order", "pending_target", "counters", "members", "matrix", "flows", "scratch", "bands", "fault",
 )
 structref.define_proxy(Run, _RunType, RUN_FIELDS)
 
@@ -403,7 +426,7 @@ def band(stage, run, node):
     return capacitance, anchor_charge, anchor_volts, anchor_volts + (run.charge[node] - anchor_charge) / capacitance
 
 
-@njit(cache=True)
+@njit(cache=True, inline="always")
 def push(run, node, delay, target, now):
     run.counters[SEQUENCE] += 1
     run.pending[node] = True
@@ -503,15 +526,18 @@ def second_step(stage, run, node, now):
     jacobian(stage, members, count, volts, True, conductance, flow, matrix, flows, fault)
     if fault[0] != 0:
         return
-    work = matrix[:count, :count].copy()
-    right = -flows[:count]
-    if not solve(work, right, count, run.shift):
+    work = run.scratch
+    for row in range(count):
+        for column in range(count):
+            work[row * count + column] = matrix[row, column]
+        work[count * count + row] = -flows[row]
+    if not solve(work, 0, count * count, count * count + count, count):
         return
     here = run.level[node]
     last = len(states) - 1
     top = middles[here] if here < last else math.inf
     bottom = middles[here - 1] if here > 0 else -math.inf
-    resting = volts[node] + run.shift[0]
+    resting = volts[node] + work[count * count + count]
     if not (resting > top + EQUILIBRIUM_TOLERANCE or resting < bottom - EQUILIBRIUM_TOLERANCE):
         return
     run.counters[CALLS] += 1
@@ -548,16 +574,16 @@ def second_step(stage, run, node, now):
     run.counters[SEARCHED] = max(run.counters[SEARCHED], evaluations)
     if outcome == UNREACHED:
         return
-    if outcome == UNCONVERGED:
+    if outcome != REACHED:
         if fault[0] == 0:
-            fault[0], fault[1] = NO_CONVERGENCE, node
+            fault[0], fault[1] = NO_CONVERGENCE if outcome == UNCONVERGED else NO_ROOM, node
         return
     run.motion[node] = JOINT
     run.joint_start[node, 0], run.joint_start[node, 1] = now, position
     push(run, node, tau, target, now)
 
 
-@njit(cache=True)
+@njit(cache=True, inline="always")
 def advance(run, node, now, exponential):
     elapsed = now - run.updated[node]
     run.updated[node] = now
@@ -599,6 +625,16 @@ def simulate(stage, run, free, input_time, input_order, input_node, input_level,
     Returns the count of events and the crossings of free nodes as (node, time, middle) arrays."""
     fault = run.fault
     level, volts, states, middles = run.level, run.volts, run.states, run.middles
+
+    # fresh state of every node
+    fault[:] = 0.0
+    run.counters[:] = 0
+    run.version[:] = 0
+    run.last_time[:] = -math.inf
+    run.last_direction[:] = 0
+    run.bounces[:] = 0
+    run.motion[:] = RESTING
+    run.pending[:] = False
     for node in range(free):
         run.charge[node] = charge(stage, node, volts, volts[node], run.grounded[node], fault)
     run.counters[SEQUENCE] = len(input_time)

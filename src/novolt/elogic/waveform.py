@@ -37,14 +37,11 @@ class Waveform:
 
     def crossings(self, volts, rising):
         """Every time the waveform passes volts going up (rising) or down."""
-        found = []
-        for at in range(len(self.times) - 1):
-            before, after = self.volts[at] - volts, self.volts[at + 1] - volts
-            passes = (before < 0 <= after) if rising else (before > 0 >= after)
-            if passes:
-                share = before / (before - after)
-                found.append(self.times[at] + share * (self.times[at + 1] - self.times[at]))
-        return found
+        before, after = self.volts[:-1] - volts, self.volts[1:] - volts
+        passes = (before < 0) & (0 <= after) if rising else (before > 0) & (0 >= after)
+        before, after = before[passes], after[passes]
+        start, end = self.times[:-1][passes], self.times[1:][passes]
+        return (start + before / (before - after) * (end - start)).tolist()
 
     def last_crossing(self, volts, rising):
         found = self.crossings(volts, rising)
@@ -52,17 +49,27 @@ class Waveform:
 
     def events(self, states):
         """(time, state index) pairs: a state is entered where the waveform crosses the midpoint below or above it."""
+        first, times, entered = self.event_arrays(states)
+        return first, list(zip(times.tolist(), entered.tolist()))
+
+    def event_arrays(self, states):
+        """The state index at the start, and the times and state indices of the events, as arrays."""
         middles = (states[1:] + states[:-1]) / 2
         current = first = int(np.searchsorted(middles, self.volts[0], side="right"))
-        found = []
+        times, entered = [], []
         for at in range(len(self.times) - 1):
             v0, v1, t0, t1 = self.volts[at], self.volts[at + 1], self.times[at], self.times[at + 1]
-            if v1 > v0:
-                while current < len(middles) and middles[current] <= v1 and middles[current] > v0 - 1e-15:
-                    found.append((t0 + (middles[current] - v0) / (v1 - v0) * (t1 - t0), current + 1))
-                    current += 1
-            elif v1 < v0:
-                while current > 0 and middles[current - 1] >= v1 and middles[current - 1] < v0 + 1e-15:
-                    found.append((t0 + (v0 - middles[current - 1]) / (v0 - v1) * (t1 - t0), current - 1))
-                    current -= 1
-        return first, found
+            # Middles are sorted, so the crossings of one segment are a run of them from the present state on.
+            if v1 > v0 and current < len(middles) and middles[current] > v0 - 1e-15:
+                crossed = np.arange(current, max(current, int(np.searchsorted(middles, v1, side="right"))))
+                times.append(t0 + (middles[crossed] - v0) / (v1 - v0) * (t1 - t0))
+                entered.append(crossed + 1)
+                current += len(crossed)
+            elif v1 < v0 and current > 0 and middles[current - 1] < v0 + 1e-15:
+                crossed = np.arange(current - 1, min(current, int(np.searchsorted(middles, v1, side="left"))) - 1, -1)
+                times.append(t0 + (v0 - middles[crossed]) / (v0 - v1) * (t1 - t0))
+                entered.append(crossed)
+                current -= len(crossed)
+        if not times:
+            return first, np.empty(0), np.empty(0, dtype=np.int64)
+        return first, np.concatenate(times), np.concatenate(entered).astype(np.int64)

@@ -73,16 +73,15 @@ class DeviceTable:
             f"outside the swept {SWEEP_START:g} to {SWEEP_STOP:g} V")
 
 
-@njit(cache=True)
-def interpolate(grid, vgs, vds):
-    """(inside, ids, gds, gm, qg, qd, qs) per fin, bilinear on the 5 mV grid; inside is False off the sweep."""
+@njit(cache=True, inline="always")
+def corner(grid, vgs, vds):
+    """(inside, i, j, u, w): the lower corner of the grid cell that holds the point and the weights in it; inside
+    is False off the sweep."""
     last = grid.shape[1] - 1
     x = (vgs - SWEEP_START) / SWEEP_STEP
     y = (vds - SWEEP_START) / SWEEP_STEP
     if not (-1e-6 <= x <= last + 1e-6 and -1e-6 <= y <= last + 1e-6):
-        return False, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0
-
-    # lower corner and weights
+        return False, 0, 0, 0.0, 0.0
     i = max(min(int(math.floor(x + 1e-9)), last - 1), 0)
     j = max(min(int(math.floor(y + 1e-9)), last - 1), 0)
     u, w = x - i, y - j
@@ -90,31 +89,42 @@ def interpolate(grid, vgs, vds):
         u = 0.0
     if abs(w) < 1e-6:
         w = 0.0
-    if u == 0.0 and w == 0.0:
-        return True, grid[0, i, j], grid[1, i, j], grid[2, i, j], grid[3, i, j], grid[4, i, j], grid[5, i, j]
-
-    # bilinear in each layer
-    return (True, _bilinear(grid, 0, i, j, u, w), _bilinear(grid, 1, i, j, u, w), _bilinear(grid, 2, i, j, u, w),
-            _bilinear(grid, 3, i, j, u, w), _bilinear(grid, 4, i, j, u, w), _bilinear(grid, 5, i, j, u, w))
+    return True, i, j, u, w
 
 
 @njit(cache=True, inline="always")
-def _bilinear(grid, layer, i, j, u, w):
+def bilinear(grid, layer, i, j, u, w):
     low = grid[layer, i, j] + (grid[layer, i, j + 1] - grid[layer, i, j]) * w
     high = grid[layer, i + 1, j] + (grid[layer, i + 1, j + 1] - grid[layer, i + 1, j]) * w
     return low + (high - low) * u
 
 
-@njit(cache=True)
+@njit(cache=True, inline="always")
+def interpolate(grid, vgs, vds):
+    """(inside, ids, gds, gm, qg, qd, qs) per fin, bilinear on the 5 mV grid."""
+    inside, i, j, u, w = corner(grid, vgs, vds)
+    return (inside, bilinear(grid, 0, i, j, u, w), bilinear(grid, 1, i, j, u, w), bilinear(grid, 2, i, j, u, w),
+            bilinear(grid, 3, i, j, u, w), bilinear(grid, 4, i, j, u, w), bilinear(grid, 5, i, j, u, w))
+
+
+@njit(cache=True, inline="always")
+def charges(grid, vgs, vds):
+    """(inside, qg, qd, qs) per fin."""
+    inside, i, j, u, w = corner(grid, vgs, vds)
+    return inside, bilinear(grid, 3, i, j, u, w), bilinear(grid, 4, i, j, u, w), bilinear(grid, 5, i, j, u, w)
+
+
+@njit(cache=True, inline="always")
 def terminals(grid, model, vgs, vds, nfin):
     """(inside, G at the drain, G at the source, I), with I the Norton current of the drain-source port.
 
     In the small-signal model (model 0) a source terminal moves Vgs and Vds together, so its conductance is
     gm + gds. The line through the origin (model 1) has the one chord Id / Vds at both terminals.
     """
-    inside, ids, slope, transconductance, _, _, _ = interpolate(grid, vgs, vds)
+    inside, i, j, u, w = corner(grid, vgs, vds)
+    ids, slope = bilinear(grid, 0, i, j, u, w), bilinear(grid, 1, i, j, u, w)
     if model == 0:
-        return inside, nfin * slope, nfin * (slope + transconductance), nfin * (ids - slope * vds)
+        return inside, nfin * slope, nfin * (slope + bilinear(grid, 2, i, j, u, w)), nfin * (ids - slope * vds)
     chord = slope if abs(vds) < 1e-9 else ids / vds
     return inside, nfin * chord, nfin * chord, 0.0
 
