@@ -1,6 +1,6 @@
 # The ELogic engine as built
 
-This note says how `src/novolt/elogic/engine.py` carries out ELogic-1 of "An Accurate Delay Modeling Technique for Switch-Level Timing Verification", section 1 ("ELogic Modeling"), and where it goes beyond the paper.
+This note says how the ELogic engine (`novolt.elogic.engine` and its compiled kernel `novolt.elogic.kernel`) carries out ELogic-1 of "An Accurate Delay Modeling Technique for Switch-Level Timing Verification", section 1 ("ELogic Modeling"), and where it goes beyond the paper.
 
 ## Nodes, states and charge
 
@@ -59,7 +59,7 @@ ELogic-2 takes node N and the free nodes strongly coupled to it as unknowns. Eve
 | a coupling capacitor to N larger than 25% of C_N (`COUPLED_SHARE`) | none in the six one-stage kinds today |
 | a channel conductance to N larger than the rest of G_N | a wire branch, and a series device that is on while the others on N are off |
 
-The members' Norton pairs are linearised at their states into a small conductance matrix, whose rows are the slopes of each member's current against every member's voltage. Its solution with no current flowing is the joint equilibrium. ELogic-2 acts only where N's component of that equilibrium lies beyond one of N's band edges, and it then discretises the members' capacitors with the trapezoidal rule over one step of length tau and solves for the tau at which N lands on the edge. In the modes of the conductance matrix over the capacitances the landing is a sum of simple fractions of tau, so `scipy.optimize.brentq` finds it cheaply once the modes are known. Until its step, N follows that trapezoidal solution, and the other members keep their own ELogic-1 motion and events. When any of them steps, N is examined again.
+The members' Norton pairs are linearised at their states into a small conductance matrix, whose rows are the slopes of each member's current against every member's voltage. Its solution with no current flowing is the joint equilibrium. ELogic-2 acts only where N's component of that equilibrium lies beyond one of N's band edges, and it then discretises the members' capacitors with the trapezoidal rule over one step of length tau and solves for the tau at which N lands on the edge. The landing is the first component of x in (I - tau/2 A) x = tau b, where A is the conductance matrix over the capacitances and b the members' currents over them, so each trial of tau is one small solve. The search widens tau from a sixteenth of the ELogic-1 estimate by factors of four until the landing passes the edge, and then runs Brent's method on that bracket with the tolerances of `scipy.optimize.brentq` (1e-17 s absolute, 1e-9 relative, at most 100 iterations). A search that does not converge is an error, not a stall. Until its step, N follows that trapezoidal solution, and the other members keep their own ELogic-1 motion and events. When any of them steps, N is examined again.
 
 Each run counts its ELogic-2 calls, and `novolt arc` prints the count.
 
@@ -86,6 +86,16 @@ A stack node and the output can each sit on a band edge and push the other acros
 ## Start and end
 
 The run starts from the DC operating point of the cell with the inputs at their first levels. ELogic settles the nodes from half VDD, and a damped Newton solve on the table currents finishes the job. The run ends when no event is left, and a limit on the count of events turns a run that never settles into an error. The characteriser refuses to write a stalled arc into a table.
+
+## How it runs
+
+`Engine` packs a stage once into flat arrays: the terminals, fins and table of each device, and for each node the devices whose channel it is on, the devices that hold charge on it, its coupling capacitors, its free neighbours and its candidate partners for ELogic-2, each list as CSR offsets. A device whose gate is its only free terminal, such as the gate of a following stage, holds charge and carries no current, and a device whose drain is its source is on no channel. The n and p tables go in as one array each of the 5 mV sweep, six layers deep (Id, gds, gm and the three charges), and the kernel looks them up by the same bilinear rule and range check as `NortonTable`, which calls the same compiled lookup.
+
+The event loop, both step rules, fanout adjustment, activation of latent nodes, the two guards, ELogic-2 and the records of each node's midpoint crossings all run in the kernel, compiled by numba. Each free node has at most one pending event, so the next event is the earliest of the input events, which come sorted, and the pending event of each node, with ties going to the one scheduled first as in the heap it replaced. The Python side checks the inputs, turns the input waveforms into state events, and raises the kernel's faults with their own words. A lookup outside the sweep raises `TableError`, and a charge that does not rise, too many events, a missing initial voltage or source waveform, and a step search that does not converge raise `ELogicError`.
+
+We chose numba because a node carries only two to six devices, so a numpy array per event costs more than it saves, as the section "Budgets" of the architecture records, and we write no C extension of our own. Stage and run data go to the kernel as numba structure references, one pointer each. A named tuple of the same arrays is copied into every compiled call, which made one charge sum three times slower, and the small lookups are inlined for the same reason.
+
+The kernel is compiled on first use and cached next to its source. On this machine the cold compile took about 20 s and loading it from the cache about 0.5 s, once per process, which the spawned workers of `novolt build` each pay. The library built before and after the move differs by at most 3.1e-12 ps in any delay or slew of the 18 cells, and every worst share of the unseen-point gate is the same to four digits. At the 28 mV states of `novolt correlate --coarse` one run made one ELogic-2 call more (47 against 46), which moved one delay of the state-step curve by 0.002 ps.
 
 ## What is not built
 
