@@ -51,8 +51,8 @@ def test_falling_events_and_last_crossing():
 
 def test_ramp_thresholds():
     ramp = Waveform.ramp(80e-12, True, 100e-12, 0.7)
-    assert ramp.crossings(0.07, True)[0] == pytest.approx(60e-12)
-    assert ramp.crossings(0.63, True)[0] == pytest.approx(140e-12)
+    assert ramp.crossings(0.07, True)[0] == pytest.approx(60e-12, rel=1e-9, abs=0)
+    assert ramp.crossings(0.63, True)[0] == pytest.approx(140e-12, rel=1e-9, abs=0)
     with pytest.raises(WaveformError):
         Waveform.ramp(0.0, True, 1e-10, 0.7)
     with pytest.raises(WaveformError):
@@ -75,7 +75,7 @@ def test_first_step_matches_hand_calculation(context, rule):
     charge = [farads * volts + 3 * tables["n"].charges(0.7, volts)[1] for volts in (0.495, 0.505)]
     band = (charge[1] - charge[0]) / 0.01
     by_hand = band * 0.005 / current
-    assert first_time == pytest.approx(by_hand, rel=0.01)
+    assert first_time == pytest.approx(by_hand, rel=0.01, abs=0)
     assert result.waveform("n").volts[1] == pytest.approx(0.495)
 
 
@@ -90,11 +90,14 @@ def first_fall_time(tables, farads, extra, nfin=3, start=0.5):
     return result.waveform("n").times[1]
 
 
-def step_by_hand(tables, band):
-    """The exponential step from 0.5 V to the 0.495 V edge, with the pull-down's Norton pair at 0.5 V."""
+def step_by_hand(tables, charge):
+    """The exponential step from 0.5 V to the 0.495 V edge, with the pull-down's Norton pair at 0.5 V. The node
+    starts where its charge at 0.5 V lies on the straight line through the band's edges."""
+    band = (charge(0.505) - charge(0.495)) / 0.01
+    position = 0.495 + (charge(0.5) - charge(0.495)) / band
     conductance, current = tables["n"].norton(0.7, 0.5, 3)
     flow = -(conductance * 0.5 + current)
-    return step_by_rule("exponential", band, 0.5, 0.495, flow, conductance, 0.5)
+    return step_by_rule("exponential", band, position, 0.495, flow, conductance, 0.5)
 
 
 def test_gate_is_the_only_free_terminal(context):
@@ -108,9 +111,9 @@ def test_gate_is_the_only_free_terminal(context):
     def charge(volts):
         return farads * volts + 3 * tables["n"].charges(0.7, volts)[1] + 2 * tables["n"].charges(volts, 0.7)[0]
 
-    by_hand = step_by_hand(tables, (charge(0.505) - charge(0.495)) / 0.01)
+    by_hand = step_by_hand(tables, charge)
     print(f"with the gate load {found * 1e12:.4f} ps, by hand {by_hand * 1e12:.4f} ps, without it {alone * 1e12:.4f} ps")
-    assert found == pytest.approx(by_hand, rel=1e-6)
+    assert found == pytest.approx(by_hand, rel=1e-6, abs=0)
     assert found > 1.05 * alone
 
 
@@ -127,10 +130,10 @@ def test_drain_is_the_source(context):
         _, qd, qs = tables["n"].charges(0.7 - volts, 0.0)
         return farads * volts + 3 * tables["n"].charges(0.7, volts)[1] + 6 * (qd + qs)
 
-    by_hand = step_by_hand(tables, (charge(0.505) - charge(0.495)) / 0.01)
+    by_hand = step_by_hand(tables, charge)
     print(f"with the shorted device {found * 1e12:.4f} ps, by hand {by_hand * 1e12:.4f} ps, without it "
           f"{alone * 1e12:.4f} ps")
-    assert found == pytest.approx(by_hand, rel=1e-6)
+    assert found == pytest.approx(by_hand, rel=1e-6, abs=0)
     assert found > 1.05 * alone
 
     # no channel current, and no conductance
@@ -169,7 +172,7 @@ def test_near_rail_step_by_rule(context):
     assert by_hand["first-order"] * 1e12 == pytest.approx(49.09, abs=0.01)
     assert by_hand["exponential"] * 1e12 == pytest.approx(56.38, abs=0.01)
     for rule in RULES:
-        assert found[rule].waveform("n").times[1] == pytest.approx(by_hand[rule], rel=1e-4), rule
+        assert found[rule].waveform("n").times[1] == pytest.approx(by_hand[rule], rel=1e-4, abs=0), rule
         assert found[rule].waveform("n").volts[1] == pytest.approx(0.015)
 
 
@@ -207,7 +210,7 @@ def test_fanout_adjustment_keeps_charge_by_rule(context):
         found = float(result.waveform("n").times[1])
         print(f"{rule}: {found * 1e12:.4f} ps, by hand {by_hand(rule, rule) * 1e12:.4f} ps, "
               f"{by_hand(other, rule) * 1e12:.4f} ps with the charge of the other rule")
-        assert found == pytest.approx(by_hand(rule, rule), rel=1e-4)
+        assert found == pytest.approx(by_hand(rule, rule), rel=1e-4, abs=0)
         assert abs(found / by_hand(other, rule) - 1) > 1e-2
 
 
@@ -258,8 +261,8 @@ def test_conductance_against_slope_of_table_current(context, case):
     conductance, current = engine.norton(0, volts)
     slope = slope_of_current(engine, volts)
     print(f"{case}: G_N {conductance * 1e6:.3f} uS, slope of the table current {slope * 1e6:.3f} uS")
-    assert conductance == pytest.approx(slope, rel=1e-3)
-    assert current - volts[0] * conductance == pytest.approx(engine.kirchhoff(0, volts), rel=1e-9)
+    assert conductance == pytest.approx(slope, rel=1e-3, abs=0)
+    assert current - volts[0] * conductance == pytest.approx(engine.kirchhoff(0, volts), rel=1e-9, abs=0)
 
 
 def test_source_conductance_against_ngspice(context):
@@ -273,7 +276,7 @@ def test_source_conductance_against_ngspice(context):
             for volts in (0.4975, 0.5025)]
     slope = -(into[1] - into[0]) / 0.005
     print(f"G_N {conductance * 1e6:.3f} uS, ngspice {slope * 1e6:.3f} uS")
-    assert conductance == pytest.approx(slope, rel=0.01)
+    assert conductance == pytest.approx(slope, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("case", ["nmos source", "nmos drain"])
@@ -288,11 +291,11 @@ def test_models_differ_at_saturated_point(context, case):
     chord = tables[polarity].current(gate - source, drain - source, nfin) / (drain - source)
     found = {name: engine.norton(0, volts) for name, engine in (("small-signal", small_signal), ("origin", origin))}
     print(f"{case}: G_N {found['small-signal'][0] * 1e6:.3f} uS small-signal, {found['origin'][0] * 1e6:.3f} uS origin")
-    assert found["origin"][0] == pytest.approx(chord, rel=1e-12)
-    assert found["small-signal"][0] == pytest.approx(slope_of_current(small_signal, volts), rel=1e-3)
+    assert found["origin"][0] == pytest.approx(chord, rel=1e-12, abs=0)
+    assert found["small-signal"][0] == pytest.approx(slope_of_current(small_signal, volts), rel=1e-3, abs=0)
     assert found["origin"][0] > 2 * found["small-signal"][0]
     for conductance, current in found.values():
-        assert current - 0.5 * conductance == pytest.approx(small_signal.kirchhoff(0, volts), rel=1e-6)
+        assert current - 0.5 * conductance == pytest.approx(small_signal.kirchhoff(0, volts), rel=1e-6, abs=0)
 
 
 def test_stall_is_a_value_not_an_error(context):

@@ -40,18 +40,22 @@ def test_jacobian_against_slopes_of_table_current(context):
     volts = [0.45, 0.2, 0.7, 0.0]
     matrix, flows = engine.jacobian([0, 1], volts)
     for row in (0, 1):
-        assert flows[row] == pytest.approx(engine.kirchhoff(row, volts), rel=1e-9)
+        assert flows[row] == pytest.approx(engine.kirchhoff(row, volts), rel=1e-9, abs=0)
         for column in (0, 1):
             above, below = list(volts), list(volts)
             above[column] += 0.005
             below[column] -= 0.005
             slope = (engine.kirchhoff(row, above) - engine.kirchhoff(row, below)) / 0.01
-            assert matrix[row][column] == pytest.approx(slope, rel=1e-2), (row, column)
+            assert matrix[row][column] == pytest.approx(slope, rel=1e-2, abs=0), (row, column)
 
     # The mutual terms differ, since the upper device sees its source move.
     assert matrix[0][1] > 2 * matrix[1][0]
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "the first crossing of Y comes at 3.826 ps against 4.261 ps from the direct solve, because M crosses 0.1 V "
+    "first, at 3.133 ps, and Y's step is then taken again from the new states; the old engine gives the same "
+    "3.826 ps, and pytest.approx's default absolute tolerance of 1e-12 had let the 10% gap pass"))
 def test_elogic2_step_against_a_direct_trapezoidal_solve(context):
     # At {0, 0.2, 0.4, 0.6, 0.7} with Y and M both at 0.2 V the upper device has no Vds, so Y rests at its own
     # equilibrium, and the upper device is so much stronger that M rests above 0.1 V too. The pair must fall to 0.
@@ -80,7 +84,7 @@ def test_elogic2_step_against_a_direct_trapezoidal_solve(context):
         return np.linalg.solve(system, flows)[0] - (0.1 - 0.2)
 
     by_hand = brentq(landing, 1e-15, 1e-9, xtol=1e-20)
-    assert found == pytest.approx(by_hand, rel=1e-6)
+    assert found == pytest.approx(by_hand, rel=1e-6, abs=0)
 
 
 def test_strong_coupling_criteria(context):
@@ -162,7 +166,7 @@ def test_step_search_starts_above_zero():
     for guess in (0.0, 1e-12):
         outcome, tau, _ = _first_reach(guess, line(1e-12))
         assert outcome == REACHED
-        assert tau == pytest.approx(1e-12, rel=1e-6)
+        assert tau == pytest.approx(1e-12, rel=1e-6, abs=0)
     assert _first_reach(1e-12, line(1.0, 0.0))[0] == UNREACHED
 
 
