@@ -247,10 +247,10 @@ class Engine:
         fault = np.zeros(4)
         count = len(members)
         matrix, flows = np.empty((count, count)), np.empty(count)
-        conductance, flow = first if first is not None else (0.0, 0.0)
+        given = np.array([first if first is not None else (0.0, 0.0)], dtype=np.float64)
         members = np.array([self._node(member) for member in members], dtype=np.int64)
-        kernel.jacobian(self.packed, members, count, self._volts(volts), first is not None,
-                        float(conductance), float(flow), matrix, flows, fault)
+        kernel.jacobian(self.packed, members, count, self._volts(volts), int(first is not None), given, matrix, flows,
+                        fault)
         self._raise(fault)
         return matrix, flows
 
@@ -369,10 +369,12 @@ class Engine:
                 first=np.zeros((free, 6)), joint=np.zeros((free, system_size(free))),
                 joint_start=np.zeros((free, 2)), pending=np.zeros(free, dtype=np.bool_), pending_time=np.zeros(free),
                 pending_order=np.zeros(free, dtype=np.int64), pending_target=np.zeros(free, dtype=np.int64),
-                counters=np.zeros(3, dtype=np.int64), members=np.zeros(free, dtype=np.int64),
+                counters=np.zeros(4, dtype=np.int64), members=np.zeros(free, dtype=np.int64),
                 matrix=np.zeros((free, free)), flows=np.zeros(free), scratch=np.zeros(free * free + 2 * free),
                 bands=np.zeros((free, 3)),
-                fault=np.zeros(4),
+                fault=np.zeros(4), given=np.zeros((free, 2)), current_epoch=np.zeros(free, dtype=np.int64),
+                current_cache=np.zeros((free, 2)), line_epoch=np.zeros(free, dtype=np.int64),
+                line_cache=np.zeros((free, 3)),
             )
             self._structure = kernel.run_state(**self._buffers)
         return self._buffers, self._structure

@@ -193,19 +193,19 @@ def coupled(stage, node, volts, conductance, capacitance, internal, found, fault
 
 
 @njit(cache=True)
-def jacobian(stage, members, count, volts, given, first_conductance, first_flow, matrix, flows, fault):
+def jacobian(stage, members, count, volts, known, given, matrix, flows, fault):
     """Minus G and the mutual conductances among the first count members into matrix, and the current into each
     at its state into flows.
 
     Row a, column b is the slope of the current into a against the voltage of b, with every node outside
     members held at its state. Only channels join two members, so the slopes come from the drain and source
-    conductances of the Norton pairs. Where given is true, the first member's G_N and current are those passed.
+    conductances of the Norton pairs. The first known members take their G_N and current from the rows of given.
     """
     matrix[:count, :count] = 0.0
     for row in range(count):
         node = members[row]
-        if row == 0 and given:
-            conductance, flow = first_conductance, first_flow
+        if row < known:
+            conductance, flow = given[row, 0], given[row, 1]
         else:
             conductance, flow = node_current(stage, node, volts, fault)
         matrix[row, row] = -conductance
@@ -387,20 +387,34 @@ RUN_FIELDS = (
     "states", "middles", "grounded", "internal", "level", "volts", "charge", "updated", "version", "last_time",
     "last_direction", "bounces", "motion", "first", "joint", "joint_start", "pending", "pending_time",
     "pending_order", "pending_target", "counters", "members", "matrix", "flows", "scratch", "bands", "fault",
+    "given", "current_epoch", "current_cache", "line_epoch", "line_cache",
 )
 structref.define_proxy(Run, _RunType, RUN_FIELDS)
 
 
 def run_state(**arrays):
     return Run(*(arrays[name] for name in RUN_FIELDS))
-# counters: the last order given to an event, ELogic-2 calls, and the most gap evaluations of one step search
-SEQUENCE, CALLS, SEARCHED = 0, 1, 2
+# counters: the last order given to an event, ELogic-2 calls, the most gap evaluations of one step search, and
+# the count of state changes, which dates the memos of node currents and charge lines
+SEQUENCE, CALLS, SEARCHED, EPOCH = 0, 1, 2, 3
 
 
 @njit(cache=True)
 def band(stage, run, node):
     """(C_N over the node's band, a point of its charge line, and its position on that line); C_N is 0 where the
     charge does not rise, with the fault set."""
+    capacitance, anchor_charge, anchor_volts = charge_line(stage, run, node)
+    if run.fault[0] != 0:
+        return 0.0, 0.0, 0.0, 0.0
+    return capacitance, anchor_charge, anchor_volts, anchor_volts + (run.charge[node] - anchor_charge) / capacitance
+
+
+@njit(cache=True)
+def charge_line(stage, run, node):
+    """The node's charge line over its band, as C_N and one point, remembered until any state next changes."""
+    epoch = run.counters[EPOCH]
+    if run.line_epoch[node] == epoch:
+        return run.line_cache[node, 0], run.line_cache[node, 1], run.line_cache[node, 2]
     states, middles, volts, fault = run.states, run.middles, run.volts, run.fault
     here = run.level[node]
     last = len(states) - 1
@@ -418,12 +432,25 @@ def band(stage, run, node):
     if not capacitance > 0:
         if fault[0] == 0:
             fault[0], fault[1], fault[2] = NOT_RISING, node, states[here]
-        return 0.0, 0.0, 0.0, 0.0
+        return 0.0, 0.0, 0.0
     if math.isfinite(lower):
         anchor_charge, anchor_volts = lower, middles[here - 1]
     else:
         anchor_charge, anchor_volts = upper, middles[here]
-    return capacitance, anchor_charge, anchor_volts, anchor_volts + (run.charge[node] - anchor_charge) / capacitance
+    run.line_epoch[node] = epoch
+    run.line_cache[node, 0], run.line_cache[node, 1], run.line_cache[node, 2] = capacitance, anchor_charge, anchor_volts
+    return capacitance, anchor_charge, anchor_volts
+
+
+@njit(cache=True)
+def current_now(stage, run, node):
+    """node_current, remembered until any state next changes."""
+    epoch = run.counters[EPOCH]
+    if run.current_epoch[node] != epoch:
+        conductance, flow = node_current(stage, node, run.volts, run.fault)
+        run.current_cache[node, 0], run.current_cache[node, 1] = conductance, flow
+        run.current_epoch[node] = epoch
+    return run.current_cache[node, 0], run.current_cache[node, 1]
 
 
 @njit(cache=True, inline="always")
@@ -443,7 +470,7 @@ def first_step(stage, run, node, now, exponential, mixed):
     run.version[node] += 1
     run.pending[node] = False
     here = run.level[node]
-    conductance, flow = node_current(stage, node, volts, run.fault)
+    conductance, flow = current_now(stage, run, node)
     if run.fault[0] != 0:
         return False
     capacitance, anchor_charge, anchor_volts, position = band(stage, run, node)
@@ -523,7 +550,11 @@ def second_step(stage, run, node, now):
 
     # joint equilibrium of the linearised members
     matrix, flows = run.matrix, run.flows
-    jacobian(stage, members, count, volts, True, conductance, flow, matrix, flows, fault)
+    given = run.given
+    given[0, 0], given[0, 1] = conductance, flow
+    for row in range(1, count):
+        given[row, 0], given[row, 1] = current_now(stage, run, members[row])
+    jacobian(stage, members, count, volts, count, given, matrix, flows, fault)
     if fault[0] != 0:
         return
     work = run.scratch
@@ -635,6 +666,8 @@ def simulate(stage, run, free, input_time, input_order, input_node, input_level,
     run.bounces[:] = 0
     run.motion[:] = RESTING
     run.pending[:] = False
+    run.current_epoch[:] = -1
+    run.line_epoch[:] = -1
     for node in range(free):
         run.charge[node] = charge(stage, node, volts, volts[node], run.grounded[node], fault)
     run.counters[SEQUENCE] = len(input_time)
@@ -704,6 +737,7 @@ def simulate(stage, run, free, input_time, input_order, input_node, input_level,
 
         # step and reschedule
         level[at], volts[at] = entered, states[entered]
+        run.counters[EPOCH] += 1
         for near in range(stage.neighbour_start[at], stage.neighbour_start[at + 1]):
             schedule(stage, run, stage.neighbour_node[near], now, exponential, mixed)
             if fault[0] != 0:
