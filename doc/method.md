@@ -91,7 +91,7 @@ The run starts from the DC operating point of the cell with the inputs at their 
 
 `Engine` packs a stage once into flat arrays: the terminals, fins and table of each device, and for each node the devices whose channel it is on, the devices that hold charge on it, its coupling capacitors, its free neighbours and its candidate partners for ELogic-2, each list as CSR offsets. A device whose gate is its only free terminal, such as the gate of a following stage, holds charge and carries no current, and a device whose drain is its source is on no channel. The n and p tables go in as one array each of the 5 mV sweep, six layers deep (Id, gds, gm and the three charges), and the kernel looks them up by the same bilinear rule and range check as `NortonTable`, which calls the same compiled lookup.
 
-The event loop, both step rules, fanout adjustment, activation of latent nodes, the two guards, ELogic-2 and the records of each node's midpoint crossings all run in the kernel, compiled by numba. Each free node has at most one pending event, so the next event is the earliest of the input events, which come sorted, and the pending event of each node, with ties going to the one scheduled first as in the heap it replaced. The Python side checks the inputs, turns the input waveforms into state events, and raises the kernel's faults with their own words. A lookup outside the sweep raises `TableError`, and a charge that does not rise, too many events, a missing initial voltage or source waveform, and a step search that does not converge raise `ELogicError`.
+The event loop, both step rules, fanout adjustment, activation of latent nodes, the two guards, ELogic-2 and the records of each node's midpoint crossings all run in the kernel, compiled by numba. Each free node has at most one pending event, so the next event is the earliest of the input events, which come sorted, and the pending event of each node, with ties going to the one scheduled first as in the heap it replaced. Node states change only at events, so a node's Norton pair and the charge line of its band are remembered until the next state change, and ELogic-2 takes them from ELogic-1 of the same event rather than looking the tables up again. The Python side checks the inputs, turns the input waveforms into state events, and raises the kernel's faults with their own words. A lookup outside the sweep raises `TableError`, and a charge that does not rise, too many events, a missing initial voltage or source waveform, and a step search that does not converge raise `ELogicError`.
 
 We chose numba because a node carries only two to six devices, so a numpy array per event costs more than it saves, as the section "Budgets" of the architecture records, and we write no C extension of our own. Stage and run data go to the kernel as numba structure references, one pointer each. A named tuple of the same arrays is copied into every compiled call, which made one charge sum three times slower, and the small lookups are inlined for the same reason.
 
