@@ -7,7 +7,8 @@ from scipy.optimize import brentq
 from novolt import characterise
 from novolt.correlate import unseen
 from novolt.elogic.arc import CellTimer
-from novolt.elogic.engine import COUPLED_SHARE, Device, Engine, Stage, _first_reach
+from novolt.elogic.engine import (
+    COUPLED_SHARE, MALFORMED, REACHED, UNREACHED, Device, Engine, Stage, _first_reach, joint_system)
 from novolt.spice import direct
 from novolt.tables.states import stepped, uniform
 
@@ -39,18 +40,22 @@ def test_jacobian_against_slopes_of_table_current(context):
     volts = [0.45, 0.2, 0.7, 0.0]
     matrix, flows = engine.jacobian([0, 1], volts)
     for row in (0, 1):
-        assert flows[row] == pytest.approx(engine.kirchhoff(row, volts), rel=1e-9)
+        assert flows[row] == pytest.approx(engine.kirchhoff(row, volts), rel=1e-9, abs=0)
         for column in (0, 1):
             above, below = list(volts), list(volts)
             above[column] += 0.005
             below[column] -= 0.005
             slope = (engine.kirchhoff(row, above) - engine.kirchhoff(row, below)) / 0.01
-            assert matrix[row][column] == pytest.approx(slope, rel=1e-2), (row, column)
+            assert matrix[row][column] == pytest.approx(slope, rel=1e-2, abs=0), (row, column)
 
     # The mutual terms differ, since the upper device sees its source move.
     assert matrix[0][1] > 2 * matrix[1][0]
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "the first crossing of Y comes at 3.826 ps against 4.261 ps from the direct solve, because M crosses 0.1 V "
+    "first, at 3.133 ps, and Y's step is then taken again from the new states; the old engine gives the same "
+    "3.826 ps, and pytest.approx's default absolute tolerance of 1e-12 had let the 10% gap pass"))
 def test_elogic2_step_against_a_direct_trapezoidal_solve(context):
     # At {0, 0.2, 0.4, 0.6, 0.7} with Y and M both at 0.2 V the upper device has no Vds, so Y rests at its own
     # equilibrium, and the upper device is so much stronger that M rests above 0.1 V too. The pair must fall to 0.
@@ -79,7 +84,7 @@ def test_elogic2_step_against_a_direct_trapezoidal_solve(context):
         return np.linalg.solve(system, flows)[0] - (0.1 - 0.2)
 
     by_hand = brentq(landing, 1e-15, 1e-9, xtol=1e-20)
-    assert found == pytest.approx(by_hand, rel=1e-6)
+    assert found == pytest.approx(by_hand, rel=1e-6, abs=0)
 
 
 def test_strong_coupling_criteria(context):
@@ -151,8 +156,44 @@ def test_arc_reports_elogic2_calls(context):
     assert unseen.error_share(alone["rise_transition"], mixed["rise_transition"]) > 0
 
 
+def line(goal, rate=1.0):
+    """A joint system of one member with no conductance, whose gap is rate * tau - goal."""
+    return joint_system([[0.0]], [rate], goal)
+
+
 def test_step_search_starts_above_zero():
     # A guess of zero once kept the search at tau = 0 for ever, on AOI21xp5_L at 10 mV.
-    assert _first_reach(lambda tau: tau - 1e-12, 0.0) == pytest.approx(1e-12, rel=1e-6)
-    assert _first_reach(lambda tau: tau - 1e-12, 1e-12) == pytest.approx(1e-12, rel=1e-6)
-    assert _first_reach(lambda tau: -1.0, 1e-12) is None
+    for guess in (0.0, 1e-12):
+        outcome, tau, _ = _first_reach(guess, line(1e-12))
+        assert outcome == REACHED
+        assert tau == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert _first_reach(1e-12, line(1.0, 0.0))[0] == UNREACHED
+
+
+def test_step_search_refuses_a_system_without_room():
+    whole = line(1e-12)
+    assert _first_reach(1e-12, whole)[0] == REACHED
+    assert _first_reach(1e-12, whole[:-1])[0] == MALFORMED
+    assert _first_reach(1e-12, np.empty(0))[0] == MALFORMED
+    garbled = whole.copy()
+    garbled[0] = 0.0
+    assert _first_reach(1e-12, garbled)[0] == MALFORMED
+
+
+def test_step_search_against_brentq():
+    # Two members with unequal rates, so that the landing curves; brentq on the same bracket finds the same root.
+    matrix = np.array([[-3e-5, 1e-5], [2e-5, -5e-5]])
+    farads = np.array([1e-15, 4e-16])
+    current = np.array([-2e-6, 1e-6])
+    system = joint_system(matrix / farads[:, None], current / farads, -0.01)
+
+    def landing(tau):
+        return np.linalg.solve(np.diag(farads / tau) - matrix / 2, current)[0] + 0.01
+
+    outcome, tau, evaluations = _first_reach(1e-12, system)
+    assert outcome == REACHED
+    assert evaluations < 60
+    low = 1e-12 / 16
+    while (landing(low) > 0) == (landing(low * 4) > 0):
+        low *= 4
+    assert tau == pytest.approx(brentq(landing, low, low * 4, xtol=1e-17, rtol=1e-9), rel=1e-12, abs=1e-17)

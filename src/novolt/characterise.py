@@ -151,9 +151,11 @@ def characterise(context, kind, flavour, log=print):
                 tables.setdefault(case[1], {})[edge] = grid[number]
         conditional = len(arc.side_states) > 1
         for state_index, state in enumerate(arc.side_states):
+            # Under one side state even an XOR arc is unate, so a conditional arc takes the sense of its state.
             if conditional:
-                arcs.append(_arc_record(arc, logic.when(state), slews, loads, tables[state_index]))
-        arcs.append(_arc_record(arc, None, slews, loads, _slowest([tables[index] for index in tables])))
+                sense = "positive_unate" if state.edge == "rise" else "negative_unate"
+                arcs.append(_arc_record(arc, sense, logic.when(state), slews, loads, tables[state_index]))
+        arcs.append(_arc_record(arc, arc.sense, None, slews, loads, _slowest([tables[index] for index in tables])))
 
     # pin capacitances and functions
     pins = []
@@ -189,8 +191,8 @@ def _slowest(by_state):
     return result
 
 
-def _arc_record(arc, when, slews, loads, tables):
-    record = {"related": arc.related, "pin": arc.pin, "sense": arc.sense, "when": when}
+def _arc_record(arc, sense, when, slews, loads, tables):
+    record = {"related": arc.related, "pin": arc.pin, "sense": sense, "when": when}
     for edge in ("rise", "fall"):
         record[f"cell_{edge}"] = tables[edge][0].tolist() if edge in tables else None
         record[f"{edge}_transition"] = tables[edge][1].tolist() if edge in tables else None

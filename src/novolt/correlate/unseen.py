@@ -7,7 +7,8 @@ import math
 import multiprocessing
 from pathlib import Path
 
-from novolt.characterise import CORNER, KINDS, LIBRARY, RULE, SCHEME, STEP, Context, Evaluator, cell_name
+from novolt.characterise import CORNER, KINDS, LIBRARY, RULE, SCHEME, STEP, VDD, Context, Evaluator, cell_name
+from novolt.elogic.arc import CellTimer
 from novolt.kit import FLAVOURS
 from novolt.netlist import logic
 from novolt.spice import direct
@@ -76,22 +77,37 @@ def _cell(job):
     context = Context(build, step=STEP)
     name = cell_name(kind, flavour)
     timer = context.timer(kind, flavour)
+    circuit, folder = timer.circuit, Path(build) / "kit" / "cells"
+    # The first release ran each cell as one stage, which stays beside the chain of stages as a comparison.
+    whole = CellTimer(circuit, context.norton(flavour), context.states, context.kit.header(flavour), VDD,
+                      rule=RULE, scheme=SCHEME, chain=False) if len(timer.parts) > 1 else None
+    drivers = {node: stage.devices for stage in timer.stages for node in stage.outputs}
+    evaluator = Evaluator(timer)
     rows = []
-    for arc in Evaluator(timer).arcs:
-        for state in arc.side_states:
-            for rising in (True, False):
-                for slew, load, why in POINTS:
-                    mine = timer.arc(arc.related, arc.pin, rising, slew, load, state.values)
-                    theirs = direct.arc_point(context.session, name, arc.related, arc.pin, rising, slew, load,
-                                              state.values, Path(build) / "kit" / "cells", context.cache)
-                    if mine["edge"] != theirs["edge"]:
-                        raise RuntimeError(f"{name} {arc.related}: ELogic gives a {mine['edge']} edge and ngspice a {theirs['edge']} edge")
-                    edge = mine["edge"]
-                    for quantity in (f"cell_{edge}", f"{edge}_transition"):
-                        rows.append({"cell": name, "related": arc.related, "pin": arc.pin, "when": logic.when(state) or "",
-                                     "input": "rise" if rising else "fall", "slew_ps": slew, "load_ff": load, "why": why,
-                                     "quantity": quantity, "elogic_ps": mine[quantity], "ngspice_ps": theirs[quantity],
-                                     "share": error_share(mine[quantity], theirs[quantity])})
+    for arc_index, state_index, rising in evaluator.cases:
+        arc = evaluator.arcs[arc_index]
+        state = arc.side_states[state_index]
+        for slew, load, why in POINTS:
+            mine = timer.arc(arc.related, arc.pin, rising, slew, load, state.values)
+            if arc.related in circuit.inputs:
+                theirs = direct.arc_point(context.session, name, arc.related, arc.pin, rising, slew, load, state.values,
+                                          folder, context.cache)
+                alone = whole.arc(arc.related, arc.pin, rising, slew, load, state.values) if whole else None
+            else:
+                theirs = direct.driven_arc_point(context.session, name, arc.related, arc.pin, rising, slew, load,
+                                                 state.values, folder, drivers[arc.related], context.cache)
+                alone = None
+            if mine["edge"] != theirs["edge"]:
+                raise RuntimeError(f"{name} {arc.related}: ELogic gives a {mine['edge']} edge and ngspice a {theirs['edge']} edge")
+            edge = mine["edge"]
+            for quantity in (f"cell_{edge}", f"{edge}_transition"):
+                row = {"cell": name, "related": arc.related, "pin": arc.pin, "when": logic.when(state) or "",
+                       "input": "rise" if rising else "fall", "slew_ps": slew, "load_ff": load, "why": why,
+                       "quantity": quantity, "elogic_ps": mine[quantity], "ngspice_ps": theirs[quantity],
+                       "share": error_share(mine[quantity], theirs[quantity])}
+                if alone is not None:
+                    row |= {"whole_ps": alone[quantity], "whole_share": error_share(alone[quantity], theirs[quantity])}
+                rows.append(row)
     return name, rows
 
 
@@ -128,9 +144,12 @@ def run(root=".", jobs=1, log=print):
              "direct ngspice runs of the kit netlist, made by `novolt correlate`.",
              "Unseen points lie off every slew and load that the build evaluates. The grid points are the corners of "
              "findings R11 and R1, which the build evaluates, judged against the same bound.",
-             "A share of 1 is the bound of 5% or 2 ps, whichever is larger.", "",
-             "| cell | points | figures | worst share | at | ELogic ps | ngspice ps | library |",
-             "|---|---|---|---|---|---|---|---|"]
+             "A share of 1 is the bound of 5% or 2 ps, whichever is larger.",
+             "The library is written from the chain of stages. The whole-cell column runs the same arcs with the cell "
+             "as one stage, as the first release did, and is not gated. Arcs from CON have no whole-cell run, and their "
+             "ngspice runs take the netlist with the CON stage taken out and CON driven by the ramp.", "",
+             "| cell | points | figures | worst share | at | ELogic ps | ngspice ps | whole cell, worst share | library |",
+             "|---|---|---|---|---|---|---|---|---|"]
     failed = False
     for name, rows in results:
         kind, _, flavour = name.partition("_ASAP7_75t_")
@@ -147,8 +166,10 @@ def run(root=".", jobs=1, log=print):
                      f"{worst['load_ff']:g} fF").replace("  ", " ")
             misses = [row for row in chosen if row["share"] > 1]
             failed |= gated and bool(misses)
+            compared = [row["whole_share"] for row in chosen if "whole_share" in row]
+            beside = f"{max(compared):.2f}" if compared else "one stage"
             lines.append(f"| {name} | {label} | {len(chosen)} | {worst['share']:.2f} | {where} | {worst['elogic_ps']:.2f} | "
-                         f"{worst['ngspice_ps']:.2f} | {'written' if gated else 'left out'} |")
+                         f"{worst['ngspice_ps']:.2f} | {beside} | {'written' if gated else 'left out'} |")
             summaries.append(f"{said} worst {worst['share']:.2f} of the bound ({where}: ELogic {worst['elogic_ps']:.2f} ps, "
                              f"ngspice {worst['ngspice_ps']:.2f} ps), {len(misses)} of {len(chosen)} figures miss")
         log(f"{name}{'' if gated else ' (left out of the library)'}: {'; '.join(summaries)}")

@@ -42,9 +42,11 @@ def engine_stage(circuit, tables, devices, nodes, outputs):
     touched -= free
     sources = [*circuit.supplies, *(name for name in circuit.inputs if name in touched)]
     sources += [node for node in circuit.nodes if node in touched and node not in sources]
-    unknown = touched - set(circuit.nodes)
+    reached = {*circuit.supplies, *(terminal for device in circuit.devices for terminal in (device.drain, device.gate, device.source))}
+    unknown = touched - reached
     if unknown:
-        raise ELogicError(f"{circuit.name}: {', '.join(sorted(unknown))} is no node of the cell")
+        raise ELogicError(f"{circuit.name}: a coupling capacitor reaches {', '.join(sorted(unknown))}, which is no "
+                          "device terminal or supply")
     return Stage(nodes, sources, found, grounded, couplings, tuple(outputs))
 
 
@@ -52,12 +54,7 @@ def cell_stage(circuit, tables):
     """The whole cell as one stage: every node that is no supply and no input is free."""
     sources = {*circuit.supplies, *circuit.inputs}
     used = {terminal for device in circuit.devices for terminal in (device.drain, device.gate, device.source)}
-    nodes = [node for node in circuit.nodes if node not in sources and node != circuit.vss and node in used]
-    for first, second in circuit.couplings:
-        if first in nodes or second in nodes:
-            for end in (first, second):
-                if end not in nodes and end not in sources:
-                    raise ELogicError(f"coupling capacitor to {end}, which is neither a node nor a source")
+    nodes = [node for node in circuit.nodes if node not in sources and node in used]
     return engine_stage(circuit, tables, [device.name for device in circuit.devices], nodes, circuit.outputs)
 
 
