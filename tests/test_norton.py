@@ -129,14 +129,14 @@ def test_small_signal_conductance_against_finite_difference(swept):
         print(f"Vgs {vgs} V, Vds {vds} V: G {conductance:.5e} S, finite difference {slope:.5e} S, "
               f"off by {relative(conductance, slope):.2e}")
         assert relative(conductance, slope) < 0.02
-        assert current == pytest.approx(table.current(vgs, vds) - conductance * vds, rel=1e-12)
+        assert current == pytest.approx(table.current(vgs, vds) - conductance * vds, rel=1e-12, abs=0)
 
 
 def test_line_through_origin(swept):
     small_signal, origin = swept.tables["n"], NortonTable(swept.n, "origin")
     for vgs, vds in [(0.5, 0.3), (0.4123, 0.2371), (0.6, -0.2)]:
         conductance, current = origin.norton(vgs, vds)
-        assert conductance == pytest.approx(origin.current(vgs, vds) / vds, rel=1e-12)
+        assert conductance == pytest.approx(origin.current(vgs, vds) / vds, rel=1e-12, abs=0)
         assert current == 0.0
     conductance, current = origin.norton(0.7, 0.0)
     assert conductance == small_signal.norton(0.7, 0.0)[0] > 0
@@ -238,18 +238,18 @@ def test_made_up_corners_differ():
 @pytest.mark.parametrize("vgs, vds", [(0.4123, 0.2371), (0.9973, 0.9981), (-0.9973, -0.9981), (-0.3456, 0.7654)])
 def test_bilinear_surface_is_exact_off_grid(vgs, vds):
     table = NortonTable(made_up_table())
-    assert table.current(vgs, vds) == pytest.approx(1e-5 * (1 + 2 * vgs + 3 * vds + 5 * vgs * vds), rel=1e-12)
+    assert table.current(vgs, vds) == pytest.approx(1e-5 * (1 + 2 * vgs + 3 * vds + 5 * vgs * vds), rel=1e-12, abs=0)
     assert table.charges(vgs, vds)[1] == pytest.approx(0.3 - vgs + 0.5 * vds + 2 * vgs * vds, rel=1e-12)
     conductance, current = table.norton(vgs, vds)
-    assert conductance == pytest.approx(1e-5 * (3 + 5 * vgs), rel=1e-12)
-    assert current == pytest.approx(1e-5 * (1 + 2 * vgs), rel=1e-9)
-    assert table.current(vgs, vds, nfin=3) == pytest.approx(3 * table.current(vgs, vds), rel=1e-15)
+    assert conductance == pytest.approx(1e-5 * (3 + 5 * vgs), rel=1e-12, abs=0)
+    assert current == pytest.approx(1e-5 * (1 + 2 * vgs), rel=1e-9, abs=0)
+    assert table.current(vgs, vds, nfin=3) == pytest.approx(3 * table.current(vgs, vds), rel=1e-15, abs=0)
 
     # source terminal, gm + gds
     at_drain, at_source, current = table.terminals(vgs, vds, nfin=3)
-    assert at_drain == pytest.approx(3e-5 * (3 + 5 * vgs), rel=1e-12)
-    assert at_source == pytest.approx(3e-5 * (3 + 5 * vgs + 2 + 5 * vds), rel=1e-12)
-    assert current == pytest.approx(3e-5 * (1 + 2 * vgs), rel=1e-9)
+    assert at_drain == pytest.approx(3e-5 * (3 + 5 * vgs), rel=1e-12, abs=0)
+    assert at_source == pytest.approx(3e-5 * (3 + 5 * vgs + 2 + 5 * vds), rel=1e-12, abs=0)
+    assert current == pytest.approx(3e-5 * (1 + 2 * vgs), rel=1e-9, abs=0)
 
 
 def test_curved_surface_against_hand_calculation():
@@ -275,11 +275,11 @@ def test_curved_surface_against_hand_calculation():
 def test_made_up_origin_model():
     table = NortonTable(made_up_table(), "origin")
     conductance, current = table.norton(0.4123, 0.2371)
-    assert conductance == pytest.approx(table.current(0.4123, 0.2371) / 0.2371, rel=1e-12)
+    assert conductance == pytest.approx(table.current(0.4123, 0.2371) / 0.2371, rel=1e-12, abs=0)
     assert current == 0.0
     assert table.terminals(0.4123, 0.2371) == (conductance, conductance, 0.0)
     conductance, current = table.norton(0.4123, 0.0)
-    assert conductance == pytest.approx(1e-5 * (3 + 5 * 0.4123), rel=1e-12)
+    assert conductance == pytest.approx(1e-5 * (3 + 5 * 0.4123), rel=1e-12, abs=0)
     assert current == 0.0
 
 
