@@ -137,7 +137,7 @@ def test_a_run_that_watches_the_output_stops_once_it_has_switched(context):
     inputs = {"A": arc_module.Waveform([0.0], [0.7]), "B": arc_module.Waveform([0.0], [0.0]), "CI": falling, "CON": rising}
     start = {node: initial[node] for node in part.nodes}
     full = engine.simulate(inputs, timer.supplies, start)
-    short = engine.simulate(inputs, timer.supplies, start, until=("SN",))
+    short = engine.simulate(inputs, timer.supplies, start, until={"SN": 0.0})
     assert short.events < full.events / 5
     for level in (0.07, 0.35, 0.63):
         assert short.waveform("SN").last_crossing(level, False) == full.waveform("SN").last_crossing(level, False)

@@ -4,6 +4,10 @@ read_liberty $library
 read_verilog $netlist
 link_design fax1_con_load
 
+# OpenSTA keeps the arcs without when beside the conditional ones under case analysis unless told, and those hold
+# the slowest side state, so turn them off to time the arcs of this state.
+set sta_cond_default_arcs_enabled 0
+
 # side inputs and the edge
 set_case_analysis 1 [get_ports A]
 set_case_analysis 0 [get_ports B]

@@ -4,13 +4,14 @@ import math
 
 from novolt.elogic.engine import Device, ELogicError, Engine, Stage
 from novolt.elogic.waveform import Waveform
+from novolt.netlist import logic
 from novolt.netlist import stages as tracing
 
 PS, FF = 1e-12, 1e-15
 # A stage is first run with the nodes of the stages it drives held at rest, which drops the Miller charge of a
 # strong output stage on its driver (BUFx4 Y slew 20% fast). Later passes run each stage again with the waveforms
-# the previous pass gave those nodes, until no crossing between stages moves by more than SETTLED_PS. BUFx4 at slew
-# 320 ps and 0.72 fF swings for six passes before it settles.
+# the previous pass gave those nodes, until no crossing between stages moves by more than SETTLED_PS or a pass
+# repeats an earlier one. BUFx4 at slew 320 ps and 0.72 fF swings for six passes before it settles.
 SETTLED_PS = 0.05
 MOST_PASSES = 16
 
@@ -68,8 +69,10 @@ class CellTimer:
         if chain:
             self.stages = tracing.stages(circuit)
             self.parts = [engine_stage(circuit, tables, stage.devices, stage.nodes, stage.outputs) for stage in self.stages]
+            self.switching = [tracing.stage_circuit(circuit, stage) for stage in self.stages]
         else:
             self.parts = [cell_stage(circuit, tables)]
+            self.switching = [circuit]
         self.engines = [Engine(part, states, vdd, rule=rule, scheme=scheme) for part in self.parts]
         self.header = header
         self.trip = header.trip_points
@@ -101,11 +104,11 @@ class CellTimer:
         if key in self.rested:
             return self.rested[key]
         values = {name: self.vdd * level for name, level in levels.items()}
-        for engine, part in zip(self.engines, self.parts):
+        for engine, part, switching in zip(self.engines, self.parts, self.switching):
             held = {name: values.get(name, self.vdd / 2) for name in part.sources if name not in self.supplies}
             inputs = {name: Waveform([0.0], [volts]) for name, volts in held.items()}
             start = {node: self.vdd / 2 for node in part.nodes}
-            settled = self._simulate(engine, inputs, start, {}).final
+            settled = self._simulate(engine, inputs, start, {}, self._logic_ends(switching, part, values)).final
             guess = [settled[node] for node in part.nodes]
             values.update(engine.operating_point(held, self.supplies, guess))
             for name, level in forced.items():
@@ -114,20 +117,30 @@ class CellTimer:
         self.rested[key] = {name: volts for name, volts in values.items() if name not in levels}
         return self.rested[key]
 
-    def _simulate(self, engine, inputs, initial, loads, until=()):
+    def _logic_ends(self, switching, part, values):
+        """The rail each output of a stage ends at by switch-level evaluation with its inputs at values, or None
+        where one is undecided. The settling run stops there, and the Newton solve finishes from it."""
+        vector = {name: int(values[name] > self.vdd / 2) for name in switching.inputs}
+        found = logic.node_values(switching, vector)
+        if any(found[node] not in (0, 1) for node in part.outputs):
+            return None
+        return {node: self.vdd * found[node] for node in part.outputs}
+
+    def _simulate(self, engine, inputs, initial, loads, until=None):
         options = {"most_events": self.most_events} if self.most_events else {}
         return engine.simulate(inputs, self.supplies, initial, loads, until=until, **options)
 
-    def run(self, waveforms, initial, loads):
+    def run(self, waveforms, initial, loads, ending):
         """Each stage in order from the given source waveforms, in passes until the waveforms between stages settle:
-        (node waveforms, final volts, events, ELogic-2 calls). A stage none of whose sources moves stays at rest, and
-        so does the stage of a node that has a given waveform."""
+        (node waveforms, final volts, events, ELogic-2 calls). ending holds the rest volts after the edge, and a
+        stage's run ends once its outputs are there. A stage none of whose sources moves stays at rest, and so does
+        the stage of a node that has a given waveform."""
         known = dict(waveforms)
         final = {name: initial[name] for name in initial}
         events = calls = 0
         boundary = [node for part in self.parts for node in part.nodes
                     if any(node in other.sources for other in self.parts)]
-        before = None
+        before = []
         for _ in range(MOST_PASSES):
             for engine, part in zip(self.engines, self.parts):
                 sources = [name for name in part.sources if name not in self.supplies]
@@ -137,7 +150,8 @@ class CellTimer:
                 if not any(len(waveform.times) > 1 for waveform in held.values()):
                     continue
                 result = self._simulate(engine, held, {node: initial[node] for node in part.nodes},
-                                        {node: farads for node, farads in loads.items() if node in part.nodes}, part.outputs)
+                                        {node: farads for node, farads in loads.items() if node in part.nodes},
+                                        {node: ending[node] for node in part.outputs})
                 for node in part.nodes:
                     known[node] = result.waveform(node)
                     final[node] = result.final[node]
@@ -145,13 +159,15 @@ class CellTimer:
                 calls += result.elogic2
 
             # crossings between stages
+            # A pass can bring back the very crossings of an earlier one when a node steps to and fro between
+            # two states, and then no further pass changes anything.
             found = [self._crossings(known[node], final[node]) for node in boundary if node in known]
-            if before is not None and all(abs(now - then) <= SETTLED_PS * PS or now == then
-                                          for new, old in zip(found, before) for now, then in zip(new, old)):
+            if before and all(abs(now - then) <= SETTLED_PS * PS or now == then
+                              for new, old in zip(found, before[-1]) for now, then in zip(new, old)):
                 return known, final, events, calls
-            if len(self.parts) == 1 or not found:
+            if len(self.parts) == 1 or not found or found in before:
                 return known, final, events, calls
-            before = found
+            before.append(found)
         raise ELogicError(f"{self.circuit.name}: the waveforms between its stages still move by more than "
                           f"{SETTLED_PS} ps after {MOST_PASSES} passes")
 
@@ -171,6 +187,10 @@ class CellTimer:
         if set(levels) != set(self.circuit.inputs):
             raise ELogicError(f"the arc needs a level on every input of {self.circuit.name}: {sorted(self.circuit.inputs)}")
         initial = self.rest(levels, forced)
+        if related in driven:
+            ending = self.rest(levels, {related: 1 - start_level})
+        else:
+            ending = self.rest({**levels, related: 1 - start_level})
 
         # input ramp at the header's trip points
         trip, vdd = self.trip, self.vdd
@@ -180,7 +200,7 @@ class CellTimer:
         inputs = {name: Waveform([0.0], [vdd * level]) for name, level in side.items()}
         inputs[related] = ramp
         known, final, events, calls = self.run(inputs, {**initial, **{name: vdd * level for name, level in levels.items()}},
-                                               {pin: load_ff * FF})
+                                               {pin: load_ff * FF}, ending)
         if pin not in known:
             raise ELogicError(f"{self.circuit.name}: {pin} does not move when {related} {input_edge}s")
 

@@ -297,10 +297,11 @@ class Engine:
                 step = np.linalg.lstsq(jacobian, -found, rcond=None)[0]
             except np.linalg.LinAlgError as error:
                 raise ELogicError(f"the DC solve failed with the sources at {levels}: {error}") from None
-            # Cap each step at 20 mV, so that leakage-held nodes stay inside the tables, and halve it until the
-            # residual falls. A stack pair held only by leakage has a nearly singular Jacobian, and full steps then
-            # swing it 20 mV either side of its rest for ever (FAx1 SN stage, N_M5_d and N_M6_d).
-            step *= min(1.0, 0.02 / max(np.abs(step).max(), 1e-30))
+            # Cap each node's step at 20 mV, so that leakage-held nodes stay inside the tables, and halve the step
+            # until the residual falls. A stack pair held only by leakage has a nearly singular Jacobian. Full steps
+            # then swing it 20 mV either side of its rest for ever, and a cap on the whole step would starve the
+            # other nodes of theirs (FAx1 SN stage, N_M5_d and N_M6_d, beside N_M18_d).
+            step = np.clip(step, -0.02, 0.02)
             size = np.abs(found).max()
             for _ in range(20):
                 trial = np.clip(values + step, low, high)
@@ -315,12 +316,13 @@ class Engine:
 
     # event simulation
 
-    def simulate(self, inputs, supplies, initial, loads=None, most_events=MOST_EVENTS, until=()):
+    def simulate(self, inputs, supplies, initial, loads=None, most_events=MOST_EVENTS, until=None):
         """Run from the initial node volts until every node rests. inputs are Waveforms, supplies fixed volts.
 
-        With until, the run ends sooner, once the inputs are done and each node it names has left its state and
-        sits at a rail. A floating stack pair held only by leakage otherwise crawls on for microseconds in tens of
-        thousands of events after the output has switched (FAx1 SN stage, N_M5_d and N_M6_d).
+        until maps nodes to the volts they end at. The run then ends sooner, once the inputs are done and each of
+        those nodes sits at the state of its volts. A floating stack pair held only by leakage otherwise crawls on
+        for microseconds in tens of thousands of events after the output has switched (FAx1 SN stage, N_M5_d and
+        N_M6_d).
         """
         loads = loads or {}
         names, free, states = self.names, self.free, self.states
@@ -359,11 +361,12 @@ class Engine:
             volts[at] = states[level[at]]
         start_volts = volts[:free].copy()
 
+        until = until or {}
         watched = np.array([self.index[name] for name in until], dtype=np.int64)
+        targets = np.array([state_sets.nearest(states, volts) for volts in until.values()], dtype=np.int64)
         events, crossed_node, crossed_time, crossed_volts = kernel.simulate(
             self.packed, run, free, times[sort], order[sort], nodes[sort], entered[sort], self.rule == "exponential",
-            self.scheme == "mixed", most_events, watched, state_sets.nearest(states, 0.0),
-            state_sets.nearest(states, self.vdd))
+            self.scheme == "mixed", most_events, watched, targets)
         self._raise(buffers["fault"], most_events)
         start_time = times[sort[0]] if len(times) else 0.0
         waveforms = _Waveforms(names[:free], crossed_node, crossed_time, crossed_volts, start_time, start_volts)

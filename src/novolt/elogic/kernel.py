@@ -652,10 +652,10 @@ def schedule(stage, run, node, now, exponential, mixed):
 
 @njit(cache=True)
 def simulate(stage, run, free, input_time, input_order, input_node, input_level, exponential, mixed, most_events,
-             watched, low_rail, high_rail):
-    """Run from the initial states until every node rests, or once the inputs are done and every watched node has
-    left its starting state and sits at low_rail or high_rail. Input events come sorted by time and then by order.
-    Returns the count of events and the crossings of free nodes as (node, time, middle) arrays."""
+             watched, targets):
+    """Run from the initial states until every node rests, or once the inputs are done and every watched node sits
+    at its target state. Input events come sorted by time and then by order. Returns the count of events and the
+    crossings of free nodes as (node, time, middle) arrays."""
     fault = run.fault
     level, volts, states, middles = run.level, run.volts, run.states, run.middles
 
@@ -689,7 +689,6 @@ def simulate(stage, run, free, input_time, input_order, input_node, input_level,
             return 0, record_node[:0], record_time[:0], record_volts[:0]
 
     # event loop
-    starting = level[watched].copy()
     events = 0
     next_input = 0
     while True:
@@ -750,14 +749,13 @@ def simulate(stage, run, free, input_time, input_order, input_node, input_level,
             if fault[0] != 0:
                 return events, record_node[:0], record_time[:0], record_volts[:0]
 
-        # watched nodes switched
+        # watched nodes at their targets
         if len(watched) and next_input == len(input_time):
-            switched = True
+            arrived = True
             for number in range(len(watched)):
-                here = level[watched[number]]
-                if here == starting[number] or (here != low_rail and here != high_rail):
-                    switched = False
+                if level[watched[number]] != targets[number]:
+                    arrived = False
                     break
-            if switched:
+            if arrived:
                 break
     return events, record_node[:size], record_time[:size], record_volts[:size]
