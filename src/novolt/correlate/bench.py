@@ -29,10 +29,13 @@ POINTS = (
     ("XOR2xp5", "B", "Y", 1, False, 80.0, 5.76),
     ("FAx1", "A", "CON", 0, True, 40.0, 2.88),
     ("FAx1", "CI", "SN", 1, False, 80.0, 5.76),
+    ("BUFx4", "A", "Y", {}, True, 20.0, 11.52),
+    ("BUFx4", "A", "Y", {}, False, 320.0, 0.72),
 )
 REPEATS = 5
-# the two-stage kinds, whose budget is twice that of the rest
-TWO_STAGE = ("XOR2xp5", "FAx1")
+# The specification holds FAx1 and XOR2xp5 to twice the ratio of a one-stage cell. It names no ratio for BUFx4, the
+# third two-stage kind, and we hold it to the same.
+TWO_STAGE = ("XOR2xp5", "FAx1", "BUFx4")
 BUDGET, TWO_STAGE_BUDGET = 10.0, 20.0
 
 

@@ -162,14 +162,16 @@ class CellTimer:
             # A pass can bring back the very crossings of an earlier one when a node steps to and fro between
             # two states, and then no further pass changes anything.
             found = [self._crossings(known[node], final[node]) for node in boundary if node in known]
-            if before and all(abs(now - then) <= SETTLED_PS * PS or now == then
-                              for new, old in zip(found, before[-1]) for now, then in zip(new, old)):
-                return known, final, events, calls
-            if len(self.parts) == 1 or not found or found in before:
+            if len(self.parts) == 1 or not found or any(self._same(found, earlier) for earlier in before):
                 return known, final, events, calls
             before.append(found)
         raise ELogicError(f"{self.circuit.name}: the waveforms between its stages still move by more than "
                           f"{SETTLED_PS} ps after {MOST_PASSES} passes")
+
+    @staticmethod
+    def _same(found, earlier):
+        return all(abs(now - then) <= SETTLED_PS * PS or now == then
+                   for new, old in zip(found, earlier) for now, then in zip(new, old))
 
     def _crossings(self, waveform, end):
         rising = end > waveform.volts[0]
