@@ -8,7 +8,8 @@ The rows come from four sources.
 - R1 to R11 come from "Design review of the architecture", where three readers of the plan backed each finding with short ngspice or Python probes.
 - C1 to C5 come from a reading of the first release's code, and D1 to D5 from one more reading of the changed plan with the requirements, both in "Design review of the architecture", section "Review of the changes after the first release".
 - P1 and P2 came from a second reading of the plan and the specification, without simulation.
-- F1 to F15 came up while cells were built, each from the probe or test named in its row.
+- F1 to F21 came up while cells were built, each from the probe or test named in its row.
+- S1 to S7 came from one reading of the plan for stages and the multi-stage kinds beside the specification, backed by the reader's own ngspice runs of the kit netlists where the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -32,13 +33,13 @@ The rows come from four sources.
    * - R3
      - medium
      - The SN delay of FAx1 grows about 10.6 ps per fF on CON, so an arc taken with one CON load is wrong in the adder.
-     - Arcs into SN are taken with CON carrying only its own cell, and SN gets CON to SN arcs with ``when``.
-     - Not built yet. Pending ``spec:r3-fax1-con-load``
+     - Arcs into SN are taken with CON carrying only its own cell, and the direct runs load only the measured output. SN gets CON to SN arcs with ``when``, timed on the SN stage with the ramp on CON, for the one CON edge each side state can have.
+     - ``tests/test_con_load.py`` loads CON with 5 fF more and compares OpenSTA's SN arrival through the written library with ngspice, within the path bound of 10%. The adder path through S3 waits for the path search, pending ``spec:r3-fax1-con-load``
    * - R4
      - low
      - The plan put every extracted resistor below 20 ohm. XOR2xp5 has 170 ohm on a gate line and FAx1 70 ohm on a via of CON.
      - Merging is measured per cell, and a cell whose error is too large keeps the resistor as a conductance.
-     - ``tests/test_merge.py`` runs the kit and the merged netlist through the one testbench. INVx1, AOI21xp5 and XOR2xp5 are within 1% or 0.3 ps. FAx1 is not, and stands as pending ``spec:merge-error-fax1``
+     - ``tests/test_merge.py`` runs the kit and the merged netlist through the one testbench. INVx1, AOI21xp5 and XOR2xp5 are within 1% or 0.3 ps, and XOR2xp5 is built from the merged netlist. FAx1 is not, and stands as pending ``spec:merge-error-fax1``. FAx1 is still built merged, and its unseen points against the kit netlist stand in for the merge error there
    * - R5
      - high
      - Yosys ``abc -liberty`` stops on an internal assertion when the library holds only the study kinds and INVx1.
@@ -209,3 +210,68 @@ The rows come from four sources.
      - At 70 mV, the paper's 10-state set scaled to 0.7 V, the mixed scheme misses 10% or 4 ps on 7 of the 56 runs of the coarse-step list, up to 2.84 times that bound on the AOI21xp5_L rise slew at 291 ps and 0.907 fF.
      - The coarse-step check runs at 28 mV, the coarsest step of the curve where the mixed scheme meets that bound (worst 0.84 of it).
      - ``novolt correlate --coarse``
+   * - F16
+     - high
+     - The direct bench loaded every output with the table's load. CI rising into SN of FAx1_R with A high and B low then gave 80.17 ps from ngspice against 48.19 ps from ELogic at 20 ps and 2.88 fF, because 2.88 fF on CON delays SN (finding R3). Signoff also tries the other outputs unloaded before a table fails.
+     - The bench loads only the measured output, as the build characterises it.
+     - ``test_the_bench_loads_only_the_measured_output`` and ``test_sum_waits_for_con_and_meets_ngspice`` in ``tests/test_chain.py``
+   * - F17
+     - high
+     - Run stage by stage once, BUFx4_R's output stage gives its driver no Miller charge. At 20 ps and 2.88 fF the rise slew came out 11.19 ps against 14.04 ps from ngspice, and at 320 ps and 0.72 fF the passes swing (cell_fall 82.13, 102.35, 85.16, 99.93, 87.45, 88.06 ps against 88.02 ps).
+     - Stages run again in passes with the waveforms of the last pass until the crossings between stages settle within 0.05 ps, at most 24 passes.
+     - ``test_bufx4_needs_more_than_one_pass_and_then_meets_ngspice`` in ``tests/test_chain.py``, and BUFx4 in ``novolt correlate``
+   * - F18
+     - medium
+     - In six FAx1_R points the passes took turns between two answers, SN's 90% crossing 0.05 to 0.11 ps apart, and the build stopped after 16 passes.
+     - A pass ends the run when its crossings come back within 0.05 ps of any earlier pass.
+     - The FAx1 build, which evaluates each of those points
+   * - F19
+     - high
+     - The SN stage of FAx1_R has a floating stack pair, N_M5_d and N_M6_d, held only by leakage with A high and B low. Run to its last event, CI falling at 5 ps took 65,000 events and 20 s, as the pair crawled for about 900 ns after SN had switched, and the settling run before some arcs passed 200,000 events.
+     - A stage's run ends once the inputs are done and each output sits at the state of its rest after the edge. The settling run ends at the switch-level values of the outputs.
+     - ``test_a_run_that_watches_the_output_stops_once_it_has_switched`` in ``tests/test_chain.py``
+   * - F20
+     - medium
+     - With CON held low and A high, B and CI low, the Newton solve of the SN stage never ended. A cap on the whole step let the floating pair's large steps starve N_M18_d, whose residual stayed at 1.1 nA.
+     - Each node's step is capped at 20 mV on its own, and the step is halved until the residual falls.
+     - ``test_sum_stage_rests_with_con_held_against_its_cell`` in ``tests/test_chain.py``
+   * - F21
+     - medium
+     - Pytest's default absolute tolerance of 1e-12 hid up to 1 ps in times of 5 to 50 ps. With it removed, the ELogic-2 hand test compares Y's first crossing at 3.826 ps with a solve of Y's first ELogic-2 step at 4.261 ps, while M crosses first at 3.133 ps. The engine before the kernel gives the same 3.826 ps.
+     - None yet. The test stands as an expected failure.
+     - Pending ``spec:elogic2-hand-solve``
+   * - S1
+     - high
+     - Measured in ngspice by the reader. A stop rule of "the output has left its state and sits at a rail" ends a run at a coupling dip. NOR2xp33_R, A falling, B low, 5 ps, 0.72 fF, 10 mV states: Y dips to -25.2 mV and enters its 0 V state again at 16.87 ps, while its 50% crossing is at 28.0 ps.
+     - Runs end at the state of the rest after the edge, which for Y is VDD.
+     - ``test_an_output_back_at_its_rail_after_a_dip_is_not_taken_as_switched`` at 0.72, 1.44 and 2.88 fF in ``tests/test_chain.py``. It was not run against the older rule, which was replaced before the test was written
+   * - S2
+     - high
+     - Argued, with the reader's measured coupling. Cutting BUFx4 into stages keeps its strongly coupled internal node and output out of one ELogic-2 solve, and 0.05 ps may not be met at coarse steps, where an arc then fails instead of giving a value.
+     - Passes with the repeat test of F18. We measured the coupling share of the driving node to the whole driven stage with every node at half VDD: BUFx4 0.31, XOR2xp5 0.30 and FAx1 0.40. A 25% rule would join every two-stage cell into one, FAx1 and its CON to SN arcs included, while the chain meets the gate. A run that does not settle fails, and the build refuses the cell, which then stands on the pending list with its error.
+     - BUFx4 in ``novolt correlate`` at the library's step. Not run at 10, 70 or 200 mV, since the state-step curve and the coarse-step list hold one-stage arcs only
+   * - S3
+     - medium
+     - Measured by the reader. Paths run each stage once, so a driver loses its fanout's Miller charge. INVx1_R into three INVx1_R at 0.72 fF, A falling at 5 ps: the driver's slew was 14.32 ps against 22.83 ps.
+     - Paths are not built yet. The path search must run passes over its stages as the cell does.
+     - Pending ``spec:path-analysis``
+   * - S4
+     - medium
+     - Argued from OpenSTA's source. ``sta_cond_default_arcs_enabled`` is on by default, so under case analysis OpenSTA still takes the arc without ``when``, the slowest side state, and the 5 fF test would check that arc and not the state's own. CON to SN delay moves 18% with the side state.
+     - The test turns the default arcs off. The arc without ``when`` holds the slowest side state of each edge.
+     - ``tests/test_con_load.py`` and ``test_slowest_side_state_in_both_orders`` in ``tests/test_characterise.py``
+   * - S5
+     - medium
+     - Argued. A median ratio per kind hides the slow points that take many passes, BUFx4 had no budget row, and the cold compile of the kernel was not counted.
+     - ``novolt bench`` prints every point's ratio and the least per kind, BUFx4 has two points held to the two-stage ratio of 20, and the cold compile (about 20 s per process) lies inside the measured CI time.
+     - ``novolt bench`` and the CI time on two cores
+   * - S6
+     - low
+     - Argued. The Newton solve's residual is led by driven nodes, so a floating pair can rest far from ngspice's operating point with a small residual.
+     - None yet.
+     - Pending ``spec:rest-against-ngspice``
+   * - S7
+     - low
+     - Argued. The kernel's root search replaces ``scipy.optimize.brentq``, and a linear solve per trial step replaces the modes, with no reference test.
+     - The kernel's search follows brentq's method and tolerances.
+     - ``tests/test_mixed.py`` compares the kernel's search with brentq on the same systems. The ELogic-2 step against a direct solve stands as F21

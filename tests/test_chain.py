@@ -9,6 +9,7 @@ from novolt.elogic.arc import CellTimer, engine_stage
 from novolt.elogic.engine import ELogicError
 from novolt.netlist import stages
 from novolt.spice import direct
+from novolt.tables.states import uniform
 
 FOLDER = Path("build/kit/cells")
 
@@ -142,3 +143,16 @@ def test_a_run_that_watches_the_output_stops_once_it_has_switched(context):
     for level in (0.07, 0.35, 0.63):
         assert short.waveform("SN").last_crossing(level, False) == full.waveform("SN").last_crossing(level, False)
     assert short.final["SN"] == full.final["SN"] == 0.0
+
+
+@pytest.mark.parametrize("load", [0.72, 1.44, 2.88])
+def test_an_output_back_at_its_rail_after_a_dip_is_not_taken_as_switched(context, load):
+    # NOR2xp33_R with A falling at 5 ps dips Y below 0 V by coupling, and at 10 mV states Y enters its 0 V state
+    # again after the ramp ends and long before its 50% crossing.
+    circuit = context.timer("NOR2xp33", "R").circuit
+    timer = CellTimer(circuit, context.norton("R"), uniform(0.01), context.kit.header("R"), rule=characterise.RULE,
+                      scheme=characterise.SCHEME)
+    reference = direct.arc_point(context.session, "NOR2xp33_ASAP7_75t_R", "A", "Y", False, 5.0, load, {"B": 0}, FOLDER, context.cache)
+    found = timer.arc("A", "Y", False, 5.0, load, {"B": 0})
+    assert found["edge"] == reference["edge"] == "rise" and found["output_end"] == 0.7
+    within_bound(found, reference)

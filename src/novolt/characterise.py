@@ -12,6 +12,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from novolt.elogic.arc import CellTimer
+from novolt.elogic.engine import ELogicError
 from novolt.kit import FLAVOURS, Kit
 from novolt.liberty import model, table
 from novolt.liberty.writer import write_library, write_verilog
@@ -102,7 +103,12 @@ class Evaluator:
         if key not in self.known:
             arc_index, state_index, rising = case
             arc = self.arcs[arc_index]
-            found = self.timer.arc(arc.related, arc.pin, rising, slew, load, arc.side_states[state_index].values)
+            state = arc.side_states[state_index]
+            try:
+                found = self.timer.arc(arc.related, arc.pin, rising, slew, load, state.values)
+            except ELogicError as error:
+                raise BuildError(f"{self.timer.circuit.name} {arc.related} {'rise' if rising else 'fall'} to {arc.pin} "
+                                 f"when {logic.when(state) or 'always'} at slew {slew} ps, load {load} fF: {error}") from error
             edge = found["edge"]
             delay, transition = found[f"cell_{edge}"], found[f"{edge}_transition"]
             if not (math.isfinite(delay) and math.isfinite(transition)):

@@ -13,7 +13,7 @@ PS, FF = 1e-12, 1e-15
 # the previous pass gave those nodes, until no crossing between stages moves by more than SETTLED_PS or a pass
 # repeats an earlier one. BUFx4 at slew 320 ps and 0.72 fF swings for six passes before it settles.
 SETTLED_PS = 0.05
-MOST_PASSES = 16
+MOST_PASSES = 24
 
 
 def engine_stage(circuit, tables, devices, nodes, outputs):

@@ -13,6 +13,8 @@ from novolt.elogic.waveform import Waveform
 from novolt.tables import states as state_sets
 
 MOST_EVENTS = 200_000
+# the 1e12 ohm of the direct runs' rshunt option
+SHUNT_SIEMENS = 1e-12
 RULES = ("first-order", "exponential")
 SCHEMES = ("elogic1", "mixed")
 
@@ -277,22 +279,28 @@ class Engine:
         low, high = state_sets.LOWEST + 0.01, state_sets.HIGHEST - 0.01
         fault = np.zeros(4)
 
+        # Give every node the direct runs' shunt to ground. A floating stack pair held only by leakage otherwise
+        # has a nearly singular Jacobian and no step ends (FAx1_SL SN stage, N_M17_d and N_M18_d).
         def residual(values):
             volts[:free] = values
             found = np.empty(free)
             kernel.residuals(self.packed, volts, free, found, fault)
             self._raise(fault)
-            return found
+            return found - SHUNT_SIEMENS * values
 
         # damped Newton from the guess
         values = np.clip(np.array(guess, dtype=float), low, high)
         found = residual(values)
         for _ in range(most_steps):
+            # Take central differences over 2 mV. A pair joined by an on device sits at a corner of the 5 mV
+            # tables, where one-sided slopes differ by more than the pair's summed leakage changes, and its
+            # Newton step then points the wrong way (FAx1_SL SN stage, N_M17_d and N_M18_d).
             jacobian = np.empty((free, free))
             for node in range(free):
-                moved = values.copy()
-                moved[node] += 1e-5
-                jacobian[:, node] = (residual(moved) - found) / 1e-5
+                above, below = values.copy(), values.copy()
+                above[node] += 1e-3
+                below[node] -= 1e-3
+                jacobian[:, node] = (residual(above) - residual(below)) / 2e-3
             try:
                 step = np.linalg.lstsq(jacobian, -found, rcond=None)[0]
             except np.linalg.LinAlgError as error:
@@ -312,6 +320,7 @@ class Engine:
             values, found = trial, tried
             if np.abs(step).max() < 1e-7 and np.abs(found).max() < 1e-9:
                 return {name: float(values[at]) for at, name in enumerate(self.names[:free])}
+
         raise ELogicError(f"no DC operating point within {most_steps} Newton steps with the sources at {levels}")
 
     # event simulation

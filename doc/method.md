@@ -1,6 +1,6 @@
 # The ELogic engine as built
 
-This note says how the ELogic engine (`novolt.elogic.engine` and its compiled kernel `novolt.elogic.kernel`) carries out ELogic-1 of "An Accurate Delay Modeling Technique for Switch-Level Timing Verification", section 1 ("ELogic Modeling"), and where it goes beyond the paper.
+This note says how the ELogic engine (`novolt.elogic.engine` and its compiled kernel `novolt.elogic.kernel`) carries out ELogic-1 of "An Accurate Delay Modeling Technique for Switch-Level Timing Verification", section 1 ("ELogic Modeling"), how cells are cut into the stages of its section 2, and where we go beyond the paper.
 
 ## Nodes, states and charge
 
@@ -85,7 +85,7 @@ A stack node and the output can each sit on a band edge and push the other acros
 
 ## Start and end
 
-The run starts from the DC operating point of the cell with the inputs at their first levels. ELogic settles the nodes from half VDD, and a damped Newton solve on the table currents finishes the job. The run ends when no event is left, and a limit on the count of events turns a run that never settles into an error. The characteriser refuses to write a stalled arc into a table.
+A stage's run starts from its DC operating point with its sources at their first levels. ELogic settles the nodes from half VDD, and a damped Newton solve on the table currents finishes the job. The run ends when no event is left, or sooner where the caller names the states its outputs end at (section "Stages"), and a limit on the count of events turns a run that never settles into an error. The characteriser refuses to write a stalled arc into a table.
 
 ## How it runs
 
@@ -97,6 +97,25 @@ We chose numba because a node carries only two to six devices, so a numpy array 
 
 The kernel is compiled on first use and cached next to its source. On this machine the cold compile took about 20 s and loading it from the cache about 0.5 s, once per process, which the spawned workers of `novolt build` each pay. The library built before and after the move differs by at most 3.1e-12 ps in any delay or slew of the 18 cells, and every worst share of the unseen-point gate is the same to four digits. At the 28 mV states of `novolt correlate --coarse` one run made one ELogic-2 call more (47 against 46), which moved one delay of the state-step curve by 0.002 ps.
 
+## Stages
+
+`netlist/stages.py` traces stages the way Crystal does. A raw stage is a chain of devices from a signal source (VDD, VSS, or an input that reaches a channel) through source and drain connections to a gate or an output port. A chain misses the devices in parallel with it, so each chain is completed with every device that is channel-connected to its nodes, as the paper's StageSetup does for its Figure 5. `tests/cases/figure5.sp` holds that fragment, and `tests/test_stages.py` checks its four raw stages and the one completed stage that holds M1 and M2 together. The distinct completed stages are put in order, each after the stages that drive its gates.
+
+| Kind | Stages | Nodes between stages |
+|---|---|---|
+| INVx1, NAND2xp5, NOR2xp33, AOI21xp5, OAI22xp33, MAJIxp5 | one of every device | none |
+| XOR2xp5 | a NOR of A and B, then an AOI of A, B and the NOR | N_M0_d |
+| BUFx4 | an inverter, then the four-fold output inverter | N_M0_s |
+| FAx1 | the CON stage, then the SN stage, which takes CON at the gates of M8 and M20 | CON |
+
+The engine runs one completed stage at a time. The free nodes of a stage are its channel nodes. Every device of another stage whose gate is one of them joins the stage too, with its drain and source held, so the node carries the gate charge of the stages it drives from the tables. Coupling capacitors to nodes of other stages stay, with those nodes as sources. A stage's node waveforms are stored and become the input waveforms of the stages it drives. A cell arc's delay and slew are read from the last stage on its way, and the library is written from them.
+
+On a first pass the nodes of a stage not run yet are held at their rest values. That drops the Miller charge of a strong output stage on its driver, and BUFx4's Y slew then comes out about 20% fast. So we run the stages again in passes, each with the waveforms that the last pass gave, until no 10%, 50% or 90% crossing of a node between stages lies more than 0.05 ps from where an earlier pass put it. Comparing with every earlier pass, not only the last, ends the runs where a node steps to and fro between two states and the passes take turns between two answers, as six FAx1 points did with SN's 90% crossing 0.05 to 0.11 ps apart. XOR2xp5 and FAx1 settle in two or three passes. BUFx4 at slew 320 ps and 0.72 fF swings for six passes before it settles (cell_fall 82.13, 102.35, 85.16, 99.93, 87.45, 88.06 ps against 88.02 ps from ngspice). A run that has not settled after 24 passes fails with a message, and the build then refuses the cell.
+
+A run inside an arc ends once the inputs are done and every output of the stage sits at the state of its rest after the edge. The SN stage of FAx1 has a floating stack pair, N_M5_d and N_M6_d, held only by leakage when A is high and B is low, and with the run going on to the last event the pair crawled for about 900 ns in 65,000 events after SN had switched. The settling run before an arc ends the same way, at the values that switch-level evaluation gives the stage's outputs, and the Newton solve finishes from there. That solve caps each node's step at 20 mV and halves the step until the residual falls. The floating pair has a nearly singular Jacobian, and with one cap on the whole step its own large steps starved N_M18_d of its correction, so the solve never ended.
+
+FAx1's SN also gets arcs from CON. They come from the truth table of the SN stage alone, with CON as an input, and the ramp drives CON in place of the CON stage while A, B and CI hold the side state. For each side state only the CON edge that ends at the value the cell gives CON there is timed, because the other one never happens. CON is the inverted majority, so it rises into the states with one input high and falls into those with two. Arcs into SN carry no load on CON beyond its own cell, and OpenSTA adds CON's real load through the CON to SN arcs.
+
 ## What is not built
 
-Stage tracing is not built yet, so the whole cell is one stage. The line-through-origin model is in the tables but the characteriser uses the small-signal model.
+The line-through-origin model is in the tables but the characteriser uses the small-signal model. Paths run each stage once, and the passes that give a stage the Miller charge of the stages it drives are built only inside a cell.
