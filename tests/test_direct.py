@@ -121,7 +121,7 @@ def test_edge_charge_removes_the_standing_current():
     time = np.linspace(0.0, 400.0, 40001) * 1e-12
     pulse = np.where((time > 80e-12) & (time < 120e-12), -1e-6, 0.0)
     standing = np.where(time < 100e-12, 2e-9, -3e-9)
-    assert direct.edge_charge(bench, time, pulse + standing) == pytest.approx(40e-18, rel=1e-3)
+    assert direct.edge_charge(bench, time, pulse + standing) == pytest.approx(40e-18, rel=1e-3, abs=0)
 
 
 # testbench construction

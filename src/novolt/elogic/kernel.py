@@ -597,6 +597,11 @@ def second_step(stage, run, node, now):
     goal = top if resting > top else bottom
     target = here + 1 if goal == top else here - 1
     if (goal - position) * (resting - position) <= 0:
+        # Never step straight back over the edge just crossed at the instant of the crossing. A stack node of the
+        # SN stage of FAx1_L (N_M6_d, A rising with B and CI high, 200 ps, 4.32 fF) otherwise crossed 52.5 mV
+        # 199,000 times at one instant.
+        if run.last_time[node] == now and run.last_direction[node] == (1 if target < here else -1):
+            return
         push(run, node, 0.0, target, now)
         return
     system[1] = goal - position
