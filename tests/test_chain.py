@@ -9,7 +9,8 @@ from novolt.elogic.arc import CellTimer, engine_stage
 from novolt.elogic.engine import ELogicError
 from novolt.netlist import stages
 from novolt.spice import direct
-from novolt.tables.states import uniform
+from novolt.correlate import curve
+from novolt.tables.states import graded, uniform
 
 FOLDER = Path("build/kit/cells")
 
@@ -156,3 +157,13 @@ def test_an_output_back_at_its_rail_after_a_dip_is_not_taken_as_switched(context
     found = timer.arc("A", "Y", False, 5.0, load, {"B": 0})
     assert found["edge"] == reference["edge"] == "rise" and found["output_end"] == 0.7
     within_bound(found, reference)
+
+
+def test_a_floating_node_at_half_vdd_still_finds_its_rest(context):
+    # With A1 and A2 low the stack node of AOI21xp5_SL floats, and from half VDD at the graded 15-state set the
+    # Newton solve points it the wrong way, so the rest settles to the last event first.
+    circuit = context.timer("AOI21xp5", "SL").circuit
+    timer = CellTimer(circuit, context.norton("SL"), graded(15, curve.CENTRE, curve.RATIO), context.kit.header("SL"),
+                      rule=characterise.RULE, scheme=characterise.SCHEME)
+    found = timer.rest({"A1": 0, "A2": 0, "B": 1})
+    assert found["Y"] < 0.01

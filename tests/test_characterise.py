@@ -51,6 +51,16 @@ def test_slowest_side_state_in_both_orders():
         assert found[1].tolist() == [[20.0, 50.0]]
 
 
+def test_largest_transition_even_where_the_slowest_state_is_sharp():
+    sharp = {"fall": np.array([[[9.0]], [[3.0]]]), "rise": np.array([[[1.0]], [[2.0]]])}
+    slow = {"fall": np.array([[[4.0]], [[8.0]]])}
+    for order in ([sharp, slow], [slow, sharp]):
+        found = characterise._slowest(order)
+        assert found["fall"].tolist() == [[[9.0]], [[8.0]]]
+        # an edge that only one state makes, as for CON to SN
+        assert found["rise"].tolist() == [[[1.0]], [[2.0]]]
+
+
 # grid refinement in the build
 
 def test_grid_miss_rule():

@@ -183,17 +183,20 @@ def characterise(context, kind, flavour, log=print):
 
 
 def _slowest(by_state):
-    """Per grid point and output edge, the delay of the slowest side state that makes the edge, and that state's
-    transition."""
+    """Per grid point and output edge, the delay of the slowest side state that makes the edge, and the largest
+    transition of those states.
+
+    The largest transition rather than the slowest state's own keeps the arc without when the worst case for the
+    next stage too. In FAx1_R the slowest A to SN fall comes with B high and CI low, where CON switches first, and
+    its slew at 120 ps and 2.88 fF is 46.38 ps against 75.24 ps with B and CI high.
+    """
     result = {}
     for edge in ("rise", "fall"):
         making = [tables[edge] for tables in by_state if edge in tables]
         if not making:
             continue
         stack = np.stack(making)
-        slowest = np.argmax(stack[:, 0], axis=0)
-        rows, columns = np.indices(slowest.shape)
-        result[edge] = np.stack([stack[slowest, 0, rows, columns], stack[slowest, 1, rows, columns]])
+        result[edge] = np.stack([stack[:, 0].max(axis=0), stack[:, 1].max(axis=0)])
     return result
 
 

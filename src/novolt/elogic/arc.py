@@ -109,8 +109,14 @@ class CellTimer:
             inputs = {name: Waveform([0.0], [volts]) for name, volts in held.items()}
             start = {node: self.vdd / 2 for node in part.nodes}
             settled = self._simulate(engine, inputs, start, {}, self._logic_ends(switching, part, values)).final
-            guess = [settled[node] for node in part.nodes]
-            values.update(engine.operating_point(held, self.supplies, guess))
+            try:
+                values.update(engine.operating_point(held, self.supplies, [settled[node] for node in part.nodes]))
+            except ELogicError:
+                # A floating node left at half VDD can start Newton where its leakage and slope disagree
+                # (AOI21xp5_SL with A1 and A2 low at the graded states of the curve). Settling to the last event
+                # brings it to its leakage rest first.
+                settled = self._simulate(engine, inputs, start, {}).final
+                values.update(engine.operating_point(held, self.supplies, [settled[node] for node in part.nodes]))
             for name, level in forced.items():
                 if name in part.nodes:
                     values[name] = self.vdd * level

@@ -15,9 +15,13 @@ Data moves in one direction through six steps, and each step reads only what the
 | liberty | writes `build/lib/tt/novolt_{R,L,SL}_tt.lib` and a Verilog model per cell under `build/verilog/` |
 | correlate | runs the same cells directly in ngspice at a fixed list of unseen points and reports the errors |
 
-The library is planned as nine kinds in the R, L and SL flavours. This release writes the six one-stage kinds, INVx1, NAND2xp5, NOR2xp33, AOI21xp5, OAI22xp33 and MAJIxp5, in all three flavours at the typical corner (TT, 0.7 V and 25 C), 18 of the 27 cells. XOR2xp5, FAx1 and BUFx4 wait for stage tracing, and they and the other parts not built yet are listed as open items.
+The library holds nine kinds in the R, L and SL flavours at the typical corner (TT, 0.7 V and 25 C), 27 cells. INVx1, NAND2xp5, NOR2xp33, AOI21xp5, OAI22xp33 and MAJIxp5 are one stage each. XOR2xp5, FAx1 and BUFx4 are two, and FAx1's SN also has arcs from CON, so that OpenSTA charges CON's real load through CON (finding R3).
 
-ELogic runs the paper's mixed scheme. Each node first tries ELogic-1, and where its own equilibrium holds it in its band but the joint equilibrium with its strongly coupled nodes does not, ELogic-2 solves those nodes together with the trapezoidal rule. ELogic-1 has two step rules. The paper's `first-order` rule holds the node current of the start of a band through the band, and the `exponential` rule solves the band's RC network exactly. The library uses the exponential rule at 5 mV states under the mixed scheme, the cheapest combination of the state-step curve that meets the unseen-point gate on every arc of the six kinds (section "Choice of step, rule and scheme" below). The method note, `doc/method.md`, says how the engine works.
+Cells are timed stage by stage, as the paper's section 2 times them in Crystal. `netlist/stages.py` traces chains of devices from a supply to a gate or an output and completes each with the devices channel-connected to it. The engine runs one completed stage at a time, and a stage's output waveforms are the input waveforms of the stages it drives. Each stage carries the gate charge of the stages it drives, and the stages run again in passes until the waveforms between them settle, since the Miller charge of a strong output stage otherwise goes missing (BUFx4's slew came out 20% fast). The library is written from these stage chains, and `novolt correlate` shows the whole cell run as one stage beside them.
+
+ELogic runs the paper's mixed scheme. Each node first tries ELogic-1, and where its own equilibrium holds it in its band but the joint equilibrium with its strongly coupled nodes does not, ELogic-2 solves those nodes together with the trapezoidal rule. ELogic-1 has two step rules. The paper's `first-order` rule holds the node current of the start of a band through the band, and the `exponential` rule solves the band's RC network exactly. The library uses the exponential rule at 5 mV states under the mixed scheme, the cheapest combination of the state-step curve that meets the unseen-point gate on every arc of the six kinds (section "Choice of step, rule and scheme" below). The method note, `doc/method.md`, says how the engine and the stages work.
+
+The engine's event loop runs in a kernel compiled with numba. We chose it with `novolt bench`: a node carries only two to six devices, so numpy arrays per event cost more than they save, stepping many arc points together does not suit an event queue whose events differ from point to point, and we write no C extension of our own. The kernel compiles once per process in about 20 s and is cached next to its source.
 
 ## Set-up and use
 
@@ -33,6 +37,8 @@ The package needs Python 3.11 or newer with venv, ngspice's shared library and t
 `novolt correlate --coarse` is the coarse-step check of the mixed scheme. It runs seven stacked arcs at four unseen points with both input edges at 28 mV states and asks that every output reaches its rail and that delay and transition lie within 10% or 4 ps of ngspice. It writes `build/reports/coarse.md`. We wanted 70 mV, the paper's 10-state set scaled to 0.7 V, but there the mixed scheme missed that bound on 7 of the 56 runs, up to 2.84 times it on the AOI21xp5_L rise slew at 291 ps and 0.907 fF. At 28 mV, the paper's 25-state set and the coarsest step of the curve where the mixed scheme meets the bound, its worst run is at 0.84 of it (MAJIxp5_R rise slew with A falling at 291 ps). ELogic-1 alone misses there, which is how the check catches a build without the fallback.
 
 `novolt curve` writes the state-step curve to `build/reports/state-step.md`, and CI prints it. It is a report, not a gate.
+
+Each Verilog model has one specify path per arc and condition: `if` for each conditional arc and `ifnone` for the arc without `when`. Yosys cannot read `ifnone`, so under `` `ifdef YOSYS `` it gets the same delays under the complement of the conditions. Arcs from CON to SN are timed in the Liberty only, because a module path must start at an input.
 
 `novolt arc` times one arc point and prints it as JSON, for example `novolt arc OAI22xp33_ASAP7_75t_R B2 Y --edge rise --slew 20 --load 1.44 --when 'A1 & !A2 & !B1'`. The `--when` expression is matched against the side states by value, and where several states meet it the slowest is printed. `--rule`, `--scheme` and `--step` choose the step rule, the scheme (`elogic1` or `mixed`) and the state step in mV, and the output counts the run's ELogic-2 calls.
 
@@ -54,7 +60,7 @@ We drive libngspice directly through ctypes. InSpice 1.6.3.3, the version the re
 
 ## Choice of step, rule and scheme
 
-`novolt curve` runs 15 fixed arc points of INVx1, NAND2xp5, AOI21xp5, OAI22xp33 and MAJIxp5 at unseen points under 8 uniform state steps, two graded sets, both step rules and both schemes, and writes `build/reports/state-step.md`. The library takes the cheapest combination that meets the unseen-point gate of `novolt correlate`, with the grid corners of findings R1 and R11, on every arc of the six kinds. On the curve's own points 10 mV with the exponential rule and the mixed scheme already stays within the bound (worst share 0.66), but on the whole gate it misses MAJIxp5_ASAP7_75t_L at the R1 corner (1.00 of the bound, with AOI21xp5_L at 0.99 and OAI22xp33 at 0.96 to 0.97). 5 mV with the exponential rule and the mixed scheme meets the gate on all 18 cells, worst share 0.82. These are the lines of the curve for the chosen combination and for the paper's first-order rule beside it, from `novolt curve --jobs 2` held to two cores on this machine, which took 12 s with the ngspice results cached.
+`novolt curve` runs 15 fixed arc points of INVx1, NAND2xp5, AOI21xp5, OAI22xp33 and MAJIxp5 at unseen points under 8 uniform state steps, two graded sets, both step rules and both schemes, and writes `build/reports/state-step.md`. The library takes the cheapest combination that meets the unseen-point gate of `novolt correlate`, with the grid corners of findings R1 and R11, on every arc of the six kinds. On the curve's own points 10 mV with the exponential rule and the mixed scheme already stays within the bound (worst share 0.66), but on the whole gate it misses MAJIxp5_ASAP7_75t_L at the R1 corner (1.00 of the bound, with AOI21xp5_L at 0.99 and OAI22xp33 at 0.96 to 0.97). 5 mV with the exponential rule and the mixed scheme met the gate on the 18 one-stage cells, worst share 0.82, and it meets it on all 27 cells now, worst share 0.95 (BUFx4_SL). These are the lines of the curve for the chosen combination and for the paper's first-order rule beside it, from `novolt curve --jobs 2` held to two cores on this machine, which took 12 s with the ngspice results cached.
 
 | states | rule | scheme | worst share | median share | not settled | ELogic ms | ngspice ms | ELogic-2 calls |
 |---|---|---|---|---|---|---|---|---|
@@ -63,30 +69,32 @@ We drive libngspice directly through ctypes. InSpice 1.6.3.3, the version the re
 | 10 mV | exponential | mixed | 0.66 | 0.13 | 0 | 32.4 | 65.6 | 1270 |
 | 10 mV | first-order | mixed | 1.69 | 0.46 | 0 | 33.6 | 65.6 | 1341 |
 
-The paper's first-order ELogic-1 under the mixed scheme, the method our users asked about, misses at every step of the curve. Its worst point on the curve at 5 and 10 mV is the delay of MAJIxp5_SL with A rising at 291 ps and 0.907 fF (point P13), and over the whole gate at 5 mV it misses on 13 of the 18 cells, by up to 2.56 times the bound (the per-cell figures are in the next section). The graded sets, finer near V_inv, beat the uniform sets of the same count on the median in some combinations but not on the worst share, because the worst figures are transitions, which depend on the states near the 10% and 90% thresholds.
+The paper's first-order ELogic-1 under the mixed scheme, the method our users asked about, misses at every step of the curve. Its worst point on the curve at 5 and 10 mV is the delay of MAJIxp5_SL with A rising at 291 ps and 0.907 fF (point P13), and over the whole gate at 5 mV it missed on 13 of the 18 one-stage cells, by up to 2.56 times the bound. The first-order rule was not run on the two-stage kinds. The graded sets, finer near V_inv, beat the uniform sets of the same count on the median in some combinations but not on the worst share, because the worst figures are transitions, which depend on the states near the 10% and 90% thresholds.
 
 ## Measured figures
 
-These come from runs on this machine with 8 cores, at the library's 5 mV states with the exponential rule and the mixed scheme. `novolt correlate` made the accuracy figures, `novolt bench` the speed, and `signoff run signoff/novolt.toml` the comparison with the kit's tables. A share is the worst error as a fraction of the 5% or 2 ps bound, over the ten unseen points and the two grid corners of findings R1 and R11. The kit medians per cell were taken from the table `build/signoff/novolt/models/reference.tt.csv` of the same signoff run. The first-order column is the paper's ELogic-1 step under the same mixed scheme and step, run on the same points by a script that sets the rule in its own context.
+These come from runs on this machine, at the library's 5 mV states with the exponential rule and the mixed scheme. `novolt correlate` made the accuracy figures, `novolt bench` the speed and `signoff run signoff/novolt.toml` the comparison with the kit's tables. A share is the worst error as a fraction of the 5% or 2 ps bound over the ten unseen points and the grid corners of findings R1 and R11. The whole-cell column runs the same points with the cell as one stage, as the first release did. Kit medians per cell come from `build/signoff/novolt/models/reference.tt.csv` of the same signoff run, and the speed ratio is `novolt bench`'s median per kind, held to two cores with `taskset`.
 
-| Kind | Share R, L, SL | Kit median R, L, SL | Share with the first-order rule, R, L, SL |
-|---|---|---|---|
-| INVx1 | 0.15, 0.19, 0.23 | 2.83%, 1.98%, 1.92% | 0.32, 0.37, 0.40 |
-| NAND2xp5 | 0.19, 0.24, 0.27 | 3.06%, 2.55%, 2.39% | 1.34, 1.22, 0.98 |
-| NOR2xp33 | 0.14, 0.17, 0.12 | 2.44%, 1.70%, 1.59% | 0.80, 0.97, 0.98 |
-| AOI21xp5 | 0.24, 0.25, 0.37 | 2.49%, 1.86%, 2.01% | 1.73, 1.49, 1.47 |
-| OAI22xp33 | 0.82, 0.49, 0.41 | 2.38%, 1.87%, 1.80% | 2.56, 1.74, 1.95 |
-| MAJIxp5 | 0.51, 0.59, 0.76 | 2.22%, 2.06%, 2.37% | 1.76, 1.57, 1.39 |
+| Kind | Share R, L, SL | Whole cell R, L, SL | Kit median R, L, SL | Speed ratio |
+|---|---|---|---|---|
+| INVx1 | 0.15, 0.19, 0.23 | one stage | 2.83%, 1.98%, 1.92% | 28.7 |
+| NAND2xp5 | 0.19, 0.24, 0.27 | one stage | 3.06%, 2.55%, 2.39% | 38.0 |
+| NOR2xp33 | 0.14, 0.17, 0.12 | one stage | 2.44%, 1.70%, 1.59% | 31.1 |
+| AOI21xp5 | 0.24, 0.25, 0.37 | one stage | 2.49%, 1.86%, 1.94% | 41.7 |
+| OAI22xp33 | 0.82, 0.49, 0.41 | one stage | 2.36%, 1.86%, 1.79% | 26.0 |
+| MAJIxp5 | 0.51, 0.59, 0.76 | one stage | 2.14%, 1.92%, 2.24% | 69.6 |
+| XOR2xp5 | 0.31, 0.28, 0.32 | 0.27, 0.25, 0.29 | 2.46%, 1.66%, 1.42% | 8.2 |
+| FAx1 | 0.79, 0.67, 0.84 | 1.07, 0.61, 0.71 | 3.90%, 3.44%, 3.67% | 11.6 |
+| BUFx4 | 0.70, 0.83, 0.95 | 0.66, 0.81, 0.93 | 2.06%, 2.47%, 3.42% | 7.7 |
 
-Signoff's `reference` check gives 2.10% over the 18 written cells together, against its bound of 25%, and its `arcs` check passes all 909 items.
+Signoff's `reference` check gives 2.47% over the 27 cells together, against its bound of 25%, and its `arcs` check passes all 1671 items. The whole-cell run of FAx1_R misses at the R1 corner (CI falling with A and B high, rise slew), where the chain of stages meets the bound.
 
 | Figure | Measured | Budget |
 |---|---|---|
-| speed ratio ngspice/ELogic, all points of `novolt bench` | 2.57 | at least 10 (not met, see `spec:speed-ratio`) |
-| speed ratio per kind | INVx1 3.55, NAND2xp5 2.53, NOR2xp33 1.88, AOI21xp5 2.31, OAI22xp33 1.04, MAJIxp5 1.94 | at least 10 |
-| the same points at 10 mV with ELogic-1 alone, in the same conditions | 5.72 | |
-| build of the 18 cells, 6 jobs | 9 min 30 s, 39 min 28 s of processor time | 10 minutes on 2 cores for 27 cells (not met, see `spec:build-budget`) |
-| build of the 18 cells within a whole `.ci/run`, held to two cores with `taskset -c 2,3` | 18 min 30 s | |
-| whole `.ci/run` on a clean clone, held to two cores | 24 min 11 s | 45 minutes, hard limit 60 |
+| speed ratio ngspice/ELogic, all points of `novolt bench` | 26.0 | |
+| least ratio of a one-stage point | 17.4 (NOR2xp33 A rising) | at least 10 |
+| least ratio of a two-stage point | 2.3 (BUFx4 at 320 ps and 0.72 fF, which takes many passes), 7.2 for XOR2xp5, 8.4 for FAx1 | at least 20 (not met, see `spec:speed-ratio`) |
+| build of the 27 cells, 2 jobs held to two cores, ngspice results cached | 8 min 35 s | 10 minutes on 2 cores |
+| one 401 by 401 device sweep | 2.68 s, 5.15 MB | 1.5 s and 3 MB (not met, see `spec:sweep-budget`) |
 
-The speed runs were made while other jobs shared the machine, so the ratios are of ELogic and ngspice in the same conditions rather than absolute times.
+The speed runs shared the machine with other jobs, so the ratios are of ELogic and ngspice in the same conditions rather than absolute times. Run as one stage, the same XOR2xp5 and FAx1 points gave 38 and 60, so the passes between stages cost most of the two-stage time.
