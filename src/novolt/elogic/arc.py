@@ -164,9 +164,8 @@ class CellTimer:
                 events += result.events
                 calls += result.elogic2
 
-            # crossings between stages
-            # A pass can bring back the very crossings of an earlier one when a node steps to and fro between
-            # two states, and then no further pass changes anything.
+            # A pass can come back to the crossings of an earlier one when a node steps to and fro between two
+            # states, and no further pass then changes anything, so any earlier pass counts.
             found = [self._crossings(known[node], final[node]) for node in boundary if node in known]
             if len(self.parts) == 1 or not found or any(self._same(found, earlier) for earlier in before):
                 return known, final, events, calls

@@ -60,14 +60,14 @@ We drive libngspice directly through ctypes. InSpice 1.6.3.3, the version the re
 
 ## Choice of step, rule and scheme
 
-`novolt curve` runs 15 fixed arc points of INVx1, NAND2xp5, AOI21xp5, OAI22xp33 and MAJIxp5 at unseen points under 8 uniform state steps, two graded sets, both step rules and both schemes, and writes `build/reports/state-step.md`. The library takes the cheapest combination that meets the unseen-point gate of `novolt correlate`, with the grid corners of findings R1 and R11, on every arc of the six kinds. On the curve's own points 10 mV with the exponential rule and the mixed scheme already stays within the bound (worst share 0.66), but on the whole gate it misses MAJIxp5_ASAP7_75t_L at the R1 corner (1.00 of the bound, with AOI21xp5_L at 0.99 and OAI22xp33 at 0.96 to 0.97). 5 mV with the exponential rule and the mixed scheme met the gate on the 18 one-stage cells, worst share 0.82, and it meets it on all 27 cells now, worst share 0.95 (BUFx4_SL). These are the lines of the curve for the chosen combination and for the paper's first-order rule beside it, from `novolt curve --jobs 2` held to two cores on this machine, which took 12 s with the ngspice results cached.
+`novolt curve` runs 15 fixed arc points of INVx1, NAND2xp5, AOI21xp5, OAI22xp33 and MAJIxp5 at unseen points under 8 uniform state steps, two graded sets, both step rules and both schemes, and writes `build/reports/state-step.md`. The library takes the cheapest combination that meets the unseen-point gate of `novolt correlate`, with the grid corners of findings R1 and R11, on every arc of the six kinds. On the curve's own points 10 mV with the exponential rule and the mixed scheme already stays within the bound (worst share 0.66), but on the whole gate it misses MAJIxp5_ASAP7_75t_L at the R1 corner (1.00 of the bound, with AOI21xp5_L at 0.99 and OAI22xp33 at 0.96 to 0.97). 5 mV with the exponential rule and the mixed scheme met the gate on the 18 one-stage cells, worst share 0.82, and it meets it on all 27 cells now, worst share 0.95 (BUFx4_SL). These are the lines of the curve for the chosen combination and for the paper's first-order rule beside it, from `novolt curve --jobs 4` on this machine with the ngspice results cached, after the move to the compiled kernel. ELogic times include settling the start state.
 
 | states | rule | scheme | worst share | median share | not settled | ELogic ms | ngspice ms | ELogic-2 calls |
 |---|---|---|---|---|---|---|---|---|
-| 5 mV | exponential | mixed (library) | 0.38 | 0.07 | 0 | 52.8 | 65.6 | 1940 |
-| 5 mV | first-order | mixed | 1.30 | 0.28 | 0 | 111.6 | 65.6 | 2232 |
-| 10 mV | exponential | mixed | 0.66 | 0.13 | 0 | 32.4 | 65.6 | 1270 |
-| 10 mV | first-order | mixed | 1.69 | 0.46 | 0 | 33.6 | 65.6 | 1341 |
+| 5 mV | exponential | mixed (library) | 0.38 | 0.07 | 0 | 5.5 | 65.6 | 1934 |
+| 5 mV | first-order | mixed | 1.30 | 0.28 | 0 | 5.7 | 65.6 | 2233 |
+| 10 mV | exponential | mixed | 0.66 | 0.13 | 0 | 4.5 | 65.6 | 1263 |
+| 10 mV | first-order | mixed | 1.69 | 0.46 | 0 | 5.0 | 65.6 | 1335 |
 
 The paper's first-order ELogic-1 under the mixed scheme, the method our users asked about, misses at every step of the curve. Its worst point on the curve at 5 and 10 mV is the delay of MAJIxp5_SL with A rising at 291 ps and 0.907 fF (point P13), and over the whole gate at 5 mV it missed on 13 of the 18 one-stage cells, by up to 2.56 times the bound. The first-order rule was not run on the two-stage kinds. The graded sets, finer near V_inv, beat the uniform sets of the same count on the median in some combinations but not on the worst share, because the worst figures are transitions, which depend on the states near the 10% and 90% thresholds.
 
@@ -95,6 +95,8 @@ Signoff's `reference` check gives 2.47% over the 27 cells together, against its 
 | least ratio of a one-stage point | 17.4 (NOR2xp33 A rising) | at least 10 |
 | least ratio of a two-stage point | 2.3 (BUFx4 at 320 ps and 0.72 fF, which takes many passes), 7.2 for XOR2xp5, 8.4 for FAx1 | at least 20 (not met, see `spec:speed-ratio`) |
 | build of the 27 cells, 2 jobs held to two cores, ngspice results cached | 8 min 35 s | 10 minutes on 2 cores |
+| build of the 27 cells within a whole `.ci/run` on a clean clone, held to two cores | 9 min 10 s | |
 | one 401 by 401 device sweep | 2.68 s, 5.15 MB | 1.5 s and 3 MB (not met, see `spec:sweep-budget`) |
+| whole `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` | 30 min 18 s | 45 minutes, hard limit 60 |
 
 The speed runs shared the machine with other jobs, so the ratios are of ELogic and ngspice in the same conditions rather than absolute times. Run as one stage, the same XOR2xp5 and FAx1 points gave 38 and 60, so the passes between stages cost most of the two-stage time.
