@@ -258,13 +258,13 @@ The rows come from four sources.
    * - S4
      - medium
      - Argued from OpenSTA's source. ``sta_cond_default_arcs_enabled`` is on by default, so under case analysis OpenSTA still takes the arc without ``when``, the slowest side state, and the 5 fF test would check that arc and not the state's own. CON to SN delay moves 18% with the side state.
-     - The test turns the default arcs off. The arc without ``when`` holds the slowest side state of each edge.
-     - ``tests/test_con_load.py`` and ``test_slowest_side_state_in_both_orders`` in ``tests/test_characterise.py``
+     - The test turns the default arcs off. The arc without ``when`` holds the delay of the slowest side state of each edge and the largest transition of those states.
+     - ``tests/test_con_load.py``, and ``test_slowest_side_state_in_both_orders`` and ``test_largest_transition_even_where_the_slowest_state_is_sharp`` in ``tests/test_characterise.py``
    * - S5
      - medium
      - Argued. A median ratio per kind hides the slow points that take many passes, BUFx4 had no budget row, and the cold compile of the kernel was not counted.
      - ``novolt bench`` prints every point's ratio and the least per kind, BUFx4 has two points held to the two-stage ratio of 20, and the cold compile (about 20 s per process) lies inside the measured CI time.
-     - ``novolt bench`` and the CI time on two cores
+     - ``novolt bench`` and the CI time on two cores. The two-stage kinds miss 20 (XOR2xp5 8.2, FAx1 11.6, BUFx4 7.7 at the median), pending ``spec:speed-ratio``
    * - S6
      - low
      - Argued. The Newton solve's residual is led by driven nodes, so a floating pair can rest far from ngspice's operating point with a small residual.
