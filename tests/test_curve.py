@@ -6,7 +6,6 @@ import pytest
 
 from novolt.characterise import VDD, Context
 from novolt.correlate import curve, unseen
-from novolt.elogic import engine
 from novolt.kit import Kit
 from novolt.netlist import logic
 from novolt.netlist.reader import read_cell
@@ -223,31 +222,14 @@ def test_no_set_but_200_mv_leaves_a_threshold_unreached():
     assert {label for label, states, _ in curve.state_sets() if curve.unreached(states, 0.1, 0.9)} == {"200 mV"}
 
 
-# ELogic-2 from a node on its band edge
+# the mixed scheme at the curve points
 
-class Endless(Exception):
-    pass
-
-
-@pytest.fixture
-def counted(monkeypatch):
-    """Fail any run in which one ELogic-2 step search took more than 1000 evaluations, which a search that ends
-    never needs."""
-    simulate = engine.Engine.simulate
-
-    def bounded(self, *args, **options):
-        result = simulate(self, *args, **options)
-        if result.searched > 1000:
-            raise Endless(f"one step search took {result.searched} evaluations")
-        return result
-
-    monkeypatch.setattr(engine.Engine, "simulate", bounded)
-
-
-# At these points a node sits exactly on its band edge, where the step search once stayed at tau = 0 for ever
-# (finding F12 of the review table).
+# At point 8 with 10 mV states Y comes within 4e-17 V of its band edge, so that ELogic-2 guesses a step of
+# 1.6e-24 s and its search starts from the attosecond floor of finding F12. A node exactly on its edge never reaches
+# the search, because ELogic-2 settles its step without one, and these runs end the same without the floor. The
+# floor's own test is test_step_search_starts_above_zero in tests/test_mixed.py.
 @pytest.mark.parametrize("states, rule, number", [(10, "first-order", 8), (20, "exponential", 8), (20, "exponential", 10)])
-def test_mixed_scheme_ends_at_the_curve_points(counted, states, rule, number):
+def test_mixed_scheme_ends_at_the_curve_points(states, rule, number):
     point = curve.POINTS[number - 1]
     context = Context("build", rule=rule, scheme="mixed", states=stepped(states / 1e3))
     found = context.timer(point.kind, point.flavour).arc(point.related, curve.PIN, point.rising, point.slew_ps,

@@ -6,9 +6,10 @@ from scipy.optimize import brentq
 
 from novolt import characterise
 from novolt.correlate import unseen
+from novolt.elogic import kernel
 from novolt.elogic.arc import CellTimer
 from novolt.elogic.engine import (
-    COUPLED_SHARE, MALFORMED, REACHED, UNREACHED, Device, Engine, Stage, _first_reach, joint_system)
+    COUPLED_SHARE, LONGEST_STEP, MALFORMED, REACHED, UNREACHED, Device, Engine, Stage, _first_reach, joint_system)
 from novolt.spice import direct
 from novolt.tables.states import stepped, uniform
 
@@ -28,6 +29,15 @@ def timer(context, kind, flavour, step, scheme, model="small-signal"):
 
 
 # the joint system
+
+def first_root(landing, low=1e-18, high=LONGEST_STEP):
+    """The smallest tau at which landing changes sign, bracketed on a log grid and then found by brentq."""
+    taus = np.geomspace(low, high, 1201)
+    signs = np.array([landing(tau) > 0 for tau in taus])
+    changes = np.flatnonzero(signs[1:] != signs[:-1])
+    assert len(changes), "the landing never changes sign"
+    return brentq(landing, taus[changes[0]], taus[changes[0] + 1], xtol=1e-30, rtol=4 * np.finfo(float).eps)
+
 
 def series_pull_down(tables, farads=1e-15, upper=3):
     """Y over an internal node M to VSS through two R nmos with their gates at VDD, the lower of 3 fins."""
@@ -52,10 +62,6 @@ def test_jacobian_against_slopes_of_table_current(context):
     assert matrix[0][1] > 2 * matrix[1][0]
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the first crossing of Y comes at 3.826 ps against 4.261 ps from the direct solve, because M crosses 0.1 V "
-    "first, at 3.133 ps, and Y's step is then taken again from the new states; the old engine gives the same "
-    "3.826 ps, and pytest.approx's default absolute tolerance of 1e-12 had let the 10% gap pass"))
 def test_elogic2_step_against_a_direct_trapezoidal_solve(context):
     # At {0, 0.2, 0.4, 0.6, 0.7} with Y and M both at 0.2 V the upper device has no Vds, so Y rests at its own
     # equilibrium, and the upper device is so much stronger that M rests above 0.1 V too. The pair must fall to 0.
@@ -66,25 +72,35 @@ def test_elogic2_step_against_a_direct_trapezoidal_solve(context):
     alone = Engine(stage, states, rule=RULE, scheme="elogic1").simulate({}, supplies, {"Y": 0.2, "M": 0.2})
     engine = Engine(stage, states, rule=RULE, scheme="mixed")
     result = engine.simulate({}, supplies, {"Y": 0.2, "M": 0.2})
-    assert alone.final["Y"] == pytest.approx(0.2)
+    assert alone.final == pytest.approx({"Y": 0.2, "M": 0.2})
     assert result.final["Y"] == pytest.approx(0.0)
     assert result.elogic2 >= 1
-    found = result.waveform("Y").times[1]
 
-    # the same step solved directly
+    # M falling through 0.1 V is the first event of the run
+    falling = result.waveform("M")
+    assert falling.volts[1] == pytest.approx(0.1)
+    assert falling.times[1] < result.waveform("Y").times[1]
+
+    # M's step solved directly, with Y as its strongly coupled partner
+    # A node's position is where its charge falls on the straight charge line of its band, so the step starts from
+    # M at 0.206 V and Y at 0.203 V rather than from their states. From the states it would take 3.075 ps.
     volts = [0.2, 0.2, 0.7, 0.0]
-    matrix, flows = engine.jacobian([0, 1], volts)
-    farads = []
-    for node, (low, high) in ((0, (0.1, 0.3)), (1, (0.1, 0.3))):
-        farads.append((engine.charge(node, volts, high, stage.grounded[stage.nodes[node]])
-                       - engine.charge(node, volts, low, stage.grounded[stage.nodes[node]])) / (high - low))
+    members = [stage.nodes.index("M"), stage.nodes.index("Y")]
+    matrix, flows = engine.jacobian(members, volts)
+    farads, positions = [], []
+    for node in members:
+        grounded = stage.grounded[stage.nodes[node]]
+        low, middle, high = (engine.charge(node, volts, level, grounded) for level in (0.1, 0.2, 0.3))
+        farads.append((high - low) / (0.3 - 0.1))
+        positions.append(0.1 + (middle - low) / farads[-1])
+    currents = flows + matrix @ (np.array(positions) - 0.2)
 
     def landing(tau):
-        system = np.diag(np.array(farads) / tau) - np.array(matrix) / 2
-        return np.linalg.solve(system, flows)[0] - (0.1 - 0.2)
+        system = np.diag(np.array(farads) / tau) - matrix / 2
+        return np.linalg.solve(system, currents)[0] - (0.1 - positions[0])
 
-    by_hand = brentq(landing, 1e-15, 1e-9, xtol=1e-20)
-    assert found == pytest.approx(by_hand, rel=1e-6, abs=0)
+    # The kernel's search stops within 1e-17 s of the root, 3.2e-6 of this step.
+    assert falling.times[1] == pytest.approx(first_root(landing), rel=1e-5, abs=0)
 
 
 def test_strong_coupling_criteria(context):
@@ -161,12 +177,55 @@ def line(goal, rate=1.0):
     return joint_system([[0.0]], [rate], goal)
 
 
-def test_step_search_starts_above_zero():
-    # A guess of zero once kept the search at tau = 0 for ever, on AOI21xp5_L at 10 mV.
-    for guess in (0.0, 1e-12):
-        outcome, tau, _ = _first_reach(guess, line(1e-12))
-        assert outcome == REACHED
-        assert tau == pytest.approx(1e-12, rel=1e-6, abs=0)
+class Endless(Exception):
+    pass
+
+
+# The widening takes at most 21 evaluations from an attosecond to LONGEST_STEP and Brent's method at most 102.
+MOST_EVALUATIONS = 130
+
+
+def test_step_search_starts_above_zero(monkeypatch):
+    # Finding F12: a node on its band edge gave the search a guess of zero, and it stayed at tau = 0 for ever. Here
+    # N sits on its lower edge with its own current pointing up, and the stack node M below it falls and drags it
+    # back over the edge. The joint equilibrium lies 17 mV below.
+    conductance = np.array([[-30e-6, 25e-6], [25e-6, -60e-6]])
+    farads = np.array([1e-15, 0.25e-15])
+    current = np.array([0.5e-6, -2e-6])
+    system = joint_system(conductance / farads[:, None], current / farads, 0.0)
+
+    # the search's own source, with each gap counted
+    # Without the floor the compiled search hangs inside the kernel, so we run the same source in Python first and
+    # stop it once it has taken more evaluations than a search that ends can take.
+    gap = kernel.joint_gap
+    taus = []
+
+    def counted(tau, system):
+        taus.append(tau)
+        if len(taus) > MOST_EVALUATIONS:
+            raise Endless(f"the step search took more than {MOST_EVALUATIONS} evaluations, the last at tau = {tau} s")
+        return gap(tau, system)
+
+    with monkeypatch.context() as patch:
+        patch.setattr(kernel, "joint_gap", counted)
+        patch.setattr(kernel, "_brent", kernel._brent.py_func)
+        interpreted = kernel._first_reach.py_func(0.0, system)
+    assert taus[0] == 1e-18
+    assert interpreted[0] == REACHED
+    assert interpreted[2] == len(taus)
+
+    # the compiled search
+    assert _first_reach(0.0, system) == interpreted
+
+    # the same landing solved directly
+    def landing(tau):
+        return np.linalg.solve(np.diag(farads / tau) - conductance / 2, current)[0]
+
+    # Brent's method stops within 1e-17 s of the root, 8e-7 of this step.
+    assert interpreted[1] == pytest.approx(first_root(landing), rel=1e-6, abs=0)
+
+
+def test_step_search_without_a_crossing_is_unreached():
     assert _first_reach(1e-12, line(1.0, 0.0))[0] == UNREACHED
 
 
