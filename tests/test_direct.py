@@ -262,3 +262,59 @@ def test_capacitor_only_node_runs_with_the_shunt(session, folder):
     assert 2.0 < found["cell_rise"] < 20.0
     with pytest.raises(Exception, match="singular matrix"):
         direct.arc_point(session, "NAND2xp5_ASAP7_75t_L", "A", "Y", False, 5.0, 0.72, {"B": 1}, folder, options="")
+
+
+# operating points
+
+@pytest.mark.parametrize("level, output", [(0, VDD), (1, 0.0)])
+def test_inverter_operating_point_puts_the_output_on_the_opposite_rail(session, folder, level, output):
+    volts = direct.operating_point(session, INVERTER, {"A": level}, folder)
+    assert volts["A"] == pytest.approx(level * VDD, abs=1e-12)
+    assert volts["VDD"] == pytest.approx(VDD, abs=1e-12)
+    assert volts["VSS"] == 0.0
+    for name in ("Y", "N_M0_d", "N_M1_d", "Y.14"):
+        assert abs(volts[name] - output) < 5e-6, name
+
+
+def test_stack_node_operating_point_against_a_dc_sweep_of_the_same_deck(session, folder):
+    # NAND2xp5 N_M0_d floats at about 27 mV with both inputs low and sits on ground with A high.
+    cell = "NAND2xp5_ASAP7_75t_R"
+    low = direct.operating_point(session, cell, {"A": 0, "B": 0}, folder)
+    high = direct.operating_point(session, cell, {"A": 1, "B": 0}, folder)
+    deck, _ = direct.operating_deck(session.kit, cell, {"A": 0, "B": 0}, folder)
+    swept = session.run(deck, [f"dc vin_a 0 {VDD} {VDD / 2}"], ["v(a)", "v(xcell.n_m0_d)"])
+    assert swept["v(a)"].tolist() == pytest.approx([0.0, VDD / 2, VDD], abs=1e-12)
+    assert 0.01 < low["N_M0_d"] < 0.05
+    assert abs(low["N_M0_d"] - swept["v(xcell.n_m0_d)"][0]) < 1e-6
+    assert abs(high["N_M0_d"] - swept["v(xcell.n_m0_d)"][-1]) < 1e-6
+
+
+def test_forced_con_holds_with_its_stage_taken_out(session, folder):
+    cell = "FAx1_ASAP7_75t_R"
+    con_stage = ("M0", "M1", "M2", "M3", "M4", "M12", "M13", "M14", "M15", "M16")
+    levels = {"A": 0, "B": 0, "CI": 1}
+    plain = direct.operating_point(session, cell, levels, folder)
+    forced = direct.operating_point(session, cell, levels, folder, forced={"CON": 0}, removed=con_stage)
+    assert abs(plain["CON"] - VDD) < 5e-6 and abs(plain["SN"]) < 5e-6
+    assert forced["CON"] == 0.0
+    assert abs(forced["SN"] - VDD) < 5e-6
+
+
+@pytest.mark.parametrize("forced, removed, message", [
+    ({"A": 0}, ("M0",), "A is no output"),
+    ({"CON": 2}, ("M0",), "neither 0 nor 1"),
+    ({"CON": 0}, (), "needs the devices of its stage removed"),
+    ({}, ("M0",), "needs the devices of its stage removed"),
+    ({"CON": 0}, ("M99",), "no device N99"),
+])
+def test_a_garbled_forced_output_is_refused(session, folder, forced, removed, message):
+    with pytest.raises(DirectError, match=message):
+        direct.operating_point(session, "FAx1_ASAP7_75t_R", {"A": 0, "B": 0, "CI": 0}, folder, forced=forced,
+                               removed=removed)
+
+
+def test_operating_point_needs_a_level_on_every_input(session, folder):
+    with pytest.raises(DirectError, match="no side level is given for B"):
+        direct.operating_point(session, "NAND2xp5_ASAP7_75t_R", {"A": 0}, folder)
+    with pytest.raises(DirectError, match="neither 0 nor 1"):
+        direct.operating_point(session, INVERTER, {"A": 0.5}, folder)

@@ -2,6 +2,7 @@
 
 import dataclasses
 import functools
+import math
 import re
 from pathlib import Path
 
@@ -28,6 +29,12 @@ SETTLE_TAUS = 4.0
 # Give every node a path to ground. Some kit netlists hold nodes tied only by capacitors, such as N_B_3 of
 # NAND2xp5_ASAP7_75t_L, and ngspice then finds a singular matrix at the operating point.
 SHUNT = ".option rshunt=1e12"
+# The cell's instance in the deck template. ngspice names its nodes INSTANCE.NODE, and the nodes inside its
+# parasitic subcircuits INSTANCE.SUBCIRCUIT_INSTANCE.NODE.
+INSTANCE = "xcell"
+# ngspice cuts a command at about 1 kB, and a longer save loses its last names, so an operating point saves its
+# nodes in groups of at most SAVE_CHARS characters, one run each.
+SAVE_CHARS = 900
 
 
 class DirectError(Exception):
@@ -325,16 +332,13 @@ def arc_point(session, cell, related, pin, rising_input, slew_ps, load_ff, side,
     return measure_arc(bench, vectors["time"], vectors[f"v({node(pin)})"], facts, rising_input, vinv)
 
 
-def driven_arc_point(session, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, removed, cache=None):
-    """A stage arc from a node that another stage of the cell drives (FAx1 CON to SN): the kit netlist with the
-    driving stage's devices taken out, related driven by the ramp and load_ff on pin alone."""
-    kit = session.kit
-    pins = cell_pins(kit, cell, folder)
-    if related not in pins.outputs or pin not in pins.outputs:
-        raise DirectError(f"{related} and {pin} of {cell} must both be outputs; the outputs are {', '.join(pins.outputs)}")
+def _device_names(removed):
+    return {"N" + name[1:] if name[:1] in "Mm" else name for name in removed}
 
-    # driving stage out
-    names = {"N" + name[1:] if name[:1] in "Mm" else name for name in removed}
+
+def _without(kit, cell, folder, removed):
+    """The runtime netlist of cell with the named devices taken out (the driving stage of a driven arc)."""
+    names = _device_names(removed)
     kept, dropped = [], set()
     for line in kit.cell_netlist(cell, folder).read_text().split("\n"):
         words = line.split()
@@ -344,9 +348,20 @@ def driven_arc_point(session, cell, related, pin, rising_input, slew_ps, load_ff
         kept.append(line)
     if dropped != names:
         raise DirectError(f"the netlist of {cell} has no device {', '.join(sorted(names - dropped))}")
+    return "\n".join(kept)
+
+
+def driven_arc_point(session, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, removed, cache=None):
+    """A stage arc from a node that another stage of the cell drives (FAx1 CON to SN): the kit netlist with the
+    driving stage's devices taken out, related driven by the ramp and load_ff on pin alone."""
+    kit = session.kit
+    pins = cell_pins(kit, cell, folder)
+    if related not in pins.outputs or pin not in pins.outputs:
+        raise DirectError(f"{related} and {pin} of {cell} must both be outputs; the outputs are {', '.join(pins.outputs)}")
+
     stage_pins = Pins(pins.ports, (*pins.inputs, related), (pin,), pins.slowest_ohms)
     bench = stage_bench(kit, cell, related, rising_input, slew_ps, load_ff, side, folder, [f"v({node(pin)})"],
-                        "\n".join(kept), pins=stage_pins)
+                        _without(kit, cell, folder, removed), pins=stage_pins)
     vectors = _run(session, bench, cache)
     return measure_arc(bench, vectors["time"], vectors[f"v({node(pin)})"], _header(kit, _flavour(cell)), rising_input)
 
@@ -424,3 +439,109 @@ def inverter_vinv(session, flavour, folder, step_mv=1.0):
         raise DirectError(f"the transfer curve of {cell} meets Vout = Vin {len(found)} times, not once")
     at = found[0]
     return float(vin[at] + gap[at] * (vin[at + 1] - vin[at]) / (gap[at] - gap[at + 1]))
+
+
+def operating_deck(kit, cell, levels, folder, forced=None, removed=()):
+    """The deck of one operating point of the runtime netlist with each input held at its level (0 or 1), and
+    ngspice's name for each node it reports, keyed by the reader's names for the netlist flattened with every
+    resistor kept.
+
+    forced holds outputs at levels once removed has taken out the devices of the stage that drives them (FAx1 CON
+    for its CON to SN arcs), as in driven_arc_point.
+    """
+    pins = cell_pins(kit, cell, folder)
+    _side_levels(pins, cell, None, levels)
+    forced = dict(forced or {})
+    for pin, level in forced.items():
+        if pin not in pins.outputs:
+            raise DirectError(f"{pin} is no output of {cell}, so it cannot be forced; the outputs are "
+                              f"{', '.join(pins.outputs)}")
+        if isinstance(level, bool) or level not in (0, 1):
+            raise DirectError(f"forced level {level!r} of {pin} on {cell} is neither 0 nor 1")
+    if bool(forced) != bool(removed):
+        raise DirectError(f"{cell}: a forced output needs the devices of its stage removed, and removed devices a "
+                          "forced output")
+
+    # every input and forced output held
+    path = kit.cell_netlist(cell, folder)
+    netlist = _without(kit, cell, folder, removed) if removed else path.read_text()
+    vdd = CORNERS["tt"]["vdd"]
+    held = sorted({**levels, **forced}.items())
+    sources = [f"vin_{node(pin)} {node(pin)} 0 {level * vdd:.9g}" for pin, level in held]
+    title = "operating point at " + " ".join(f"{pin}={level}" for pin, level in held)
+    deck = _deck(kit, cell, pins, netlist, title, "\n".join(sources), "")
+    return deck, _spice_names(path, cell, pins, netlist, removed)
+
+
+def operating_point(session, cell, levels, folder, cache=None, forced=None, removed=()):
+    """Volts of every node of the runtime netlist at ngspice's DC operating point, keyed as operating_deck keys
+    them."""
+    deck, names = operating_deck(session.kit, cell, levels, folder, forced, removed)
+    where = deck.split("\n", 1)[0].removeprefix("* ")
+    vectors = {}
+    for save in _save_groups([f"v({name})" for name in names.values()]):
+        found = cache.run(session, deck, ["op"], save) if cache is not None else session.run(deck, ["op"], save)
+        if not isinstance(found, dict):
+            raise DirectError(f"{where} came back as {type(found).__name__}, not as vectors")
+        vectors.update(found)
+
+    # one finite value per node
+    volts = {}
+    for name, spice in names.items():
+        if f"v({spice})" not in vectors:
+            raise DirectError(f"{where} holds no value for {name} ({spice})")
+        try:
+            values = np.asarray(vectors[f"v({spice})"], dtype=float)
+        except (TypeError, ValueError):
+            values = None
+        if values is None or values.shape != (1,) or not np.isfinite(values[0]):
+            raise DirectError(f"{where} gives {name} as {vectors[f'v({spice})']!r}, not one finite value")
+        volts[name] = float(values[0])
+    return volts
+
+
+def _save_groups(save):
+    groups, length = [[]], 0
+    for name in save:
+        if groups[-1] and length + len(name) + 1 > SAVE_CHARS:
+            groups.append([])
+            length = 0
+        groups[-1].append(name)
+        length += len(name) + 1
+    return groups
+
+
+def _spice_names(path, cell, pins, netlist, removed):
+    """ngspice's name for each node of the flattened netlist that some element still holds once removed are out."""
+    try:
+        flat = read_cell(path, cell, keep_above_ohms=-math.inf)
+    except NetlistError as error:
+        raise DirectError(f"cannot read the runtime netlist of {cell}: {error}") from None
+    gone = _device_names(removed)
+    kept = set(flat.ports) | set(flat.grounded)
+    kept |= {end for pair in flat.couplings for end in pair} | {end for *ends, _ in flat.resistors for end in ends}
+    kept |= {terminal for device in flat.devices if device.name not in gone
+             for terminal in (device.drain, device.gate, device.source, device.bulk)}
+
+    # subcircuit instances by the label the reader gives their nodes
+    labels = {}
+    for instance in re.findall(r"(?im)^x\S*", netlist):
+        label = instance.rsplit("%", 1)[-1]
+        if label in labels:
+            raise DirectError(f"{cell}: the parasitic subcircuits {labels[label]} and {instance} share the label "
+                              f"{label}")
+        labels[label] = instance
+
+    ports = {port.lower() for port in pins.ports}
+    names = {}
+    for name in flat.nodes:
+        if name not in kept:
+            continue
+        if name.lower() in ports:
+            names[name] = node(name)
+            continue
+        label, dot, local = name.partition(".")
+        if dot and label not in labels:
+            raise DirectError(f"{cell}: the node {name} belongs to no parasitic subcircuit of the netlist")
+        names[name] = f"{INSTANCE}.{labels[label]}.{local}".lower() if dot else f"{INSTANCE}.{name}".lower()
+    return names
