@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -6,7 +7,7 @@ from novolt import characterise
 from novolt.correlate import unseen
 from novolt.elogic import arc as arc_module
 from novolt.elogic.arc import CellTimer, engine_stage
-from novolt.elogic.engine import ELogicError
+from novolt.elogic.engine import ELogicError, Engine
 from novolt.netlist import stages
 from novolt.spice import direct
 from novolt.correlate import curve
@@ -64,14 +65,51 @@ def test_a_stage_coupled_to_a_node_outside_the_cell_is_refused(context):
 # passes between stages
 
 def test_bufx4_needs_more_than_one_pass_and_then_meets_ngspice(context, monkeypatch):
+    # One pass alone drops the Miller charge of the output stage on N_M0_s, and Y's rise slew comes out 20% fast.
     timer = context.timer("BUFx4", "R")
-    reference = direct.arc_point(context.session, "BUFx4_ASAP7_75t_R", "A", "Y", False, 320.0, 0.72, {}, FOLDER, context.cache)
-    within_bound(timer.arc("A", "Y", False, 320.0, 0.72, {}), reference)
+    reference = direct.arc_point(context.session, "BUFx4_ASAP7_75t_R", "A", "Y", True, 20.0, 2.88, {}, FOLDER, context.cache)
+    outputs = []
+    simulate = timer._simulate
 
-    # One pass alone drops the Miller charge of the output stage on N_M0_s.
-    monkeypatch.setattr(arc_module, "MOST_PASSES", 1)
-    with pytest.raises(ELogicError, match="still move by more than 0.05 ps after 1 passes"):
-        context.timer("BUFx4", "R").arc("A", "Y", False, 320.0, 0.72, {})
+    def kept(engine, *args, **options):
+        result = simulate(engine, *args, **options)
+        if engine is timer.engines[-1]:
+            outputs.append(result.waveform("Y"))
+        return result
+
+    monkeypatch.setattr(timer, "_simulate", kept)
+    found = timer.arc("A", "Y", True, 20.0, 2.88, {})
+    within_bound(found, reference)
+    assert timer.passes > 1 and len(outputs) == timer.passes
+
+    trip = timer.trip
+    first = outputs[0]
+    slew = (first.last_crossing(trip.upper["rise"] * 0.7, True)
+            - first.last_crossing(trip.lower["rise"] * 0.7, True)) / arc_module.PS / trip.derate
+    assert unseen.error_share(slew, reference["rise_transition"]) > 1, (slew, reference["rise_transition"])
+    assert slew < reference["rise_transition"]
+
+
+def test_xor_settles_in_two_passes_where_it_can(context, monkeypatch):
+    monkeypatch.setattr(arc_module, "MOST_PASSES", 2)
+    found = context.timer("XOR2xp5", "R").arc("B", "Y", False, 320.0, 46.08, {"A": 1})
+    assert found["edge"] == "rise" and math.isfinite(found["cell_rise"]) and math.isfinite(found["rise_transition"])
+
+
+def test_a_stage_that_feeds_no_stage_that_ran_runs_once(context, monkeypatch):
+    # finding K5: with the ramp on CON only the SN stage runs, and a second pass would repeat it
+    timer = context.timer("FAx1", "R")
+    calls = []
+    simulate = Engine.simulate
+
+    def counted(self, *args, **options):
+        calls.append(self)
+        return simulate(self, *args, **options)
+
+    monkeypatch.setattr(Engine, "simulate", counted)
+    found = timer.arc("CON", "SN", True, 20.0, 2.88, {"A": 0, "B": 1, "CI": 0})
+    assert found["edge"] == "fall"
+    assert calls == [timer.engines[1]] and timer.passes == 1
 
 
 def test_xor_arc_through_its_inner_stage_meets_ngspice(context):

@@ -4,7 +4,7 @@ import statistics
 import time
 from pathlib import Path
 
-from novolt.characterise import Context, cell_name
+from novolt.characterise import ALWAYS_SLEWS, KIT_LOADS, KIT_SLEWS, Context, cell_name
 from novolt.netlist import logic
 from novolt.spice import direct
 
@@ -33,10 +33,12 @@ POINTS = (
     ("BUFx4", "A", "Y", {}, False, 320.0, 0.72),
 )
 REPEATS = 5
-# The specification holds FAx1 and XOR2xp5 to twice the ratio of a one-stage cell. It names no ratio for BUFx4, the
-# third two-stage kind, and we hold it to the same.
+# the build's starting grid, over which the table ratio runs one arc
+TABLE_SLEWS = tuple(sorted({*KIT_SLEWS, *ALWAYS_SLEWS}))
+TABLE_LOADS = KIT_LOADS
 TWO_STAGE = ("XOR2xp5", "FAx1", "BUFx4")
-BUDGET, TWO_STAGE_BUDGET = 10.0, 20.0
+# Every point must be 10 times faster than ngspice, and the median of FAx1 and of XOR2xp5 20 times.
+BUDGET, MEDIAN_BUDGET = 10.0, {"XOR2xp5": 20.0, "FAx1": 20.0}
 
 
 class BenchError(Exception):
@@ -57,41 +59,75 @@ def side_state(circuit, related, pin, index):
     raise BenchError(f"{circuit.name} has no arc from {related} to {pin}")
 
 
-def run(flavour="R", build="build", log=print):
-    """Median wall time of each point over its repeats, ELogic against ngspice with no cache, and the ratio per
-    kind and over every point; the last line is the overall ratio."""
-    context = Context(build)
-    folder = Path(build) / "kit" / "cells"
-    ratios = {}
-    for kind, related, pin, index, rising, slew, load in POINTS:
-        timer = context.timer(kind, flavour)
-        name = cell_name(kind, flavour)
-        side = side_state(timer.circuit, related, pin, index)
+def _timed(call):
+    started = time.perf_counter()
+    call()
+    return time.perf_counter() - started
 
-        # untimed first runs
+
+def cold(context, timer, point, flavour, repeats=REPEATS):
+    """Median wall time of ELogic and of ngspice over the timed repeats of one point, each ELogic repeat solving
+    its own rest as each ngspice run solves its own operating point."""
+    kind, related, pin, index, rising, slew, load = point
+    name = cell_name(kind, flavour)
+    side = side_state(timer.circuit, related, pin, index)
+    folder = Path(context.build) / "kit" / "cells"
+
+    def elogic():
+        timer.forget()
         timer.arc(related, pin, rising, slew, load, side)
+
+    def ngspice():
         direct.arc_point(context.session, name, related, pin, rising, slew, load, side, folder)
 
-        # timed repeats
-        elogic, ngspice = [], []
-        for _ in range(REPEATS):
-            started = time.perf_counter()
-            timer.arc(related, pin, rising, slew, load, side)
-            elogic.append(time.perf_counter() - started)
-            started = time.perf_counter()
-            direct.arc_point(context.session, name, related, pin, rising, slew, load, side, folder)
-            ngspice.append(time.perf_counter() - started)
-        mine, theirs = statistics.median(elogic), statistics.median(ngspice)
+    # untimed first runs, which load the netlist and the kernel
+    elogic()
+    ngspice()
+    mine = statistics.median(_timed(elogic) for _ in range(repeats))
+    theirs = statistics.median(_timed(ngspice) for _ in range(repeats))
+    return side, mine, theirs
+
+
+def table(context, timer, point, flavour):
+    """Wall time of ELogic and of ngspice over the arc of a point at every slew and load of the build's starting
+    grid, ELogic reusing its rest from one point to the next as a build does."""
+    kind, related, pin, index, rising, _, _ = point
+    name = cell_name(kind, flavour)
+    side = side_state(timer.circuit, related, pin, index)
+    folder = Path(context.build) / "kit" / "cells"
+    grid = [(slew, load) for slew in TABLE_SLEWS for load in TABLE_LOADS]
+    timer.forget()
+    mine = _timed(lambda: [timer.arc(related, pin, rising, slew, load, side) for slew, load in grid])
+    theirs = _timed(lambda: [direct.arc_point(context.session, name, related, pin, rising, slew, load, side, folder)
+                             for slew, load in grid])
+    return mine, theirs
+
+
+def run(flavour="R", build="build", log=print):
+    """The cold ratio of every point and the table ratio of each kind's first point, ngspice against ELogic with no
+    cache; the last line is the least cold ratio."""
+    context = Context(build)
+    ratios, tables = {}, {}
+    for point in POINTS:
+        kind, related, pin, _, rising, slew, load = point
+        timer = context.timer(kind, flavour)
+        side, mine, theirs = cold(context, timer, point, flavour)
         ratios.setdefault(kind, []).append(theirs / mine)
         levels = " ".join(f"{input_pin}={level}" for input_pin, level in side.items())
-        log(f"{name} {related} {'rise' if rising else 'fall'} to {pin} ({levels or 'no side inputs'}) slew {slew:g} ps "
-            f"load {load:g} fF: ELogic {mine * 1e3:.2f} ms, ngspice {theirs * 1e3:.2f} ms, ratio {theirs / mine:.1f}")
+        log(f"{cell_name(kind, flavour)} {related} {'rise' if rising else 'fall'} to {pin} "
+            f"({levels or 'no side inputs'}) slew {slew:g} ps load {load:g} fF: ELogic {mine * 1e3:.2f} ms, "
+            f"ngspice {theirs * 1e3:.2f} ms, cold ratio {theirs / mine:.1f}")
+        if kind not in tables:
+            mine, theirs = table(context, timer, point, flavour)
+            tables[kind] = theirs / mine
+            log(f"{cell_name(kind, flavour)} {related} to {pin} over {len(TABLE_SLEWS)} slews by {len(TABLE_LOADS)} "
+                f"loads: ELogic {mine:.2f} s, ngspice {theirs:.2f} s, table ratio {tables[kind]:.1f}")
 
-    # per kind, then over every point
+    # per kind, then the least over every point
     for kind, found in ratios.items():
-        budget = TWO_STAGE_BUDGET if kind in TWO_STAGE else BUDGET
-        log(f"{kind}: median speed ratio {statistics.median(found):.2f}, least {min(found):.2f} "
-            f"(budget {budget:g})")
-    every = [ratio for found in ratios.values() for ratio in found]
-    log(f"speed ratio ngspice/elogic {statistics.median(every):.2f}")
-    return statistics.median(every)
+        budget = f"{BUDGET:g} at every point" + (f", {MEDIAN_BUDGET[kind]:g} at the median" if kind in MEDIAN_BUDGET else "")
+        log(f"{kind}: cold ratio median {statistics.median(found):.2f}, least {min(found):.2f}, table ratio "
+            f"{tables[kind]:.2f} (budget {budget})")
+    least = min(ratio for found in ratios.values() for ratio in found)
+    log(f"speed ratio ngspice/elogic {least:.2f}")
+    return least

@@ -10,9 +10,10 @@ from novolt.netlist import stages as tracing
 PS, FF = 1e-12, 1e-15
 # A stage is first run with the nodes of the stages it drives held at rest, which drops the Miller charge of a
 # strong output stage on its driver (BUFx4 Y slew 20% fast). Later passes run each stage again with the waveforms
-# the previous pass gave those nodes, until no crossing between stages moves by more than SETTLED_PS or a pass
-# repeats an earlier one. BUFx4 at slew 320 ps and 0.72 fF swings for six passes before it settles.
-SETTLED_PS = 0.05
+# the previous pass gave those nodes, until no crossing between stages lies more than SETTLED_PS from where an
+# earlier pass put it. BUFx4 at slew 320 ps and 0.72 fF swings for ten passes before it settles at 0.05 ps.
+# SETTLED_PS is a tenth of the 2 ps floor of the unseen-point gate, chosen as the README says.
+SETTLED_PS = 0.1 * 2.0
 MOST_PASSES = 24
 
 
@@ -96,9 +97,9 @@ class CellTimer:
         return found
 
     def rest(self, levels, forced=None):
-        """Node volts with the inputs held at levels, stage by stage: ELogic settles each from half VDD, then a
-        Newton solve finishes. A forced node (a stage input that an arc drives directly) is held at its level
-        for the stages after its own."""
+        """Node volts with the inputs held at levels, stage by stage: a Newton solve on the tables from the values
+        that switch-level evaluation gives the stage's nodes. A forced node (a stage input that an arc drives
+        directly) is held at its level for the stages after its own."""
         forced = forced or {}
         key = (tuple(sorted(levels.items())), tuple(sorted(forced.items())))
         if key in self.rested:
@@ -106,31 +107,24 @@ class CellTimer:
         values = {name: self.vdd * level for name, level in levels.items()}
         for engine, part, switching in zip(self.engines, self.parts, self.switching):
             held = {name: values.get(name, self.vdd / 2) for name in part.sources if name not in self.supplies}
-            inputs = {name: Waveform([0.0], [volts]) for name, volts in held.items()}
-            start = {node: self.vdd / 2 for node in part.nodes}
-            settled = self._simulate(engine, inputs, start, {}, self._logic_ends(switching, part, values)).final
-            try:
-                values.update(engine.operating_point(held, self.supplies, [settled[node] for node in part.nodes]))
-            except ELogicError:
-                # A floating node left at half VDD can start Newton where its leakage and slope disagree
-                # (AOI21xp5_SL with A1 and A2 low at the graded states of the curve). Settling to the last event
-                # brings it to its leakage rest first.
-                settled = self._simulate(engine, inputs, start, {}).final
-                values.update(engine.operating_point(held, self.supplies, [settled[node] for node in part.nodes]))
+            guess = self._logic_values(switching, part, values)
+            values.update(engine.operating_point(held, self.supplies, [guess[node] for node in part.nodes]))
             for name, level in forced.items():
                 if name in part.nodes:
                     values[name] = self.vdd * level
         self.rested[key] = {name: volts for name, volts in values.items() if name not in levels}
         return self.rested[key]
 
-    def _logic_ends(self, switching, part, values):
-        """The rail each output of a stage ends at by switch-level evaluation with its inputs at values, or None
-        where one is undecided. The settling run stops there, and the Newton solve finishes from it."""
+    def forget(self):
+        """Drop the rests found so far, so that the next arc solves its own."""
+        self.rested.clear()
+
+    def _logic_values(self, switching, part, values):
+        """The volts that switch-level evaluation gives each node of a stage with its inputs at values, and half
+        VDD where it gives none (a node driven both ways, or floating)."""
         vector = {name: int(values[name] > self.vdd / 2) for name in switching.inputs}
         found = logic.node_values(switching, vector)
-        if any(found[node] not in (0, 1) for node in part.outputs):
-            return None
-        return {node: self.vdd * found[node] for node in part.outputs}
+        return {node: self.vdd * found[node] if found.get(node) in (0, 1) else self.vdd / 2 for node in part.nodes}
 
     def _simulate(self, engine, inputs, initial, loads, until=None):
         options = {"most_events": self.most_events} if self.most_events else {}
@@ -147,8 +141,10 @@ class CellTimer:
         boundary = [node for part in self.parts for node in part.nodes
                     if any(node in other.sources for other in self.parts)]
         before = []
+        self.passes = 0
         for _ in range(MOST_PASSES):
-            for engine, part in zip(self.engines, self.parts):
+            ran = []
+            for number, (engine, part) in enumerate(zip(self.engines, self.parts)):
                 sources = [name for name in part.sources if name not in self.supplies]
                 held = {name: known.get(name) or Waveform([0.0], [initial[name]]) for name in sources}
                 if any(node in waveforms for node in part.nodes):
@@ -163,11 +159,16 @@ class CellTimer:
                     final[node] = result.final[node]
                 events += result.events
                 calls += result.elogic2
+                ran.append(part)
+            self.passes += 1
 
-            # A pass can come back to the crossings of an earlier one when a node steps to and fro between two
-            # states, and no further pass then changes anything, so any earlier pass counts.
+            # One pass is all where no stage that ran feeds another that ran (FAx1 SN with the ramp on CON).
+            # Otherwise a pass can come back to the crossings of an earlier one when a node steps to and fro between
+            # two states, and no further pass then changes anything, so any earlier pass counts.
+            if not any(node in other.sources for part in ran for other in ran if other is not part for node in part.nodes):
+                return known, final, events, calls
             found = [self._crossings(known[node], final[node]) for node in boundary if node in known]
-            if len(self.parts) == 1 or not found or any(self._same(found, earlier) for earlier in before):
+            if any(self._same(found, earlier) for earlier in before):
                 return known, final, events, calls
             before.append(found)
         raise ELogicError(f"{self.circuit.name}: the waveforms between its stages still move by more than "

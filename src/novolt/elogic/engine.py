@@ -13,8 +13,10 @@ from novolt.elogic.waveform import Waveform
 from novolt.tables import states as state_sets
 
 MOST_EVENTS = 200_000
-# the 1e12 ohm of the direct runs' rshunt option
+# The direct runs put 1e12 ohm from every node to ground (rshunt). The rest takes the same shunt so that its DC model
+# is the direct runs' one, and for no other reason.
 SHUNT_SIEMENS = 1e-12
+MOST_REST_STEPS = 400
 RULES = ("first-order", "exponential")
 SCHEMES = ("elogic1", "mixed")
 
@@ -270,58 +272,20 @@ class Engine:
         self._raise(fault)
         return found
 
-    def operating_point(self, levels, supplies, guess, most_steps=400):
-        """Node volts where every node current is nothing, with the sources held: damped Newton on the tables."""
+    def operating_point(self, levels, supplies, guess, most_steps=MOST_REST_STEPS):
+        """Node volts where every node current is nothing, with the sources held, found on the tables from the
+        guess."""
         volts = np.zeros(len(self.names))
         for name, value in {**supplies, **levels}.items():
             volts[self.index[name]] = float(value)
-        free = self.free
         low, high = state_sets.LOWEST + 0.01, state_sets.HIGHEST - 0.01
+        volts[:self.free] = np.clip(np.array(guess, dtype=float), low, high)
         fault = np.zeros(4)
-
-        # Give every node the direct runs' shunt to ground. A floating stack pair held only by leakage otherwise
-        # has a nearly singular Jacobian and no step ends (FAx1_SL SN stage, N_M17_d and N_M18_d).
-        def residual(values):
-            volts[:free] = values
-            found = np.empty(free)
-            kernel.residuals(self.packed, volts, free, found, fault)
-            self._raise(fault)
-            return found - SHUNT_SIEMENS * values
-
-        # damped Newton from the guess
-        values = np.clip(np.array(guess, dtype=float), low, high)
-        found = residual(values)
-        for _ in range(most_steps):
-            # Take central differences over 2 mV. A pair joined by an on device sits at a corner of the 5 mV
-            # tables, where one-sided slopes differ by more than the pair's summed leakage changes, and its
-            # Newton step then points the wrong way (FAx1_SL SN stage, N_M17_d and N_M18_d).
-            jacobian = np.empty((free, free))
-            for node in range(free):
-                above, below = values.copy(), values.copy()
-                above[node] += 1e-3
-                below[node] -= 1e-3
-                jacobian[:, node] = (residual(above) - residual(below)) / 2e-3
-            try:
-                step = np.linalg.lstsq(jacobian, -found, rcond=None)[0]
-            except np.linalg.LinAlgError as error:
-                raise ELogicError(f"the DC solve failed with the sources at {levels}: {error}") from None
-            # Cap each node's step at 20 mV, so that leakage-held nodes stay inside the tables, and halve the step
-            # until the residual falls. A stack pair held only by leakage has a nearly singular Jacobian. Full steps
-            # then swing it 20 mV either side of its rest for ever, and a cap on the whole step would starve the
-            # other nodes of theirs (FAx1 SN stage, N_M5_d and N_M6_d, beside N_M18_d).
-            step = np.clip(step, -0.02, 0.02)
-            size = np.abs(found).max()
-            for _ in range(20):
-                trial = np.clip(values + step, low, high)
-                tried = residual(trial)
-                if np.abs(tried).max() < size:
-                    break
-                step /= 2
-            values, found = trial, tried
-            if np.abs(step).max() < 1e-7 and np.abs(found).max() < 1e-9:
-                return {name: float(values[at]) for at, name in enumerate(self.names[:free])}
-
-        raise ELogicError(f"no DC operating point within {most_steps} Newton steps with the sources at {levels}")
+        steps = kernel.dc_rest(self.packed, volts, self.free, SHUNT_SIEMENS, low, high, most_steps, fault)
+        self._raise(fault)
+        if steps < 0:
+            raise ELogicError(f"no DC operating point within {most_steps} Newton steps with the sources at {levels}")
+        return {name: float(volts[at]) for at, name in enumerate(self.names[:self.free])}
 
     # event simulation
 

@@ -10,13 +10,17 @@ import numpy as np
 from numba import njit, types
 from numba.experimental import structref
 
-from novolt.tables.norton import charges, corner, bilinear, terminals
+from novolt.tables.norton import SWEEP_STEP, charges, corner, bilinear, terminals
 
 EQUILIBRIUM_TOLERANCE = 1e-6
 HYSTERESIS = 0.01
 BOUNCES = 6
 # A coupling capacitor counts as strong when it is more than this share of the node's own capacitance.
 COUPLED_SHARE = 0.25
+# The rest solve puts this pseudo capacitance on every node, and takes steps of REST_FIRST growing to REST_LONGEST
+# seconds, each moving no node more than REST_LARGEST volts. The rest is found once no node moves by REST_SETTLED.
+REST_FARADS, REST_FIRST, REST_LONGEST = 1e-16, 1e-12, 1.0
+REST_LARGEST, REST_SETTLED = 0.05, 1e-6
 # ELogic-2 searches for a step time up to this long before it calls the node stalled.
 LONGEST_STEP = 1e-6
 # Brent's method on the step time, with the tolerances and iteration limit of scipy.optimize.brentq
@@ -132,6 +136,93 @@ def kirchhoff(stage, node, volts, fault):
 def residuals(stage, volts, free, found, fault):
     for node in range(free):
         found[node] = kirchhoff(stage, node, volts, fault)
+
+
+# DC rest of a stage
+
+@njit(cache=True)
+def dc_system(stage, volts, free, shunt, found, matrix, fault):
+    """The current into each free node, less its shunt to ground, into found, and its slope against the voltage of
+    every free node into matrix.
+
+    The slopes are those of the bilinear current itself, not the gds and gm layers. Those are smooth where the
+    bilinear current has a kink at every grid line, and a floating stack pair then chatters a millivolt about a
+    kink for ever (FAx1_R SN stage, N_M5_d and N_M6_d, with A, B and CI low).
+    """
+    found[:free] = 0.0
+    matrix[:free, :free] = 0.0
+    for number in range(len(stage.drain)):
+        drain, gate, source = stage.drain[number], stage.gate[number], stage.source[number]
+        if drain == source or (drain >= free and source >= free):
+            continue
+        vs = volts[source]
+        vgs = volts[gate] - vs
+        vds = volts[drain] - vs
+        table = stage.table[number]
+        grid = stage.grids[table]
+        inside, i, j, u, w = corner(grid, vgs, vds)
+        if not inside:
+            _table_fault(fault, table, vgs, vds)
+            return
+        nfin = stage.nfin[number]
+        low = grid[0, i, j] + (grid[0, i, j + 1] - grid[0, i, j]) * w
+        high = grid[0, i + 1, j] + (grid[0, i + 1, j + 1] - grid[0, i + 1, j]) * w
+        ids = nfin * (low + (high - low) * u)
+        gm = nfin * (high - low) / SWEEP_STEP
+        gds = nfin * ((grid[0, i, j + 1] - grid[0, i, j]) * (1 - u)
+                      + (grid[0, i + 1, j + 1] - grid[0, i + 1, j]) * u) / SWEEP_STEP
+        # ids leaves the drain and enters the source
+        for terminal, sign in ((drain, -1.0), (source, 1.0)):
+            if terminal >= free:
+                continue
+            found[terminal] += sign * ids
+            if drain < free:
+                matrix[terminal, drain] += sign * gds
+            if gate < free:
+                matrix[terminal, gate] += sign * gm
+            if source < free:
+                matrix[terminal, source] -= sign * (gm + gds)
+    for node in range(free):
+        found[node] -= shunt * volts[node]
+        matrix[node, node] -= shunt
+
+
+@njit(cache=True)
+def dc_rest(stage, volts, free, shunt, low, high, most_steps, fault):
+    """The free volts where every node current is nothing, with the sources held, found from the volts given by
+    pseudo-transient continuation: the count of steps taken, or -1 where the rest was not found in most_steps.
+
+    Each step is one linearised backward-Euler step of the stage with REST_FARADS on every node. Along a direction
+    whose conductance is far above REST_FARADS / dt the step is Newton's, and along a nearly floating one, such
+    as a stack pair held only by leakage, it is held to what that direction's current moves in dt, so each
+    direction takes its own step. dt grows while no node moves more than REST_LARGEST and shrinks where one would,
+    and the rest is found once dt has reached REST_LONGEST and no node moves more than REST_SETTLED.
+    """
+    found = np.empty(free)
+    matrix = np.empty((free, free))
+    damped = np.empty((free, free))
+    interval = REST_FIRST
+    for steps in range(most_steps):
+        dc_system(stage, volts, free, shunt, found, matrix, fault)
+        if fault[0] != 0:
+            return -1
+        damped[:, :] = matrix
+        for node in range(free):
+            damped[node, node] -= REST_FARADS / interval
+        step = np.linalg.solve(damped, -found)
+        largest = np.abs(step).max()
+        if largest > REST_LARGEST:
+            interval /= 4
+            continue
+        moved = 0.0
+        for node in range(free):
+            value = min(max(volts[node] + step[node], low), high)
+            moved = max(moved, abs(value - volts[node]))
+            volts[node] = value
+        if interval >= REST_LONGEST and moved < REST_SETTLED:
+            return steps + 1
+        interval = min(interval * (8 if largest < REST_LARGEST / 10 else 2), REST_LONGEST)
+    return -1
 
 
 @njit(cache=True, inline="always")

@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from numba import njit
 
 
 class WaveformError(Exception):
@@ -55,21 +56,33 @@ class Waveform:
     def event_arrays(self, states):
         """The state index at the start, and the times and state indices of the events, as arrays."""
         middles = (states[1:] + states[:-1]) / 2
-        current = first = int(np.searchsorted(middles, self.volts[0], side="right"))
-        times, entered = [], []
-        for at in range(len(self.times) - 1):
-            v0, v1, t0, t1 = self.volts[at], self.volts[at + 1], self.times[at], self.times[at + 1]
-            # Middles are sorted, so the crossings of one segment are a run of them from the present state on.
-            if v1 > v0 and current < len(middles) and middles[current] > v0 - 1e-15:
-                crossed = np.arange(current, max(current, int(np.searchsorted(middles, v1, side="right"))))
-                times.append(t0 + (middles[crossed] - v0) / (v1 - v0) * (t1 - t0))
-                entered.append(crossed + 1)
-                current += len(crossed)
-            elif v1 < v0 and current > 0 and middles[current - 1] < v0 + 1e-15:
-                crossed = np.arange(current - 1, min(current, int(np.searchsorted(middles, v1, side="left"))) - 1, -1)
-                times.append(t0 + (v0 - middles[crossed]) / (v0 - v1) * (t1 - t0))
-                entered.append(crossed)
-                current -= len(crossed)
-        if not times:
-            return first, np.empty(0), np.empty(0, dtype=np.int64)
-        return first, np.concatenate(times), np.concatenate(entered).astype(np.int64)
+        return _events(self.times, self.volts, np.ascontiguousarray(middles, dtype=np.float64))
+
+
+@njit(cache=True)
+def _events(times, volts, middles):
+    first = current = np.searchsorted(middles, volts[0], side="right")
+    size = 0
+    moments = np.empty(64)
+    entered = np.empty(64, dtype=np.int64)
+    for at in range(len(times) - 1):
+        v0, v1, t0, t1 = volts[at], volts[at + 1], times[at], times[at + 1]
+        # Middles are sorted, so the crossings of one segment are a run of them from the present state on.
+        if v1 > v0 and current < len(middles) and middles[current] > v0 - 1e-15:
+            last = max(current, np.searchsorted(middles, v1, side="right"))
+            step = 1
+        elif v1 < v0 and current > 0 and middles[current - 1] < v0 + 1e-15:
+            last = min(current, np.searchsorted(middles, v1, side="left"))
+            step = -1
+        else:
+            continue
+        while current != last:
+            crossed = current if step > 0 else current - 1
+            if size == len(moments):
+                moments = np.concatenate((moments, np.empty(size)))
+                entered = np.concatenate((entered, np.empty(size, dtype=np.int64)))
+            moments[size] = t0 + (middles[crossed] - v0) / (v1 - v0) * (t1 - t0)
+            entered[size] = crossed + 1 if step > 0 else crossed
+            size += 1
+            current += step
+    return first, moments[:size], entered[:size]
