@@ -10,6 +10,7 @@ The rows come from four sources.
 - P1 and P2 came from a second reading of the plan and the specification, without simulation.
 - F1 to F21 came up while cells were built, each from the probe or test named in its row.
 - S1 to S7 came from one reading of the plan for stages and the multi-stage kinds beside the specification, backed by the reader's own ngspice runs of the kit netlists where the row says so.
+- K1 to K5 came from a reading of the bench, the stage passes and their tests once the multi-stage kinds were built, with the figures of the issue that asked for their repair.
 
 .. list-table::
    :header-rows: 1
@@ -217,9 +218,9 @@ The rows come from four sources.
      - ``test_the_bench_loads_only_the_measured_output`` and ``test_sum_waits_for_con_and_meets_ngspice`` in ``tests/test_chain.py``
    * - F17
      - high
-     - Run stage by stage once, BUFx4_R's output stage gives its driver no Miller charge. At 20 ps and 2.88 fF the rise slew came out 11.19 ps against 14.04 ps from ngspice, and at 320 ps and 0.72 fF the passes swing (cell_fall 82.13, 102.35, 85.16, 99.93, 87.45, 88.06 ps against 88.02 ps).
-     - Stages run again in passes with the waveforms of the last pass until the crossings between stages settle within 0.05 ps, at most 24 passes.
-     - ``test_bufx4_needs_more_than_one_pass_and_then_meets_ngspice`` in ``tests/test_chain.py``, and BUFx4 in ``novolt correlate``
+     - Run stage by stage once, BUFx4_R's output stage gives its driver no Miller charge. At 20 ps and 2.88 fF the rise slew came out 11.19 ps against 14.04 ps from ngspice, and at 320 ps and 0.72 fF the passes swing for ten passes (cell_fall 82.13, 102.35, 85.16, 99.93, 87.45, 88.06, 88.04, 88.01, 88.03 and 88.03 ps against 88.02 ps).
+     - Stages run again in passes with the waveforms of the last pass until the crossings between stages settle within 0.2 ps, a tenth of the gate's floor, at most 24 passes.
+     - ``test_bufx4_needs_more_than_one_pass_and_then_meets_ngspice`` in ``tests/test_chain.py``, which also asks that the first pass's slew misses ngspice, and BUFx4 in ``novolt correlate``
    * - F18
      - medium
      - In six FAx1_R points the passes took turns between two answers, SN's 90% crossing 0.05 to 0.11 ps apart, and the build stopped after 16 passes.
@@ -233,13 +234,13 @@ The rows come from four sources.
    * - F20
      - medium
      - With CON held low and A high, B and CI low, the Newton solve of the SN stage never ended. A cap on the whole step let the floating pair's large steps starve N_M18_d, whose residual stayed at 1.1 nA.
-     - Each node's step is capped at 20 mV on its own, and the step is halved until the residual falls.
-     - ``test_sum_stage_rests_with_con_held_against_its_cell`` in ``tests/test_chain.py``
+     - The Newton solve is gone. The rest is a pseudo-transient continuation on the bilinear currents, in which each direction takes its own step, from the values of switch-level evaluation.
+     - ``test_sum_stage_rests_with_con_held_against_its_cell`` in ``tests/test_chain.py``, and ``tests/test_rest.py`` against ngspice's operating point
    * - F21
      - medium
      - Pytest's default absolute tolerance of 1e-12 hid up to 1 ps in times of 5 to 50 ps. With it removed, the ELogic-2 hand test compares Y's first crossing at 3.826 ps with a solve of Y's first ELogic-2 step at 4.261 ps, while M crosses first at 3.133 ps. The engine before the kernel gives the same 3.826 ps.
-     - None yet. The test stands as an expected failure.
-     - Pending ``spec:elogic2-hand-solve``
+     - The hand test now solves the event it compares, M's first ELogic-2 step from the start states, starting each node where it lies on the charge line of its band. Engine and solve agree at 3.13336 ps.
+     - ``test_elogic2_step_against_a_direct_trapezoidal_solve`` in ``tests/test_mixed.py``
    * - S1
      - high
      - Measured in ngspice by the reader. A stop rule of "the output has left its state and sits at a rail" ends a run at a coupling dip. NOR2xp33_R, A falling, B low, 5 ps, 0.72 fF, 10 mV states: Y dips to -25.2 mV and enters its 0 V state again at 16.87 ps, while its 50% crossing is at 28.0 ps.
@@ -268,10 +269,35 @@ The rows come from four sources.
    * - S6
      - low
      - Argued. The Newton solve's residual is led by driven nodes, so a floating pair can rest far from ngspice's operating point with a small residual.
-     - None yet.
-     - Pending ``spec:rest-against-ngspice``
+     - The rest is solved until no node moves by 1 uV, whatever its residual. Against ngspice 17 floating nodes moved nearer it, by up to 0.37 V, and the nodes more than 5 mV off fell from 42 to 34 of 1134. Eight driven nodes of R cells still lie 6 to 11 mV high, from the drain leakage that the tables hand to the source.
+     - ``tests/test_rest.py``, with the eight as expected failures. Pending ``spec:rest-against-ngspice``
    * - S7
      - low
      - Argued. The kernel's root search replaces ``scipy.optimize.brentq``, and a linear solve per trial step replaces the modes, with no reference test.
      - The kernel's search follows brentq's method and tolerances.
-     - ``tests/test_mixed.py`` compares the kernel's search with brentq on the same systems. The ELogic-2 step against a direct solve stands as F21
+     - ``tests/test_mixed.py`` compares the kernel's search with brentq on the same systems, and the ELogic-2 step with a direct solve (F21)
+   * - K1
+     - high
+     - ``novolt bench`` made one untimed arc call before its timed repeats, which filled the rest memo, so every timed ELogic repeat skipped its settling run and Newton solve while every ngspice run solved its own operating point. Timed fairly, the ratio roughly halves (INVx1 A rising at 20 ps and 2.88 fF, 22.0 against 11.1).
+     - Each timed repeat forgets the rests first. The bench gives a cold ratio per point and a table ratio per kind, one arc's whole 9 by 7 table with the rest reused, and its last line is the least cold ratio.
+     - ``test_every_cold_repeat_solves_its_own_rest`` and ``test_a_table_run_solves_its_rest_once`` in ``tests/test_bench.py``
+   * - K2
+     - medium
+     - With ``MOST_PASSES`` at 1, every two-stage arc raises, since the first pass has nothing to compare with, so the one-pass half of the BUFx4 test said nothing about Miller charge.
+     - The test keeps the first pass's Y waveform and asks that its rise slew misses ngspice and lies below it. XOR2xp5_R, B falling with A high, at 320 ps and 46.08 fF, must return with ``MOST_PASSES`` at 2.
+     - ``test_bufx4_needs_more_than_one_pass_and_then_meets_ngspice`` and ``test_xor_settles_in_two_passes_where_it_can`` in ``tests/test_chain.py``
+   * - K3
+     - low
+     - The pass counts in the timer's comments, the method note and row F17 were low. BUFx4 at 320 ps and 0.72 fF takes ten passes, not six, and 70 of 240 XOR2xp5_R points took four to six.
+     - Corrected, with the measured passes per kind in the method note.
+     - The method note, section "Stages"
+   * - K4
+     - medium
+     - The fixture that failed a run whose one ELogic-2 step search took more than 1000 evaluations could not fire. The kernel caps a search at about 123, and undoing the F12 repair would hang inside the kernel.
+     - The fixture is gone. The F12 test runs the search's own source, counts its evaluations and fails past 130.
+     - ``test_step_search_starts_above_zero`` in ``tests/test_mixed.py``
+   * - K5
+     - low
+     - A CON to SN arc ran the SN stage twice for nothing. FAx1_R, CON rising with A low, B high and CI low, at 20 ps and 2.88 fF, took 710 events twice and gave 29.60 ps both times.
+     - The passes end after one where no stage that ran feeds another stage that ran.
+     - ``test_a_stage_that_feeds_no_stage_that_ran_runs_once`` in ``tests/test_chain.py``, which counts ``Engine.simulate`` calls

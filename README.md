@@ -21,7 +21,7 @@ Cells are timed stage by stage, as the paper's section 2 times them in Crystal. 
 
 ELogic runs the paper's mixed scheme. Each node first tries ELogic-1, and where its own equilibrium holds it in its band but the joint equilibrium with its strongly coupled nodes does not, ELogic-2 solves those nodes together with the trapezoidal rule. ELogic-1 has two step rules. The paper's `first-order` rule holds the node current of the start of a band through the band, and the `exponential` rule solves the band's RC network exactly. The library uses the exponential rule at 5 mV states under the mixed scheme, the cheapest combination of the state-step curve that meets the unseen-point gate on every arc of the six kinds (section "Choice of step, rule and scheme" below). The method note, `doc/method.md`, says how the engine and the stages work.
 
-The engine's event loop runs in a kernel compiled with numba. We chose it with `novolt bench`: a node carries only two to six devices, so numpy arrays per event cost more than they save, stepping many arc points together does not suit an event queue whose events differ from point to point, and we write no C extension of our own. The kernel compiles once per process in about 20 s and is cached next to its source.
+The engine's event loop runs in a kernel compiled with numba. We chose it with `novolt bench`: a node carries only two to six devices, so numpy arrays per event cost more than they save, stepping many arc points together does not suit an event queue whose events differ from point to point, and we write no C extension of our own. The kernel compiles once per process in about 20 s and is cached next to its source. The rest of each stage before an arc, its DC operating point with the inputs held, is solved in the kernel too, on the same table currents, by a pseudo-transient continuation from the values of switch-level evaluation. All 252 rests of the 27 cells take 0.06 s. `tests/test_rest.py` compares them with ngspice's operating point node by node and writes `build/reports/rest.md`.
 
 ## Set-up and use
 
@@ -32,7 +32,7 @@ The package needs Python 3.11 or newer with venv, ngspice's shared library and t
 | `make lib` | creates `.venv` if it is missing, installs novolt with its test extra and characterises the library with one job per core |
 | `make test` | does the same, then runs pytest, `novolt correlate`, `novolt correlate --coarse`, `novolt curve` and the whole sign-off |
 
-`novolt correlate` runs ELogic and ngspice at a fixed list of points and fails when a figure of a written cell is outside 5% or 2 ps of ngspice, whichever is larger. Its unseen points lie off every slew and load that the build evaluates, and two grid corners (findings R1 and R11) are judged against the same bound. It writes its table to `build/reports/unseen.md`. `novolt build --flavour R --cells INVx1` characterises only the cells it names and keeps the rest of the library from the earlier build. `novolt bench` prints the speed ratio of ngspice to ELogic on the same points, per kind.
+`novolt correlate` runs ELogic and ngspice at a fixed list of points and fails when a figure of a written cell is outside 5% or 2 ps of ngspice, whichever is larger. Its unseen points lie off every slew and load that the build evaluates, and two grid corners (findings R1 and R11) are judged against the same bound. It writes its table to `build/reports/unseen.md`. `novolt build --flavour R --cells INVx1` characterises only the cells it names and keeps the rest of the library from the earlier build. `novolt bench` times ELogic against ngspice on the same arc points (section "Speed").
 
 `novolt correlate --coarse` is the coarse-step check of the mixed scheme. It runs seven stacked arcs at four unseen points with both input edges at 28 mV states and asks that every output reaches its rail and that delay and transition lie within 10% or 4 ps of ngspice. It writes `build/reports/coarse.md`. We wanted 70 mV, the paper's 10-state set scaled to 0.7 V, but there the mixed scheme missed that bound on 7 of the 56 runs, up to 2.84 times it on the AOI21xp5_L rise slew at 291 ps and 0.907 fF. At 28 mV, the paper's 25-state set and the coarsest step of the curve where the mixed scheme meets the bound, its worst run is at 0.84 of it (MAJIxp5_R rise slew with A falling at 291 ps). ELogic-1 alone misses there, which is how the check catches a build without the fallback.
 
@@ -71,23 +71,56 @@ We drive libngspice directly through ctypes. InSpice 1.6.3.3, the version the re
 
 The paper's first-order ELogic-1 under the mixed scheme, the method our users asked about, misses at every step of the curve. Its worst point on the curve at 5 and 10 mV is the delay of MAJIxp5_SL with A rising at 291 ps and 0.907 fF (point P13), and over the whole gate at 5 mV it missed on 13 of the 18 one-stage cells, by up to 2.56 times the bound. The first-order rule was not run on the two-stage kinds. The graded sets, finer near V_inv, beat the uniform sets of the same count on the median in some combinations but not on the worst share, because the worst figures are transitions, which depend on the states near the 10% and 90% thresholds.
 
+## Speed
+
+`novolt bench` runs 20 fixed arc points, two or more of each kind, in one process. Each point gives a cold ratio, the median ngspice time over the median ELogic time of five timed repeats, where every ELogic repeat forgets the rests it found and solves them again, as every ngspice transient solves its own operating point. Each kind also gives a table ratio, its first point's arc over the build's starting grid of 9 slews by 7 loads, with ELogic reusing its rests from point to point as a build does. The budgets hold the cold ratio to at least 10 at every point and at least 20 at the median of FAx1 and of XOR2xp5, and the goal is 50. The last line is the least cold ratio.
+
+These are the R cells, from `novolt bench` held to one core with `taskset` while other jobs ran on the machine. The first columns run the release before this one (the settling run and Newton solve before each arc, and passes that settle within 0.05 ps) under the same bench.
+
+| Kind | Cold median, before | Cold least, before | Table, before | Cold median | Cold least | Table |
+|---|---|---|---|---|---|---|
+| INVx1 | 15.4 | 11.1 | 106 | 31.3 | 23.8 | 108 |
+| NAND2xp5 | 20.9 | 13.8 | 128 | 45.1 | 40.2 | 130 |
+| NOR2xp33 | 16.7 | 7.1 | 169 | 34.3 | 16.9 | 193 |
+| AOI21xp5 | 13.6 | 12.7 | 126 | 51.7 | 34.3 | 131 |
+| OAI22xp33 | 7.8 | 7.3 | 164 | 30.1 | 28.7 | 187 |
+| MAJIxp5 | 20.1 | 9.1 | 193 | 54.0 | 26.0 | 197 |
+| XOR2xp5 | 5.9 | 4.8 | 22.5 | 15.3 | 11.8 | 43.0 |
+| FAx1 | 8.0 | 5.6 | 42.0 | 16.6 | 13.6 | 58.1 |
+| BUFx4 | 7.5 | 2.3 | 15.2 | 28.3 | 7.0 | 52.6 |
+
+Three changes made the difference. The rest solve in the kernel replaced a settling run of ELogic, which was about half of a cold one-stage point. The state events of a waveform, which a stage takes from its inputs on every pass, moved into the kernel, where a Python loop over the waveform's points had taken more time than the event loop itself. And the passes between stages now end at 0.2 ps, and after one pass where no stage that ran feeds another. The two-stage kinds still miss. XOR2xp5 and FAx1 stay below 20 at the median, and BUFx4 at slew 320 ps and 0.72 fF gives 7.0, because its stages take ten passes to settle there. About 40% of an FAx1 point is ELogic-2 (27.5 ms against 15.9 ms with ELogic-1 alone on A rising into CON at 40 ps and 2.88 fF).
+
+## Passes between stages
+
+The passes of a multi-stage cell end when no crossing between stages lies more than 0.2 ps from where an earlier pass put it, a tenth of the 2 ps floor of the unseen-point gate. We chose it from a probe over the R flavour's arcs of XOR2xp5, FAx1 and BUFx4 at 4 slews by 3 loads, every side state and edge, against passes run to 0.001 ps, and then from `novolt correlate`.
+
+| Tolerance | Passes XOR2xp5 | Passes FAx1 | Passes BUFx4 | Worst share against 0.001 ps |
+|---|---|---|---|---|
+| 0.05 ps | 3.20 | 2.87 | 5.83 | 0.051 |
+| 0.1 ps | 3.01 | 2.74 | 5.50 | 0.038 |
+| 0.2 ps (library) | 2.86 | 2.67 | 4.92 | 0.038 |
+| 0.4 ps | 2.65 | 2.59 | 4.75 | 0.038 |
+
+At 0.2 ps `novolt correlate --jobs 4` gives every cell the same worst share as at 0.05 ps to two decimals, but for FAx1_R, which fell from 0.79 to 0.67 with the new rest. The method note, section "Stages", gives the three ways to settle sooner that we measured and did not build.
+
 ## Measured figures
 
-These come from runs on this machine, at the library's 5 mV states with the exponential rule and the mixed scheme. `novolt correlate` made the accuracy figures, `novolt bench` the speed and `signoff run signoff/novolt.toml` the comparison with the kit's tables. A share is the worst error as a fraction of the 5% or 2 ps bound over the ten unseen points and the grid corners of findings R1 and R11. The whole-cell column runs the same points with the cell as one stage, as the first release did. Kit medians per cell come from `build/signoff/novolt/models/reference.tt.csv` of the same signoff run, and the speed ratio is `novolt bench`'s median per kind, held to two cores with `taskset`.
+These come from runs on this machine, at the library's 5 mV states with the exponential rule and the mixed scheme. `novolt correlate --jobs 4` made the accuracy figures, `novolt bench` the speed and `signoff run signoff/novolt.toml` the comparison with the kit's tables. A share is the worst error as a fraction of the 5% or 2 ps bound over the ten unseen points and the grid corners of findings R1 and R11. The whole-cell column runs the same points with the cell as one stage, as the first release did. Kit medians per cell come from `build/signoff/novolt/models/reference.tt.csv` of the same signoff run, and the speed ratio is `novolt bench`'s cold median per kind (section "Speed").
 
 | Kind | Share R, L, SL | Whole cell R, L, SL | Kit median R, L, SL | Speed ratio |
 |---|---|---|---|---|
-| INVx1 | 0.15, 0.19, 0.23 | one stage | 2.83%, 1.98%, 1.92% | 28.7 |
-| NAND2xp5 | 0.19, 0.24, 0.27 | one stage | 3.06%, 2.55%, 2.39% | 38.0 |
-| NOR2xp33 | 0.14, 0.17, 0.12 | one stage | 2.44%, 1.70%, 1.59% | 31.1 |
-| AOI21xp5 | 0.24, 0.25, 0.37 | one stage | 2.49%, 1.86%, 1.94% | 41.7 |
-| OAI22xp33 | 0.82, 0.49, 0.41 | one stage | 2.36%, 1.86%, 1.79% | 26.0 |
-| MAJIxp5 | 0.51, 0.59, 0.76 | one stage | 2.14%, 1.92%, 2.24% | 69.6 |
-| XOR2xp5 | 0.31, 0.28, 0.32 | 0.27, 0.25, 0.29 | 2.46%, 1.66%, 1.42% | 8.2 |
-| FAx1 | 0.79, 0.67, 0.84 | 1.07, 0.61, 0.71 | 3.90%, 3.44%, 3.67% | 11.6 |
-| BUFx4 | 0.70, 0.83, 0.95 | 0.66, 0.81, 0.93 | 2.06%, 2.47%, 3.42% | 7.7 |
+| INVx1 | 0.15, 0.19, 0.23 | one stage | 2.83%, 1.98%, 1.92% | 31.3 |
+| NAND2xp5 | 0.19, 0.24, 0.27 | one stage | 3.06%, 2.55%, 2.39% | 45.1 |
+| NOR2xp33 | 0.14, 0.17, 0.12 | one stage | 2.44%, 1.70%, 1.59% | 34.3 |
+| AOI21xp5 | 0.24, 0.25, 0.37 | one stage | 2.49%, 1.86%, 1.94% | 51.7 |
+| OAI22xp33 | 0.82, 0.49, 0.41 | one stage | 2.36%, 1.86%, 1.79% | 30.1 |
+| MAJIxp5 | 0.51, 0.59, 0.76 | one stage | 2.14%, 1.92%, 2.24% | 54.0 |
+| XOR2xp5 | 0.31, 0.28, 0.32 | 0.27, 0.25, 0.29 | 2.46%, 1.66%, 1.42% | 15.3 |
+| FAx1 | 0.67, 0.67, 0.84 | 0.53, 0.61, 0.71 | 3.90%, 3.44%, 3.67% | 16.6 |
+| BUFx4 | 0.70, 0.83, 0.95 | 0.66, 0.81, 0.93 | 2.06%, 2.47%, 3.42% | 28.3 |
 
-Signoff's `reference` check gives 2.47% over the 27 cells together, against its bound of 25%, and its `arcs` check passes all 1671 items. The whole-cell run of FAx1_R misses at the R1 corner (CI falling with A and B high, rise slew), where the chain of stages meets the bound.
+Signoff's `reference` check gives 2.47% over the 27 cells together, against its bound of 25%, and its `arcs` check passes all 1671 items. The whole-cell run of FAx1_R missed at the R1 corner (1.07 of the bound) before the rest was solved directly, and it is at 0.53 now.
 
 | Figure | Measured | Budget |
 |---|---|---|

@@ -85,7 +85,25 @@ A stack node and the output can each sit on a band edge and push the other acros
 
 ## Start and end
 
-A stage's run starts from its DC operating point with its sources at their first levels. ELogic settles the nodes from half VDD, and a damped Newton solve on the table currents finishes the job. The run ends when no event is left, or sooner where the caller names the states its outputs end at (section "Stages"), and a limit on the count of events turns a run that never settles into an error. The characteriser refuses to write a stalled arc into a table.
+A stage's run starts from its DC rest with its sources at their first levels. We find the rest on the same table currents that the run uses, starting from the values that switch-level evaluation gives each node, a rail where it decides one and half VDD where a node floats or is driven both ways. The solve is a pseudo-transient continuation in the kernel. Each step is one linearised backward-Euler step of the stage with a small capacitor on every node, and the step time grows from 1 ps to 1 s while no node moves more than 50 mV. Along a stiff direction, such as an output held by an on device, the step is Newton's from the first. Along a nearly floating one, such as a stack pair held only by leakage, the step is held to what that direction's current moves in the step time, so each direction takes its own step. The rest is found once the step time has reached 1 s and no node moves by 1 uV. A rest that is not found in 400 steps is an error, with no fallback.
+
+The slopes are those of the bilinear current itself. The gds and gm layers of the tables are smooth where the bilinear current has a kink at every grid line, and with them the floating pair of the FAx1_R SN stage (A, B and CI low) chattered about a millivolt either side of a kink for ever. Every node also carries the 1e12 ohm shunt to ground that the direct runs give it through ngspice's rshunt, which keeps our DC model the same as theirs and does nothing more.
+
+This replaced a settling run of ELogic from half VDD followed by a damped Newton solve, with a full settle where Newton failed. All 252 rests of the 27 cells (every input vector, and FAx1 with CON forced both ways) took 0.06 s together against 33 s before, in one process with the kernel compiled. The two solves differ by more than 5 mV at 17 floating nodes, by up to 0.37 V, and at each of them the new rest lies nearer ngspice's operating point. Nodes more than 5 mV from ngspice fell from 42 to 34 of 1134 (section "Rests against ngspice").
+
+The run ends when no event is left, or sooner where the caller names the states its outputs end at (section "Stages"), and a limit on the count of events turns a run that never settles into an error. The characteriser refuses to write a stalled arc into a table.
+
+## Rests against ngspice
+
+`tests/test_rest.py` compares the rest of every stage of the 27 cells, in every input vector and with FAx1's CON forced both ways, with ngspice's operating point of the kit netlist, node by node and with every kit node that the reader merged into a node. It writes `build/reports/rest.md`. A node is driven where switch-level evaluation of its stage gives it a rail, and it must then lie within 5 mV. These are the figures of that test on the new rest.
+
+| Flavour | Nodes | Driven past 5 mV | Worst driven | Floating past 5 mV | Worst floating |
+|---|---|---|---|---|---|
+| R | 378 | 8 | +11.2 mV | 26 | +171.6 mV |
+| L | 378 | 0 | +1.0 mV | 0 | +3.6 mV |
+| SL | 378 | 0 | +0.1 mV | 0 | +0.4 mV |
+
+Every miss lies above ngspice, and every one is in R, where channel leakage is smallest beside the drain's leakage to body and gate. Our tables take the drain current from the Vds source, so that leakage reaches the source node of a device whose source is not its body's rail (pending `spec:drain-leakage-to-source`). The eight driven misses are nodes that an on nmos pulls towards VDD, and which then sit where its weak current meets the leakage of the off devices. They stand in the test as expected failures and on the pending list as `spec:rest-against-ngspice`.
 
 ## How it runs
 
@@ -110,12 +128,22 @@ The kernel is compiled on first use and cached next to its source. On this machi
 
 The engine runs one completed stage at a time. The free nodes of a stage are its channel nodes. Every device of another stage whose gate is one of them joins the stage too, with its drain and source held, so the node carries the gate charge of the stages it drives from the tables. Coupling capacitors to nodes of other stages stay, with those nodes as sources. A stage's node waveforms are stored and become the input waveforms of the stages it drives. A cell arc's delay and slew are read from the last stage on its way, and the library is written from them.
 
-On a first pass the nodes of a stage not run yet are held at their rest values. That drops the Miller charge of a strong output stage on its driver, and BUFx4's Y slew then comes out about 20% fast. So we run the stages again in passes, each with the waveforms that the last pass gave, until no 10%, 50% or 90% crossing of a node between stages lies more than 0.05 ps from where an earlier pass put it. Comparing with every earlier pass, not only the last, ends the runs where a node steps to and fro between two states and the passes take turns between two answers, as six FAx1 points did with SN's 90% crossing 0.05 to 0.11 ps apart. XOR2xp5 and FAx1 settle in two or three passes. BUFx4 at slew 320 ps and 0.72 fF swings for six passes before it settles (cell_fall 82.13, 102.35, 85.16, 99.93, 87.45, 88.06 ps against 88.02 ps from ngspice). A run that has not settled after 24 passes fails with a message, and the build then refuses the cell.
+On a first pass the nodes of a stage not run yet are held at their rest values. That drops the Miller charge of a strong output stage on its driver, and BUFx4's Y slew then comes out about 20% fast. So we run the stages again in passes, each with the waveforms that the last pass gave, until no 10%, 50% or 90% crossing of a node between stages lies more than 0.2 ps from where an earlier pass put it. That is a tenth of the 2 ps floor of the unseen-point gate, and the README gives the run that chose it. Comparing with every earlier pass, not only the last, ends the runs where a node steps to and fro between two states and the passes take turns between two answers. Where no stage that ran feeds another stage that ran, one pass is all, as for FAx1's CON to SN arcs, where only the SN stage runs. A run that has not settled after 24 passes fails with a message, and the build then refuses the cell.
 
-A run inside an arc ends once the inputs are done and every output of the stage sits at the state of its rest after the edge. The SN stage of FAx1 has a floating stack pair, N_M5_d and N_M6_d, held only by leakage when A is high and B is low, and with the run going on to the last event the pair crawled for about 900 ns in 65,000 events after SN had switched. The settling run before an arc ends the same way, at the values that switch-level evaluation gives the stage's outputs, and the Newton solve finishes from there. That solve caps each node's step at 20 mV and halves the step until the residual falls. The floating pair has a nearly singular Jacobian, and with one cap on the whole step its own large steps starved N_M18_d of its correction, so the solve never ended.
+These are the passes over the R flavour's arcs at 4 slews (5 to 320 ps) by 3 loads (0.72 to 46.08 fF), every side state and edge.
+
+| Kind | Points | Passes, mean | Passes, range |
+|---|---|---|---|
+| XOR2xp5 | 96 | 2.86 | 2 to 5 |
+| FAx1 | 504 | 2.67 | 1 to 4 |
+| BUFx4 | 24 | 4.92 | 3 to 10 |
+
+The passes swing about the answer. BUFx4 at slew 320 ps and 0.72 fF takes ten passes at 0.05 ps and at 0.2 ps alike, with cell_fall 82.13, 102.35, 85.16, 99.93, 87.45, 88.06, 88.04, 88.01, 88.03 and 88.03 ps by pass. We tried three ways to settle sooner, and none is built. Averaging each fed-back waveform with the last pass's did not cut the passes on the same points, and it made FAx1 slower, since the averaged waveforms carry the events of both. Running a stage again only where the waveforms it takes have moved saves the last stage's repeat, but a 23 mV Miller dip on CON moves FAx1's SN by 1.5 ps while no crossing of CON moves, so the test has to look at every state the waveform enters, and FAx1 then took 4.1 passes. A first pass of the whole cell as one stage cut the passes to about two, but it stops on the difference between the whole cell and the chain, and left figures up to 0.21 of the bound away from the settled chain.
+
+A run inside an arc ends once the inputs are done and every output of the stage sits at the state of its rest after the edge. The SN stage of FAx1 has a floating stack pair, N_M5_d and N_M6_d, held only by leakage when A is high and B is low, and with the run going on to the last event the pair crawled for about 900 ns in 65,000 events after SN had switched. The rest before the arc is solved directly (section "Start and end").
 
 FAx1's SN also gets arcs from CON. They come from the truth table of the SN stage alone, with CON as an input, and the ramp drives CON in place of the CON stage while A, B and CI hold the side state. For each side state only the CON edge that ends at the value the cell gives CON there is timed, because the other one never happens. CON is the inverted majority, so it rises into the states with one input high and falls into those with two. Arcs into SN carry no load on CON beyond its own cell, and OpenSTA adds CON's real load through the CON to SN arcs.
 
 ## What is not built
 
-The line-through-origin model is in the tables but the characteriser uses the small-signal model. Paths run each stage once, and the passes that give a stage the Miller charge of the stages it drives are built only inside a cell.
+The line-through-origin model is in the tables but the characteriser uses the small-signal model. Paths run each stage once, and the passes that give a stage the Miller charge of the stages it drives are built only inside a cell. The tables hand a drain's leakage to body and gate to the device's source.
