@@ -49,6 +49,21 @@ def test_falling_events_and_last_crossing():
     assert [uniform(0.1)[level] for _, level in events][:7] == pytest.approx([0.6, 0.5, 0.4, 0.3, 0.2, 0.1, 0.0])
 
 
+def test_events_of_a_long_swing_and_of_a_turn_on_a_middle():
+    states = uniform(0.005)
+    zero = int(np.argmin(abs(states)))
+    start, events = Waveform([0.0, 1.0, 2.0], [0.0, 0.7, 0.0]).events(states)
+    assert start == zero and len(events) == 280
+    assert events[0][0] == pytest.approx(0.0025 / 0.7, rel=1e-12, abs=0)
+    assert events[-1][0] == pytest.approx(1.0 + 0.6975 / 0.7, rel=1e-12, abs=0)
+    assert [level for _, level in events] == [*range(zero + 1, zero + 141), *range(zero + 139, zero - 1, -1)]
+
+    # up to a middle exactly and back: the state is entered there and left again
+    _, events = Waveform([0.0, 1.0, 2.0], [0.0, 0.0025, 0.0]).events(states)
+    assert [level for _, level in events] == [zero + 1, zero]
+    assert [time for time, _ in events] == pytest.approx([1.0, 1.0], rel=1e-12, abs=0)
+
+
 def test_ramp_thresholds():
     ramp = Waveform.ramp(80e-12, True, 100e-12, 0.7)
     assert ramp.crossings(0.07, True)[0] == pytest.approx(60e-12, rel=1e-9, abs=0)

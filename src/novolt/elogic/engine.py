@@ -279,12 +279,15 @@ class Engine:
         for name, value in {**supplies, **levels}.items():
             volts[self.index[name]] = float(value)
         low, high = state_sets.LOWEST + 0.01, state_sets.HIGHEST - 0.01
-        volts[:self.free] = np.clip(np.array(guess, dtype=float), low, high)
+        guess = np.array(guess, dtype=float)
+        if guess.shape != (self.free,) or not np.isfinite(guess).all():
+            raise ELogicError(f"a guess of {guess.size} volts for a stage of {self.free} free nodes")
+        volts[:self.free] = np.clip(guess, low, high)
         fault = np.zeros(4)
         steps = kernel.dc_rest(self.packed, volts, self.free, SHUNT_SIEMENS, low, high, most_steps, fault)
         self._raise(fault)
         if steps < 0:
-            raise ELogicError(f"no DC operating point within {most_steps} Newton steps with the sources at {levels}")
+            raise ELogicError(f"no DC operating point within {most_steps} steps with the sources at {levels}")
         return {name: float(volts[at]) for at, name in enumerate(self.names[:self.free])}
 
     # event simulation
