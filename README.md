@@ -116,11 +116,11 @@ These come from runs on this machine, at the library's 5 mV states with the expo
 | AOI21xp5 | 0.24, 0.25, 0.37 | one stage | 2.49%, 1.86%, 1.94% | 51.7 |
 | OAI22xp33 | 0.82, 0.49, 0.41 | one stage | 2.36%, 1.86%, 1.79% | 30.1 |
 | MAJIxp5 | 0.51, 0.59, 0.76 | one stage | 2.14%, 1.92%, 2.24% | 54.0 |
-| XOR2xp5 | 0.31, 0.28, 0.32 | 0.27, 0.25, 0.29 | 2.46%, 1.66%, 1.42% | 15.3 |
-| FAx1 | 0.67, 0.67, 0.84 | 0.53, 0.61, 0.71 | 3.90%, 3.44%, 3.67% | 16.6 |
-| BUFx4 | 0.70, 0.83, 0.95 | 0.66, 0.81, 0.93 | 2.06%, 2.47%, 3.42% | 28.3 |
+| XOR2xp5 | 0.31, 0.28, 0.32 | 0.27, 0.25, 0.29 | 2.46%, 1.65%, 1.42% | 15.3 |
+| FAx1 | 0.67, 0.67, 0.84 | 0.53, 0.61, 0.71 | 3.87%, 3.41%, 3.67% | 16.6 |
+| BUFx4 | 0.70, 0.83, 0.95 | 0.66, 0.81, 0.93 | 2.06%, 2.52%, 3.42% | 28.3 |
 
-Signoff's `reference` check gives 2.47% over the 27 cells together, against its bound of 25%, and its `arcs` check passes all 1671 items. The whole-cell run of FAx1_R missed at the R1 corner (1.07 of the bound) before the rest was solved directly, and it is at 0.53 now.
+Signoff's `reference` check gives 2.46% over the 27 cells together, against its bound of 25%, and its `arcs` check passes all 1671 items. The whole-cell run of FAx1_R missed at the R1 corner (1.07 of the bound) before the rest was solved directly, and it is at 0.53 now.
 
 | Figure | Measured | Budget |
 |---|---|---|

@@ -138,7 +138,7 @@ These are the passes over the R flavour's arcs at 4 slews (5 to 320 ps) by 3 loa
 | FAx1 | 504 | 2.67 | 1 to 4 |
 | BUFx4 | 24 | 4.92 | 3 to 10 |
 
-The passes swing about the answer. BUFx4 at slew 320 ps and 0.72 fF takes ten passes at 0.05 ps and at 0.2 ps alike, with cell_fall 82.13, 102.35, 85.16, 99.93, 87.45, 88.06, 88.04, 88.01, 88.03 and 88.03 ps by pass. We tried three ways to settle sooner, and none is built. Averaging each fed-back waveform with the last pass's did not cut the passes on the same points, and it made FAx1 slower, since the averaged waveforms carry the events of both. Running a stage again only where the waveforms it takes have moved saves the last stage's repeat, but a 23 mV Miller dip on CON moves FAx1's SN by 1.5 ps while no crossing of CON moves, so the test has to look at every state the waveform enters, and FAx1 then took 4.1 passes. A first pass of the whole cell as one stage cut the passes to about two, but it stops on the difference between the whole cell and the chain, and left figures up to 0.21 of the bound away from the settled chain.
+The passes swing about the answer. BUFx4 at slew 320 ps and 0.72 fF takes ten passes at 0.05 ps and at 0.2 ps alike, with cell_fall 82.13, 102.35, 85.16, 99.93, 87.45, 88.06, 88.04, 88.01, 88.03 and 88.03 ps by pass. We tried three ways to settle sooner, and none is built. Averaging each fed-back waveform with the last pass's did not cut the passes on the same points, and it made FAx1 slower, since the averaged waveforms carry the events of both. Running a stage again only where the waveforms it takes have moved saves the last stage's repeat, but a 23 mV Miller dip on CON moves FAx1's SN by 1.5 ps while no crossing of CON moves, so the test has to look at every state the waveform enters, and FAx1 then took 4.1 passes. A first pass of the whole cell as one stage cut BUFx4 to about three passes, but the chain then settled elsewhere, up to 0.21 of the bound from the chain run to 0.001 ps, even where two chain passes after it had to agree.
 
 A run inside an arc ends once the inputs are done and every output of the stage sits at the state of its rest after the edge. The SN stage of FAx1 has a floating stack pair, N_M5_d and N_M6_d, held only by leakage when A is high and B is low, and with the run going on to the last event the pair crawled for about 900 ns in 65,000 events after SN had switched. The rest before the arc is solved directly (section "Start and end").
 
