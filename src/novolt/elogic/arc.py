@@ -80,6 +80,7 @@ class CellTimer:
         self.most_events = most_events
         self.supplies = {circuit.vdd: vdd, circuit.vss: 0.0}
         self.rested = {}
+        self.passes = 0
 
     @property
     def engine(self):
@@ -97,8 +98,8 @@ class CellTimer:
         return found
 
     def rest(self, levels, forced=None):
-        """Node volts with the inputs held at levels, stage by stage: a Newton solve on the tables from the values
-        that switch-level evaluation gives the stage's nodes. A forced node (a stage input that an arc drives
+        """Node volts with the inputs held at levels, stage by stage, solved on the tables from the values that
+        switch-level evaluation gives the stage's nodes. A forced node (a stage input that an arc drives
         directly) is held at its level for the stages after its own."""
         forced = forced or {}
         key = (tuple(sorted(levels.items())), tuple(sorted(forced.items())))
@@ -144,7 +145,7 @@ class CellTimer:
         self.passes = 0
         for _ in range(MOST_PASSES):
             ran = []
-            for number, (engine, part) in enumerate(zip(self.engines, self.parts)):
+            for engine, part in zip(self.engines, self.parts):
                 sources = [name for name in part.sources if name not in self.supplies]
                 held = {name: known.get(name) or Waveform([0.0], [initial[name]]) for name in sources}
                 if any(node in waveforms for node in part.nodes):

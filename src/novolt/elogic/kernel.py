@@ -132,12 +132,6 @@ def kirchhoff(stage, node, volts, fault):
     return total
 
 
-@njit(cache=True)
-def residuals(stage, volts, free, found, fault):
-    for node in range(free):
-        found[node] = kirchhoff(stage, node, volts, fault)
-
-
 # DC rest of a stage
 
 @njit(cache=True)
