@@ -93,16 +93,16 @@ Three changes made the difference. The rest solve in the kernel replaced a settl
 
 ## Passes between stages
 
-The passes of a multi-stage cell end when no crossing between stages lies more than 0.2 ps from where an earlier pass put it, a tenth of the 2 ps floor of the unseen-point gate. We chose it from a probe over the R flavour's arcs of XOR2xp5, FAx1 and BUFx4 at 4 slews by 3 loads, every side state and edge, against passes run to 0.001 ps, and then from `novolt correlate`.
+The passes of a multi-stage cell end when no crossing between stages lies more than 0.2 ps from where an earlier pass put it, a tenth of the 2 ps floor of the unseen-point gate. We chose it with a probe script, which we did not keep, over the R flavour's arcs of XOR2xp5, FAx1 and BUFx4 at 4 slews (5 to 320 ps) by 3 loads (0.72 to 46.08 fF), every side state and edge, against passes run to 0.001 ps, and then with `novolt correlate`. The share is of the 5% or 2 ps bound.
 
-| Tolerance | Passes XOR2xp5 | Passes FAx1 | Passes BUFx4 | Worst share against 0.001 ps |
+| Tolerance | Mean passes, XOR2xp5 | Mean passes, FAx1 | Mean passes, BUFx4 | Worst share against 0.001 ps |
 |---|---|---|---|---|
 | 0.05 ps | 3.20 | 2.87 | 5.83 | 0.051 |
 | 0.1 ps | 3.01 | 2.74 | 5.50 | 0.038 |
 | 0.2 ps (library) | 2.86 | 2.67 | 4.92 | 0.038 |
 | 0.4 ps | 2.65 | 2.59 | 4.75 | 0.038 |
 
-At 0.2 ps `novolt correlate --jobs 4` gives every cell the same worst share as at 0.05 ps to two decimals, but for FAx1_R, which fell from 0.79 to 0.67 with the new rest. The method note, section "Stages", gives the three ways to settle sooner that we measured and did not build.
+With 0.2 ps and the new rest, `novolt correlate --jobs 4` gives every cell the same worst share as the release before, with 0.05 ps and the old rest, to two decimals. The one exception is FAx1_R, which fell from 0.79 to 0.67. The method note, section "Stages", gives the three ways to settle sooner that we measured and did not build.
 
 ## Measured figures
 
