@@ -126,12 +126,30 @@ def test_edge_charge_removes_the_standing_current():
 
 # testbench construction
 
-def test_maximum_step_is_the_smaller_of_one_picosecond_and_a_fiftieth_of_the_slew(session, folder):
-    fine = direct.arc_bench(session.kit, INVERTER, "A", "Y", True, 40.0, 2.88, {}, folder)
-    coarse = direct.arc_bench(session.kit, INVERTER, "A", "Y", True, 60.0, 2.88, {}, folder)
+def test_arc_runs_cap_the_step_at_the_bench_time_constant_over_two_hundred(session, folder):
+    bench = direct.arc_bench(session.kit, INVERTER, "A", "Y", True, 40.0, 2.88, {}, folder)
+    tau_ps = (bench.stop_ps - bench.points[-1][0]) / direct.SETTLE_TAUS
+    assert bench.max_step_ps == pytest.approx(tau_ps / 200)
+    assert bench.commands() == [f"tran {bench.max_step_ps * 1e-12:.9g} {bench.stop_ps * 1e-12:.9g} 0 "
+                                f"{bench.max_step_ps * 1e-12:.9g}"]
+    assert "reltol=0.001 chgtol=1e-16 trtol=0.15" in bench.deck
+
+
+def test_pin_capacitance_runs_keep_the_smaller_of_one_picosecond_and_a_fiftieth_of_the_slew(session, folder):
+    fine, coarse = (direct.stage_bench(session.kit, INVERTER, "A", True, slew, 0.72, {}, folder, ["i(vin_a)"],
+                                       steps=direct.PIN_STEPS) for slew in (40.0, 60.0))
     assert fine.max_step_ps == pytest.approx(0.8)
     assert coarse.max_step_ps == pytest.approx(1.0)
     assert fine.commands() == [f"tran 8e-13 {fine.stop_ps * 1e-12:.9g} 0 8e-13"]
+
+
+def test_a_ramp_only_cap_puts_corners_on_the_ramp_and_leaves_the_rest_free(session, folder):
+    steps = direct.StepControl(most_ps=1.0, per_slew=50.0, ramp_only=True)
+    bench = direct.arc_bench(session.kit, INVERTER, "A", "Y", True, 40.0, 2.88, {}, folder, steps=steps)
+    assert bench.max_step_ps == bench.stop_ps
+    assert bench.commands() == [f"tran 8e-13 {bench.stop_ps * 1e-12:.9g} 0 {bench.stop_ps * 1e-12:.9g}"]
+    wave = re.search(r"pwl\((.*)\)", bench.deck)[1].split()
+    assert len(wave) == 2 * (2 + 63)
 
 
 def test_slowest_path_picks_the_larger_of_two_unequal_paths():

@@ -2,6 +2,7 @@
 
 import dataclasses
 import functools
+import math
 import re
 from pathlib import Path
 
@@ -32,6 +33,51 @@ SHUNT = ".option rshunt=1e12"
 
 class DirectError(Exception):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class StepControl:
+    """How ngspice steps a direct transient. The ramp limit is the smaller of most_ps and the input slew over per_slew,
+    where either is given. It holds over the whole run, or with ramp_only over the input ramp alone, through corners
+    of the ramp's PWL at that spacing. per_tau caps the step over the whole run at the bench's R C over per_tau.
+    Inside those caps ngspice's truncation error control (trtol, reltol) sets the step."""
+
+    most_ps: float | None = None
+    per_slew: float | None = None
+    ramp_only: bool = False
+    per_tau: float | None = None
+    trtol: float = 0.15
+    reltol: float = 1e-3
+
+    def __post_init__(self):
+        for name in ("most_ps", "per_slew", "per_tau", "trtol", "reltol"):
+            value = getattr(self, name)
+            if value is None and name not in ("trtol", "reltol"):
+                continue
+            if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise DirectError(f"the step control's {name} must be a positive number, not {value!r}")
+        if self.ramp_only and self.most_ps is None and self.per_slew is None:
+            raise DirectError("a step control that limits the ramp alone needs a ramp limit")
+
+    def limits_ps(self, slew_ps, tau_ps, stop_ps):
+        """The spacing of added ramp corners (None for none) and the largest step of the run, for an input of this
+        Liberty slew (derated) on a bench of this R C and stop time."""
+        ramp = [] if self.most_ps is None else [self.most_ps]
+        if self.per_slew is not None:
+            ramp.append(slew_ps / self.per_slew)
+        whole = [] if self.ramp_only else list(ramp)
+        if self.per_tau is not None:
+            whole.append(tau_ps / self.per_tau)
+        return (min(ramp) if self.ramp_only else None), min([*whole, stop_ps])
+
+
+# Cap the step of the arc runs at the bench's R C over 200. On the 60 points of `python -m
+# novolt.correlate.steps_check` it was the cheapest control whose delays and transitions all lie within 0.2% or
+# 0.05 ps of runs at a tenth of the earlier cap, min(1 ps, slew / 50) (README, "Step control of the direct runs").
+# Pin capacitance keeps that earlier cap, the one the library was built with, since the run judged delay and
+# transition and not charge.
+ARC_STEPS = StepControl(per_tau=200.0)
+PIN_STEPS = StepControl(most_ps=1.0, per_slew=50.0)
 
 
 def ramp(slew_ps, rising, t50_ps, vdd, lower_pct=10.0, upper_pct=90.0):
@@ -191,18 +237,23 @@ class Bench:
     max_step_ps: float
     vdd: float
     points: tuple
+    step_ps: float = None
 
     def commands(self, max_step_ps=None):
-        step = _seconds(max_step_ps or self.max_step_ps)
-        return [f"tran {step} {_seconds(self.stop_ps)} 0 {step}"]
+        """The transient with print step step_ps and largest step max_step_ps, or both at max_step_ps when given."""
+        most = max_step_ps or self.max_step_ps
+        step = most if max_step_ps or self.step_ps is None else self.step_ps
+        return [f"tran {_seconds(step)} {_seconds(self.stop_ps)} 0 {_seconds(most)}"]
 
 
-def _deck(kit, cell, pins, netlist, title, sources, loads, options=SHUNT):
+def _deck(kit, cell, pins, netlist, title, sources, loads, options, steps):
     return TEMPLATE.read_text().format(
         cell=cell,
         title=title,
         header=spice_header(kit).rstrip(),
         netlist=netlist.rstrip(),
+        reltol=f"{steps.reltol:g}",
+        trtol=f"{steps.trtol:g}",
         options=options,
         vdd=f"{CORNERS['tt']['vdd']:.9g}",
         sources=sources,
@@ -212,12 +263,12 @@ def _deck(kit, cell, pins, netlist, title, sources, loads, options=SHUNT):
 
 
 def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder, save, netlist=None, options=SHUNT,
-                pins=None, loaded=None):
+                pins=None, loaded=None, steps=ARC_STEPS):
     """The testbench of one cell with a ramp on driven, DC levels on side and load_ff on each output of loaded (every
     output when None).
 
-    netlist replaces the kit's subcircuit of the cell with other text that defines it, options adds lines, and pins
-    replaces the port directions read from the kit.
+    netlist replaces the kit's subcircuit of the cell with other text that defines it, options adds lines, pins
+    replaces the port directions read from the kit, and steps is the step control.
     """
     if not load_ff >= 0:
         raise DirectError(f"the load must not be negative, not {load_ff}")
@@ -231,40 +282,55 @@ def stage_bench(kit, cell, driven, rising_input, slew_ps, load_ff, side, folder,
         raise DirectError(f"{cell} has no input {driven!r}; its inputs are {', '.join(pins.inputs)}")
     _side_levels(pins, cell, driven, side)
 
-    # ramp and side levels
+    # loads and stop time
+    loaded = pins.outputs if loaded is None else loaded
+    loads = [f"cload_{node(pin)} {node(pin)} 0 {load_ff * 1e-15:.9g}" for pin in pins.outputs if pin in loaded]
     edge = "rise" if rising_input else "fall"
     trip = facts.trip_points
     full = trip.full_swing(slew_ps, edge)
     points = ramp(slew_ps * trip.derate, rising_input, SETTLE_PS + full / 2, vdd, 100 * trip.lower[edge], 100 * trip.upper[edge])
-    wave = " ".join(f"{_seconds(time)} {volts:.9g}" for time, volts in points)
-    sources = [f"vin_{node(driven)} {node(driven)} 0 pwl({wave})"]
-    sources += [f"vin_{node(pin)} {node(pin)} 0 {level * vdd:.9g}" for pin, level in sorted(side.items())]
-    loaded = pins.outputs if loaded is None else loaded
-    loads = [f"cload_{node(pin)} {node(pin)} 0 {load_ff * 1e-15:.9g}" for pin in pins.outputs if pin in loaded]
-
-    # stop time
     capacitance = len(loads) * load_ff * 1e-15 + 2 * _netlist_capacitance(netlist)
     tau_ps = pins.slowest_ohms * capacitance / 1e-12
+    stop_ps = points[-1][0] + SETTLE_TAUS * tau_ps
+    spacing_ps, most_ps = steps.limits_ps(slew_ps * trip.derate, tau_ps, stop_ps)
+
+    # ramp and side levels
+    wave = " ".join(f"{_seconds(time)} {volts:.9g}" for time, volts in _ramp_corners(points, spacing_ps))
+    sources = [f"vin_{node(driven)} {node(driven)} 0 pwl({wave})"]
+    sources += [f"vin_{node(pin)} {node(pin)} 0 {level * vdd:.9g}" for pin, level in sorted(side.items())]
     deck = _deck(kit, cell, pins, netlist, f"{driven} {edge} slew {slew_ps:g} ps load {load_ff:g} fF",
-                 "\n".join(sources), "\n".join(loads), options)
+                 "\n".join(sources), "\n".join(loads), options, steps)
     return Bench(
         deck=deck,
         save=tuple(save),
-        stop_ps=points[-1][0] + SETTLE_TAUS * tau_ps,
-        max_step_ps=min(1.0, slew_ps * trip.derate / 50),
+        stop_ps=stop_ps,
+        max_step_ps=most_ps,
         vdd=vdd,
         points=tuple(points),
+        step_ps=spacing_ps,
     )
 
 
-def arc_bench(kit, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, netlist=None, options=SHUNT):
+def _ramp_corners(points, spacing_ps):
+    """The PWL corners of the ramp, with collinear corners added at most spacing_ps apart where a spacing is given.
+    ngspice lands a step on every corner, which caps the step on the ramp and nowhere else."""
+    if spacing_ps is None:
+        return list(points)
+    (_, _), (start, first), (end, last) = points
+    count = math.ceil((end - start) / spacing_ps - 1e-9)
+    inner = [(start + (end - start) * index / count, first + (last - first) * index / count) for index in range(1, count)]
+    return [*points[:2], *inner, points[2]]
+
+
+def arc_bench(kit, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, netlist=None, options=SHUNT,
+              steps=ARC_STEPS):
     """The bench of one arc. Only pin carries the load, so another output (FAx1 CON) carries its own cell alone, as
     the build characterises it."""
     pins = cell_pins(kit, cell, folder)
     if pin not in pins.outputs:
         raise DirectError(f"{cell} has no output {pin!r}; its outputs are {', '.join(pins.outputs)}")
     return stage_bench(kit, cell, related, rising_input, slew_ps, load_ff, side, folder, [f"v({node(pin)})"],
-                       netlist, options, loaded=(pin,))
+                       netlist, options, loaded=(pin,), steps=steps)
 
 
 def _run(session, bench, cache):
@@ -316,16 +382,17 @@ def measure_arc(bench, time, output, facts, rising_input, vinv=None):
 
 
 def arc_point(session, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, cache=None, vinv=None,
-              netlist=None, options=SHUNT):
+              netlist=None, options=SHUNT, steps=ARC_STEPS):
     """Delay and transition of one arc at one slew and load, from one ngspice transient of the kit netlist."""
     kit = session.kit
-    bench = arc_bench(kit, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, netlist, options)
+    bench = arc_bench(kit, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, netlist, options, steps)
     vectors = _run(session, bench, cache)
     facts = _header(kit, _flavour(cell))
     return measure_arc(bench, vectors["time"], vectors[f"v({node(pin)})"], facts, rising_input, vinv)
 
 
-def driven_arc_point(session, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, removed, cache=None):
+def driven_arc_point(session, cell, related, pin, rising_input, slew_ps, load_ff, side, folder, removed, cache=None,
+                     steps=ARC_STEPS):
     """A stage arc from a node that another stage of the cell drives (FAx1 CON to SN): the kit netlist with the
     driving stage's devices taken out, related driven by the ramp and load_ff on pin alone."""
     kit = session.kit
@@ -346,7 +413,7 @@ def driven_arc_point(session, cell, related, pin, rising_input, slew_ps, load_ff
         raise DirectError(f"the netlist of {cell} has no device {', '.join(sorted(names - dropped))}")
     stage_pins = Pins(pins.ports, (*pins.inputs, related), (pin,), pins.slowest_ohms)
     bench = stage_bench(kit, cell, related, rising_input, slew_ps, load_ff, side, folder, [f"v({node(pin)})"],
-                        "\n".join(kept), pins=stage_pins)
+                        "\n".join(kept), pins=stage_pins, steps=steps)
     vectors = _run(session, bench, cache)
     return measure_arc(bench, vectors["time"], vectors[f"v({node(pin)})"], _header(kit, _flavour(cell)), rising_input)
 
@@ -378,7 +445,7 @@ def pin_capacitance(session, cell, pin, side_states, folder, cache=None, slew_ps
         found = {"side": dict(side)}
         for rising in (True, False):
             save = [f"i(vin_{node(pin)})", *(f"v({node(output)})" for output in pins.outputs)]
-            bench = stage_bench(kit, cell, pin, rising, slew_ps, PIN_LOAD_FF, side, folder, save)
+            bench = stage_bench(kit, cell, pin, rising, slew_ps, PIN_LOAD_FF, side, folder, save, steps=PIN_STEPS)
             vectors = _run(session, bench, cache)
             for output in pins.outputs:
                 _rail(float(vectors[f"v({node(output)})"][-1]), bench.vdd, f"{output} at the end of the run")
@@ -409,7 +476,7 @@ def inverter_vinv(session, flavour, folder, step_mv=1.0):
     vdd = CORNERS["tt"]["vdd"]
     netlist = kit.cell_netlist(cell, folder).read_text()
     deck = _deck(kit, cell, pins, netlist, f"DC transfer in steps of {step_mv:g} mV",
-                 f"vin_{node(driven)} {node(driven)} 0 0", "")
+                 f"vin_{node(driven)} {node(driven)} 0 0", "", SHUNT, PIN_STEPS)
     save = [f"v({node(driven)})", f"v({node(output)})"]
     vectors = session.run(deck, [f"dc vin_{node(driven)} 0 {vdd:.9g} {step_mv * 1e-3:.9g}"], save)
     steps = round(vdd / (step_mv * 1e-3)) + 1

@@ -1,7 +1,7 @@
 * {cell} {title}
 {header}
 {netlist}
-.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12
+.option klu method=gear reltol={reltol} chgtol=1e-16 trtol={trtol} abstol=1e-12
 {options}
 
 vvdd vdd 0 {vdd}
