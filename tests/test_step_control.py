@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import pytest
 
@@ -124,6 +123,12 @@ def test_the_stage_arc_from_con_takes_its_driving_devices_and_edge():
         steps_check.side_state(read_cell(kit.netlist("R"), "AOI21xp5_ASAP7_75t_R"), "B", "Y", 3)
 
 
+def test_a_stage_arc_with_the_wrong_input_edge_is_refused(tmp_path):
+    point = ("FAx1", "R", "CON", "SN", 2, True, 20.0, 2.88)
+    with pytest.raises(StepCheckError, match="takes a falling input"):
+        steps_check.measure(Session(tmp_path / "spice"), point, direct.ARC_STEPS, tmp_path / "kit")
+
+
 def test_every_sample_point_names_an_arc_of_its_cell():
     kit = Kit()
     for kind, flavour, related, pin, index, rising, _, _ in steps_check.POINTS:
@@ -134,10 +139,13 @@ def test_every_sample_point_names_an_arc_of_its_cell():
 
 # one point against a fine run
 
-def test_the_arc_runs_meet_the_bound_of_a_fine_run_at_one_point(tmp_path):
+def test_the_arc_runs_meet_the_bound_where_the_earlier_cap_missed(tmp_path):
+    # The earlier cap, min(1 ps, slew / 50), gave a transition of 15.850 ps here against 15.767 ps from the fine run.
+    point = ("BUFx4", "L", "A", "Y", 0, True, 70.0, 4.0)
     session = Session(tmp_path / "spice")
     folder = tmp_path / "kit"
-    fine = steps_check.measure(session, POINT, steps_check.FINE, folder)
-    found = steps_check.measure(session, POINT, direct.ARC_STEPS, folder)
-    rows = steps_check.compare("arc runs", POINT, found, fine)
-    assert steps_check.worst(rows)["share"] <= 1
+    fine = steps_check.measure(session, point, steps_check.FINE, folder)
+    chosen = steps_check.measure(session, point, direct.ARC_STEPS, folder)
+    earlier = steps_check.measure(session, point, direct.StepControl(most_ps=1.0, per_slew=50.0), folder)
+    assert steps_check.worst(steps_check.compare("arc runs", point, chosen, fine))["share"] <= 1
+    assert steps_check.worst(steps_check.compare("earlier cap", point, earlier, fine))["share"] > 1

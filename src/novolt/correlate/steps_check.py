@@ -1,4 +1,4 @@
-"""Step control of the direct runs, measured against runs at a tenth of the step that the gate used first."""
+"""Step control of the direct runs, measured against runs at a tenth of the earlier cap, min(1 ps, slew / 50)."""
 
 import argparse
 import concurrent.futures
@@ -80,7 +80,7 @@ POINTS = (
     ("FAx1", "SL", "CI", "CON", 0, True, 18.0, 0.9),
 )
 
-# The fine reference takes a tenth of the step the gate first used, min(1 ps, slew / 50), with the same tolerances.
+# The fine reference takes a tenth of the earlier cap with the same tolerances.
 FINE = direct.StepControl(most_ps=0.1, per_slew=500.0)
 CONTROLS = (
     ("min(1 ps, slew/50)", direct.StepControl(most_ps=1.0, per_slew=50.0)),
@@ -232,12 +232,12 @@ def run(root=".", jobs=1, log=print):
     """Exit status 0 when the step control of the arc runs lies within the bound of the fine runs on every point,
     else 1. The table gives every control, its worst share and the wall time of the whole sample."""
     build = str(Path(root) / "build")
-    jobs_list = [(build, point) for point in POINTS]
+    work = [(build, point) for point in POINTS]
     if jobs > 1:
         with concurrent.futures.ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("spawn")) as pool:
-            results = list(pool.map(_point, jobs_list))
+            results = list(pool.map(_point, work))
     else:
-        results = [_point(job) for job in jobs_list]
+        results = [_point(job) for job in work]
 
     # each point
     for point, fine, found in results:
@@ -272,6 +272,11 @@ def run(root=".", jobs=1, log=print):
         log(f"the arc runs' control {direct.ARC_STEPS} is not among the controls sampled")
         return 1
     log(f"the arc runs use {using['control']}, worst share {using['worst']['share']:.2f}")
+    for point, fine, found in results:
+        for row in compare(using["control"], point, found[using["control"]], fine):
+            if row["share"] > 1:
+                log(f"miss of the arc runs at {_where(point)} {row['quantity']}: {row['found_ps']} ps against "
+                    f"{row['fine_ps']} ps, {row['share']:.2f} of the bound")
     return 0 if using["worst"]["share"] <= 1 else 1
 
 

@@ -71,6 +71,43 @@ We drive libngspice directly through ctypes. InSpice 1.6.3.3, the version the re
 
 The paper's first-order ELogic-1 under the mixed scheme, the method our users asked about, misses at every step of the curve. Its worst point on the curve at 5 and 10 mV is the delay of MAJIxp5_SL with A rising at 291 ps and 0.907 fF (point P13), and over the whole gate at 5 mV it missed on 13 of the 18 one-stage cells, by up to 2.56 times the bound. The first-order rule was not run on the two-stage kinds. The graded sets, finer near V_inv, beat the uniform sets of the same count on the median in some combinations but not on the worst share, because the worst figures are transitions, which depend on the states near the 10% and 90% thresholds.
 
+## Step control of the direct runs
+
+The direct ngspice runs that `novolt correlate` and the other checks take as their reference cap ngspice's time step at the bench's R C over 200. R C is the time constant that already sets when a run stops, the slowest channel path of the cell at 22 kohm per fin times the load and twice the capacitance of the netlist. A run therefore takes about 800 steps to settle whatever its slew and load, and inside that cap ngspice's truncation error control (trtol 0.15, reltol 1e-3) shortens the step where the waveforms turn. Pin capacitance runs keep the earlier cap, min(1 ps, slew / 50), with which the library was built.
+
+`python -m novolt.correlate.steps_check --jobs 2`, held to two cores with `taskset`, made the table below. It runs 60 fixed arc points under each control, and once more at a tenth of the earlier cap, min(0.1 ps, slew / 500), as the fine reference. The points cover the nine kinds in R, L and SL, both input edges, slews from 5 to 320 ps and loads from 0.72 to 46.08 fF, with FAx1 on CON and SN and two CON to SN stage arcs. A share of 1 is the bound of 0.2% or 0.05 ps of the fine run, whichever is larger, taken over the delay and transition of every point. The time is the sum of the wall times of the runs without the cache. We take the cheapest control whose worst share is at most 1.
+
+| step control | worst share | at | misses of 120 | sample time s |
+|---|---|---|---|---|
+| min(1 ps, slew / 50), the earlier cap | 1.66 | BUFx4_L A rising, 70 ps, 4 fF, transition | 5 | 43.5 |
+| min(2 ps, slew / 25) | 3.85 | BUFx4_R A falling, 100 ps, 8 fF, transition | 14 | 22.8 |
+| min(4 ps, slew / 12.5) | 5.25 | INVx1_SL A rising, 60 ps, 1.5 fF, transition | 28 | 12.1 |
+| min(1 ps, slew / 50), trtol 1 | 2.23 | BUFx4_L A rising, 70 ps, 4 fF, transition | 6 | 43.7 |
+| min(1 ps, slew / 50), reltol 3e-3 | 1.77 | INVx1_SL A rising, 60 ps, 1.5 fF, transition | 5 | 43.0 |
+| min(1 ps, slew / 50) on the ramp only | 3.25 | BUFx4_L A falling, 8 ps, 12 fF, transition | 36 | 8.3 |
+| min(1 ps, slew / 50) on the ramp, R C / 100 | 2.87 | BUFx4_L A falling, 8 ps, 12 fF, transition | 3 | 11.0 |
+| R C / 50 | 5.19 | BUFx4_R A falling, 100 ps, 8 fF, transition | 15 | 4.2 |
+| R C / 100 | 2.94 | BUFx4_L A falling, 8 ps, 12 fF, transition | 5 | 6.2 |
+| R C / 200 (chosen) | 0.92 | BUFx4_SL A falling, 15 ps, 23 fF, transition | 0 | 10.9 |
+| R C / 300 | 0.41 | BUFx4_SL A falling, 15 ps, 23 fF, transition | 0 | 15.6 |
+| R C / 400 | 0.19 | FAx1_R CON rising to SN, 9 ps, 6 fF, delay | 0 | 20.0 |
+| R C / 100, trtol 1 | 3.68 | BUFx4_SL A falling, 15 ps, 23 fF, transition | 12 | 6.3 |
+| R C / 50, trtol 0.05 | 2.84 | BUFx4_R A falling, 100 ps, 8 fF, transition | 7 | 4.7 |
+| R C / 50, trtol 0.02 | 1.63 | BUFx4_R A falling, 100 ps, 8 fF, transition | 1 | 4.9 |
+| R C / 100, trtol 0.05 | 1.75 | BUFx4_R A falling, 100 ps, 8 fF, transition | 2 | 6.7 |
+| R C / 100, trtol 0.02 | 1.34 | BUFx4_R A falling, 100 ps, 8 fF, transition | 1 | 6.9 |
+| R C / 200, trtol 0.05 | 0.74 | BUFx4_SL A falling, 15 ps, 23 fF, transition | 0 | 11.1 |
+| min(1 ps, R C / 100) | 1.52 | BUFx4_R A falling, 100 ps, 8 fF, transition | 3 | 14.0 |
+| min(1 ps, R C / 200) | 0.55 | BUFx4_L A falling, 8 ps, 12 fF, transition | 0 | 16.0 |
+| no cap | 6.53 | NAND2xp5_R B rising, 250 ps, 1.3 fF, transition | 66 | 2.2 |
+| fine reference, min(0.1 ps, slew / 500) | | | | 416.7 |
+
+The earlier cap misses the bound itself on 5 of the 120 figures. All five are transitions of fast outputs under slower inputs, where a 1 ps step is coarse against the output edge. The worst is BUFx4_ASAP7_75t_L with A rising at 70 ps and 4 fF, whose rise transition came out 15.850 ps against 15.767 ps from the fine run and 15.777 ps under R C / 200. R C / 200 has a small margin of its own, 0.92 of the bound on the fall transition of BUFx4_SL at 15 ps and 23 fF. R C / 300 keeps within 0.41 of it for 1.4 times the time, and R C / 200 with trtol 0.05 within 0.74 for about the same time.
+
+Caps taken from the slew alone cost most at heavy loads, where a 5 ps input keeps a 0.1 ps step through several nanoseconds of settling, and they are still coarse on fast outputs. With no cap, or a cap on the ramp alone, the error control takes steps of tens of picoseconds through slow output edges, and the straight line between samples misses the threshold crossings. A looser trtol saves no time under a slew cap (43.7 s against 43.5 s) and misses by more under an R C cap (3.68 against 2.94 for R C / 100). A tighter one made R C / 50 with trtol 0.02 the choice of the first 40 points, worst share 0.91, but it missed at 1.63 of the bound on the 20 points we added next, so the sample holds all 60.
+
+On the gate, `novolt correlate --jobs 2` held to two cores took 582 s with R C / 200 and 956 s with the earlier cap, each from direct-run results not yet cached, and every point of the written library stays within the bound. The worst cell moves from 0.953 to 0.963 of the bound (BUFx4_SL).
+
 ## Measured figures
 
 These come from runs on this machine, at the library's 5 mV states with the exponential rule and the mixed scheme. `novolt correlate` made the accuracy figures, `novolt bench` the speed and `signoff run signoff/novolt.toml` the comparison with the kit's tables. A share is the worst error as a fraction of the 5% or 2 ps bound over the ten unseen points and the grid corners of findings R1 and R11. The whole-cell column runs the same points with the cell as one stage, as the first release did. Kit medians per cell come from `build/signoff/novolt/models/reference.tt.csv` of the same signoff run, and the speed ratio is `novolt bench`'s median per kind, held to two cores with `taskset`.
