@@ -38,6 +38,9 @@ TABLE_SLEWS = tuple(sorted({*KIT_SLEWS, *ALWAYS_SLEWS}))
 TABLE_LOADS = KIT_LOADS
 TWO_STAGE = ("XOR2xp5", "FAx1", "BUFx4")
 # Every point must be 10 times faster than ngspice, and the median of FAx1 and of XOR2xp5 20 times.
+# ngspice is timed under the earlier step cap, min(1 ps, slew / 50), and not under the reference runs' R C / 200,
+# which costs more at light loads and slow slews. A slower ngspice would raise the ratio with no change in ELogic.
+NGSPICE_STEPS = direct.StepControl(most_ps=1.0, per_slew=50.0)
 BUDGET, MEDIAN_BUDGET = 10.0, {"XOR2xp5": 20.0, "FAx1": 20.0}
 
 
@@ -78,7 +81,7 @@ def cold(context, timer, point, flavour, repeats=REPEATS):
         timer.arc(related, pin, rising, slew, load, side)
 
     def ngspice():
-        direct.arc_point(context.session, name, related, pin, rising, slew, load, side, folder)
+        direct.arc_point(context.session, name, related, pin, rising, slew, load, side, folder, steps=NGSPICE_STEPS)
 
     # untimed first runs, which load the netlist and the kernel
     elogic()
@@ -98,8 +101,8 @@ def table(context, timer, point, flavour):
     grid = [(slew, load) for slew in TABLE_SLEWS for load in TABLE_LOADS]
     timer.forget()
     mine = _timed(lambda: [timer.arc(related, pin, rising, slew, load, side) for slew, load in grid])
-    theirs = _timed(lambda: [direct.arc_point(context.session, name, related, pin, rising, slew, load, side, folder)
-                             for slew, load in grid])
+    theirs = _timed(lambda: [direct.arc_point(context.session, name, related, pin, rising, slew, load, side, folder,
+                                              steps=NGSPICE_STEPS) for slew, load in grid])
     return mine, theirs
 
 
