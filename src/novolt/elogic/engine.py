@@ -52,8 +52,6 @@ class Result:
     events: int
     final: dict
     elogic2: int = 0
-    # the most evaluations that one ELogic-2 step search took
-    searched: int = 0
 
     def waveform(self, node):
         return self.waveforms[node]
@@ -348,7 +346,7 @@ class Engine:
         waveforms = _Waveforms(names[:free], crossed_node, crossed_time, crossed_volts, start_time, start_volts)
         final = {name: float(volts[at]) for at, name in enumerate(names[:free])}
         counters = buffers["counters"]
-        return Result(waveforms, events, final, int(counters[kernel.CALLS]), int(counters[kernel.SEARCHED]))
+        return Result(waveforms, events, final, int(counters[kernel.CALLS]))
 
     def _run(self):
         """The arrays of a run and their structure, made once per engine and reset by the kernel."""
@@ -363,7 +361,7 @@ class Engine:
                 first=np.zeros((free, 6)), joint=np.zeros((free, system_size(free))),
                 joint_start=np.zeros((free, 2)), pending=np.zeros(free, dtype=np.bool_), pending_time=np.zeros(free),
                 pending_order=np.zeros(free, dtype=np.int64), pending_target=np.zeros(free, dtype=np.int64),
-                counters=np.zeros(4, dtype=np.int64), members=np.zeros(free, dtype=np.int64),
+                counters=np.zeros(3, dtype=np.int64), members=np.zeros(free, dtype=np.int64),
                 matrix=np.zeros((free, free)), flows=np.zeros(free), scratch=np.zeros(free * free + 2 * free),
                 bands=np.zeros((free, 3)),
                 fault=np.zeros(4), given=np.zeros((free, 2)), current_epoch=np.zeros(free, dtype=np.int64),

@@ -479,9 +479,11 @@ structref.define_proxy(Run, _RunType, RUN_FIELDS)
 
 def run_state(**arrays):
     return Run(*(arrays[name] for name in RUN_FIELDS))
-# counters: the last order given to an event, ELogic-2 calls, the most gap evaluations of one step search, and
-# the count of state changes, which dates the memos of node currents and charge lines
-SEQUENCE, CALLS, SEARCHED, EPOCH = 0, 1, 2, 3
+
+
+# counters: the last order given to an event, ELogic-2 calls, and the count of state changes, which dates the
+# memos of node currents and charge lines
+SEQUENCE, CALLS, EPOCH = 0, 1, 2
 
 
 @njit(cache=True)
@@ -690,9 +692,7 @@ def second_step(stage, run, node, now):
         push(run, node, 0.0, target, now)
         return
     system[1] = goal - position
-    outcome, tau, evaluations = _first_reach(capacitance * abs(goal - position) / max(abs(first_current), 1e-18),
-                                             system)
-    run.counters[SEARCHED] = max(run.counters[SEARCHED], evaluations)
+    outcome, tau, _ = _first_reach(capacitance * abs(goal - position) / max(abs(first_current), 1e-18), system)
     if outcome == UNREACHED:
         return
     if outcome != REACHED:
