@@ -4,8 +4,8 @@ import pytest
 
 from novolt.characterise import Context
 from novolt.correlate import bench
-from novolt.elogic.engine import Engine
 from novolt.kit import Kit
+from novolt.netlist import logic
 from novolt.netlist.reader import read_cell
 
 
@@ -22,11 +22,11 @@ def test_side_state_by_index(full_adder):
 
 
 def test_side_state_refuses_what_the_cell_lacks(full_adder):
-    with pytest.raises(bench.BenchError, match="2 side states, not a state 2"):
+    with pytest.raises(logic.ArcError, match="2 side states, not a state 2"):
         bench.side_state(full_adder, "A", "CON", 2)
-    with pytest.raises(bench.BenchError, match="2 side states, not a state -1"):
+    with pytest.raises(logic.ArcError, match="2 side states, not a state -1"):
         bench.side_state(full_adder, "A", "CON", -1)
-    with pytest.raises(bench.BenchError, match="no arc from A to Y"):
+    with pytest.raises(logic.ArcError, match="no arc from A to Y"):
         bench.side_state(full_adder, "A", "Y", 0)
 
 
@@ -50,17 +50,9 @@ def context():
 
 
 @pytest.fixture
-def solves(monkeypatch):
-    """Counts the rest solves of every engine."""
-    count = []
-    solve = Engine.operating_point
-
-    def counted(self, *args, **options):
-        count.append(self)
-        return solve(self, *args, **options)
-
-    monkeypatch.setattr(Engine, "operating_point", counted)
-    return count
+def solves(engine_calls):
+    """The rest solves of every engine."""
+    return engine_calls("operating_point")
 
 
 @pytest.mark.parametrize("kind, stages", [("INVx1", 1), ("BUFx4", 2)])

@@ -7,7 +7,7 @@ from novolt import characterise
 from novolt.correlate import unseen
 from novolt.elogic import arc as arc_module
 from novolt.elogic.arc import CellTimer, engine_stage
-from novolt.elogic.engine import ELogicError, Engine
+from novolt.elogic.engine import ELogicError
 from novolt.netlist import stages
 from novolt.spice import direct
 from novolt.correlate import curve
@@ -96,17 +96,10 @@ def test_xor_settles_in_two_passes_where_it_can(context, monkeypatch):
     assert found["edge"] == "rise" and math.isfinite(found["cell_rise"]) and math.isfinite(found["rise_transition"])
 
 
-def test_a_stage_that_feeds_no_stage_that_ran_runs_once(context, monkeypatch):
+def test_a_stage_that_feeds_no_stage_that_ran_runs_once(context, engine_calls):
     # finding K5: with the ramp on CON only the SN stage runs, and a second pass would repeat it
     timer = context.timer("FAx1", "R")
-    calls = []
-    simulate = Engine.simulate
-
-    def counted(self, *args, **options):
-        calls.append(self)
-        return simulate(self, *args, **options)
-
-    monkeypatch.setattr(Engine, "simulate", counted)
+    calls = engine_calls("simulate")
     found = timer.arc("CON", "SN", True, 20.0, 2.88, {"A": 0, "B": 1, "CI": 0})
     assert found["edge"] == "fall"
     assert calls == [timer.engines[1]] and timer.passes == 1

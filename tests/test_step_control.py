@@ -5,6 +5,7 @@ import pytest
 from novolt.correlate import steps_check
 from novolt.correlate.steps_check import StepCheckError
 from novolt.kit import Kit
+from novolt.netlist import logic
 from novolt.netlist.reader import read_cell
 from novolt.spice import direct
 from novolt.spice.direct import DirectError
@@ -119,7 +120,7 @@ def test_the_stage_arc_from_con_takes_its_driving_devices_and_edge():
     side, removed, rising = steps_check.side_state(circuit, "CON", "SN", 0)
     assert set(side) == {"A", "B", "CI"}
     assert removed and rising is True
-    with pytest.raises(StepCheckError, match="3 side states, not a state 3"):
+    with pytest.raises(logic.ArcError, match="3 side states, not a state 3"):
         steps_check.side_state(read_cell(kit.netlist("R"), "AOI21xp5_ASAP7_75t_R"), "B", "Y", 3)
 
 

@@ -18,6 +18,7 @@ from novolt.kit import FLAVOURS, KitError
 from novolt.liberty.model import LibertyError
 from novolt.liberty.writer import evaluate, names, parse_expression
 from novolt.netlist import logic
+from novolt.netlist.logic import ArcError
 from novolt.netlist.reader import NetlistError
 from novolt.spice.cache import CacheError
 from novolt.spice.direct import DirectError
@@ -26,8 +27,8 @@ from novolt.tables.norton import TableError
 from novolt.tables.states import StateError
 
 # Failures of the package end the command in one line. Anything else is a fault of novolt and keeps its traceback.
-ERRORS = (BuildError, CacheError, CoarseError, DirectError, ELogicError, KitError, LibertyError, NetlistError, SpiceError,
-          StateError, TableError, WaveformError)
+ERRORS = (ArcError, BuildError, CacheError, CoarseError, DirectError, ELogicError, KitError, LibertyError, NetlistError,
+          SpiceError, StateError, TableError, WaveformError)
 
 
 def _list(text, allowed, what):

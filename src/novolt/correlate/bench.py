@@ -44,22 +44,12 @@ NGSPICE_STEPS = direct.StepControl(most_ps=1.0, per_slew=50.0)
 BUDGET, MEDIAN_BUDGET = 10.0, {"XOR2xp5": 20.0, "FAx1": 20.0}
 
 
-class BenchError(Exception):
-    pass
-
-
 def side_state(circuit, related, pin, index):
-    """The side input levels of one side state of an arc, as novolt.netlist.logic names them; levels given as a
+    """The side input levels of one side state of an arc, as novolt.netlist.logic numbers them; levels given as a
     mapping stand as they are."""
     if isinstance(index, dict):
         return index
-    for arc in logic.arcs(circuit):
-        if arc.related == related and arc.pin == pin:
-            if not 0 <= index < len(arc.side_states):
-                raise BenchError(f"{circuit.name} {related} to {pin} has {len(arc.side_states)} side states, "
-                                 f"not a state {index}")
-            return arc.side_states[index].values
-    raise BenchError(f"{circuit.name} has no arc from {related} to {pin}")
+    return logic.side_levels(circuit, related, pin, index)
 
 
 def _timed(call):

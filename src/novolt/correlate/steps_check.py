@@ -178,13 +178,7 @@ def side_state(circuit, related, pin, index):
                 drivers = {node: stage.devices for stage in stages.stages(circuit) for node in stage.outputs}
                 return arc.side_states[index].values, drivers[related], rising[index]
         raise StepCheckError(f"{circuit.name} has no stage arc from {related} to {pin}")
-    for arc in logic.arcs(circuit):
-        if arc.related == related and arc.pin == pin:
-            if not 0 <= index < len(arc.side_states):
-                raise StepCheckError(f"{circuit.name} {related} to {pin} has {len(arc.side_states)} side states, "
-                                     f"not a state {index}")
-            return arc.side_states[index].values, None, None
-    raise StepCheckError(f"{circuit.name} has no arc from {related} to {pin}")
+    return logic.side_levels(circuit, related, pin, index), None, None
 
 
 def measure(session, point, steps, folder):

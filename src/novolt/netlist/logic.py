@@ -10,6 +10,10 @@ Z = "Z"
 MOST_INPUTS = 8
 
 
+class ArcError(Exception):
+    pass
+
+
 @dataclasses.dataclass(frozen=True)
 class SideState:
     values: dict
@@ -260,6 +264,17 @@ def arcs(circuit):
             sense = "non_unate" if len(edges) == 2 else ("positive_unate" if edges == {"rise"} else "negative_unate")
             found.append(Arc(related, pin, sense, tuple(states)))
     return found
+
+
+def side_levels(circuit, related, pin, index):
+    """The side input levels of the side state at index among those that arcs gives the arc from related to pin."""
+    for arc in arcs(circuit):
+        if arc.related == related and arc.pin == pin:
+            if not 0 <= index < len(arc.side_states):
+                raise ArcError(f"{circuit.name} {related} to {pin} has {len(arc.side_states)} side states, "
+                               f"not a state {index}")
+            return arc.side_states[index].values
+    raise ArcError(f"{circuit.name} has no arc from {related} to {pin}")
 
 
 def when(side_state):
