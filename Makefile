@@ -9,6 +9,7 @@ test: lib
 	.venv/bin/pytest -q
 	.venv/bin/novolt correlate --jobs $(JOBS)
 	.venv/bin/novolt correlate --coarse
+	.venv/bin/novolt correlate --paths
 	.venv/bin/novolt curve --jobs $(JOBS)
 	signoff run signoff/novolt.toml
 

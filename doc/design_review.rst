@@ -8,9 +8,11 @@ The rows come from four sources.
 - R1 to R11 come from "Design review of the architecture", where three readers of the plan backed each finding with short ngspice or Python probes.
 - C1 to C5 come from a reading of the first release's code, and D1 to D5 from one more reading of the changed plan with the requirements, both in "Design review of the architecture", section "Review of the changes after the first release".
 - P1 and P2 came from a second reading of the plan and the specification, without simulation.
+- P3 to P7 come from "Design review of the architecture", section "Review of the plan for paths and wires".
 - F1 to F21 came up while cells were built, each from the probe or test named in its row.
 - S1 to S7 came from one reading of the plan for stages and the multi-stage kinds beside the specification, backed by the reader's own ngspice runs of the kit netlists where the row says so.
 - K1 to K5 came from a reading of the bench, the stage passes and their tests once the multi-stage kinds were built, with the figures of the issue that asked for their repair.
+- Q1 to Q9 came from one reading of the plan for the path search beside the specification, backed by the reader's own OpenSTA, Yosys and ngspice runs where the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +37,7 @@ The rows come from four sources.
      - medium
      - The SN delay of FAx1 grows about 10.6 ps per fF on CON, so an arc taken with one CON load is wrong in the adder.
      - Arcs into SN are taken with CON carrying only its own cell, and the direct runs load only the measured output. SN gets CON to SN arcs with ``when``, timed on the SN stage with the ramp on CON, for the one CON edge each side state can have.
-     - ``tests/test_con_load.py`` loads CON with 5 fF more and compares OpenSTA's SN arrival through the written library with ngspice, within the path bound of 10%. The adder path through S3 waits for the path search, pending ``spec:r3-fax1-con-load``
+     - ``tests/test_con_load.py`` loads CON with 5 fF more and compares OpenSTA's SN arrival with ngspice. In ``novolt correlate --paths`` the adder's paths from ci to s[2] run CON of bit 1 into CI of bit 2 and through its CON and SN stages. ELogic is 1.1% and 1.3% fast and OpenSTA, through the CON to SN arc, 2.7% and 3.1% slow against ngspice
    * - R4
      - low
      - The plan put every extracted resistor below 20 ohm. XOR2xp5 has 170 ohm on a gate line and FAx1 70 ohm on a via of CON.
@@ -45,7 +47,7 @@ The rows come from four sources.
      - high
      - Yosys ``abc -liberty`` stops on an internal assertion when the library holds only the study kinds and INVx1.
      - NAND2xp5 and NOR2xp33 join the library, and XOR gates are mapped by techmap.
-     - Not built yet. Pending ``spec:cases``
+     - ``tests/test_cases.py`` maps every case with Yosys and checks the kinds and counts of its cells. With a library that lacks XOR2xp5 the parity tree fails to map, and without the XOR techmap it becomes 33 other cells, which the check rejects
    * - R6
      - medium
      - With the ELogic-2 fallback removed, AOI21xp5_R at 200 mV states stalls on the way down after crossing 50%, so a test that asks only for a finite delay passes.
@@ -130,12 +132,37 @@ The rows come from four sources.
      - medium
      - The path search keeps one arrival per node, so an earlier arrival on the other edge, or an earlier one with a much slower slew, is dropped and the slowest path can be lost. The result also depends on the order of the search.
      - Arrivals are kept per node and edge. A new arrival is dropped only when a stored one on that edge is no earlier and has a slew at least as slow.
-     - Not built yet, because the path search is not. Pending ``spec:path-arrivals-per-edge``
+     - The search tests of ``tests/test_paths.py``, with the case of 200 ps rising and 198 ps falling into a NOR2xp33 in both orders of visiting, and the slew case
    * - P2
      - medium
      - ngspice runs only the path that ELogic chose. If ELogic underestimates the truly slowest path, all three comparisons can pass while OpenSTA is compared with a path it did not report.
-     - ngspice also runs the path that OpenSTA reports, and OpenSTA is compared with that run. ELogic's slowest arrival is compared with the slower of the two ngspice results.
-     - Not built yet. Pending ``spec:path-check-opensta-path``
+     - ngspice also runs the path that OpenSTA reports, under the vector that pins it, and OpenSTA is compared with that run. ELogic's slowest arrival is compared with the slower of the two ngspice results.
+     - ``novolt correlate --paths`` and ``build/reports/paths.md``, which give both ngspice runs of each endpoint and edge. In 5 of the 12 rows the two vectors differ, by up to 0.83 ps
+   * - P3
+     - high
+     - From "Design review of the architecture". Without a clock ``report_checks -path_delay max`` finds no path. Without ``set_wire_load_model`` OpenSTA gives a wire capacitance of 0.00 fF, and ``report_checks`` prints only the worst endpoint.
+     - The Tcl template of ``novolt.correlate.sta`` uses ``-unconstrained`` and asks for each endpoint and edge on its own. The wire-load model and the ``report_net`` check wait for the wire model.
+     - ``tests/test_sta.py``, where "No paths found", a missing field and an unparsed line each fail. The wire part is pending ``spec:path-comparisons``
+   * - P4
+     - high
+     - From "Design review of the architecture". Pins and edges do not fix a path's delay, since side states change it, and 16 side-state sets sensitise the adder's carry path.
+     - Every path carries its side states. ELogic's vector comes from them, and OpenSTA's path is timed under ``set_case_analysis`` of each vector that sensitises its pins and edges, keeping the slowest.
+     - The vector test of ``tests/test_paths.py``, which evaluates the adder under the vector of its slowest co arrival, and ``novolt correlate --paths``
+   * - P5
+     - high
+     - From "Design review of the architecture". A whole search of the adder costs at least 48 FAx1 visits, so 20 times one ngspice run cannot hold for it.
+     - The 20-times budget holds for ELogic on one reported path, and the whole search has its own budget. A step is reused where its instance, input waveform and the rests around it repeat.
+     - ``novolt bench``: the adder's search takes 7.94 s against 30 s and the parity tree's 2.39 s against 10 s. The slowest paths give 31.7, 30.8 and 24.9 against 20, but the fanout case gives 4.6, pending ``spec:path-speed``. No step of those searches repeated, and reuse across instances of one cell is not built, pending ``spec:path-reuse``
+   * - P6
+     - high
+     - From "Design review of the architecture". Several FAx1 copies in one transient share one time step, so one transient of many copies is slower than separate runs.
+     - Dropped from the plan. The direct runs of the gate stay one cell each.
+     - The correlation time on two cores, pending ``spec:correlation-budget``
+   * - P7
+     - medium
+     - From "Design review of the architecture". INVx1_R into three INVx1_R at 0.72 fF: OpenSTA is 8.8% to 10.7% slow against ngspice, since a pin capacitance taken as charge over the whole swing loads the driver's 50% crossing with Miller charge that has not flowed yet.
+     - The fanout case is judged by ELogic against ngspice only, and the report gives OpenSTA's figures beside it with the reason.
+     - The fanout rows of ``build/reports/paths.md``. ELogic is 0.5% fast on both edges, and OpenSTA 9.2% and 9.8% slow
    * - F1
      - high
      - The OSDI model's own ``ids`` output is the channel current in its forward orientation, whatever the sign of Vds. Tables built from it gave a pmos that never turned off, and INVx1 at slew 320 ps ran 400% late.
@@ -254,8 +281,8 @@ The rows come from four sources.
    * - S3
      - medium
      - Measured by the reader. Paths run each stage once, so a driver loses its fanout's Miller charge. INVx1_R into three INVx1_R at 0.72 fF, A falling at 5 ps: the driver's slew was 14.32 ps against 22.83 ps.
-     - Paths are not built yet. The path search must run passes over its stages as the cell does.
-     - Pending ``spec:path-analysis``
+     - A step of the path search runs the stages of the instance it enters and of the instances that instance drives in passes, as a cell's stages run, until the crossings between them settle within 0.2 ps.
+     - The fanout test of ``tests/test_paths.py`` at S3's own point, and the fanout rows of ``novolt correlate --paths`` at 20 ps, where ELogic is 0.5% fast against ngspice on both edges
    * - S4
      - medium
      - Argued from OpenSTA's source. ``sta_cond_default_arcs_enabled`` is on by default, so under case analysis OpenSTA still takes the arc without ``when``, the slowest side state, and the 5 fF test would check that arc and not the state's own. CON to SN delay moves 18% with the side state.
@@ -301,3 +328,48 @@ The rows come from four sources.
      - A CON to SN arc ran the SN stage twice for nothing. FAx1_R, CON rising with A low, B high and CI low, at 20 ps and 2.88 fF, took 710 events twice and gave 29.60 ps both times.
      - The passes end after one where no stage that ran feeds another stage that ran.
      - ``test_a_stage_that_feeds_no_stage_that_ran_runs_once`` in ``tests/test_chain.py``, which counts ``Engine.simulate`` calls
+   * - Q1
+     - high
+     - Probed by the reader. The false path from a to y has no vector, so ngspice cannot run ELogic's path, and under s=1 OpenSTA finds no path from a at all, which the OpenSTA check counts as a failure.
+     - The false path is checked on its own. Without case values the search must report it and no vector may sensitise it, and under s=1 the search must drop it. The comparisons of that case run under s=1 from b. Anywhere else a path with no vector fails the comparison.
+     - ``false_path_checks`` in ``novolt correlate --paths``, and the case-analysis tests of ``tests/test_paths.py``
+   * - Q2
+     - high
+     - Probed by the reader. Verilog read without the library gives Yosys JSON with no pin directions and positional pins named $1, $2.
+     - Verilog is read after ``read_liberty -lib`` of the written library, with ``hierarchy -check``.
+     - ``read_design`` in ``novolt.paths``, and the netlist error tests of ``tests/test_paths.py``
+   * - Q3
+     - high
+     - Argued. The plan left out the R3 adder path, the speed budgets, the two hand checks, the gate tests, the error cases, the help's defaults and the pending and review changes.
+     - Each is built or listed, as the rows R3, P1 to P7 and S3 say.
+     - This table and ``signoff/pending``
+   * - Q4
+     - medium
+     - Probed by the reader. OpenSTA warns 1212 seven times for the CON to SN arcs when it reads the library, and its path report steps from CON straight to SN with no input pin between them.
+     - The warnings come while the library is read, before the first report, and the parser reads only the reports. A step from an output pin to an output pin of one cell is parsed as the CON to SN arc.
+     - The adder's s[2] rows of ``build/reports/paths.md``, whose OpenSTA paths run bit2/CON to bit2/SN. Warnings outside the reports are not checked, which stands as the row ``novolt:liberty:tt/opensta``
+   * - Q5
+     - medium
+     - Probed by the reader. Taken as a 0 to 100% time instead of 10% to 90%, a 20 ps slew moves INVx1's delay at 0.72 fF by about 11%.
+     - ELogic, the ngspice path runs and OpenSTA all take the slew between the library's thresholds, 10% and 90% with derate 1.
+     - The inverter chain test of ``tests/test_paths.py`` against two cell arcs, and ``tests/test_sta.py`` against the hand lookups. No test measures the ramp of the path deck alone
+   * - Q6
+     - medium
+     - Probed by the reader. The levels at which the driven instances are held are not in the path, the vector or the reuse key, and they move an INVx1 driver by up to 0.36 ps.
+     - Each path entry records them as ``held``, the vector search prefers a vector that gives them, and a step is reused only where the rests of all its stages' sources repeat.
+     - ``vector_pair`` in ``novolt.paths``. Where no vector gives the held levels, ngspice runs a vector that differs from what ELogic timed, and no test covers that case
+   * - Q7
+     - low
+     - Argued. Passes that never settle would hang the search.
+     - The passes stop at 24, as a cell's do, and the step then fails with a one-line error.
+     - The pass limit of ``settle``, shared with the cells. No test drives the search into it
+   * - Q8
+     - low
+     - Argued. A cap on the vectors tried would read as a false path.
+     - Past 16 free inputs the vector search fails with an error instead.
+     - ``vector_pair`` in ``novolt.paths``. No test reaches the limit
+   * - Q9
+     - low
+     - Argued. The plan did not say what each 10% is taken of, which crossing ngspice measures, or what a case that contradicts another does.
+     - Errors are taken of ngspice, and of OpenSTA for ELogic against OpenSTA. ngspice takes the last crossing in the final direction. A case that contradicts the level the other cases give a net is an error.
+     - ``Row.errors`` in ``novolt.correlate.path_compare`` and the gate and case tests of ``tests/test_paths.py``

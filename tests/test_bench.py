@@ -81,6 +81,7 @@ def test_the_last_line_is_the_least_cold_ratio(monkeypatch, order):
     monkeypatch.setattr(bench, "side_state", lambda circuit, related, pin, index: {})
     monkeypatch.setattr(bench, "cold", lambda context, timer, point, flavour: ({}, 1.0, next(times)))
     monkeypatch.setattr(bench, "table", lambda context, timer, point, flavour: (1.0, 30.0))
+    monkeypatch.setattr(bench, "path_ratios", lambda context, log: log("path ratios"))
     lines = []
     assert bench.run(log=lines.append) == 2.0
     assert lines[-1] == "speed ratio ngspice/elogic 2.00"

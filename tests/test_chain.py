@@ -69,15 +69,14 @@ def test_bufx4_needs_more_than_one_pass_and_then_meets_ngspice(context, monkeypa
     timer = context.timer("BUFx4", "R")
     reference = direct.arc_point(context.session, "BUFx4_ASAP7_75t_R", "A", "Y", True, 20.0, 2.88, {}, FOLDER, context.cache)
     outputs = []
-    simulate = timer._simulate
+    simulate = timer.engines[-1].simulate
 
-    def kept(engine, *args, **options):
-        result = simulate(engine, *args, **options)
-        if engine is timer.engines[-1]:
-            outputs.append(result.waveform("Y"))
+    def kept(*args, **options):
+        result = simulate(*args, **options)
+        outputs.append(result.waveform("Y"))
         return result
 
-    monkeypatch.setattr(timer, "_simulate", kept)
+    monkeypatch.setattr(timer.engines[-1], "simulate", kept)
     found = timer.arc("A", "Y", True, 20.0, 2.88, {})
     within_bound(found, reference)
     assert timer.passes > 1 and len(outputs) == timer.passes

@@ -8,10 +8,13 @@ import sys
 import time
 from pathlib import Path
 
+from novolt import paths
 from novolt.characterise import KINDS, RULE, SCHEME, STEP, VDD, BuildError, Context, Evaluator
 from novolt.characterise import build as build_library
-from novolt.correlate import bench as speed, coarse, curve as steps, unseen
+from novolt.correlate import bench as speed, coarse, curve as steps, path_compare, unseen
 from novolt.correlate.coarse import CoarseError
+from novolt.correlate.path_compare import CompareError
+from novolt.correlate.sta import StaError
 from novolt.elogic.engine import RULES, SCHEMES, ELogicError
 from novolt.elogic.waveform import WaveformError
 from novolt.kit import FLAVOURS, KitError
@@ -20,6 +23,7 @@ from novolt.liberty.writer import evaluate, names, parse_expression
 from novolt.netlist import logic
 from novolt.netlist.logic import ArcError
 from novolt.netlist.reader import NetlistError
+from novolt.paths import DEFAULT_LOAD_FF, DEFAULT_SLEW_PS, PathError
 from novolt.spice.cache import CacheError
 from novolt.spice.direct import DirectError
 from novolt.spice.session import SpiceError
@@ -27,8 +31,8 @@ from novolt.tables.norton import TableError
 from novolt.tables.states import StateError
 
 # Failures of the package end the command in one line. Anything else is a fault of novolt and keeps its traceback.
-ERRORS = (ArcError, BuildError, CacheError, CoarseError, DirectError, ELogicError, KitError, LibertyError, NetlistError,
-          SpiceError, StateError, TableError, WaveformError)
+ERRORS = (ArcError, BuildError, CacheError, CoarseError, CompareError, DirectError, ELogicError, KitError, LibertyError, NetlistError,
+          PathError, SpiceError, StaError, StateError, TableError, WaveformError)
 
 
 def _list(text, allowed, what):
@@ -119,11 +123,41 @@ def arc(arguments):
     }))
 
 
+def _assignments(texts, what, parse):
+    found = {}
+    for text in texts or ():
+        name, equals, value = text.partition("=")
+        if not equals or not name.strip():
+            raise SystemExit(f"novolt: {what} takes NET=VALUE, not {text!r}")
+        found[name.strip()] = parse(value.strip(), f"{what} {text}")
+    return found
+
+
+def _case_value(text, what):
+    if text not in ("0", "1"):
+        raise SystemExit(f"novolt: {what}: a case value is 0 or 1")
+    return int(text)
+
+
+def path(arguments):
+    slew = _positive(arguments.slew, "--slew")
+    loads = _assignments(arguments.load, "--load", lambda text, what: _positive(text, what, inclusive=True))
+    cases = _assignments(arguments.case, "--case", _case_value)
+    if (arguments.start is None) != (arguments.edge is None):
+        raise SystemExit("novolt: --from and --edge go together")
+    design = paths.read_design(arguments.netlist, arguments.top)
+    timer = paths.PathTimer(design, Context("build"), cases, loads, slew_ps=slew)
+    slowest, seconds = timer.run(arguments.start, arguments.edge)
+    print(json.dumps(paths.report(slowest, seconds, timer), indent=1))
+
+
 def bench(arguments):
     speed.run(log=lambda text: print(text, flush=True))
 
 
 def correlate(arguments):
+    if arguments.paths:
+        sys.exit(path_compare.run(".", log=lambda text: print(text, flush=True)))
     if arguments.coarse:
         sys.exit(coarse.run(".", log=lambda text: print(text, flush=True)))
     sys.exit(unseen.run(".", _jobs(arguments.jobs), log=lambda text: print(text, flush=True)))
@@ -156,12 +190,24 @@ def main(argv=None):
     step.add_argument("--scheme", choices=SCHEMES, default=SCHEME, help="ELogic-1 alone or the mixed scheme, by default the library's")
     step.set_defaults(function=arc)
 
+    step = commands.add_parser("path", help="the slowest arrival per output and edge of a mapped netlist, as JSON")
+    step.add_argument("netlist", help="Yosys JSON, or structural Verilog over the written library")
+    step.add_argument("--top", required=True)
+    step.add_argument("--slew", default=f"{DEFAULT_SLEW_PS:g}", help=f"ps on every input, {DEFAULT_SLEW_PS:g} by default")
+    step.add_argument("--load", action="append", metavar="PORT=FF",
+                      help=f"load on an output in fF, {DEFAULT_LOAD_FF:g} on each output by default")
+    step.add_argument("--case", action="append", metavar="NET=0|1", help="a net held at a level")
+    step.add_argument("--from", dest="start", metavar="PORT", help="search from this input only")
+    step.add_argument("--edge", choices=("rise", "fall"), help="the edge of --from")
+    step.set_defaults(function=path)
+
     step = commands.add_parser("bench", help="ELogic against ngspice on a fixed list of arc points")
     step.set_defaults(function=bench)
 
     step = commands.add_parser("correlate", help="the unseen-point gate against direct ngspice runs")
     step.add_argument("--jobs")
     step.add_argument("--coarse", action="store_true", help="the coarse-step check of the mixed scheme instead")
+    step.add_argument("--paths", action="store_true", help="the three path comparisons of tests/cases instead")
     step.set_defaults(function=correlate)
 
     step = commands.add_parser("curve", help="the state-step curve: error and time by state set, rule and scheme")

@@ -4,7 +4,9 @@ import statistics
 import time
 from pathlib import Path
 
+from novolt import paths
 from novolt.characterise import ALWAYS_SLEWS, KIT_LOADS, KIT_SLEWS, Context, cell_name
+from novolt.correlate import path_compare, path_spice
 from novolt.netlist import logic
 from novolt.spice import direct
 
@@ -42,6 +44,8 @@ TWO_STAGE = ("XOR2xp5", "FAx1", "BUFx4")
 # which costs more at light loads and slow slews. A slower ngspice would raise the ratio with no change in ELogic.
 NGSPICE_STEPS = direct.StepControl(most_ps=1.0, per_slew=50.0)
 BUDGET, MEDIAN_BUDGET = 10.0, {"XOR2xp5": 20.0, "FAx1": 20.0}
+PATH_BUDGET, PATH_GOAL = 20.0, 100.0
+SEARCH_BUDGET = {"adder": 30.0, "parity": 10.0}
 
 
 def side_state(circuit, related, pin, index):
@@ -96,6 +100,32 @@ def table(context, timer, point, flavour):
     return mine, theirs
 
 
+def path_ratios(context, log, folder=Path("build/run/bench")):
+    """The whole search of each case, and ELogic on its slowest reported path, with its passes and side states and
+    nothing reused, against one ngspice run of that path (finding P5)."""
+    found = {}
+    for case in path_compare.load_cases():
+        design = path_compare.map_case(case, folder)
+        loads = {net: float(value) for net, value in case["loads_ff"].items()}
+        timer = paths.PathTimer(design, context, case.get("comparison_case", {}), loads,
+                                slew_ps=float(case["slew_ps"]))
+        slowest, seconds = timer.run()
+        arrival = max(slowest.values(), key=lambda each: each.time_ps)
+        vector = timer.vector_pair(arrival)
+        if vector is None:
+            raise path_compare.CompareError(f"{case['name']}: no vector sensitises its slowest path")
+        mine = statistics.median(_timed(lambda: timer.retime(arrival)) for _ in range(REPEATS))
+        levels = {**{net: level for net, level in timer.fixed.items() if net in design.inputs}, **vector}
+        theirs = _timed(lambda: path_spice.path_run(context.session, design, arrival.start, arrival.start_edge == "rise",
+                                                    float(case["slew_ps"]), levels, loads, [arrival.net], folder))
+        found[case["name"]] = theirs / mine
+        budget = f", budget {SEARCH_BUDGET[case['name']]:g} s" if case["name"] in SEARCH_BUDGET else ""
+        log(f"{case['name']}: search {seconds:.2f} s on one core{budget}, {timer.steps} steps; slowest path "
+            f"{arrival.start} {arrival.start_edge} to {arrival.net} {arrival.edge}: ELogic {mine * 1e3:.1f} ms, "
+            f"ngspice {theirs:.2f} s, path ratio {theirs / mine:.1f} (budget {PATH_BUDGET:g}, goal {PATH_GOAL:g})")
+    return found
+
+
 def run(flavour="R", build="build", log=print):
     """The cold ratio of every point and the table ratio of each kind's first point, ngspice against ELogic with no
     cache; the last line is the least cold ratio."""
@@ -121,6 +151,7 @@ def run(flavour="R", build="build", log=print):
         budget = f"{BUDGET:g} at every point" + (f", {MEDIAN_BUDGET[kind]:g} at the median" if kind in MEDIAN_BUDGET else "")
         log(f"{kind}: cold ratio median {statistics.median(found):.2f}, least {min(found):.2f}, table ratio "
             f"{tables[kind]:.2f} (budget {budget})")
+    path_ratios(context, log)
     least = min(ratio for found in ratios.values() for ratio in found)
     log(f"speed ratio ngspice/elogic {least:.2f}")
     return least

@@ -60,6 +60,60 @@ def cell_stage(circuit, tables):
     return engine_stage(circuit, tables, [device.name for device in circuit.devices], nodes, circuit.outputs)
 
 
+def _crossings(waveform, end, vdd):
+    rising = end > waveform.volts[0]
+    return [waveform.last_crossing(share * vdd, rising) for share in (0.1, 0.5, 0.9)]
+
+
+def _same(found, earlier):
+    return all(abs(now - then) <= SETTLED_PS * PS or now == then
+               for new, old in zip(found, earlier) for now, then in zip(new, old))
+
+
+def settle(engines, parts, supplies, vdd, waveforms, initial, loads, ending, name, options=None):
+    """Run the stages in order from the given source waveforms, in passes until the waveforms between them settle:
+    (node waveforms, final volts, events, ELogic-2 calls, passes). A stage none of whose sources moves stays at rest,
+    and so does the stage of a node that has a given waveform. ending holds the rest volts after the edge, and a
+    stage's run ends once its outputs are there."""
+    options = options or {}
+    known = dict(waveforms)
+    final = {node: initial[node] for node in initial}
+    events = calls = passes = 0
+    boundary = [node for part in parts for node in part.nodes if any(node in other.sources for other in parts)]
+    before = []
+    for _ in range(MOST_PASSES):
+        ran = []
+        for engine, part in zip(engines, parts):
+            sources = [source for source in part.sources if source not in supplies]
+            held = {source: known.get(source) or Waveform([0.0], [initial[source]]) for source in sources}
+            if any(node in waveforms for node in part.nodes):
+                continue
+            if not any(len(waveform.times) > 1 for waveform in held.values()):
+                continue
+            result = engine.simulate(held, supplies, {node: initial[node] for node in part.nodes},
+                                     {node: farads for node, farads in loads.items() if node in part.nodes},
+                                     until={node: ending[node] for node in part.outputs}, **options)
+            for node in part.nodes:
+                known[node] = result.waveform(node)
+                final[node] = result.final[node]
+            events += result.events
+            calls += result.elogic2
+            ran.append(part)
+        passes += 1
+
+        # One pass is all where no stage that ran feeds another that ran (FAx1 SN with the ramp on CON).
+        # Otherwise a pass can come back to the crossings of an earlier one when a node steps to and fro between
+        # two states, and no further pass then changes anything, so any earlier pass counts.
+        if not any(node in other.sources for part in ran for other in ran if other is not part for node in part.nodes):
+            return known, final, events, calls, passes
+        found = [_crossings(known[node], final[node], vdd) for node in boundary if node in known]
+        if any(_same(found, earlier) for earlier in before):
+            return known, final, events, calls, passes
+        before.append(found)
+    raise ELogicError(f"{name}: the waveforms between its stages still move by more than {SETTLED_PS} ps after "
+                      f"{MOST_PASSES} passes")
+
+
 class CellTimer:
     """A cell's arcs from ELogic on its completed stages in order (chain), or on the whole cell as one stage. A
     stage's output waveforms are the input waveforms of the stages it drives."""
@@ -127,62 +181,15 @@ class CellTimer:
         found = logic.node_values(switching, vector)
         return {node: self.vdd * found[node] if found.get(node) in (0, 1) else self.vdd / 2 for node in part.nodes}
 
-    def _simulate(self, engine, inputs, initial, loads, until=None):
-        options = {"most_events": self.most_events} if self.most_events else {}
-        return engine.simulate(inputs, self.supplies, initial, loads, until=until, **options)
-
     def run(self, waveforms, initial, loads, ending):
         """Each stage in order from the given source waveforms, in passes until the waveforms between stages settle:
         (node waveforms, final volts, events, ELogic-2 calls). ending holds the rest volts after the edge, and a
         stage's run ends once its outputs are there. A stage none of whose sources moves stays at rest, and so does
         the stage of a node that has a given waveform."""
-        known = dict(waveforms)
-        final = {name: initial[name] for name in initial}
-        events = calls = 0
-        boundary = [node for part in self.parts for node in part.nodes
-                    if any(node in other.sources for other in self.parts)]
-        before = []
-        self.passes = 0
-        for _ in range(MOST_PASSES):
-            ran = []
-            for engine, part in zip(self.engines, self.parts):
-                sources = [name for name in part.sources if name not in self.supplies]
-                held = {name: known.get(name) or Waveform([0.0], [initial[name]]) for name in sources}
-                if any(node in waveforms for node in part.nodes):
-                    continue
-                if not any(len(waveform.times) > 1 for waveform in held.values()):
-                    continue
-                result = self._simulate(engine, held, {node: initial[node] for node in part.nodes},
-                                        {node: farads for node, farads in loads.items() if node in part.nodes},
-                                        {node: ending[node] for node in part.outputs})
-                for node in part.nodes:
-                    known[node] = result.waveform(node)
-                    final[node] = result.final[node]
-                events += result.events
-                calls += result.elogic2
-                ran.append(part)
-            self.passes += 1
-
-            # One pass is all where no stage that ran feeds another that ran (FAx1 SN with the ramp on CON).
-            # Otherwise a pass can come back to the crossings of an earlier one when a node steps to and fro between
-            # two states, and no further pass then changes anything, so any earlier pass counts.
-            if not any(node in other.sources for part in ran for other in ran if other is not part for node in part.nodes):
-                return known, final, events, calls
-            found = [self._crossings(known[node], final[node]) for node in boundary if node in known]
-            if any(self._same(found, earlier) for earlier in before):
-                return known, final, events, calls
-            before.append(found)
-        raise ELogicError(f"{self.circuit.name}: the waveforms between its stages still move by more than "
-                          f"{SETTLED_PS} ps after {MOST_PASSES} passes")
-
-    @staticmethod
-    def _same(found, earlier):
-        return all(abs(now - then) <= SETTLED_PS * PS or now == then
-                   for new, old in zip(found, earlier) for now, then in zip(new, old))
-
-    def _crossings(self, waveform, end):
-        rising = end > waveform.volts[0]
-        return [waveform.last_crossing(share * self.vdd, rising) for share in (0.1, 0.5, 0.9)]
+        options = {"most_events": self.most_events} if self.most_events else {}
+        known, final, events, calls, self.passes = settle(self.engines, self.parts, self.supplies, self.vdd, waveforms,
+                                                          initial, loads, ending, self.circuit.name, options)
+        return known, final, events, calls
 
     def arc(self, related, pin, rising_input, slew_ps, load_ff, side):
         """Liberty's names for the output edge, in ps, and the delay at V_inv. related is an input of the cell, or a

@@ -105,8 +105,9 @@ class Session:
         if self.library.ngSpice_Command(text.encode()) != 0:
             raise SpiceError(f"ngspice refused the command {text!r}")
 
-    def _raise_on_errors(self, what, start=0):
-        found = [line for line in _OUTPUT[start:] if ERROR.search(line.removeprefix("stderr ").removeprefix("stdout "))]
+    def _raise_on_errors(self, what, start=0, tolerated=None):
+        found = [line for line in _OUTPUT[start:] if ERROR.search(line.removeprefix("stderr ").removeprefix("stdout "))
+                 and not (tolerated and tolerated.search(line))]
         if found or _EXITED:
             detail = "; ".join(line.strip() for line in found[:3]) or f"exit status {_EXITED[0]}"
             raise SpiceError(f"ngspice failed while {what}: {detail}")
@@ -139,8 +140,9 @@ class Session:
             raise
         self.loaded = deck
 
-    def analyse(self, commands, save):
-        """Run the commands on the loaded circuit and return the saved vectors by their requested names."""
+    def analyse(self, commands, save, tolerated=None):
+        """Run the commands on the loaded circuit and return the saved vectors by their requested names. A line that
+        the pattern tolerated matches is no failure, though it matches ERROR."""
         if self.loaded is None:
             raise SpiceError("no circuit is loaded")
         if len(_OUTPUT) > 4000:
@@ -150,7 +152,7 @@ class Session:
         self._command("save " + " ".join(name.lower() for name in save))
         for command in commands:
             self._command(command)
-        self._raise_on_errors(f"running {'; '.join(commands)[:120]}", start)
+        self._raise_on_errors(f"running {'; '.join(commands)[:120]}", start, tolerated)
 
         # saved vectors, then destroy all
         try:
@@ -165,9 +167,9 @@ class Session:
             self.points += 1
         return found
 
-    def run(self, deck, commands, save):
+    def run(self, deck, commands, save, tolerated=None):
         self.load(deck)
-        return self.analyse(commands, save)
+        return self.analyse(commands, save, tolerated)
 
     def _vectors(self, save):
         plot = self.library.ngSpice_CurPlot()

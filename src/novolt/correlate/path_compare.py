@@ -1,0 +1,293 @@
+"""The three path comparisons of each case: ELogic and OpenSTA against ngspice runs of the whole mapped netlist, and
+ELogic against OpenSTA."""
+
+import dataclasses
+import itertools
+import json
+import os
+import shutil
+import subprocess
+import time
+import tomllib
+from pathlib import Path
+
+from novolt import paths
+from novolt.characterise import Context
+from novolt.correlate import path_spice, sta
+from novolt.spice.direct import DirectError
+from novolt.spice.session import SpiceError
+
+CASES = Path("tests/cases")
+REPORT = Path("build/reports/paths.md")
+# The specification's path bound
+PATH_SHARE = 0.10
+P7 = ("OpenSTA is shown and not judged here (finding P7): a pin capacitance taken as charge over the whole swing "
+      "loads the driver's 50% crossing with Miller charge that has not flowed yet.")
+
+
+class CompareError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Row:
+    case: str
+    start: str
+    start_edge: str
+    endpoint: str
+    edge: str
+    elogic_path: str
+    opensta_path: str
+    elogic_ps: float
+    opensta_ps: float
+    ngspice_elogic_ps: float
+    ngspice_opensta_ps: float
+    elogic_seconds: float
+    ngspice_seconds: float
+    judge_opensta: bool
+
+    @property
+    def ngspice_ps(self):
+        return max(self.ngspice_elogic_ps, self.ngspice_opensta_ps)
+
+    def errors(self):
+        """ELogic against the slower ngspice run, OpenSTA against the run of its own path, and ELogic against
+        OpenSTA, each as a share of the figure it is judged against."""
+        return {
+            "elogic_ngspice": self.elogic_ps / self.ngspice_ps - 1,
+            "opensta_ngspice": self.opensta_ps / self.ngspice_opensta_ps - 1,
+            "elogic_opensta": self.elogic_ps / self.opensta_ps - 1,
+        }
+
+    def misses(self, share=PATH_SHARE):
+        judged = self.errors() if self.judge_opensta else {"elogic_ngspice": self.errors()["elogic_ngspice"]}
+        return [name for name, error in judged.items() if not abs(error) <= share]
+
+
+def load_cases(path=CASES / "paths.toml"):
+    try:
+        return tomllib.loads(Path(path).read_text())["case"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise CompareError(f"the case list {path} cannot be read: {error}") from None
+
+
+def map_case(case, folder, root="."):
+    """The case as a Design, mapped by its Yosys script or read as the structural netlist it is."""
+    if shutil.which("yosys") is None:
+        raise CompareError("Yosys (yosys) must be on PATH")
+    target = Path(folder) / f"{case['name']}.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    if "script" in case:
+        commands = f"script {CASES / case['script']}; write_json {target.resolve()}"
+    else:
+        library = paths.LIBRARY.format(flavour="R")
+        commands = (f"read_liberty -lib {library}; read_verilog {CASES / case['netlist']}; "
+                    f"hierarchy -check -top {case['top']}; write_json {target.resolve()}")
+    run = subprocess.run(["yosys", "-q", "-p", commands], cwd=root, capture_output=True, text=True, timeout=300)
+    if run.returncode != 0:
+        lines = (run.stderr + run.stdout).strip().splitlines()
+        raise CompareError(f"Yosys could not map {case['name']}: {lines[-1] if lines else 'no output'}")
+    return paths.read_design(target, case["top"])
+
+
+def path_text(entries):
+    """Each instance on the path with the nodes its stages pass through, as bit2/CI->CON->SN."""
+    found = []
+    for entry in entries:
+        nodes = [stage["to"] for stage in entry["stages"]] or [entry["to"]]
+        found.append(f"{entry['instance']}/{entry['pin']}->" + "->".join(nodes))
+    return " ".join(found) or "-"
+
+
+def opensta_text(report):
+    return " ".join(f"{step['pin']}{'^' if step['edge'] == 'rise' else 'v'}" for step in report["path"])
+
+
+def sensitising_vectors(timer, report):
+    """Each vector of the other primary inputs under which every net of OpenSTA's path switches with its edge and
+    the case values hold, one for each distinct set of side levels along the path."""
+    design, start = timer.design, report["from"]
+    edges = {}
+    pins = {}
+    for instance in design.instances:
+        for pin, net in instance.pins.items():
+            pins[f"{instance.name}/{pin}"] = (instance, pin, net)
+    touched = []
+    for step in report["path"]:
+        if step["pin"] in pins:
+            instance, pin, net = pins[step["pin"]]
+            edges[net] = step["edge"]
+            touched.append(instance)
+        else:
+            edges[step["pin"]] = step["edge"]
+    side = sorted({instance.pins[pin] for instance in touched for pin in timer.cells.circuit(instance.cell).inputs
+                   if instance.pins[pin] not in edges})
+    fixed_inputs = {net: level for net, level in timer.fixed.items() if net in design.inputs}
+    free = [net for net in design.inputs if net != start and net not in fixed_inputs]
+    if len(free) > paths.MOST_FREE_INPUTS:
+        raise CompareError(f"{len(free)} free inputs are too many to try each vector")
+    begin = 0 if report["from_edge"] == "rise" else 1
+    found = {}
+    for levels in itertools.product((0, 1), repeat=len(free)):
+        vector = dict(zip(free, levels))
+        first = paths.evaluate(design, timer.cells, timer.ordered, {**fixed_inputs, **vector, start: begin})
+        second = paths.evaluate(design, timer.cells, timer.ordered, {**fixed_inputs, **vector, start: 1 - begin})
+        if any(first[net] != (edge == "fall") or second[net] != (edge == "rise") for net, edge in edges.items()):
+            continue
+        if any(first[net] != second[net] for net in side):
+            continue
+        if any(first[net] != level for net, level in timer.fixed.items()):
+            continue
+        found.setdefault(tuple(first[net] for net in side), vector)
+    return list(found.values())
+
+
+def _ngspice(session, timer, arrival_start, start_edge, vector, endpoint, edge, loads, slew_ps, folder):
+    levels = {**{net: level for net, level in timer.fixed.items() if net in timer.design.inputs}, **vector}
+    begun = time.perf_counter()
+    try:
+        found = path_spice.path_run(session, timer.design, arrival_start, start_edge == "rise", slew_ps, levels, loads,
+                                    [endpoint], folder)
+    except (DirectError, SpiceError) as error:
+        vector = " ".join(f"{net}={level}" for net, level in sorted(levels.items()))
+        raise CompareError(f"{timer.design.top}, {arrival_start} {start_edge} with {vector}: {error}") from None
+    seconds = time.perf_counter() - begun
+    measured = found[endpoint]
+    if measured["edge"] != edge:
+        raise CompareError(f"ngspice gives {endpoint} a {measured['edge']} edge where the path has a {edge} edge")
+    return measured["arrival_ps"], seconds
+
+
+def false_path_checks(case, design, context, log):
+    """A false path that the search reports without case analysis, with no vector that sensitises it, and that
+    the search drops under the case values."""
+    lines = []
+    for entry in case.get("false_paths", []):
+        start, endpoint = entry["from"], entry["to"]
+        timer = paths.PathTimer(design, context, case.get("search_case", {}), case["loads_ff"],
+                                slew_ps=float(case["slew_ps"]))
+        slowest, _ = timer.run(start)
+        reported = [arrival for (net, _), arrival in slowest.items() if net == endpoint]
+        if not reported:
+            raise CompareError(f"{case['name']}: the search reports no path from {start} to {endpoint} without case "
+                               "analysis")
+        vectors = [timer.vector_pair(arrival) for arrival in reported]
+        if any(vector is not None for vector in vectors):
+            raise CompareError(f"{case['name']}: the path from {start} to {endpoint} is sensitised by {vectors}, so "
+                               "it is no false path")
+        held = paths.PathTimer(design, context, entry["case"], case["loads_ff"], slew_ps=float(case["slew_ps"]))
+        kept, _ = held.run(start)
+        if any(net == endpoint for net, _ in kept):
+            raise CompareError(f"{case['name']}: the search still reports {start} to {endpoint} under {entry['case']}")
+        cases = " ".join(f"{net}={level}" for net, level in entry["case"].items())
+        lines.append(f"| {case['name']} | {start} | {endpoint} | {len(reported)} | none | dropped under {cases} |")
+        log(f"{case['name']}: {start} to {endpoint} is reported without case analysis, sensitised by no vector and "
+            f"dropped under {cases}")
+    return lines
+
+
+def compare_case(case, context, folder, log):
+    design = map_case(case, folder)
+    rows = []
+    cases = case.get("comparison_case", {})
+    slew_ps, loads = float(case["slew_ps"]), {net: float(value) for net, value in case["loads_ff"].items()}
+    timer = paths.PathTimer(design, context, cases, loads, slew_ps=slew_ps)
+    libraries = [paths.LIBRARY.format(flavour=design.flavour)]
+    searched = {}
+    for comparison in case["comparisons"]:
+        start, endpoint, edge = comparison.get("from"), comparison["to"], comparison["edge"]
+
+        # ELogic
+        if start not in searched:
+            searched[start] = timer.run(start)
+        slowest, _ = searched[start]
+        if (endpoint, edge) not in slowest:
+            raise CompareError(f"{case['name']}: ELogic finds no {edge} arrival at {endpoint}")
+        arrival = slowest[endpoint, edge]
+        elogic_vector = timer.vector_pair(arrival)
+        if elogic_vector is None:
+            raise CompareError(f"{case['name']}: no vector sensitises ELogic's path to {endpoint} {edge}, "
+                               f"{path_text(arrival.path)}")
+        begun = time.perf_counter()
+        timer.retime(arrival)
+        elogic_seconds = time.perf_counter() - begun
+
+        # OpenSTA, pinned over its sensitising side states (finding P4)
+        worst, = sta.arrivals(libraries, design, slew_ps, loads, cases, [(start, endpoint, edge)], folder / case["name"])
+        vectors = sensitising_vectors(timer, worst)
+        if not vectors:
+            raise CompareError(f"{case['name']}: no vector sensitises OpenSTA's path {opensta_text(worst)}")
+        pinned = sta.pinned(libraries, design, slew_ps, loads, cases, worst["from"], worst["from_edge"], endpoint,
+                            edge, vectors, folder / case["name"])
+
+        # ngspice on both vectors (finding P2)
+        own, elogic_spice_seconds = _ngspice(context.session, timer, arrival.start, arrival.start_edge, elogic_vector,
+                                             endpoint, edge, loads, slew_ps, folder / "spice")
+        if (pinned["from"], pinned["from_edge"], pinned["vector"]) == (arrival.start, arrival.start_edge,
+                                                                       elogic_vector):
+            theirs = own
+        else:
+            theirs, _ = _ngspice(context.session, timer, pinned["from"], pinned["from_edge"], pinned["vector"],
+                                 endpoint, edge, loads, slew_ps, folder / "spice")
+        row = Row(case["name"], arrival.start, arrival.start_edge, endpoint, edge, path_text(arrival.path),
+                  opensta_text(pinned), arrival.time_ps, pinned["arrival_ps"], own, theirs, elogic_seconds,
+                  elogic_spice_seconds, case.get("judge_opensta", True))
+        rows.append(row)
+        errors = row.errors()
+        log(f"{case['name']} {endpoint} {edge}: ELogic {row.elogic_ps:.2f} ps, OpenSTA {row.opensta_ps:.2f} ps, "
+            f"ngspice {own:.2f} and {theirs:.2f} ps, errors "
+            + ", ".join(f"{name} {100 * value:+.1f}%" for name, value in errors.items()))
+    return rows, design
+
+
+def _percent(value):
+    return f"{100 * value:+.1f}%"
+
+
+def write_report(rows, false_lines, path=REPORT):
+    lines = ["# Path comparisons", "",
+             "ELogic's slowest arrival, OpenSTA's pinned arrival and ngspice runs of the mapped netlist at transistor "
+             "level under the vector of ELogic's path and of OpenSTA's path, in ps from the start input's 50% "
+             f"crossing. Each error must be within {PATH_SHARE:.0%}, taken of ngspice, and of OpenSTA for ELogic "
+             "against OpenSTA. Nets carry no wire yet.", "",
+             "| Case | From | Endpoint | ELogic path | OpenSTA path | ELogic | OpenSTA | ngspice, ELogic's path "
+             "| ngspice, OpenSTA's path | ELogic - ngspice | OpenSTA - ngspice | ELogic - OpenSTA | ELogic s | ngspice s "
+             "| Result |",
+             "|" + "---|" * 15]
+    for row in rows:
+        errors = row.errors()
+        result = "miss: " + ", ".join(row.misses()) if row.misses() else "within"
+        opensta = [_percent(errors["opensta_ngspice"]), _percent(errors["elogic_opensta"])]
+        if not row.judge_opensta:
+            opensta = [f"({value}, not judged)" for value in opensta]
+        lines.append(f"| {row.case} | {row.start} {row.start_edge} | {row.endpoint} {row.edge} | {row.elogic_path} "
+                     f"| {row.opensta_path} | {row.elogic_ps:.2f} | {row.opensta_ps:.2f} | {row.ngspice_elogic_ps:.2f} "
+                     f"| {row.ngspice_opensta_ps:.2f} | {_percent(errors['elogic_ngspice'])} | {opensta[0]} "
+                     f"| {opensta[1]} | {row.elogic_seconds:.3f} | {row.ngspice_seconds:.2f} | {result} |")
+    if any(not row.judge_opensta for row in rows):
+        lines += ["", P7]
+    if false_lines:
+        lines += ["", "## False paths", "",
+                  "| Case | From | Endpoint | Arrivals without case analysis | Sensitising vector | With case analysis |",
+                  "|---|---|---|---|---|---|", *false_lines]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run(root=".", log=print):
+    os.chdir(root)
+    folder = Path("build/run/paths")
+    folder.mkdir(parents=True, exist_ok=True)
+    context = Context("build")
+    rows, false_lines = [], []
+    for case in load_cases():
+        found, design = compare_case(case, context, folder, log)
+        rows += found
+        false_lines += false_path_checks(case, design, context, log)
+    write_report(rows, false_lines)
+    missed = [row for row in rows if row.misses()]
+    for row in missed:
+        log(f"{row.case} {row.endpoint} {row.edge}: past {PATH_SHARE:.0%} in {', '.join(row.misses())}")
+    log(f"path comparisons: {len(rows)} rows, {len(missed)} past the bound; report {REPORT}")
+    return 1 if missed else 0

@@ -1,0 +1,325 @@
+"""OpenSTA's arrivals over a mapped design through the written library, one sta process per call."""
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+TEMPLATE = Path(__file__).resolve().parent / "decks" / "path_sta.tcl"
+EDGES = ("rise", "fall")
+REPORT_EDGES = {"^": "rise", "v": "fall"}
+TIMEOUT_S = 300
+SIMPLE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
+# A name holding these can be neither a Verilog escaped identifier nor a braced Tcl word.
+FORBIDDEN = frozenset(" {}\\")
+VERILOG_KEYWORDS = frozenset(
+    "always and assign begin buf bufif0 bufif1 case casex casez cmos deassign default defparam disable edge else end "
+    "endcase endfunction endmodule endprimitive endspecify endtable endtask event for force forever fork function "
+    "highz0 highz1 if ifnone initial inout input integer join large macromodule medium module nand negedge nmos nor "
+    "not notif0 notif1 or output parameter pmos posedge primitive pull0 pull1 pulldown pullup rcmos real realtime "
+    "reg release repeat rnmos rpmos rtran rtranif0 rtranif1 scalared small specify specparam strong0 strong1 supply0 "
+    "supply1 table task time tran tranif0 tranif1 tri tri0 tri1 triand trior trireg vectored wait wand weak0 weak1 "
+    "while wire wor xnor xor".split())
+REPORT_MARK = re.compile(r"novolt report (\d+) (\d+)")
+END_MARK = "novolt end"
+
+
+class StaError(Exception):
+    pass
+
+
+def _check_name(name, what):
+    if not isinstance(name, str) or not name or not name.isascii() or not name.isprintable() \
+            or FORBIDDEN.intersection(name):
+        raise StaError(f"{what} {name!r} needs a name of printable characters without spaces, braces or backslashes")
+
+
+def verilog_name(name):
+    """The name as Verilog writes it, escaped where it is not a plain identifier."""
+    _check_name(name, "the name")
+    if SIMPLE_NAME.fullmatch(name) and name not in VERILOG_KEYWORDS:
+        return name
+    return f"\\{name} "
+
+
+def write_verilog(design, path):
+    """Structural Verilog of the design in which OpenSTA's port, net and instance names are the design's own."""
+    ports = [*design.inputs, *design.outputs]
+    if len(set(ports)) != len(ports):
+        raise StaError(f"{design.top} names a port twice")
+    nets = {net for instance in design.instances for net in instance.pins.values()}
+    wires = sorted(nets - set(ports))
+
+    lines = [f"module {verilog_name(design.top)} ({', '.join(verilog_name(port) for port in ports)});"]
+    lines += [f"  input {verilog_name(port)};" for port in design.inputs]
+    lines += [f"  output {verilog_name(port)};" for port in design.outputs]
+    lines += [f"  wire {verilog_name(net)};" for net in wires]
+    for instance in design.instances:
+        connections = ", ".join(f".{verilog_name(pin)}({verilog_name(net)})" for pin, net in instance.pins.items())
+        lines.append(f"  {verilog_name(instance.cell)} {verilog_name(instance.name)} ({connections});")
+    lines.append("endmodule")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def _tcl_words(words):
+    return " ".join("{" + str(word) + "}" for word in words)
+
+
+def _nets(design):
+    return set(design.inputs) | set(design.outputs) | {
+        net for instance in design.instances for net in instance.pins.values()}
+
+
+def _level(value, what):
+    if isinstance(value, bool) or value not in (0, 1):
+        raise StaError(f"{what} must be 0 or 1, not {value!r}")
+    return int(value)
+
+
+def _check_setting(libraries, design, slew_ps, loads, cases):
+    for library in libraries:
+        if not Path(library).is_file():
+            raise StaError(f"the Liberty file {library} is missing")
+    if not libraries:
+        raise StaError("OpenSTA needs at least one Liberty file")
+    if isinstance(slew_ps, bool) or not isinstance(slew_ps, (int, float)) or not (math.isfinite(slew_ps)
+                                                                                   and slew_ps > 0):
+        raise StaError(f"the input slew must be a positive number of ps, not {slew_ps!r}")
+    for port, load_ff in loads.items():
+        if port not in design.outputs:
+            raise StaError(f"{design.top} has no output {port} to load")
+        if isinstance(load_ff, bool) or not isinstance(load_ff, (int, float)) or not (math.isfinite(load_ff)
+                                                                                       and load_ff >= 0):
+            raise StaError(f"the load on {port} must be a number of fF at least 0, not {load_ff!r}")
+    nets = _nets(design)
+    for net, value in cases.items():
+        if net not in nets:
+            raise StaError(f"{design.top} has no net {net} to fix")
+        _level(value, f"the case value of {net}")
+
+
+def _check_request(design, start, start_edge, endpoint, edge):
+    if start is not None and start not in design.inputs:
+        raise StaError(f"{design.top} has no input {start} to start from")
+    if start_edge is not None and start_edge not in EDGES:
+        raise StaError(f"the start edge must be rise or fall, not {start_edge!r}")
+    if endpoint not in design.outputs:
+        raise StaError(f"{design.top} has no output {endpoint} to end at")
+    if edge not in EDGES:
+        raise StaError(f"the edge must be rise or fall, not {edge!r}")
+
+
+def _describe(request):
+    start, start_edge, endpoint, edge = request
+    origin = "any input" if start is None else f"{start} {start_edge or 'either edge'}"
+    return f"from {origin} to {endpoint} {edge}"
+
+
+def _number(token, line):
+    try:
+        value = float(token)
+    except ValueError:
+        raise StaError(f"unparsed OpenSTA line {line.strip()!r}") from None
+    if not math.isfinite(value):
+        raise StaError(f"unparsed OpenSTA line {line.strip()!r}")
+    return value
+
+
+def _edge(token, line):
+    if token not in REPORT_EDGES:
+        raise StaError(f"unparsed OpenSTA line {line.strip()!r}")
+    return REPORT_EDGES[token]
+
+
+def parse_report(lines, request):
+    """The path of one report_checks report in the text format with the slew field and input pins, checked line by
+    line against the request (start, start edge, endpoint, edge)."""
+    where = _describe(request)
+    rows = [line.rstrip() for line in lines if line.strip()]
+    if not rows:
+        raise StaError(f"OpenSTA printed no report {where}")
+    if rows == ["No paths found."]:
+        raise StaError(f"OpenSTA found no path {where}")
+    position = 0
+
+    def take():
+        nonlocal position
+        if position == len(rows):
+            raise StaError(f"the OpenSTA report {where} ends early")
+        position += 1
+        return rows[position - 1]
+
+    def expect(pattern):
+        line = take()
+        found = re.fullmatch(pattern, line.strip())
+        if found is None:
+            raise StaError(f"unparsed OpenSTA line {line.strip()!r} in the report {where}")
+        return found
+
+    # header
+    startpoint = expect(r"Startpoint: (\S+) \(input port\)").group(1)
+    endpoint = expect(r"Endpoint: (\S+) \(output port\)").group(1)
+    expect(r"Path Group: unconstrained")
+    expect(r"Path Type: max")
+    expect(r"Slew\s+Delay\s+Time\s+Description")
+    expect(r"-+")
+
+    # input external delay
+    line = take()
+    tokens = line.split()
+    if len(tokens) != 6 or tokens[3:] != ["input", "external", "delay"]:
+        raise StaError(f"unparsed OpenSTA line {line.strip()!r} in the report {where}")
+    if _number(tokens[0], line) != 0 or _number(tokens[1], line) != 0:
+        raise StaError(f"OpenSTA's input delay is not 0 in the report {where}: {line.strip()!r}")
+    external_edge = _edge(tokens[2], line)
+
+    # pins
+    path, kinds = [], []
+    while True:
+        line = take()
+        tokens = line.split()
+        if len(tokens) == 4 and tokens[1:] == ["data", "arrival", "time"]:
+            arrival_ps = _number(tokens[0], line)
+            break
+        if len(tokens) != 6 or not (tokens[5].startswith("(") and tokens[5].endswith(")")):
+            raise StaError(f"unparsed OpenSTA line {line.strip()!r} in the report {where}")
+        slew_ps, _, time_ps = (_number(token, line) for token in tokens[:3])
+        path.append({"pin": tokens[4], "edge": _edge(tokens[3], line), "arrival_ps": time_ps, "slew_ps": slew_ps})
+        kinds.append(tokens[5][1:-1])
+    expect(r"-+")
+    expect(r"\(Path is unconstrained\)")
+    if position != len(rows):
+        raise StaError(f"unparsed OpenSTA line {rows[position].strip()!r} in the report {where}")
+
+    # consistency with the request
+    if len(path) < 3 or kinds[0] != "in" or kinds[-1] != "out" or {"in", "out"} & set(kinds[1:-1]):
+        raise StaError(f"OpenSTA's path {where} does not run from an input port through cells to an output port")
+    if path[0]["pin"] != startpoint or path[-1]["pin"] != endpoint:
+        raise StaError(f"OpenSTA's path {where} runs from {path[0]['pin']} to {path[-1]['pin']}, "
+                       f"not from its startpoint {startpoint} to its endpoint {endpoint}")
+    if path[0]["edge"] != external_edge:
+        raise StaError(f"OpenSTA's path {where} starts on two edges")
+    if path[-1]["arrival_ps"] != arrival_ps:
+        raise StaError(f"OpenSTA's data arrival time {arrival_ps} {where} is not that of its endpoint")
+    start, start_edge, requested_endpoint, edge = request
+    found = (startpoint if start is not None else None, path[0]["edge"] if start_edge is not None else None,
+             endpoint, path[-1]["edge"])
+    if found != (start, start_edge, requested_endpoint, edge):
+        raise StaError(f"OpenSTA's path {where} runs from {startpoint} {path[0]['edge']} "
+                       f"to {endpoint} {path[-1]['edge']}")
+    return {"from": startpoint, "from_edge": path[0]["edge"], "to": endpoint, "edge": path[-1]["edge"],
+            "arrival_ps": arrival_ps, "slew_ps": path[-1]["slew_ps"], "path": path}
+
+
+def parse_output(text, vector_count, requests):
+    """The paths of a run's output, as a list per vector of the results per request."""
+    sections, current, ended = {}, None, False
+    for line in text.splitlines():
+        if ended:
+            if line.strip():
+                raise StaError(f"unparsed OpenSTA line {line.strip()!r} after the last report")
+            continue
+        if "Creating black box" in line:
+            raise StaError(f"OpenSTA lacks a cell: {line.strip()}")
+        mark = REPORT_MARK.fullmatch(line.strip())
+        if mark:
+            current = (int(mark.group(1)), int(mark.group(2)))
+            if current in sections:
+                raise StaError(f"OpenSTA printed report {current} twice")
+            sections[current] = []
+        elif line.strip() == END_MARK:
+            ended = True
+        elif current is not None:
+            sections[current].append(line)
+    if not ended:
+        raise StaError("OpenSTA's output ends before its last report")
+    expected = [(vector, index) for vector in range(vector_count) for index in range(len(requests))]
+    if list(sections) != expected:
+        raise StaError(f"OpenSTA printed {len(sections)} reports where {len(expected)} were asked for")
+    return [[parse_report(sections[vector, index], request) for index, request in enumerate(requests)]
+            for vector in range(vector_count)]
+
+
+def _run(libraries, design, slew_ps, loads, cases, vectors, requests, folder, name):
+    sta = shutil.which("sta")
+    if sta is None:
+        raise StaError("OpenSTA (sta) is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{name}.v"
+    write_verilog(design, netlist)
+
+    # the run's variables, then the template
+    inputs = set(design.inputs)
+    levels = {net: int(value) for net, value in cases.items()}
+    values = {
+        "libraries": _tcl_words(Path(library).resolve() for library in libraries),
+        "netlist": netlist.resolve(),
+        "top": design.top,
+        "slew_ps": repr(float(slew_ps)),
+        "loads": _tcl_words(word for port, load_ff in loads.items() for word in (port, repr(float(load_ff)))),
+        "case_ports": _tcl_words(word for net, value in levels.items() if net in inputs for word in (net, value)),
+        "case_nets": _tcl_words(word for net, value in levels.items() if net not in inputs for word in (net, value)),
+        "vectors": _tcl_words(_tcl_words(word for port, value in vector.items() for word in (port, int(value)))
+                              for vector in vectors),
+        "requests": _tcl_words(_tcl_words("" if part is None else part for part in request) for request in requests),
+    }
+    script = folder / f"{name}.tcl"
+    script.write_text("".join(f"set {key} {_tcl_words([value])}\n" for key, value in values.items())
+                      + f"source {_tcl_words([TEMPLATE])}\n")
+
+    log = folder / f"{name}.log"
+    try:
+        run = subprocess.run([sta, "-no_splash", "-exit", str(script.resolve())], capture_output=True, text=True,
+                             timeout=TIMEOUT_S, cwd=folder)
+    except subprocess.TimeoutExpired:
+        raise StaError(f"OpenSTA ran over {TIMEOUT_S} s on {script}") from None
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        last = [line.strip() for line in (run.stdout + run.stderr).splitlines() if line.strip()]
+        raise StaError(f"OpenSTA exited with {run.returncode} on {script}: {last[-1] if last else 'no output'}")
+    try:
+        return parse_output(run.stdout, len(vectors), requests)
+    except StaError as error:
+        raise StaError(f"{error} (log {log})") from None
+
+
+def arrivals(libraries, design, slew_ps, loads, cases, requests, folder):
+    """OpenSTA's slowest path for each request (start or None, endpoint, edge), with every input at slew_ps, the
+    outputs at their loads in fF and the nets of cases fixed."""
+    _check_setting(libraries, design, slew_ps, loads, cases)
+    asked = []
+    for request in requests:
+        start, endpoint, edge = request
+        _check_request(design, start, None, endpoint, edge)
+        asked.append((start, None, endpoint, edge))
+    if not asked:
+        raise StaError("OpenSTA was asked for no path")
+    reports, = _run(libraries, design, slew_ps, loads, cases, [{}], asked, folder, "arrivals")
+    return reports
+
+
+def pinned(libraries, design, slew_ps, loads, cases, start, start_edge, endpoint, edge, vectors, folder):
+    """OpenSTA's path from start on start_edge to endpoint on edge, timed under each vector of the other primary
+    inputs, as the slowest result with its "vector" and "runs", every vector's result in the order given."""
+    _check_setting(libraries, design, slew_ps, loads, cases)
+    if start is None or start_edge is None:
+        raise StaError("a pinned path needs its start and start edge")
+    _check_request(design, start, start_edge, endpoint, edge)
+    if not vectors:
+        raise StaError(f"the path from {start} to {endpoint} has no vector to pin it")
+    free = set(design.inputs) - {start} - set(cases)
+    for vector in vectors:
+        for port, value in vector.items():
+            if port not in free:
+                raise StaError(f"a vector sets {port}, which is not a free input other than the start {start}")
+            _level(value, f"the vector value of {port}")
+        if set(vector) != free:
+            raise StaError(f"a vector leaves {', '.join(sorted(free - set(vector)))} open")
+
+    reports = _run(libraries, design, slew_ps, loads, cases, vectors, [(start, start_edge, endpoint, edge)], folder,
+                   "pinned")
+    runs = [{**report, "vector": dict(vector)} for vector, (report,) in zip(vectors, reports)]
+    slowest = max(runs, key=lambda run: run["arrival_ps"])
+    return {**slowest, "runs": runs}

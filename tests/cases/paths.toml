@@ -1,0 +1,80 @@
+# Path cases. Files are named relative to this directory. A case with a script is mapped by running Yosys from
+# the repository root, with the caller adding the JSON output:
+#   yosys -p "script tests/cases/adder.ys; write_json OUT"
+# A case without a script is a structural netlist over the written library, read as it stands.
+#
+# slew_ps is the ramp on every primary input, and loads_ff the load on each output bit in fF. search_case
+# holds the case values of the search test, and comparison_case those under which every comparison of the
+# case is made. judge_opensta is false where OpenSTA's figures are shown and not judged. A comparison names
+# the endpoint and its edge, and names a start only where it has "from". cells lists every cell kind the
+# mapped netlist holds, with its count.
+
+[[case]]
+name = "adder"
+netlist = "adder.v"
+script = "adder.ys"
+top = "adder"
+slew_ps = 20
+loads_ff = { "s[0]" = 1.44, "s[1]" = 1.44, "s[2]" = 1.44, "s[3]" = 1.44, co = 1.44 }
+search_case = {}
+comparison_case = {}
+judge_opensta = true
+cells = { FAx1_ASAP7_75t_R = 4, INVx1_ASAP7_75t_R = 6 }
+# ci to s[2] runs CON of bit 1 into CI of bit 2 and through its CON to SN arc (finding R3)
+comparisons = [
+  { from = "ci", to = "co", edge = "rise" },
+  { from = "ci", to = "co", edge = "fall" },
+  { from = "ci", to = "s[2]", edge = "rise" },
+  { from = "ci", to = "s[2]", edge = "fall" },
+  { to = "s[3]", edge = "rise" },
+  { to = "s[3]", edge = "fall" },
+]
+
+[[case]]
+name = "parity"
+netlist = "parity.v"
+script = "parity.ys"
+top = "parity"
+slew_ps = 20
+loads_ff = { y = 1.44 }
+search_case = {}
+comparison_case = {}
+judge_opensta = true
+cells = { XOR2xp5_ASAP7_75t_R = 7 }
+comparisons = [
+  { to = "y", edge = "rise" },
+  { to = "y", edge = "fall" },
+]
+
+# The search reports a to y without case values and drops it under s=1.
+[[case]]
+name = "false_path"
+netlist = "false_path.v"
+top = "false_path"
+slew_ps = 20
+loads_ff = { y = 1.44 }
+search_case = {}
+comparison_case = { s = 1 }
+false_paths = [{ from = "a", to = "y", case = { s = 1 } }]
+judge_opensta = true
+cells = { NAND2xp5_ASAP7_75t_R = 4, INVx1_ASAP7_75t_R = 1 }
+comparisons = [
+  { from = "b", to = "y", edge = "rise" },
+  { from = "b", to = "y", edge = "fall" },
+]
+
+# OpenSTA's figures are reported beside this case and not judged (finding P7).
+[[case]]
+name = "fanout"
+netlist = "fanout.v"
+top = "fanout"
+slew_ps = 20
+loads_ff = { y0 = 0.72, y1 = 0.72, y2 = 0.72 }
+search_case = {}
+comparison_case = {}
+judge_opensta = false
+cells = { INVx1_ASAP7_75t_R = 4 }
+comparisons = [
+  { from = "a", to = "y0", edge = "rise" },
+  { from = "a", to = "y0", edge = "fall" },
+]

@@ -1,0 +1,120 @@
+import dataclasses
+import re
+
+import numpy as np
+import pytest
+
+from novolt.correlate import path_spice
+from novolt.spice.direct import DirectError
+from novolt.spice.session import Session
+
+INVERTER = "INVx1_ASAP7_75t_R"
+NAND = "NAND2xp5_ASAP7_75t_R"
+VDD = 0.7
+
+
+# designs as novolt.paths gives them
+@dataclasses.dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    pins: dict
+
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    top: str
+    inputs: tuple
+    outputs: tuple
+    instances: tuple
+
+
+CHAIN = Design("inverter_chain", ("A",), ("Y",), (
+    Instance("first", INVERTER, {"A": "A", "Y": "n1"}),
+    Instance("second", INVERTER, {"A": "n1", "Y": "Y"}),
+))
+GATE = Design("gate", ("a[0]", "a[1]"), ("y",), (Instance("u1", NAND, {"A": "a[0]", "B": "a[1]", "Y": "y"}),))
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("kit")
+
+
+@pytest.fixture(scope="module")
+def session(tmp_path_factory):
+    return Session(tmp_path_factory.mktemp("spice"))
+
+
+# node names
+
+def test_nets_that_differ_in_case_or_brackets_get_distinct_lower_case_nodes():
+    design = Design("names", ("a[0]", "A[0]", "a_0"), ("y",), ())
+    nodes = path_spice.spice_nodes(design)
+    assert len(set(nodes.values())) == 4
+    assert all(re.fullmatch(r"w_[a-z0-9_]+", name) for name in nodes.values())
+    assert nodes["y"] == "w_y"
+
+
+# one point by a second calculation
+
+def hand_deck(kit, folder):
+    """The chain written out by hand: A rises 0 to 0.7 V over 25 ps from 40 ps (20 ps between 10% and 90%), Y carries
+    2.88 fF, and ngspice steps at most 0.05 ps to 400 ps."""
+    subcircuit = kit.cell_netlist(INVERTER, folder).read_text()
+    return f"""* inverter chain by hand
+.include {kit.models("tt")}
+.temp 25
+{subcircuit}
+.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12
+.option rshunt=1e12
+vvdd vdd 0 0.7
+vvss vss 0 0
+va a 0 pwl(0 0 40p 0 65p 0.7)
+cy y 0 2.88f
+x1 vss vdd a n1 {INVERTER}
+x2 vss vdd n1 y {INVERTER}
+.end
+"""
+
+
+def test_chain_arrival_matches_a_hand_written_deck(session, folder):
+    vectors = session.run(hand_deck(session.kit, folder), ["tran 0.05p 400p 0 0.05p"], ["v(y)"])
+    time, volts = vectors["time"] / 1e-12, vectors["v(y)"]
+    assert volts[0] < 0.01 and volts[-1] > VDD - 0.01
+    crossing = np.flatnonzero((volts[:-1] < VDD / 2) & (volts[1:] >= VDD / 2))[-1]
+    by_hand = np.interp(VDD / 2, volts[crossing:crossing + 2], time[crossing:crossing + 2]) - 52.5
+
+    found = path_spice.path_run(session, CHAIN, "A", True, 20.0, {}, {"Y": 2.88}, ["Y"], folder, nets=["n1"])
+    assert found["Y"]["edge"] == "rise" and found["n1"]["edge"] == "fall"
+    assert found["Y"]["arrival_ps"] == pytest.approx(by_hand, rel=0.005)
+    assert 0 < found["n1"]["arrival_ps"] < found["Y"]["arrival_ps"]
+
+
+# bad input
+
+def test_every_other_input_needs_a_level(session, folder):
+    bench = path_spice.path_bench(session.kit, GATE, "a[0]", True, 20.0, {"a[1]": 1}, {"y": 1.0}, folder)
+    assert "w_a_1 0 0.7" in bench.deck
+    with pytest.raises(DirectError, match=r"no level is given for input a\[1\]"):
+        path_spice.path_bench(session.kit, GATE, "a[0]", True, 20.0, {}, {"y": 1.0}, folder)
+    with pytest.raises(DirectError, match="neither 0 nor 1"):
+        path_spice.path_bench(session.kit, GATE, "a[0]", True, 20.0, {"a[1]": 2}, {"y": 1.0}, folder)
+    with pytest.raises(DirectError, match="switching input"):
+        path_spice.path_bench(session.kit, GATE, "a[0]", True, 20.0, {"a[0]": 1, "a[1]": 1}, {"y": 1.0}, folder)
+
+
+def test_every_output_needs_a_load(session, folder):
+    with pytest.raises(DirectError, match="no load is given for output y"):
+        path_spice.path_bench(session.kit, GATE, "a[0]", True, 20.0, {"a[1]": 1}, {}, folder)
+
+
+def test_an_endpoint_that_does_not_switch_is_named(session, folder):
+    with pytest.raises(DirectError, match=r"^y of gate, a\[0\] rising: .*does not switch"):
+        path_spice.path_run(session, GATE, "a[0]", True, 20.0, {"a[1]": 0}, {"y": 1.0}, ["y"], folder)
+
+
+def test_a_cell_the_kit_lacks_fails(session, folder):
+    design = Design("unknown", ("A",), ("Y",), (Instance("u1", "NOPEx1_ASAP7_75t_R", {"A": "A", "Y": "Y"}),))
+    with pytest.raises(DirectError, match="u1 is of cell NOPEx1_ASAP7_75t_R, which the kit lacks"):
+        path_spice.path_bench(session.kit, design, "A", True, 20.0, {}, {"Y": 1.0}, folder)

@@ -30,7 +30,7 @@ The package needs Python 3.11 or newer with venv, ngspice's shared library and t
 | Command | What it does |
 |---|---|
 | `make lib` | creates `.venv` if it is missing, installs novolt with its test extra and characterises the library with one job per core |
-| `make test` | does the same, then runs pytest, `novolt correlate`, `novolt correlate --coarse`, `novolt curve` and the whole sign-off |
+| `make test` | does the same, then runs pytest, `novolt correlate`, `novolt correlate --coarse`, `novolt correlate --paths`, `novolt curve` and the whole sign-off |
 
 `novolt correlate` runs ELogic and ngspice at a fixed list of points and fails when a figure of a written cell is outside 5% or 2 ps of ngspice, whichever is larger. Its unseen points lie off every slew and load that the build evaluates, and two grid corners (findings R1 and R11) are judged against the same bound. It writes its table to `build/reports/unseen.md`. `novolt build --flavour R --cells INVx1` characterises only the cells it names and keeps the rest of the library from the earlier build. `novolt bench` times ELogic against ngspice on the same arc points (section "Speed").
 
@@ -43,6 +43,44 @@ Each Verilog model has one specify path per arc and condition: `if` for each con
 `novolt arc` times one arc point and prints it as JSON, for example `novolt arc OAI22xp33_ASAP7_75t_R B2 Y --edge rise --slew 20 --load 1.44 --when 'A1 & !A2 & !B1'`. The `--when` expression is matched against the side states by value, and where several states meet it the slowest is printed. `--rule`, `--scheme` and `--step` choose the step rule, the scheme (`elogic1` or `mixed`) and the state step in mV, and the output counts the run's ELogic-2 calls.
 
 CI runs `.ci/run`, which installs the few tools it needs, runs `make test` and prints the open items.
+
+## Paths
+
+`novolt path NETLIST --top TOP` times a structural netlist over the written library, Yosys JSON or Verilog that it reads through Yosys with the library's cells, and prints JSON. Each instance is expanded into the stages of its kit netlist, merged and traced as a cell is, in one flat circuit of the design, so a net carries the gate charge of the stages it drives from the tables. Inputs take a ramp of `--slew` ps (20 by default, 10% to 90% as the library's thresholds read it) and outputs `--load PORT=FF` (1.44 fF each by default). `--case NET=0|1` holds a net, and `--from PORT --edge rise|fall` starts from one input only. For example, `novolt path build/run/paths/adder.json --top adder --from ci --edge rise`.
+
+The search is depth-first from each primary input and edge. A step enters an instance on one pin under one side state, the levels of its other input pins under which some output switches, and runs the instance's stages together with the stages of the instances it drives in passes until the crossings between them settle within 0.2 ps, the tolerance of the cell passes. The driven instances are held at the levels the path already fixes, or else at the first side state of their own arc that lets them switch, so that they give the driver their Miller charge. Only then is the arrival on each output net and edge stored. It is dropped where a stored arrival on that net and edge is no earlier and no sharper, and otherwise the search goes on from it. Each arrival keeps its path, the instances in order with the stages inside each, side states, held levels, passes, delays and slews at the Liberty thresholds. The result is the slowest arrival per output and edge.
+
+Case values are carried through each cell by the switch-level truth table of its kit netlist. A fixed input starts nothing, side states that contradict a fixed net are not run, and a fixed net drives nothing. A case that contradicts the level the other cases give a net is an error, as are a cell the library lacks, a net with two drivers or none, a combinational loop and a case or load on a net that does not exist. A design holds one flavour, since a stage's devices share one pair of tables.
+
+`novolt correlate --paths` makes the three path comparisons of the cases in `tests/cases/paths.toml`, a 4-bit ripple adder of FAx1, an 8-input parity tree of XOR2xp5, a false-path case and the fanout case of finding S3, each mapped by Yosys in the run. For each endpoint and edge, ELogic's path gives a vector of the other inputs that sensitises it with the same side states. OpenSTA times its own slowest path under `set_case_analysis` of each vector that sensitises its pins and edges, and keeps the slowest. ngspice then runs the mapped netlist at transistor level under both vectors. ELogic is judged against the slower of the two runs, OpenSTA against the run of its own vector and ELogic against OpenSTA, each within 10%, and a miss fails the command. The fanout case judges ELogic alone, with OpenSTA beside it (finding P7). Nets carry no wire yet. The false path is checked on its own: the search reports it without case values, no vector sensitises it, and the search drops it under `s=1`. The report is `build/reports/paths.md`, and CI prints it.
+
+These are the comparisons from `novolt correlate --paths` on this machine, in ps from the start's 50% crossing.
+
+| Case | Start | Endpoint | ELogic | OpenSTA | ngspice, ELogic's vector | ngspice, OpenSTA's vector | ELogic against ngspice | OpenSTA against ngspice | ELogic against OpenSTA |
+|---|---|---|---|---|---|---|---|---|---|
+| adder | ci rise | co rise | 116.56 | 114.64 | 117.84 | 117.84 | -1.1% | -2.7% | +1.7% |
+| adder | ci fall | co fall | 119.75 | 117.68 | 120.23 | 120.69 | -0.8% | -2.5% | +1.8% |
+| adder | ci fall | s[2] rise | 122.04 | 126.23 | 123.34 | 122.88 | -1.1% | +2.7% | -3.3% |
+| adder | ci rise | s[2] fall | 116.92 | 122.11 | 117.59 | 118.42 | -1.3% | +3.1% | -4.2% |
+| adder | b[0] fall | s[3] rise | 152.54 | 150.40 | 152.77 | 153.24 | -0.5% | -1.9% | +1.4% |
+| adder | b[0] rise | s[3] fall | 146.56 | 145.10 | 147.85 | 147.85 | -0.9% | -1.9% | +1.0% |
+| parity | x[0] rise | y rise | 90.60 | 91.37 | 90.84 | 90.84 | -0.3% | +0.6% | -0.8% |
+| parity | x[4] rise | y fall | 78.86 | 77.54 | 76.70 | 77.09 | +2.3% | +0.6% | +1.7% |
+| false path, s=1 | b rise | y rise | 26.74 | 27.56 | 26.84 | 26.84 | -0.4% | +2.7% | -3.0% |
+| false path, s=1 | b fall | y fall | 27.90 | 29.32 | 28.03 | 28.03 | -0.5% | +4.6% | -4.9% |
+| fanout | a rise | y0 rise | 22.37 | 24.54 | 22.48 | 22.48 | -0.5% | +9.2%, not judged | -8.8%, not judged |
+| fanout | a fall | y0 fall | 23.80 | 26.26 | 23.92 | 23.92 | -0.5% | +9.8%, not judged | -9.4%, not judged |
+
+The paths from ci to s[2] run CON of bit 1 into CI of bit 2 and through its CON and SN stages, where OpenSTA takes the CON to SN arc with CON's real load (finding R3). The run took 85 s on one core, most of it the adder's ngspice runs at about 6 s each. `novolt bench` gives the speed of the search and of one path.
+
+| Case | Search, every input and edge | Budget | ELogic on the slowest path | ngspice on that path | Path ratio |
+|---|---|---|---|---|---|
+| adder | 7.94 s | 30 s | 188.9 ms | 5.99 s | 31.7 |
+| parity | 2.39 s | 10 s | 54.5 ms | 1.68 s | 30.8 |
+| false path, s=1 | 0.02 s | | 7.5 ms | 0.19 s | 24.9 |
+| fanout | 0.02 s | | 7.7 ms | 0.04 s | 4.6 (not met, see `spec:path-speed`) |
+
+The budget of a path is 20 times ngspice and the goal 100. The path runs of ngspice cap the step at 1 ps, since the arc runs' R C / 200 of the adder's least R C, an inverter's, took 72 s for one run and moved its arrivals by at most 0.015 ps.
 
 ## Sign-off
 

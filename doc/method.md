@@ -144,6 +144,10 @@ A run inside an arc ends once the inputs are done and every output of the stage 
 
 FAx1's SN also gets arcs from CON. They come from the truth table of the SN stage alone, with CON as an input, and the ramp drives CON in place of the CON stage while A, B and CI hold the side state. For each side state only the CON edge that ends at the value the cell gives CON there is timed, because the other one never happens. CON is the inverted majority, so it rises into the states with one input high and falls into those with two. Arcs into SN carry no load on CON beyond its own cell, and OpenSTA adds CON's real load through the CON to SN arcs.
 
+## Paths
+
+The path search runs the same passes between stages across instances. A step of the search takes the stages of the instance it enters and of every instance that instance drives, from one flat circuit of the design, and runs them with `settle`, the loop that a cell's arcs use, until no 10%, 50% or 90% crossing of a node between them moves by more than 0.2 ps. The driven instances switch in those passes and hand the driver their Miller charge, which finding S3 showed a single run drops (the driver's slew 14.32 ps against 22.83 ps from ngspice). Their other inputs take the levels the path already fixes, or else the first side state of their own arc that lets them switch. The rests before and after the edge come from the same stage-by-stage solve as a cell's, with every primary input that no level names held low, and a step is reused wherever its instance, input waveform and the rests of the sources of its stages repeat.
+
 ## What is not built
 
-The line-through-origin model is in the tables but the characteriser uses the small-signal model. Paths run each stage once, and the passes that give a stage the Miller charge of the stages it drives are built only inside a cell. The tables hand a drain's leakage to body and gate to the device's source.
+The line-through-origin model is in the tables but the characteriser uses the small-signal model. The tables hand a drain's leakage to body and gate to the device's source. Nets carry no wire yet, in the path search and in its comparisons alike.
