@@ -352,7 +352,7 @@ The rows come from four sources.
      - medium
      - Probed by the reader. Taken as a 0 to 100% time instead of 10% to 90%, a 20 ps slew moves INVx1's delay at 0.72 fF by about 11%.
      - ELogic, the ngspice path runs and OpenSTA all take the slew between the library's thresholds, 10% and 90% with derate 1.
-     - The inverter chain test of ``tests/test_paths.py`` against two cell arcs, and ``tests/test_sta.py`` against the hand lookups. No test measures the ramp of the path deck alone
+     - The inverter chain test of ``tests/test_paths.py`` against two cell arcs, and ``tests/test_sta.py`` against the hand lookups, and ``test_the_ramp_takes_the_slew_between_the_library_thresholds`` in ``tests/test_path_spice.py``
    * - Q6
      - medium
      - Probed by the reader. The levels at which the driven instances are held are not in the path, the vector or the reuse key, and they move an INVx1 driver by up to 0.36 ps.
@@ -362,12 +362,12 @@ The rows come from four sources.
      - low
      - Argued. Passes that never settle would hang the search.
      - The passes stop at 24, as a cell's do, and the step then fails with a one-line error.
-     - The pass limit of ``settle``, shared with the cells. No test drives the search into it
+     - ``test_passes_that_do_not_settle_end_the_search_in_one_line`` in ``tests/test_paths.py``
    * - Q8
      - low
      - Argued. A cap on the vectors tried would read as a false path.
      - Past 16 free inputs the vector search fails with an error instead.
-     - ``vector_pair`` in ``novolt.paths``. No test reaches the limit
+     - ``test_the_vector_search_stops_past_its_free_inputs`` in ``tests/test_paths.py``, at 16 and 17 free inputs
    * - Q9
      - low
      - Argued. The plan did not say what each 10% is taken of, which crossing ngspice measures, or what a case that contradicts another does.

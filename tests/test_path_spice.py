@@ -1,32 +1,16 @@
-import dataclasses
 import re
 
 import numpy as np
 import pytest
 
 from novolt.correlate import path_spice
+from novolt.paths import Design, Instance
 from novolt.spice.direct import DirectError
 from novolt.spice.session import Session
 
 INVERTER = "INVx1_ASAP7_75t_R"
 NAND = "NAND2xp5_ASAP7_75t_R"
 VDD = 0.7
-
-
-# designs as novolt.paths gives them
-@dataclasses.dataclass(frozen=True)
-class Instance:
-    name: str
-    cell: str
-    pins: dict
-
-
-@dataclasses.dataclass(frozen=True)
-class Design:
-    top: str
-    inputs: tuple
-    outputs: tuple
-    instances: tuple
 
 
 CHAIN = Design("inverter_chain", ("A",), ("Y",), (
@@ -118,3 +102,16 @@ def test_a_cell_the_kit_lacks_fails(session, folder):
     design = Design("unknown", ("A",), ("Y",), (Instance("u1", "NOPEx1_ASAP7_75t_R", {"A": "A", "Y": "Y"}),))
     with pytest.raises(DirectError, match="u1 is of cell NOPEx1_ASAP7_75t_R, which the kit lacks"):
         path_spice.path_bench(session.kit, design, "A", True, 20.0, {}, {"Y": 1.0}, folder)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_the_ramp_takes_the_slew_between_the_library_thresholds(session, folder, rising):
+    # finding Q5: 20 ps is the time from 10% to 90% of VDD, as OpenSTA and ELogic read it
+    bench = path_spice.path_bench(session.kit, GATE, "a[0]", rising, 20.0, {"a[1]": 1}, {"y": 1.0}, folder)
+    wave = re.search(r"vin_w_a_0 w_a_0 0 pwl\(([^)]*)\)", bench.deck)[1].split()
+    times = np.array([float(word) for word in wave[0::2]]) / 1e-12
+    volts = np.array([float(word) for word in wave[1::2]])
+    if not rising:
+        volts = VDD - volts
+    lower, upper = np.interp([0.1 * VDD, 0.9 * VDD], volts, times)
+    assert upper - lower == pytest.approx(20.0, abs=1e-6)

@@ -8,6 +8,7 @@ import liberty.parser
 import pytest
 
 from novolt import paths
+from novolt.elogic import arc as arc_module
 from novolt.characterise import Context
 from novolt.correlate import path_compare, path_spice, sta
 from novolt.correlate.path_compare import Row
@@ -353,3 +354,30 @@ def test_the_parity_search_keeps_its_budget(context, folder):
     timer = paths.PathTimer(mapped("parity", folder), context, {}, case_loads("parity"), slew_ps=20.0)
     _, seconds = one_core_run(timer)
     assert seconds <= PARITY_SECONDS
+
+
+# limits of the passes and of the vector search
+
+def test_passes_that_do_not_settle_end_the_search_in_one_line(context, folder, monkeypatch):
+    # finding Q7: the fanout driver takes more than one pass, so a limit of one cannot be met
+    monkeypatch.setattr(arc_module, "MOST_PASSES", 1)
+    timer = paths.PathTimer(mapped("fanout", folder), context, {}, case_loads("fanout"), slew_ps=20.0)
+    one_line_error(lambda: timer.run("a", "fall"), "after 1 passes")
+
+
+@pytest.mark.parametrize("count, fails", [(paths.MOST_FREE_INPUTS, False), (paths.MOST_FREE_INPUTS + 1, True)])
+def test_the_vector_search_stops_past_its_free_inputs(context, count, fails):
+    # finding Q8: a path through one NAND2 whose other inputs only feed inverters
+    ports = {"a": ("input", 2), "b": ("input", 3), "y": ("output", 4)}
+    cells = {"u0": (NAND, {"A": 2, "B": 3, "Y": 4})}
+    for index in range(count - 1):
+        ports[f"x{index}"] = ("input", 10 + index)
+        ports[f"z{index}"] = ("output", 100 + index)
+        cells[f"i{index}"] = (INVERTER, {"A": 10 + index, "Y": 100 + index})
+    timer = paths.PathTimer(paths.design_from_json(module_json(ports, cells), "bad"), context, slew_ps=20.0)
+    arrival = Arrival("y", "fall", 0.0, 20.0, None, "a", "rise",
+                      ({"instance": "u0", "to": "Y", "to_edge": "fall", "side_state": {"B": 1}, "held": {}},))
+    if fails:
+        one_line_error(lambda: timer.vector_pair(arrival, prefer=False), "free inputs")
+    else:
+        assert timer.vector_pair(arrival, prefer=False)["b"] == 1
