@@ -8,6 +8,7 @@ import pytest
 
 from novolt.correlate import sta
 from novolt.correlate.sta import StaError
+from novolt.paths import Design, Instance
 
 CASES = Path(__file__).parent / "cases"
 LIBRARY = Path("build/lib/tt/novolt_R_tt.lib")
@@ -17,22 +18,6 @@ SLEW_PS = 20.0
 LOAD_FF = 1.44
 # OpenSTA prints 4 decimals and computes in single precision; a swapped edge moves the chain by 0.27 ps or more
 HAND_PS = 0.01
-
-
-# designs as novolt.paths gives them
-@dataclasses.dataclass(frozen=True)
-class Instance:
-    name: str
-    cell: str
-    pins: dict
-
-
-@dataclasses.dataclass(frozen=True)
-class Design:
-    top: str
-    inputs: tuple
-    outputs: tuple
-    instances: tuple
 
 
 # the netlist of tests/cases/inverter_chain.v
