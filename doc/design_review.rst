@@ -13,6 +13,7 @@ The rows come from four sources.
 - S1 to S7 came from one reading of the plan for stages and the multi-stage kinds beside the specification, backed by the reader's own ngspice runs of the kit netlists where the row says so.
 - K1 to K5 came from a reading of the bench, the stage passes and their tests once the multi-stage kinds were built, with the figures of the issue that asked for their repair.
 - Q1 to Q9 came from one reading of the plan for the path search beside the specification, backed by the reader's own OpenSTA, Yosys and ngspice runs where the row says so.
+- W1 to W15 came from one reading of the plan for wires beside the specification, backed by the reader's own OpenSTA, OpenROAD and ngspice runs where the row says so. W16 to W20 came up while wires were built, each from the probe or test named in its row.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,8 @@ The rows come from four sources.
    * - R2
      - high
      - INVx1_R driving a 2 um wire. The 65 ohm branch ties the driver node and the far end so tightly that each sits at the other's equilibrium and ELogic-1 never steps.
-     - Nodes joined by a conductance larger than the node's device conductance are strongly coupled and solved jointly in ELogic-2.
-     - Not built yet. Pending ``spec:r2-wire-branch``
+     - Nodes joined by a wire of more conductance than the node's devices give it are strongly coupled, and the mixed scheme moves them jointly in ELogic-2 (rows W16 to W18).
+     - ``test_finding_r2_two_micron_wire_against_ngspice`` in ``tests/test_wire_paths.py``. ELogic is within 0.1% of ngspice on both edges (22.09 against 22.08 ps rising, 22.64 against 22.66 ps falling), and ``test_fifty_micron_wire_against_ngspice`` covers a wire whose resistance moves the arrival past the bound (row W3)
    * - R3
      - medium
      - The SN delay of FAx1 grows about 10.6 ps per fF on CON, so an arc taken with one CON load is wrong in the adder.
@@ -141,8 +142,8 @@ The rows come from four sources.
    * - P3
      - high
      - From "Design review of the architecture". Without a clock ``report_checks -path_delay max`` finds no path. Without ``set_wire_load_model`` OpenSTA gives a wire capacitance of 0.00 fF, and ``report_checks`` prints only the worst endpoint.
-     - The Tcl template of ``novolt.correlate.sta`` uses ``-unconstrained`` and asks for each endpoint and edge on its own. The wire-load model and the ``report_net`` check wait for the wire model.
-     - ``tests/test_sta.py``, where "No paths found", a missing field and an unparsed line each fail. The wire part is pending ``spec:path-comparisons``
+     - The Tcl template of ``novolt.correlate.sta`` uses ``-unconstrained`` and asks for each endpoint and edge on its own. It sets ``set_wire_load_model -name novolt_estimate``, and before any path it checks every net's wire capacitance from ``report_net`` and its branch resistance from the Elmore delay against the branches of ``novolt.wires`` (row W1).
+     - ``tests/test_sta.py``, where "No paths found", a missing field and an unparsed line each fail, and the ``report_net`` tests of ``tests/test_wires.py`` and ``tests/test_sta.py`` on the fanout-3 net of the fanout case
    * - P4
      - high
      - From "Design review of the architecture". Pins and edges do not fix a path's delay, since side states change it, and 16 side-state sets sensitise the adder's carry path.
@@ -373,3 +374,103 @@ The rows come from four sources.
      - Argued. The plan did not say what each 10% is taken of, which crossing ngspice measures, or what a case that contradicts another does.
      - Errors are taken of ngspice, and of OpenSTA for ELogic against OpenSTA. ngspice takes the last crossing in the final direction. A case that contradicts the level the other cases give a net is an error.
      - ``Row.errors`` in ``novolt.correlate.path_compare`` and the gate and case tests of ``tests/test_paths.py``
+   * - W1
+     - high
+     - Probed by the reader. OpenSTA 3.1.0's ``report_net`` prints pin, wire and total capacitance and no resistance, so a check of the resistance from it cannot run.
+     - The resistance is taken from ``sta::find_elmore`` of each load, which gives R / n times (C / n plus the pin capacitance), after ``sta::find_delays``. The capacitance is read from ``report_net`` at full precision.
+     - The ``report_net`` and Elmore test of ``tests/test_wires.py`` on the fanout-3 net (0.159509 fF and 29.7396 ohm, both as from the file and the length row), and the same check in every OpenSTA run of ``novolt correlate --paths``
+   * - W2
+     - high
+     - Argued, with a linear model of the reader's own. On the wire-load branches (11.7 ohm at fanout 1, 9.9 ohm at fanout 3) a driver's own equilibrium lies well inside its band, and a far end's is the driver's state, so ELogic-1 never steps, and a joint step that moves only one node loses the charge of the others.
+     - A wire-tied group moves as one. Rows W16 to W18 give how.
+     - ``tests/test_wire_paths.py`` and the twelve comparisons of ``novolt correlate --paths`` in the wire-load form
+   * - W3
+     - high
+     - Probed by the reader. The R2 case cannot tell a wire from none. Its 2 um wire moves ngspice by 1.71 to 1.86 ps, inside the 2 ps floor, and taking out the resistance moves the far end by 0.02 ps.
+     - A 50 um wire (1615.8 ohm, 8.666 fF) joins the R2 case. There the resistance moves the arrival past the bound.
+     - ``test_fifty_micron_wire_against_ngspice`` in ``tests/test_wire_paths.py``, which also checks that ngspice with the same capacitance at the driver lies past the bound. ELogic is within 0.1% of ngspice on both edges
+   * - W4
+     - medium
+     - Probed by the reader. ``read_spef`` is silent on a net with a load missing and on a wrong unit, and Yosys names with a raw ``$`` fail. Nets missing from the SPEF fall back to the wire-load model.
+     - The SPEF writer escapes every name, and the SPEF run checks every net's wire capacitance and branch resistance against the branches, as the wire-load run does, so a net that fell back or lost a load fails.
+     - ``tests/test_spef.py``, which reads every case's SPEF in OpenSTA and fails on any error or warning from ``read_spef`` on
+   * - W5
+     - medium
+     - Probed by the reader. The SPEF of the balanced tree gives OpenSTA the same parasitic as the wire-load model, so the SPEF row cannot split OpenSTA's error into a wire-load part and a table part as the specification hoped. The two differ only at output ports, by R / n times the port load.
+     - The SPEF row stands beside the comparisons and is not judged. Its arrivals lie 0.01 to 0.02 ps after the wire-load ones, so on these cases OpenSTA's error comes from its tables and delay calculation and not from how it builds the wire.
+     - ``build/reports/paths.md`` and the SPEF against wire-load test of ``tests/test_spef.py``
+   * - W6
+     - medium
+     - Probed by the reader. OpenSTA and OpenROAD keep float32, so the file's 1.73323e-10 F/m reads back as 1.73322994845293e-10.
+     - Values from OpenSTA and OpenROAD are compared at a relative 1e-6, the resolution of their storage.
+     - ``tests/test_wires.py``
+   * - W7
+     - medium
+     - Probed by the reader. OpenROAD reads setRC.tcl in the units of the first Liberty it reads, and without one it stops with ORD-0013.
+     - The OpenROAD reading loads our written R library first, whose units are kilohm and femtofarad.
+     - The OpenROAD test of ``tests/test_wires.py``
+   * - W8
+     - medium
+     - Probed by the reader. Below the first row OpenSTA follows the slope down to zero, so a net with no load gets 0.2081 um of wire.
+     - ``WireLoad.length`` reads the rows as OpenSTA does. A net with no load has no branch in ``wires.branches``, so ELogic and ngspice leave out the 0.036 fF that OpenSTA puts on it.
+     - The length tests of ``tests/test_wires.py``. No case has a net without a load, and the difference stands as ``spec:wire-unloaded-nets``
+   * - W9
+     - medium
+     - Argued. The capacitance fault changes no arc and stops no build, so an ``arcs`` item or a build refusal cannot catch it.
+     - Its ``[[fault]]`` entry runs the wire tests with ``command`` and names their failure in ``says``.
+     - signoff's ``faults`` check
+   * - W10
+     - medium
+     - Argued. The plan listed no test of the reader's failures, and "no new warning" must be judged against the seven warnings 1212 that each library already gives.
+     - One test per failure of the reader, each just past its limit. signoff's ``liberty`` check gives the same seven warnings per library as before, which stand as ``novolt:liberty:tt/opensta``.
+     - ``tests/test_wires.py``
+   * - W11
+     - medium
+     - Argued. Every driven net becomes a joint group in ELogic-2 with n more nodes, and nothing measured the cost.
+     - ``novolt bench`` times the search and the slowest path of each case with wires.
+     - The path lines of ``novolt bench``. The path ratios fell below the budget of 20, which stands as ``spec:path-speed``
+   * - W12
+     - low
+     - Probed by the reader. ``tree_type`` acts only after ``set_operating_conditions``, and OpenSTA builds the balanced tree without it.
+     - The library states ``tree_type : balanced_tree`` for readers that take it, and no OpenSTA run sets other operating conditions.
+     - none
+   * - W13
+     - low
+     - Probed by the reader. Under the wire-load model OpenSTA's Elmore delay to an output port leaves out the port's ``set_load``.
+     - The branch resistance is checked on instance loads only.
+     - The ``report_net`` check of ``novolt.correlate.sta``
+   * - W14
+     - low
+     - Probed by the reader. The half perimeter under-counts a net's tree. Over random pins the rectilinear spanning tree is 1.17 times it at four pins and 1.52 times at nine.
+     - The README calls the rows a lower bound, and the fit to routed nets stays planned.
+     - ``spec:wire-load-fit``
+   * - W15
+     - low
+     - Argued. Via resistance is kilohm per cut, not per micron, and the file holds M1 to M7 and V1 to V8.
+     - The reader keeps vias apart from layers and needs only what the file holds.
+     - ``tests/test_wires.py``
+   * - W16
+     - high
+     - Probed on INVx1_R into a 2 um wire. ELogic-1 takes a node's current from its neighbour's state, up to half a state off its charge. Through a 65 ohm wire that error, 37 uA at 5 mV states, passes the device current, and the driver came out 1.0 ps fast.
+     - Under the mixed scheme a node whose wires to free nodes carry more conductance than its devices goes straight to ELogic-2, which takes every member from its charge.
+     - ``test_wire_coupling_just_either_side_of_the_device_conductance`` in ``tests/test_mixed.py`` and the R2 tests of ``tests/test_wire_paths.py``
+   * - W17
+     - high
+     - Probed on the parity tree. A joint step moved only the node that scheduled it, so the far end kept the charge the joint motion gave it, and the pair paid for it twice. A 0.05 um wire slowed an XOR2xp5 output by 2.1 ps.
+     - The node's wire partners follow their own rows of the same joint system until its next event, and each gets an event where it crosses a state on the way. A far end following its driver keeps that motion, and its crossing does not make the driver solve again.
+     - The parity rows of ``build/reports/paths.md`` and the R2 tests of ``tests/test_wire_paths.py``
+   * - W18
+     - high
+     - Probed on the fanout case. A wire's own time constant is a few femtoseconds, far below a step, and there the trapezoidal rule turns an offset between the wire's ends into the opposite offset. The passes of the fanout case then swung by 1 ps and did not settle in 24.
+     - A joint group with a wire takes backward Euler, whose error on the slow motion is negligible at a few millivolts a step. Groups without a wire keep the trapezoidal rule.
+     - ``test_backward_euler_lets_a_stiff_offset_die_away`` in ``tests/test_mixed.py``, against the hand values on the stiff mode
+   * - W19
+     - medium
+     - Probed on a far wire end. Its own current is nothing at its state, so the step search began a sixteenth of a far too long guess, where the joint motion was already past the goal, and the search reported no crossing.
+     - The search narrows its first step while the goal is already passed there, down to an attosecond.
+     - ``test_step_search_narrows_where_the_goal_is_already_passed`` in ``tests/test_mixed.py``. With this change and rows W16 to W18 the build's 76,541 table entries moved by 0.05% or less at the 99th percentile and by at most 1.2%, at two entries
+   * - W20
+     - medium
+     - Probed on INVx1_R into wires of 1 to 5 nm (0.03 to 0.16 ohm). The joint group stalls or its passes do not settle.
+     - No fix yet. Such a wire is far below any length the wire-load model gives (0.21 um and up) and fails with a one-line error, not a wrong figure.
+     - ``test_a_wire_of_a_few_nanometres_is_timed`` in ``tests/test_wire_paths.py``, a strict expected failure

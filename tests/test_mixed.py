@@ -9,7 +9,8 @@ from novolt.correlate import unseen
 from novolt.elogic import kernel
 from novolt.elogic.arc import CellTimer
 from novolt.elogic.engine import (
-    COUPLED_SHARE, LONGEST_STEP, MALFORMED, REACHED, UNREACHED, Device, Engine, Stage, _first_reach, joint_system)
+    COUPLED_SHARE, LONGEST_STEP, MALFORMED, REACHED, UNREACHED, Device, ELogicError, Engine, Stage, _first_reach,
+    joint_system)
 from novolt.spice import direct
 from novolt.tables.states import stepped, uniform
 
@@ -256,3 +257,108 @@ def test_step_search_against_brentq():
     while (landing(low) > 0) == (landing(low * 4) > 0):
         low *= 4
     assert tau == pytest.approx(brentq(landing, low, low * 4, xtol=1e-17, rtol=1e-9), rel=1e-12, abs=1e-17)
+
+
+# wire conductances
+
+def wire_stage(tables, siemens, farads=1e-15):
+    """An inverter's output N on a wire of the given conductance to a far node F that carries only the gate of
+    a load."""
+    devices = [Device("N", "A", "VSS", tables["n"], 3), Device("N", "A", "VDD", tables["p"], 3),
+               Device("L", "F", "VSS", tables["n"], 3)]
+    return Stage(["N", "F"], ["VDD", "VSS", "A", "L"], devices, {"N": farads, "F": farads}, {}, ("F",),
+                 {("N", "F"): siemens})
+
+
+def test_wire_enters_the_norton_pair_and_the_node_current(context):
+    tables = context.norton("R")
+    engine = Engine(wire_stage(tables, 1e-2), uniform(0.01), rule=RULE, scheme="mixed")
+    volts = [0.3, 0.5, 0.7, 0.0, 0.7, 0.0]
+
+    # the far node has the wire alone, so its pair is the hand value
+    conductance, current = engine.norton(1, volts)
+    assert conductance == pytest.approx(1e-2, rel=1e-12)
+    assert current == pytest.approx(1e-2 * 0.3, rel=1e-12)
+    assert engine.kirchhoff(1, volts) == pytest.approx(1e-2 * (0.3 - 0.5), rel=1e-12)
+
+    # the driver's pair is its devices' pair and the wire
+    bare = Engine(wire_stage(tables, 1e-30), uniform(0.01), rule=RULE, scheme="mixed")
+    device_conductance, device_current = bare.norton(0, volts)
+    conductance, current = engine.norton(0, volts)
+    assert conductance == pytest.approx(device_conductance + 1e-2, rel=1e-9)
+    assert current == pytest.approx(device_current + 1e-2 * 0.5, rel=1e-9)
+
+    # the Jacobian holds the wire's mutual conductance both ways
+    matrix, _ = engine.jacobian([0, 1], volts)
+    assert matrix[0, 1] == pytest.approx(1e-2, rel=1e-12)
+    assert matrix[1, 0] == pytest.approx(1e-2, rel=1e-12)
+
+
+def test_wire_coupling_just_either_side_of_the_device_conductance(context):
+    tables = context.norton("R")
+    volts = [0.35, 0.35, 0.35, 0.0, 0.35, 0.0]
+    probe = Engine(wire_stage(tables, 1e-30), uniform(0.01), rule=RULE, scheme="mixed")
+    device_conductance, _ = probe.norton(0, volts)
+    assert device_conductance > 0
+    internal = [False, False]
+    for share, expected in ((1.01, [1]), (0.99, [])):
+        siemens = share * device_conductance
+        engine = Engine(wire_stage(tables, siemens), uniform(0.01), rule=RULE, scheme="mixed")
+        conductance, _ = engine.norton(0, volts)
+        assert engine.coupled(0, volts, conductance, 1e-15, internal) == expected
+
+    # The far node has no device conductance, so any wire ties it to the driver.
+    engine = Engine(wire_stage(tables, 1e-9), uniform(0.01), rule=RULE, scheme="mixed")
+    conductance, _ = engine.norton(1, volts)
+    assert engine.coupled(1, volts, conductance, 1e-15, internal) == [0]
+
+
+def test_wire_rest_sits_at_the_driver(context):
+    tables = context.norton("R")
+    engine = Engine(wire_stage(tables, 1e-2), uniform(0.01), rule=RULE, scheme="mixed")
+    found = engine.operating_point({"A": 0.0, "L": 0.0}, {"VDD": 0.7, "VSS": 0.0}, [0.35, 0.35])
+    assert found["N"] == pytest.approx(0.7, abs=1e-3)
+    assert found["F"] == pytest.approx(found["N"], abs=1e-9)
+
+
+def test_wire_of_no_conductance_or_to_no_node_is_refused(context):
+    tables = context.norton("R")
+    with pytest.raises(ELogicError, match="conductance of 0"):
+        Engine(wire_stage(tables, 0.0), uniform(0.01), rule=RULE, scheme="mixed")
+    stage = wire_stage(tables, 1e-2)
+    stage.conductances = {("N", "X"): 1e-2}
+    with pytest.raises(ELogicError, match="wire end X"):
+        Engine(stage, uniform(0.01), rule=RULE, scheme="mixed")
+
+
+def test_backward_euler_lets_a_stiff_offset_die_away():
+    # Two members joined by a stiff wire, one 1 mV above the other and neither driven. The trapezoidal rule turns
+    # the offset nearly into its opposite at a step far past the wire's time constant, and backward Euler leaves
+    # almost none of it.
+    siemens, farads = 1e-2, 1e-15
+    rates = np.array([[-siemens, siemens], [siemens, -siemens]]) / farads
+    currents = rates @ np.array([1e-3, 0.0])
+    tau = 1e-12
+    trapezoidal = kernel.displacement(joint_system(rates, currents, 0.0), tau)
+    backward = kernel.displacement(joint_system(rates, currents, 0.0, kernel.BACKWARD_EULER), tau)
+
+    # hand values on the stiff mode, whose rate is 2 g / C
+    rate = 2 * siemens / farads * tau
+    assert trapezoidal == pytest.approx(-0.5e-3 * (1 - (1 - rate / 2) / (1 + rate / 2)), rel=1e-9)
+    assert backward == pytest.approx(-0.5e-3 * (1 - 1 / (1 + rate)), rel=1e-9)
+    assert trapezoidal < -0.9e-3 and backward > -0.5e-3
+
+
+def test_step_search_narrows_where_the_goal_is_already_passed():
+    # A member with no current of its own gives a guess far too long: at a sixteenth of it the joint motion is
+    # already past the goal, and the crossing lies below.
+    rates = np.array([[-1e13, 1e13], [1e13, -1e13 - 1e11]])
+    currents = np.array([0.0, -1e10])
+    system = joint_system(rates, currents, -1e-3, kernel.BACKWARD_EULER)
+    guess = 1e-6
+    assert kernel.joint_gap(guess / 16, system) < 0
+    outcome, tau, _ = _first_reach(guess, system)
+    assert outcome == REACHED
+    assert tau < guess / 16
+    assert kernel.joint_gap(tau, system) == pytest.approx(0.0, abs=1e-9)
+    assert kernel.joint_gap(tau / 2, system) > 0

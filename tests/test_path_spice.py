@@ -7,6 +7,7 @@ from novolt.correlate import path_spice
 from novolt.paths import Design, Instance
 from novolt.spice.direct import DirectError
 from novolt.spice.session import Session
+from novolt.wires import Branch
 
 INVERTER = "INVx1_ASAP7_75t_R"
 NAND = "NAND2xp5_ASAP7_75t_R"
@@ -42,10 +43,18 @@ def test_nets_that_differ_in_case_or_brackets_get_distinct_lower_case_nodes():
 
 # one point by a second calculation
 
-def hand_deck(kit, folder):
+# a 2 um wire by hand from the -signal pair of the platform's setRC.tcl, 32.3151 ohm and 0.173323 fF per micron
+WIRE_OHMS, WIRE_FARADS = 64.6302, 0.346646e-15
+WIRES = {"n1": ("second", "A"), "Y": (None, "Y")}
+
+
+def hand_deck(kit, folder, wire=None):
     """The chain written out by hand: A rises 0 to 0.7 V over 25 ps from 40 ps (20 ps between 10% and 90%), Y carries
-    2.88 fF, and ngspice steps at most 0.05 ps to 400 ps."""
+    2.88 fF, and ngspice steps at most 0.05 ps to 400 ps. A wire on n1 or Y ends at the node far."""
     subcircuit = kit.cell_netlist(INVERTER, folder).read_text()
+    second, load = ("far", "y") if wire == "n1" else ("n1", "far") if wire == "Y" else ("n1", "y")
+    near = {"n1": "n1", "Y": "y"}.get(wire)
+    lines = f"rwire {near} far 64.6302\ncwire far 0 0.346646f\n" if wire else ""
     return f"""* inverter chain by hand
 .include {kit.models("tt")}
 .temp 25
@@ -55,24 +64,66 @@ def hand_deck(kit, folder):
 vvdd vdd 0 0.7
 vvss vss 0 0
 va a 0 pwl(0 0 40p 0 65p 0.7)
-cy y 0 2.88f
-x1 vss vdd a n1 {INVERTER}
-x2 vss vdd n1 y {INVERTER}
+cy {load} 0 2.88f
+{lines}x1 vss vdd a n1 {INVERTER}
+x2 vss vdd {second} y {INVERTER}
 .end
 """
 
 
-def test_chain_arrival_matches_a_hand_written_deck(session, folder):
-    vectors = session.run(hand_deck(session.kit, folder), ["tran 0.05p 400p 0 0.05p"], ["v(y)"])
-    time, volts = vectors["time"] / 1e-12, vectors["v(y)"]
+@pytest.mark.parametrize("wire", [None, "n1", "Y"])
+def test_chain_arrival_matches_a_hand_written_deck(session, folder, wire):
+    measured = "v(far)" if wire == "Y" else "v(y)"
+    vectors = session.run(hand_deck(session.kit, folder, wire), ["tran 0.05p 400p 0 0.05p"], [measured])
+    time, volts = vectors["time"] / 1e-12, vectors[measured]
     assert volts[0] < 0.01 and volts[-1] > VDD - 0.01
     crossing = np.flatnonzero((volts[:-1] < VDD / 2) & (volts[1:] >= VDD / 2))[-1]
     by_hand = np.interp(VDD / 2, volts[crossing:crossing + 2], time[crossing:crossing + 2]) - 52.5
 
-    found = path_spice.path_run(session, CHAIN, "A", True, 20.0, {}, {"Y": 2.88}, ["Y"], folder, nets=["n1"])
+    branches = {wire: [Branch(wire, WIRES[wire], WIRE_OHMS, WIRE_FARADS)]} if wire else None
+    found = path_spice.path_run(session, CHAIN, "A", True, 20.0, {}, {"Y": 2.88}, ["Y"], folder, nets=["n1"],
+                                branches=branches)
+    print(f"wire on {wire}: Y {found['Y']['arrival_ps']:.3f} ps generated, {by_hand:.3f} ps by hand")
     assert found["Y"]["edge"] == "rise" and found["n1"]["edge"] == "fall"
     assert found["Y"]["arrival_ps"] == pytest.approx(by_hand, rel=0.005)
     assert 0 < found["n1"]["arrival_ps"] < found["Y"]["arrival_ps"]
+
+
+def test_each_load_gets_its_own_far_node_and_an_output_is_kept_at_its_port(session, folder):
+    branches = {"a[0]": [Branch("a[0]", ("u1", "A"), 10.0, 1e-16)], "y": [Branch("y", (None, "y"), 20.0, 2e-16)]}
+    bench = path_spice.path_bench(session.kit, GATE, "a[0]", True, 20.0, {"a[1]": 1}, {"y": 1.0}, folder, ["y"],
+                                  branches=branches)
+    lines = bench.deck.splitlines()
+    for line in ("rf_u1_a w_a_0 f_u1_a 10", "cf_u1_a f_u1_a 0 1e-16", "rp_y w_y p_y 20", "cp_y p_y 0 2e-16",
+                 "cload_w_y p_y 0 1e-15"):
+        assert line in lines
+    instance, = [line for line in lines if line.startswith("x_u1 ")]
+    assert "f_u1_a w_a_1" in instance and instance.endswith(f" w_y {NAND}")
+    assert bench.save == ("v(p_y)",)
+
+    # no branches, no wire
+    bare = path_spice.path_bench(session.kit, GATE, "a[0]", True, 20.0, {"a[1]": 1}, {"y": 1.0}, folder, ["y"])
+    assert "cload_w_y w_y 0 1e-15" in bare.deck.splitlines() and "f_u1_a" not in bare.deck
+
+
+@pytest.mark.parametrize("load, ohms, message", [
+    (("u1", "Y"), 10.0, "ends at no input pin on that net"),
+    (("u1", "B"), 10.0, "ends at no input pin on that net"),
+    ((None, "a[0]"), 10.0, "ends at no output port of that net"),
+    (("u1", "A"), 0.0, "not a positive one"),
+])
+def test_a_branch_off_its_net_or_without_resistance_fails(session, folder, load, ohms, message):
+    branches = {"a[0]": [Branch("a[0]", load, ohms, 1e-16)]}
+    with pytest.raises(DirectError, match=message):
+        path_spice.path_bench(session.kit, GATE, "a[0]", True, 20.0, {"a[1]": 1}, {"y": 1.0}, folder,
+                              branches=branches)
+
+
+def test_a_load_on_two_branches_fails(session, folder):
+    twice = {"a[0]": [Branch("a[0]", ("u1", "A"), 10.0, 1e-16)] * 2}
+    with pytest.raises(DirectError, match="second branch to that load"):
+        path_spice.path_bench(session.kit, GATE, "a[0]", True, 20.0, {"a[1]": 1}, {"y": 1.0}, folder,
+                              branches=twice)
 
 
 # bad input

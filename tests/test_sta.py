@@ -6,8 +6,11 @@ from pathlib import Path
 import liberty.parser
 import pytest
 
+from novolt import wires
+from novolt.characterise import KINDS
 from novolt.correlate import sta
 from novolt.correlate.sta import StaError
+from novolt.kit import Kit
 from novolt.paths import Design, Instance
 
 CASES = Path(__file__).parent / "cases"
@@ -246,3 +249,157 @@ def test_pinned_keeps_the_slowest_vector_in_either_order(libraries, tmp_path, ve
 def test_a_vector_that_leaves_an_input_open_fails(libraries, tmp_path):
     with pytest.raises(StaError, match="leaves c open"):
         sta.pinned(libraries, TWO_PATHS, SLEW_PS, {}, {}, "a", "rise", "y", "rise", [{"b": 1}], tmp_path)
+
+
+# wires
+
+def fanout_design(count):
+    """INVx1_R driving count INVx1_R, as tests/cases/fanout.v does three."""
+    loads = tuple(Instance(f"load{index}", INVERTER, {"A": "n", "Y": f"y{index}"}) for index in range(count))
+    return Design("fanout", ("a",), tuple(f"y{index}" for index in range(count)),
+                  (Instance("driver", INVERTER, {"A": "a", "Y": "n"}), *loads))
+
+
+FANOUT = fanout_design(3)
+FANOUT_LOADS = {"y0": 0.72, "y1": 0.72, "y2": 0.72}
+
+# report_net of the fanout-3 net of FANOUT and the template's elmore lines, from an OpenSTA 3.1.0 run
+NET_REPORT = """\
+Net n
+ Pin capacitance: 1.845117
+ Wire capacitance: 0.159509
+ Total capacitance: 2.004626
+ Number of drivers: 1
+ Number of loads: 3
+ Number of pins: 4
+
+Driver pins
+ driver/Y output (INVx1_ASAP7_75t_R)
+
+Load pins
+ load0/A input (INVx1_ASAP7_75t_R) 0.615039
+ load1/A input (INVx1_ASAP7_75t_R) 0.615039
+ load2/A input (INVx1_ASAP7_75t_R) 0.615039
+
+novolt elmore load0/A 6.6240839446648006e-15 6.6240839446648006e-15
+novolt elmore load1/A 6.6240839446648006e-15 6.6240839446648006e-15
+novolt elmore load2/A 6.6240839446648006e-15 6.6240839446648006e-15
+"""
+# a NAND2xp5_R input, whose rise and fall pin capacitances differ, at the end of a fanout-1 wire
+NAND_REPORT = """\
+Net n3
+ Pin capacitance: 0.475111-0.488886
+ Wire capacitance: 0.062656
+ Total capacitance: 0.537767-0.551542
+ Number of drivers: 1
+ Number of loads: 1
+ Number of pins: 2
+
+Driver pins
+ i2/Y output (INVx1_ASAP7_75t_R)
+
+Load pins
+ u2/A input (NAND2xp5_ASAP7_75t_R) 0.475111-0.488886
+
+novolt elmore u2/A {first} {second}
+"""
+NAND_ELMORE_S = ("6.443065804056505e-15", "6.282147755286554e-15")
+
+
+@pytest.fixture(scope="module")
+def wire_load():
+    kit = Kit()
+    return wires.estimate(wires.read_rc(kit.set_rc()), [kit.area(f"{kind}_ASAP7_75t_R") for kind in KINDS])
+
+
+def scaled(ends, ohms=1.0, farads=1.0):
+    return [dataclasses.replace(end, ohms=end.ohms * ohms, farads=end.farads * farads) for end in ends]
+
+
+def test_report_net_parses_into_its_figures():
+    facts = sta.parse_net(NET_REPORT.splitlines(), "n")
+    assert facts["wire_ff"] == (0.159509, 0.159509)
+    assert [load["pin"] for load in facts["loads"]] == ["load0/A", "load1/A", "load2/A"]
+    assert facts["loads"][0]["pin_ff"] == (0.615039, 0.615039)
+    assert facts["drivers"] == [{"pin": "driver/Y", "direction": "output", "cell": INVERTER, "pin_ff": None}]
+    assert facts["elmore_s"]["load2/A"] == (6.6240839446648006e-15, 6.6240839446648006e-15)
+
+
+@pytest.mark.parametrize("old, new", [
+    (" Wire capacitance: 0.159509\n", ""),
+    (" Number of loads: 3", " Number of loads: 4"),
+    (" Number of loads: 3", " Number of loads: x"),
+    ("novolt elmore load1/A 6.6240839446648006e-15 6.6240839446648006e-15\n", ""),
+    (" load2/A input (INVx1_ASAP7_75t_R) 0.615039", " load2/A input (INVx1_ASAP7_75t_R) 0.6x5039"),
+    ("Load pins\n", "Other pins\n"),
+])
+def test_a_report_net_missing_or_garbled_fails(old, new):
+    assert old in NET_REPORT
+    with pytest.raises(StaError):
+        sta.parse_net(NET_REPORT.replace(old, new).splitlines(), "n")
+
+
+def test_the_fanout_3_net_is_within_the_bound_and_just_past_it_fails(wire_load):
+    facts = {"n": sta.parse_net(NET_REPORT.splitlines(), "n")}
+    ends = wires.branches(FANOUT, wire_load, {INVERTER: ("A",)})["n"]
+    assert sta.check_wires(facts, {"n": ends}) == 1
+    for share in (1.004, 1 / 1.004):
+        sta.check_wires(facts, {"n": scaled(ends, ohms=share, farads=share)})
+    for share in (1.006, 1 / 1.006):
+        with pytest.raises(StaError, match="wire capacitance of 0.159509 fF"):
+            sta.check_wires(facts, {"n": scaled(ends, farads=share)})
+        with pytest.raises(StaError, match="wire resistance of 29.7"):
+            sta.check_wires(facts, {"n": scaled(ends, ohms=share)})
+    with pytest.raises(StaError, match="not those of its branches"):
+        sta.check_wires(facts, {"n": ends[:2]})
+
+
+@pytest.mark.parametrize("first, second", [NAND_ELMORE_S, NAND_ELMORE_S[::-1]])
+def test_a_pin_with_two_capacitances_gives_one_resistance_in_either_order(first, second):
+    facts = {"n3": sta.parse_net(NAND_REPORT.format(first=first, second=second).splitlines(), "n3")}
+    # 0.3615 um at fanout 1, by hand from the -signal pair of the platform's setRC.tcl
+    branch = wires.Branch("n3", ("u2", "A"), 0.3615 * 32.3151, 0.3615 * 0.173323e-15)
+    assert sta.check_wires(facts, {"n3": [branch]}) == 1
+    with pytest.raises(StaError, match="wire resistance"):
+        sta.check_wires(facts, {"n3": scaled([branch], ohms=1.006)})
+
+
+def test_a_warning_while_reading_spef_fails():
+    text = "novolt spef\nWarning 1650: a.spef line 22, net n3 not found.\nnovolt spef read\nnovolt end\n"
+    with pytest.raises(StaError, match="printed 'Warning 1650"):
+        sta.parse_wires(text, [], True)
+    with pytest.raises(StaError, match="lacks the line 'novolt spef read'"):
+        sta.parse_wires("novolt spef\nnovolt end\n", [], True)
+
+
+def test_the_wire_check_of_the_fanout_3_net_passes_in_both_runs(libraries, wire_load, tmp_path):
+    branches = wires.branches(FANOUT, wire_load, {INVERTER: ("A",)})
+    found, = sta.arrivals(libraries, FANOUT, SLEW_PS, FANOUT_LOADS, {}, [("a", "y0", "rise")], tmp_path, branches)
+    bare, = sta.arrivals(libraries, FANOUT, SLEW_PS, FANOUT_LOADS, {}, [("a", "y0", "rise")], tmp_path / "bare")
+    hand_ff = sum(branch.farads for branch in branches["n"]) / 1e-15
+    hand_ohms = sum(branch.ohms for branch in branches["n"])
+    for name in ("arrivals", "arrivals_spef"):
+        text = (tmp_path / f"{name}.log").read_text()
+        facts = sta.parse_wires(text, ["a", "n", "y0", "y1", "y2"], name.endswith("spef"))["n"]
+        elmore_s = facts["elmore_s"]["load0/A"][0]
+        ohms = 3 * elmore_s / ((facts["wire_ff"][0] / 3 + facts["loads"][0]["pin_ff"][0]) * 1e-15)
+        print(f"{name}: net n wire {facts['wire_ff'][0]} fF against {hand_ff:.6f} fF, {ohms:.4f} ohm against "
+              f"{hand_ohms:.4f} ohm")
+    print(f"a to y0 rise: {bare['arrival_ps']} ps without wires, {found['arrival_ps']} ps with the wire-load model, "
+          f"{found['spef']['arrival_ps']} ps with SPEF")
+    assert found["arrival_ps"] > bare["arrival_ps"] + 1.0
+
+
+def test_wires_other_than_the_wire_load_model_fail_the_check(libraries, wire_load, tmp_path):
+    branches = wires.branches(FANOUT, wire_load, {INVERTER: ("A",)}, lengths={"n": 2.0})
+    with pytest.raises(StaError, match="gives net a a wire capacitance of 0.062656 fF where its branches hold 0 fF"):
+        sta.arrivals(libraries, FANOUT, SLEW_PS, FANOUT_LOADS, {}, [("a", "y0", "rise")], tmp_path, branches)
+
+
+def test_a_net_just_past_the_last_fanout_row_passes_the_check(libraries, wire_load, tmp_path):
+    design = fanout_design(9)
+    branches = wires.branches(design, wire_load, {INVERTER: ("A",)})
+    # 1.8406 um at fanout 8 and a slope of 0.1534 um, from the wire_load group
+    assert sum(branch.farads for branch in branches["n"]) == pytest.approx(1.994 * 0.173323e-15, rel=1e-9)
+    sta.arrivals(libraries, design, SLEW_PS, {port: 0.72 for port in design.outputs}, {}, [("a", "y0", "rise")],
+                 tmp_path, branches)

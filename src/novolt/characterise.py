@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
+from novolt import wires
 from novolt.elogic.arc import CellTimer
 from novolt.elogic.engine import ELogicError
 from novolt.kit import FLAVOURS, Kit
@@ -246,6 +247,8 @@ def build(root=".", flavours=FLAVOURS, kinds=KINDS, jobs=1, command="novolt buil
     root = Path(root)
     work = root / "build"
     kit = Kit()
+    # The layer RC file is read first, so that a fault in it stops the build before any cell is run.
+    rc = wires.read_rc(kit.set_rc())
 
     # device sweeps first
     sweeps = Context(work)
@@ -265,7 +268,7 @@ def build(root=".", flavours=FLAVOURS, kinds=KINDS, jobs=1, command="novolt buil
         for job in jobs_list:
             log(f"characterised {_work(job)}")
 
-    # one library per flavour
+    # one library per flavour, each with the wire load of its cells' mean footprint
     written = []
     for flavour in flavours:
         records = []
@@ -276,9 +279,10 @@ def build(root=".", flavours=FLAVOURS, kinds=KINDS, jobs=1, command="novolt buil
         if not records:
             raise BuildError(f"no cell of flavour {flavour} has been characterised")
         library = library_model(records, kit, flavour)
+        wire_load = wires.estimate(rc, [kit.area(cell_name(kind, flavour)) for kind in LIBRARY[flavour]])
         target = work / "lib" / CORNER / f"novolt_{flavour}_{CORNER}.lib"
         target.parent.mkdir(parents=True, exist_ok=True)
-        write_library(target, library, command)
+        write_library(target, library, command, wire_load)
         for cell in library.cells:
             write_verilog(work / "verilog" / f"{cell.name}.v", cell)
         written.append(target)

@@ -146,7 +146,8 @@ def path(arguments):
     if (arguments.start is None) != (arguments.edge is None):
         raise SystemExit("novolt: --from and --edge go together")
     design = paths.read_design(arguments.netlist, arguments.top)
-    timer = paths.PathTimer(design, Context("build"), cases, loads, slew_ps=slew)
+    wire_load = None if arguments.no_wires else paths.library_wire_load(design)
+    timer = paths.PathTimer(design, Context("build"), cases, loads, slew_ps=slew, wire_load=wire_load)
     slowest, seconds = timer.run(arguments.start, arguments.edge)
     print(json.dumps(paths.report(slowest, seconds, timer), indent=1))
 
@@ -199,6 +200,8 @@ def main(argv=None):
     step.add_argument("--case", action="append", metavar="NET=0|1", help="a net held at a level")
     step.add_argument("--from", dest="start", metavar="PORT", help="search from this input only")
     step.add_argument("--edge", choices=("rise", "fall"), help="the edge of --from")
+    step.add_argument("--no-wires", action="store_true",
+                      help="nets without the wire of the library's default wire load")
     step.set_defaults(function=path)
 
     step = commands.add_parser("bench", help="ELogic against ngspice on a fixed list of arc points")

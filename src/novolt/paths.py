@@ -12,6 +12,7 @@ import tempfile
 import time
 from pathlib import Path
 
+from novolt import wires
 from novolt.elogic.arc import engine_stage, settle
 from novolt.elogic.engine import ELogicError, Engine
 from novolt.elogic.waveform import Waveform
@@ -145,6 +146,14 @@ def written_libraries(flavours=("R", "L", "SL")):
     return found
 
 
+def library_wire_load(design):
+    """The default wire load of the written library of the design's flavour, as OpenSTA reads it."""
+    try:
+        return wires.read_wire_load(LIBRARY.format(flavour=design.flavour))
+    except wires.WireError as error:
+        raise PathError(str(error)) from None
+
+
 def library_cells(paths):
     """Names of the cells in the written Liberty files."""
     found = set()
@@ -228,10 +237,28 @@ def check_design(design, cells, known_cells):
     return ordered
 
 
-def flat_circuit(design, cells):
+def pin_node(instance, pin):
+    """The far end of the wire branch to an input pin."""
+    return f"{instance}/{pin}"
+
+
+def port_node(net):
+    """The far end of the wire branch to an output port."""
+    return f"{net}:port"
+
+
+def branch_node(branch):
+    instance, pin = branch.load
+    return port_node(pin) if instance is None else pin_node(instance, pin)
+
+
+def flat_circuit(design, cells, branches=None):
     """The design as one circuit: nets keep their names, and the nodes and devices inside an instance are named
-    INSTANCE/NAME."""
-    devices, grounded, couplings = [], {}, {}
+    INSTANCE/NAME. A net with wire branches joins each load's far end, INSTANCE/PIN or NET:port, by a resistor,
+    with the branch's capacitance at that end."""
+    branches = branches or {}
+    wired = {branch.load: branch_node(branch) for found in branches.values() for branch in found}
+    devices, grounded, couplings, resistors = [], {}, {}, []
     for instance in design.instances:
         circuit = cells.circuit(instance.cell)
         supplies = {circuit.vdd: "VDD", circuit.vss: "VSS"}
@@ -240,7 +267,7 @@ def flat_circuit(design, cells):
             if node in supplies:
                 return supplies[node]
             if node in instance.pins:
-                return instance.pins[node]
+                return wired.get((instance.name, node), instance.pins[node])
             return f"{instance.name}/{node}"
 
         if circuit.resistors:
@@ -259,8 +286,16 @@ def flat_circuit(design, cells):
                 grounded[other] = grounded.get(other, 0.0) + farads
             else:
                 couplings[pair] = couplings.get(pair, 0.0) + farads
-    ports = (*SUPPLY_NETS, *design.inputs, *(net for net in design.outputs if net not in design.inputs))
-    return Circuit(design.top, ports, tuple(devices), grounded, couplings, ())
+
+    # wire branches
+    for net, found in branches.items():
+        for branch in found:
+            far = branch_node(branch)
+            resistors.append((net, far, branch.ohms))
+            grounded[far] = grounded.get(far, 0.0) + branch.farads
+    outputs = [wired.get((None, net), net) for net in design.outputs if net not in design.inputs]
+    ports = (*SUPPLY_NETS, *design.inputs, *outputs)
+    return Circuit(design.top, ports, tuple(devices), grounded, couplings, tuple(resistors))
 
 
 # case analysis
@@ -306,7 +341,8 @@ def evaluate(design, cells, ordered, vector):
 
 @dataclasses.dataclass
 class Arrival:
-    """An arrival on a net and edge, in ps after the start input's crossing, with its waveform and path."""
+    """An arrival on a net and edge, in ps after the start input's crossing, with its waveform and path. node is
+    where it was measured: the far end of one load's wire branch, or the net itself where it has no wire."""
 
     net: str
     edge: str
@@ -317,6 +353,11 @@ class Arrival:
     start_edge: str
     path: tuple = ()
     levels: tuple = ()
+    node: str = None
+
+    def __post_init__(self):
+        if self.node is None:
+            self.node = self.net
 
     def dominated_by(self, other):
         """A stored arrival that is no earlier and no sharper makes this one redundant (finding P1)."""
@@ -324,18 +365,18 @@ class Arrival:
 
 
 def search(starts, fanout, step):
-    """Depth-first search from each (net, edge, arrival) in starts. fanout(net) gives the (instance, pin) pairs a
-    net drives, and step(arrival, instance, pin) the arrivals that entering there gives. Returns every stored
-    arrival, keyed by net and edge."""
+    """Depth-first search from each arrival in starts. fanout(node) gives the (instance, pin) pairs a node drives,
+    and step(arrival, instance, pin) the arrivals that entering there gives. Returns every stored arrival, keyed
+    by node and edge."""
     stored = {}
 
     def visit(arrival):
-        kept = stored.setdefault((arrival.net, arrival.edge), [])
+        kept = stored.setdefault((arrival.node, arrival.edge), [])
         if any(arrival.dominated_by(other) for other in kept):
             return
         kept[:] = [other for other in kept if not other.dominated_by(arrival)]
         kept.append(arrival)
-        for instance, pin in fanout(arrival.net):
+        for instance, pin in fanout(arrival.node):
             for found in step(arrival, instance, pin):
                 visit(found)
 
@@ -347,7 +388,8 @@ def search(starts, fanout, step):
 class PathTimer:
     """ELogic over the stages of a mapped design, with the search, case analysis and vector pairs."""
 
-    def __init__(self, design, context, cases=None, loads=None, libraries=None, slew_ps=DEFAULT_SLEW_PS):
+    def __init__(self, design, context, cases=None, loads=None, libraries=None, slew_ps=DEFAULT_SLEW_PS,
+                 wire_load=None, lengths=None):
         self.design, self.context = design, context
         self.kit = context.kit
         flavour = design.flavour
@@ -367,8 +409,23 @@ class PathTimer:
                 raise PathError(f"the load on {net} must be at least 0 fF, not {farads}")
             self.loads[net] = farads
 
+        # wires and the nodes of each net
+        if lengths is not None and wire_load is None:
+            raise PathError("wire lengths need the wire load that gives their resistance and capacitance per micron")
+        inputs = {instance.cell: self.cells.circuit(instance.cell).inputs for instance in design.instances}
+        try:
+            self.branches = wires.branches(design, wire_load, inputs, lengths) if wire_load else {}
+        except wires.WireError as error:
+            raise PathError(str(error)) from None
+        if self.branches and context.scheme != "mixed":
+            raise PathError(f"wires need the mixed scheme, since ELogic-1 alone cannot step a node tied by a wire "
+                            f"(finding R2), not {context.scheme}")
+        self.wire_load, self.lengths = wire_load, lengths
+        self.pin_nodes = {branch.load: branch_node(branch) for found in self.branches.values() for branch in found}
+        self.far_nets = {branch_node(branch): branch.net for found in self.branches.values() for branch in found}
+
         # stages of the flat circuit
-        self.flat = flat_circuit(design, self.cells)
+        self.flat = flat_circuit(design, self.cells, self.branches)
         self.vdd = VDD
         self.supplies = {"VDD": VDD, "VSS": 0.0}
         tables = context.norton(flavour)
@@ -380,24 +437,48 @@ class PathTimer:
                         for part in self.parts]
         self.owner = [stage.devices[0].split("/", 1)[0] for stage in self.stages]
         self.named = {instance.name: instance for instance in design.instances}
-        self.fanouts = {}
+        self.fanouts, self.node_fanouts, self.nodes = {}, {}, {}
         for instance in design.instances:
             for pin in self.cells.circuit(instance.cell).inputs:
                 self.fanouts.setdefault(instance.pins[pin], []).append((instance, pin))
+                self.node_fanouts.setdefault(self.node(instance, pin), []).append((instance, pin))
+        for net, found in self.branches.items():
+            self.nodes[net] = [branch_node(branch) for branch in found]
+
+        # A primary input's wire branches form a stage of their own, driven by the ramp on the net.
+        self.input_stages = {}
+        for net in design.inputs:
+            if net in self.branches:
+                far = tuple(self.nodes[net])
+                part = engine_stage(self.flat, tables, (), far, far)
+                self.input_stages[net] = (Engine(part, context.states, self.vdd, rule=context.rule,
+                                                 scheme=context.scheme), part)
         self.stage_rests = {}
         self.results = {}
+        self.starts_found = {}
         self.steps = self.reused = 0
         self.reference = None
-        self.start_arrival(design.inputs[0], "rise")
+        self._ramp("rise")
+
+    def node(self, instance, pin):
+        """The node an input pin sits on: the far end of its wire branch, or its net."""
+        return self.pin_nodes.get((instance.name, pin), instance.pins[pin])
+
+    def port(self, net):
+        """The node an output port sits on."""
+        return self.pin_nodes.get((None, net), net)
+
+    def net_nodes(self, net):
+        return [net, *self.nodes.get(net, ())]
 
     # rests
 
     def rest(self, levels):
         """Volts of every node with the given nets held at their levels, stage by stage in order. An input that
         no level names sits low."""
-        values = {**self.supplies, **{net: self.vdd * level for net, level in levels.items()}}
-        for net in self.design.inputs:
-            values.setdefault(net, 0.0)
+        levels = {**{net: 0 for net in self.design.inputs}, **levels}
+        levels = {node: level for net, level in levels.items() for node in self.net_nodes(net)}
+        values = {**self.supplies, **{node: self.vdd * level for node, level in levels.items()}}
         for index, (engine, part, stage) in enumerate(zip(self.engines, self.parts, self.stages)):
             held = {name: values.get(name, self.vdd / 2) for name in part.sources if name not in self.supplies}
             key = (index, tuple(round(held.get(name, 0.0), 9) for name in stage.inputs))
@@ -498,7 +579,7 @@ class PathTimer:
         key = (instance.name, pin, _waveform_key(arrival.waveform),
                tuple(round(before[name], 6) for name in sources), tuple(round(after[name], 6) for name in sources))
         if key not in self.results:
-            self.results[key] = self._run(instance, pin, arrival.waveform, region, before, after)
+            self.results[key] = self._run(instance, pin, arrival, region, before, after)
         else:
             self.reused += 1
         known_waves, final, passes = self.results[key]
@@ -511,26 +592,27 @@ class PathTimer:
         for name, level in switched.items():
             out = instance.pins[name]
             edge = "rise" if level else "fall"
-            waveform = known_waves.get(out)
-            if waveform is None or (final[out] > self.vdd / 2) != bool(level):
-                raise PathError(f"{instance.name}/{name} does not {edge} when {pin} {arrival.edge}s with "
-                                f"{logic.when(levels) or 'no side inputs'}; it ends at {final[out]:.3f} V")
-            at, slew = self._measure(waveform, edge)
-            stages = self._stages(instance, net, arrival, out, known_waves, final)
-            entry = {"instance": instance.name, "cell": instance.cell, "pin": pin, "edge": arrival.edge,
-                     "to": name, "to_edge": edge, "side_state": dict(levels), "held": dict(held),
-                     "passes": passes, "stages": stages, "delay_ps": at - arrival.time_ps, "slew_ps": slew}
-            found.append(Arrival(out, edge, at, slew, waveform, arrival.start, arrival.start_edge,
-                                 arrival.path + (entry,), path_levels + held_levels))
+            for node in self.nodes.get(out, [out]):
+                waveform = known_waves.get(node)
+                if waveform is None or (final[node] > self.vdd / 2) != bool(level):
+                    ends = f"{final[node]:.3f} V" if node in final else "where it was"
+                    raise PathError(f"{instance.name}/{name} does not {edge} at {node} when {pin} {arrival.edge}s "
+                                    f"with {logic.when(levels) or 'no side inputs'}; it ends at {ends}")
+                at, slew = self._measure(waveform, edge)
+                stages = self._stages(instance, arrival.node, arrival, node, known_waves, final)
+                entry = {"instance": instance.name, "cell": instance.cell, "pin": pin, "edge": arrival.edge,
+                         "to": name, "to_edge": edge, "side_state": dict(levels), "held": dict(held),
+                         "passes": passes, "stages": stages, "delay_ps": at - arrival.time_ps, "slew_ps": slew}
+                found.append(Arrival(out, edge, at, slew, waveform, arrival.start, arrival.start_edge,
+                                     arrival.path + (entry,), path_levels + held_levels, node))
         return found
 
-    def _run(self, instance, pin, waveform, region, before, after):
-        net = instance.pins[pin]
+    def _run(self, instance, pin, arrival, region, before, after):
         self.steps += 1
         engines = [self.engines[index] for index in region]
         parts = [self.parts[index] for index in region]
-        waveforms = {net: waveform}
-        loads = {out: farads * FF for out, farads in self.loads.items()}
+        waveforms = {arrival.node: arrival.waveform}
+        loads = {self.port(net): farads * FF for net, farads in self.loads.items()}
         try:
             known, final, _, _, passes = settle(engines, parts, self.supplies, self.vdd, waveforms, before, loads, after,
                                                 f"{self.design.top} around {instance.name}")
@@ -573,7 +655,10 @@ class PathTimer:
             if not moving:
                 break
             input_at, name, name_edge = max(moving)
-            local = lambda text: text.split("/", 1)[1] if text.startswith(instance.name + "/") else text
+            def local(text):
+                text = self.far_nets.get(text, text)
+                return text.split("/", 1)[1] if text.startswith(instance.name + "/") else text
+
             found.append({"stage": local(stage.outputs[0]) if stage.outputs else local(node),
                           "from": local(name), "from_edge": name_edge, "to": local(node), "to_edge": edge,
                           "delay_ps": at - input_at, "slew_ps": slew})
@@ -592,10 +677,10 @@ class PathTimer:
             for this in ("rise", "fall"):
                 if edge is not None and this != edge:
                     continue
-                found.append(self.start_arrival(net, this))
+                found += self.start_arrivals(net, this)
         return found
 
-    def start_arrival(self, net, edge):
+    def _ramp(self, edge):
         trip, rising = self.trip, edge == "rise"
         t50 = 2 * self.slew_ps * PS + 5 * PS
         ramp = Waveform.ramp(self.slew_ps * trip.derate * PS, rising, t50, self.vdd, trip.lower[edge], trip.upper[edge])
@@ -603,16 +688,44 @@ class PathTimer:
         if self.reference is not None and abs(reference - self.reference) > 1e-6 * PS:
             raise PathError("the rise and fall input thresholds differ, so arrivals would have two origins")
         self.reference = reference
-        return Arrival(net, edge, 0.0, self.slew_ps, ramp, net, edge, (), tuple(sorted(self.fixed.items())))
+        return ramp
+
+    def start_arrivals(self, net, edge):
+        """The ramp on an input net, and at the far end of each of its wire branches, where it has them."""
+        key = (net, edge)
+        if key in self.starts_found:
+            return self.starts_found[key]
+        ramp = self._ramp(edge)
+        levels = tuple(sorted(self.fixed.items()))
+        if net not in self.input_stages:
+            found = [Arrival(net, edge, 0.0, self.slew_ps, ramp, net, edge, (), levels)]
+        else:
+            engine, part = self.input_stages[net]
+            begin = 0 if edge == "rise" else 1
+            before = self.rest({**self.fixed, net: begin})
+            after = self.rest({**self.fixed, net: 1 - begin})
+            try:
+                known, final, _, _, _ = settle([engine], [part], self.supplies, self.vdd, {net: ramp}, before,
+                                               {}, after, f"{self.design.top} wires of {net}")
+            except ELogicError as error:
+                raise PathError(f"the wires of input {net}: {error}") from None
+            found = []
+            for node in self.nodes[net]:
+                if node not in known or (final[node] > self.vdd / 2) != (edge == "rise"):
+                    raise PathError(f"the wire of input {net} to {node} does not {edge} with it")
+                at, slew = self._measure(known[node], edge)
+                found.append(Arrival(net, edge, at, slew, known[node], net, edge, (), levels, node))
+        self.starts_found[key] = found
+        return found
 
     def run(self, start=None, edge=None):
         """The slowest arrival per primary output and edge."""
         begun = time.perf_counter()
-        stored = search(self.starts(start, edge), lambda net: self.fanouts.get(net, ()), self.step)
+        stored = search(self.starts(start, edge), lambda node: self.node_fanouts.get(node, ()), self.step)
         slowest = {}
         for net in self.design.outputs:
             for this in ("rise", "fall"):
-                kept = stored.get((net, this), [])
+                kept = stored.get((self.port(net), this), [])
                 if kept:
                     slowest[net, this] = max(kept, key=lambda arrival: (arrival.time_ps, arrival.slew_ps))
         return slowest, time.perf_counter() - begun
@@ -621,8 +734,14 @@ class PathTimer:
         """ELogic along one reported path alone, with its passes and side states and nothing reused."""
         self.results.clear()
         self.stage_rests.clear()
-        current = self.start_arrival(arrival.start, arrival.start_edge)
-        for entry in arrival.path:
+        self.starts_found.clear()
+        entries = arrival.path
+        if not entries:
+            raise PathError(f"the arrival on {arrival.net} has no path to retime")
+        first = self.named[entries[0]["instance"]]
+        current, = [each for each in self.start_arrivals(arrival.start, arrival.start_edge)
+                    if each.node == self.node(first, entries[0]["pin"])]
+        for number, entry in enumerate(entries):
             instance = self.named[entry["instance"]]
             circuit = self.cells.circuit(instance.cell)
             levels = entry["side_state"]
@@ -633,7 +752,12 @@ class PathTimer:
             switched = {name: after[name] for name in circuit.outputs if before[name] != after[name]}
             known = {**dict(current.levels), **{instance.pins[name]: level for name, level in levels.items()}}
             found = self._timed(current, instance, entry["pin"], levels, switched, known)
-            current, = [each for each in found if each.net == instance.pins[entry["to"]]]
+            if number + 1 < len(entries):
+                following = entries[number + 1]
+                node = self.node(self.named[following["instance"]], following["pin"])
+            else:
+                node = self.port(instance.pins[entry["to"]])
+            current, = [each for each in found if each.node == node]
         return current
 
     # vector pairs
@@ -684,6 +808,7 @@ def report(slowest, seconds, timer):
                      "slew_ps": round(arrival.slew_ps, 4), "from": arrival.start, "from_edge": arrival.start_edge,
                      "path": [_rounded(entry) for entry in arrival.path]})
     return {"top": timer.design.top, "slew_ps": timer.slew_ps, "loads_ff": timer.loads, "case": timer.cases,
+            "wire_load": timer.wire_load.name if timer.wire_load else None,
             "arrivals": rows, "seconds": round(seconds, 4), "steps": timer.steps, "reused": timer.reused}
 
 

@@ -108,7 +108,7 @@ def path_ratios(context, log, folder=Path("build/run/bench")):
         design = path_compare.map_case(case, folder)
         loads = {net: float(value) for net, value in case["loads_ff"].items()}
         timer = paths.PathTimer(design, context, case.get("comparison_case", {}), loads,
-                                slew_ps=float(case["slew_ps"]))
+                                slew_ps=float(case["slew_ps"]), wire_load=paths.library_wire_load(design))
         slowest, seconds = timer.run()
         arrival = max(slowest.values(), key=lambda each: each.time_ps)
         vector = timer.vector_pair(arrival)
@@ -117,7 +117,8 @@ def path_ratios(context, log, folder=Path("build/run/bench")):
         mine = statistics.median(_timed(lambda: timer.retime(arrival)) for _ in range(REPEATS))
         levels = {**{net: level for net, level in timer.fixed.items() if net in design.inputs}, **vector}
         theirs = _timed(lambda: path_spice.path_run(context.session, design, arrival.start, arrival.start_edge == "rise",
-                                                    float(case["slew_ps"]), levels, loads, [arrival.net], folder))
+                                                    float(case["slew_ps"]), levels, loads, [arrival.net], folder,
+                                                    branches=timer.branches))
         found[case["name"]] = theirs / mine
         budget = f", budget {SEARCH_BUDGET[case['name']]:g} s" if case["name"] in SEARCH_BUDGET else ""
         log(f"{case['name']}: search {seconds:.2f} s on one core{budget}, {timer.steps} steps; slowest path "

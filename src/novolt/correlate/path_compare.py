@@ -4,6 +4,7 @@ ELogic against OpenSTA."""
 import dataclasses
 import itertools
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -45,6 +46,7 @@ class Row:
     elogic_seconds: float
     ngspice_seconds: float
     judge_opensta: bool
+    spef_ps: float = math.nan
 
     @property
     def ngspice_ps(self):
@@ -147,7 +149,7 @@ def _ngspice(session, timer, arrival_start, start_edge, vector, endpoint, edge, 
     begun = time.perf_counter()
     try:
         found = path_spice.path_run(session, timer.design, arrival_start, start_edge == "rise", slew_ps, levels, loads,
-                                    [endpoint], folder)
+                                    [endpoint], folder, branches=timer.branches)
     except (DirectError, SpiceError) as error:
         vector = " ".join(f"{net}={level}" for net, level in sorted(levels.items()))
         raise CompareError(f"{timer.design.top}, {arrival_start} {start_edge} with {vector}: {error}") from None
@@ -165,7 +167,7 @@ def false_path_checks(case, design, context, log):
     for entry in case.get("false_paths", []):
         start, endpoint = entry["from"], entry["to"]
         timer = paths.PathTimer(design, context, case.get("search_case", {}), case["loads_ff"],
-                                slew_ps=float(case["slew_ps"]))
+                                slew_ps=float(case["slew_ps"]), wire_load=paths.library_wire_load(design))
         slowest, _ = timer.run(start)
         reported = [arrival for (net, _), arrival in slowest.items() if net == endpoint]
         if not reported:
@@ -175,7 +177,8 @@ def false_path_checks(case, design, context, log):
         if any(vector is not None for vector in vectors):
             raise CompareError(f"{case['name']}: the path from {start} to {endpoint} is sensitised by {vectors}, so "
                                "it is no false path")
-        held = paths.PathTimer(design, context, entry["case"], case["loads_ff"], slew_ps=float(case["slew_ps"]))
+        held = paths.PathTimer(design, context, entry["case"], case["loads_ff"], slew_ps=float(case["slew_ps"]),
+                               wire_load=paths.library_wire_load(design))
         kept, _ = held.run(start)
         if any(net == endpoint for net, _ in kept):
             raise CompareError(f"{case['name']}: the search still reports {start} to {endpoint} under {entry['case']}")
@@ -191,8 +194,9 @@ def compare_case(case, context, folder, log):
     rows = []
     cases = case.get("comparison_case", {})
     slew_ps, loads = float(case["slew_ps"]), {net: float(value) for net, value in case["loads_ff"].items()}
-    timer = paths.PathTimer(design, context, cases, loads, slew_ps=slew_ps)
+    timer = paths.PathTimer(design, context, cases, loads, slew_ps=slew_ps, wire_load=paths.library_wire_load(design))
     libraries = [paths.LIBRARY.format(flavour=design.flavour)]
+    branches = timer.branches
     searched = {}
     for comparison in case["comparisons"]:
         start, endpoint, edge = comparison.get("from"), comparison["to"], comparison["edge"]
@@ -213,12 +217,13 @@ def compare_case(case, context, folder, log):
         elogic_seconds = time.perf_counter() - begun
 
         # OpenSTA, pinned over its sensitising side states (finding P4)
-        worst, = sta.arrivals(libraries, design, slew_ps, loads, cases, [(start, endpoint, edge)], folder / case["name"])
+        worst, = sta.arrivals(libraries, design, slew_ps, loads, cases, [(start, endpoint, edge)], folder / case["name"],
+                              branches)
         vectors = sensitising_vectors(timer, worst)
         if not vectors:
             raise CompareError(f"{case['name']}: no vector sensitises OpenSTA's path {opensta_text(worst)}")
         pinned = sta.pinned(libraries, design, slew_ps, loads, cases, worst["from"], worst["from_edge"], endpoint,
-                            edge, vectors, folder / case["name"])
+                            edge, vectors, folder / case["name"], branches)
 
         # ngspice on both vectors (finding P2)
         own, elogic_spice_seconds = _ngspice(context.session, timer, arrival.start, arrival.start_edge, elogic_vector,
@@ -231,11 +236,11 @@ def compare_case(case, context, folder, log):
                                  endpoint, edge, loads, slew_ps, folder / "spice")
         row = Row(case["name"], arrival.start, arrival.start_edge, endpoint, edge, path_text(arrival.path),
                   opensta_text(pinned), arrival.time_ps, pinned["arrival_ps"], own, theirs, elogic_seconds,
-                  elogic_spice_seconds, case.get("judge_opensta", True))
+                  elogic_spice_seconds, case.get("judge_opensta", True), pinned["spef"]["arrival_ps"])
         rows.append(row)
         errors = row.errors()
-        log(f"{case['name']} {endpoint} {edge}: ELogic {row.elogic_ps:.2f} ps, OpenSTA {row.opensta_ps:.2f} ps, "
-            f"ngspice {own:.2f} and {theirs:.2f} ps, errors "
+        log(f"{case['name']} {endpoint} {edge}: ELogic {row.elogic_ps:.2f} ps, OpenSTA {row.opensta_ps:.2f} ps "
+            f"({row.spef_ps:.2f} ps with SPEF), ngspice {own:.2f} and {theirs:.2f} ps, errors "
             + ", ".join(f"{name} {100 * value:+.1f}%" for name, value in errors.items()))
     return rows, design
 
@@ -249,11 +254,13 @@ def write_report(rows, false_lines, path=REPORT):
              "ELogic's slowest arrival, OpenSTA's pinned arrival and ngspice runs of the mapped netlist at transistor "
              "level under the vector of ELogic's path and of OpenSTA's path, in ps from the start input's 50% "
              f"crossing. Each error must be within {PATH_SHARE:.0%}, taken of ngspice, and of OpenSTA for ELogic "
-             "against OpenSTA. Nets carry no wire yet.", "",
-             "| Case | From | Endpoint | ELogic path | OpenSTA path | ELogic | OpenSTA | ngspice, ELogic's path "
-             "| ngspice, OpenSTA's path | ELogic - ngspice | OpenSTA - ngspice | ELogic - OpenSTA | ELogic s | ngspice s "
-             "| Result |",
-             "|" + "---|" * 15]
+             "against OpenSTA. Every net carries the wire of the library's wire-load model, as OpenSTA's balanced "
+             "tree builds it, in all three timers. OpenSTA with SPEF times the same branches read as SPEF and is "
+             "shown beside the comparisons, not judged.", "",
+             "| Case | From | Endpoint | ELogic path | OpenSTA path | ELogic | OpenSTA | OpenSTA with SPEF "
+             "| ngspice, ELogic's path | ngspice, OpenSTA's path | ELogic - ngspice | OpenSTA - ngspice "
+             "| OpenSTA with SPEF - ngspice | ELogic - OpenSTA | ELogic s | ngspice s | Result |",
+             "|" + "---|" * 17]
     for row in rows:
         errors = row.errors()
         result = "miss: " + ", ".join(row.misses()) if row.misses() else "within"
@@ -261,9 +268,10 @@ def write_report(rows, false_lines, path=REPORT):
         if not row.judge_opensta:
             opensta = [f"({value}, not judged)" for value in opensta]
         lines.append(f"| {row.case} | {row.start} {row.start_edge} | {row.endpoint} {row.edge} | {row.elogic_path} "
-                     f"| {row.opensta_path} | {row.elogic_ps:.2f} | {row.opensta_ps:.2f} | {row.ngspice_elogic_ps:.2f} "
-                     f"| {row.ngspice_opensta_ps:.2f} | {_percent(errors['elogic_ngspice'])} | {opensta[0]} "
-                     f"| {opensta[1]} | {row.elogic_seconds:.3f} | {row.ngspice_seconds:.2f} | {result} |")
+                     f"| {row.opensta_path} | {row.elogic_ps:.2f} | {row.opensta_ps:.2f} | {row.spef_ps:.2f} "
+                     f"| {row.ngspice_elogic_ps:.2f} | {row.ngspice_opensta_ps:.2f} | {_percent(errors['elogic_ngspice'])} "
+                     f"| {opensta[0]} | {_percent(row.spef_ps / row.ngspice_opensta_ps - 1)} | {opensta[1]} "
+                     f"| {row.elogic_seconds:.3f} | {row.ngspice_seconds:.2f} | {result} |")
     if any(not row.judge_opensta for row in rows):
         lines += ["", P7]
     if false_lines:

@@ -149,7 +149,54 @@ def _check_design(design, cells, start, levels, loads):
             raise DirectError(f"the load on {net} must be a number of fF, not negative, not {load_ff!r}")
 
 
-def _time_constants(design, cells, loads):
+def _check_branches(design, cells, branches):
+    """Each branch ends at an input pin of an instance on its net or at the output port of its net, once, with a
+    positive resistance and a capacitance of at least 0."""
+    instances = {instance.name: instance for instance in design.instances}
+    seen = set()
+    for net, ends in branches.items():
+        for branch in ends:
+            instance, pin = branch.load
+            where = f"the branch of {net} to {pin if instance is None else f'{instance}/{pin}'}"
+            if branch.net != net:
+                raise DirectError(f"{where} names the net {branch.net}")
+            if instance is None:
+                if pin != net or pin not in design.outputs:
+                    raise DirectError(f"{where} ends at no output port of that net")
+            elif instance not in instances or instances[instance].pins.get(pin) != net \
+                    or pin not in cells[instances[instance].cell][0].inputs:
+                raise DirectError(f"{where} ends at no input pin on that net")
+            if branch.load in seen:
+                raise DirectError(f"{where} is the second branch to that load")
+            seen.add(branch.load)
+            if isinstance(branch.ohms, bool) or not isinstance(branch.ohms, (int, float)) or not branch.ohms > 0:
+                raise DirectError(f"{where} has a resistance of {branch.ohms!r} ohm, not a positive one")
+            if isinstance(branch.farads, bool) or not isinstance(branch.farads, (int, float)) \
+                    or not branch.farads >= 0:
+                raise DirectError(f"{where} has a capacitance of {branch.farads!r} F, not 0 or more")
+
+
+def far_nodes(design, branches):
+    """The ngspice node at the far end of each branch, by load: f_ with the instance and pin, or p_ with the port.
+    The prefixes keep them apart from the w_ nets and the x_ instances."""
+    names = _instance_names(design)
+    nodes = spice_nodes(design)
+    found = {}
+    for net in sorted(branches):
+        for branch in branches[net]:
+            instance, pin = branch.load
+            if instance is None:
+                name = "p" + nodes[pin][1:]
+            else:
+                name = "f" + names[instance][1:] + "_" + _safe(pin)
+            # x_a_b pin c and x_a pin b_c would share a node
+            while name in found.values():
+                name = f"{name}_{len(found)}"
+            found[branch.load] = name
+    return found
+
+
+def _time_constants(design, cells, loads, branches):
     """R C of each instance as a stage of a direct run, in ps."""
     charge = {instance.name: 2 * direct._netlist_capacitance(cells[instance.cell][1]) for instance in design.instances}
     readers = {}
@@ -163,16 +210,23 @@ def _time_constants(design, cells, loads):
         for pin in pins.outputs:
             net = instance.pins.get(pin)
             farads += loads.get(net, 0.0) * 1e-15
+            farads += sum(branch.farads for branch in branches.get(net, ()))
             farads += sum(charge[name] for name in readers.get(net, ()))
         taus.append(pins.slowest_ohms * farads / 1e-12)
     return taus
 
 
-def path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, save=(), steps=PATH_STEPS):
+def path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, save=(), steps=PATH_STEPS,
+               branches=None):
     """The bench of the design with a ramp of slew_ps on start, every other primary input held at its level (0 or 1)
-    and each primary output loaded by its load in fF. save names the nets whose voltages the run keeps."""
+    and each primary output loaded by its load in fF. save names the nets whose voltages the run keeps. branches
+    (novolt.wires.branches) puts each load of a net on its own far node, joined to the net by the branch's resistor
+    and grounded by its capacitor. An output's load then sits at its port's far node, which save keeps in place of
+    the net."""
+    branches = branches or {}
     cells = _cells(kit, design, folder)
     _check_design(design, cells, start, levels, loads)
+    _check_branches(design, cells, branches)
     facts = direct._header(kit, _flavour(design))
     vdd = CORNERS["tt"]["vdd"]
     nodes = spice_nodes(design)
@@ -186,7 +240,7 @@ def path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, save=
     full = trip.full_swing(slew_ps, edge)
     points = direct.ramp(slew_ps * trip.derate, rising, SETTLE_PS + full / 2, vdd, 100 * trip.lower[edge],
                          100 * trip.upper[edge])
-    taus = _time_constants(design, cells, loads)
+    taus = _time_constants(design, cells, loads, branches)
     stop_ps = points[-1][0] + SETTLE_TAUS * sum(taus)
     spacing_ps, most_ps = steps.limits_ps(slew_ps * trip.derate, min(taus), stop_ps)
 
@@ -194,7 +248,14 @@ def path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, save=
     wave = " ".join(f"{direct._seconds(time)} {volts:.9g}" for time, volts in direct._ramp_corners(points, spacing_ps))
     sources = [f"vin_{nodes[start]} {nodes[start]} 0 pwl({wave})"]
     sources += [f"vin_{nodes[net]} {nodes[net]} 0 {level * vdd:.9g}" for net, level in sorted(levels.items())]
-    capacitors = [f"cload_{nodes[net]} {nodes[net]} 0 {load_ff * 1e-15:.9g}" for net, load_ff in sorted(loads.items())]
+    far = far_nodes(design, branches)
+    ends = {net: far.get((None, net), nodes[net]) for net in nodes}
+    capacitors = [f"cload_{nodes[net]} {ends[net]} 0 {load_ff * 1e-15:.9g}" for net, load_ff in sorted(loads.items())]
+    wires = []
+    for net in sorted(branches):
+        for branch in branches[net]:
+            wires.append(f"r{far[branch.load]} {nodes[net]} {far[branch.load]} {branch.ohms:.9g}")
+            wires.append(f"c{far[branch.load]} {far[branch.load]} 0 {branch.farads:.9g}")
     names = _instance_names(design)
     instances = []
     for instance in design.instances:
@@ -202,6 +263,8 @@ def path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, save=
         for port in cells[instance.cell][0].ports:
             if port in SUPPLIES:
                 ports.append(port.lower())
+            elif (instance.name, port) in far:
+                ports.append(far[instance.name, port])
             elif port in instance.pins:
                 ports.append(nodes[instance.pins[port]])
             else:
@@ -219,9 +282,10 @@ def path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, save=
         vdd=f"{vdd:.9g}",
         sources="\n".join(sources),
         loads="\n".join(capacitors),
+        wires="\n".join(wires),
         instances="\n".join(instances),
     )
-    vectors = tuple(f"v({nodes[net]})" for net in save)
+    vectors = tuple(f"v({ends[net]})" for net in save)
     if len(" ".join(vectors)) > direct.SAVE_CHARS:
         raise DirectError(f"{len(vectors)} saved nets overrun ngspice's command line; save fewer")
     return PathBench(deck=deck, save=vectors, stop_ps=stop_ps, max_step_ps=most_ps, vdd=vdd, points=tuple(points),
@@ -229,10 +293,11 @@ def path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, save=
 
 
 def path_run(session, design, start, rising, slew_ps, levels, loads, endpoints, folder, cache=None, nets=(),
-             steps=PATH_STEPS):
+             steps=PATH_STEPS, branches=None):
     """Arrival and slew at the Liberty thresholds of each endpoint, then of each of nets, from one transient:
     {net: {"edge", "arrival_ps", "slew_ps", "start_volts", "end_volts"}}, the arrival taken from the start's input
-    threshold crossing to the net's last output threshold crossing."""
+    threshold crossing, at the ramp's own node, to the net's last output threshold crossing. With branches, an
+    endpoint is measured at its port's far node."""
     kit = session.kit
     endpoints, nets = tuple(endpoints), tuple(nets)
     if not endpoints:
@@ -241,7 +306,7 @@ def path_run(session, design, start, rising, slew_ps, levels, loads, endpoints, 
     if strange:
         raise DirectError(f"{', '.join(strange)} is no primary output of {design.top}")
     wanted = tuple(dict.fromkeys((*endpoints, *nets)))
-    bench = path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, wanted, steps)
+    bench = path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, wanted, steps, branches)
     if cache is not None:
         vectors = cache.run(session, bench.deck, bench.commands(), list(bench.save))
     else:

@@ -1,10 +1,14 @@
-"""OpenSTA's arrivals over a mapped design through the written library, one sta process per call."""
+"""OpenSTA's arrivals over a mapped design through the written library, one sta process per call and a second one
+with SPEF where the nets carry wires."""
 
 import math
 import re
 import shutil
 import subprocess
 from pathlib import Path
+
+from novolt.correlate import spef
+from novolt.wires import WIRE_LOAD
 
 TEMPLATE = Path(__file__).resolve().parent / "decks" / "path_sta.tcl"
 EDGES = ("rise", "fall")
@@ -22,7 +26,12 @@ VERILOG_KEYWORDS = frozenset(
     "supply1 table task time tran tranif0 tranif1 tri tri0 tri1 triand trior trireg vectored wait wand weak0 weak1 "
     "while wire wor xnor xor".split())
 REPORT_MARK = re.compile(r"novolt report (\d+) (\d+)")
+NET_MARK = re.compile(r"novolt net (\S+)")
+SPEF_MARKS = ("novolt spef", "novolt spef read")
 END_MARK = "novolt end"
+# The wire check's bound on OpenSTA's wire capacitance and resistance against the branches
+WIRE_SHARE = 0.005
+FARADS_PER_FEMTOFARAD = 1e-15
 
 
 class StaError(Exception):
@@ -212,36 +221,197 @@ def parse_report(lines, request):
             "arrival_ps": arrival_ps, "slew_ps": path[-1]["slew_ps"], "path": path}
 
 
-def parse_output(text, vector_count, requests):
-    """The paths of a run's output, as a list per vector of the results per request."""
+# report_net and the wire check
+
+def _range(low, high, line):
+    low = _number(low, line)
+    return low, low if high is None else _number(high, line)
+
+
+def _pin_name(load):
+    instance, pin = load
+    return pin if instance is None else f"{instance}/{pin}"
+
+
+def parse_net(lines, name):
+    """One report_net -digits 6 report and the elmore lines after it: the pin, wire and total capacitance as
+    (least, greatest) in fF, the driver and load pins, and each load's elmore delay in seconds, rise then fall."""
+    rows = [line.strip() for line in lines if line.strip()]
+    position = 0
+
+    def expect(pattern):
+        nonlocal position
+        if position == len(rows):
+            raise StaError(f"the report_net of {name} ends early")
+        found = re.fullmatch(pattern, rows[position])
+        if found is None:
+            raise StaError(f"unparsed OpenSTA line {rows[position]!r} in the report_net of {name}")
+        position += 1
+        return found
+
+    # capacitance and counts
+    if expect(r"Net (\S+)")[1] != name:
+        raise StaError(f"OpenSTA reported the net {rows[0]!r} where {name} was asked for")
+    capacitance = r"(\d+\.\d+)(?:-(\d+\.\d+))?"
+    facts = {"net": name}
+    for caption in ("pin", "wire", "total"):
+        found = expect(rf"{caption.capitalize()} capacitance: {capacitance}")
+        facts[f"{caption}_ff"] = _range(found[1], found[2], found[0])
+    counts = {caption: int(expect(rf"Number of {caption}: (\d+)")[1]) for caption in ("drivers", "loads", "pins")}
+
+    # driver and load pins
+    pin_line = re.compile(rf"(\S+) (input|output) \((\S+)\)(?: {capacitance})?")
+    port_line = re.compile(rf"(\S+) (input|output) port(?: wire {capacitance})?(?: pin {capacitance})?")
+
+    def pin(line):
+        found = pin_line.fullmatch(line)
+        if found:
+            pin_ff = None if found[4] is None else _range(found[4], found[5], line)
+            return {"pin": found[1], "direction": found[2], "cell": found[3], "pin_ff": pin_ff}
+        found = port_line.fullmatch(line)
+        if found is None:
+            raise StaError(f"unparsed OpenSTA line {line!r} in the report_net of {name}")
+        pin_ff = None if found[5] is None else _range(found[5], found[6], line)
+        return {"pin": found[1], "direction": found[2], "cell": None, "pin_ff": pin_ff}
+
+    for section, caption in (("drivers", "Driver pins"), ("loads", "Load pins")):
+        facts[section] = []
+        if position < len(rows) and rows[position] == caption:
+            position += 1
+            while position < len(rows) and rows[position] != "Load pins" \
+                    and not rows[position].startswith("novolt elmore "):
+                facts[section].append(pin(rows[position]))
+                position += 1
+    found = (len(facts["drivers"]), len(facts["loads"]), len(facts["drivers"]) + len(facts["loads"]))
+    if found != (counts["drivers"], counts["loads"], counts["pins"]):
+        raise StaError(f"the report_net of {name} counts {counts['drivers']} drivers, {counts['loads']} loads and "
+                       f"{counts['pins']} pins but lists {found[0]} drivers and {found[1]} loads")
+
+    # elmore delay of each load
+    facts["elmore_s"] = {}
+    for line in rows[position:]:
+        found = re.fullmatch(r"novolt elmore (\S+) (\S+) (\S+)", line)
+        if found is None:
+            raise StaError(f"unparsed OpenSTA line {line!r} in the report_net of {name}")
+        if found[1] in facts["elmore_s"]:
+            raise StaError(f"OpenSTA gave two elmore delays to {found[1]} on {name}")
+        facts["elmore_s"][found[1]] = (_number(found[2], line), _number(found[3], line))
+    if set(facts["elmore_s"]) != {load["pin"] for load in facts["loads"]}:
+        raise StaError(f"OpenSTA gave elmore delays to {sorted(facts['elmore_s'])} on {name}, whose loads are "
+                       f"{sorted(load['pin'] for load in facts['loads'])}")
+    return facts
+
+
+def _near(found, expected):
+    return abs(found - expected) <= WIRE_SHARE * abs(expected)
+
+
+def check_wires(nets, branches):
+    """Each net's wire capacitance from report_net against the sum of its branch capacitances, and the total
+    resistance that OpenSTA's elmore delay to each instance load gives against the sum of its branch resistances,
+    within WIRE_SHARE. A net's branches are taken as equal, as in OpenSTA's balanced tree and novolt.wires.branches.
+    The number of nets whose resistance was checked."""
+    checked = 0
+    for name, facts in nets.items():
+        ends = branches.get(name, [])
+        hand_ff = sum(branch.farads for branch in ends) / FARADS_PER_FEMTOFARAD
+        hand_ohms = sum(branch.ohms for branch in ends)
+        loads = facts["loads"]
+        if ends and {_pin_name(branch.load) for branch in ends} != {load["pin"] for load in loads}:
+            raise StaError(f"OpenSTA's loads of {name} are {', '.join(sorted(load['pin'] for load in loads))}, "
+                           f"not those of its branches, {', '.join(sorted(_pin_name(end.load) for end in ends))}")
+        if (ends or loads) and len(facts["drivers"]) != 1:
+            raise StaError(f"OpenSTA finds {len(facts['drivers'])} drivers on {name}")
+        for wire_ff in facts["wire_ff"]:
+            if not _near(wire_ff, hand_ff):
+                raise StaError(f"OpenSTA gives net {name} a wire capacitance of {wire_ff:g} fF where its branches hold "
+                               f"{hand_ff:g} fF")
+
+        # The elmore delay to an output port leaves out its set_load under the wire-load model and takes it in
+        # with SPEF, so only instance loads give the resistance.
+        instance_loads = [load for load in loads if load["cell"] is not None]
+        for load in instance_loads:
+            if load["pin_ff"] is None:
+                raise StaError(f"OpenSTA gives no pin capacitance for {load['pin']} on {name}")
+            for elmore_s, pin_ff, wire_ff in zip(sorted(facts["elmore_s"][load["pin"]]), load["pin_ff"],
+                                                 facts["wire_ff"]):
+                ohms = len(loads) * elmore_s / ((wire_ff / len(loads) + pin_ff) * FARADS_PER_FEMTOFARAD)
+                if not _near(ohms, hand_ohms):
+                    raise StaError(f"OpenSTA's elmore delay to {load['pin']} gives net {name} a wire resistance of "
+                                   f"{ohms:g} ohm where its branches hold {hand_ohms:g} ohm")
+        checked += bool(instance_loads)
+    return checked
+
+
+# the run's output
+
+def _sections(text):
+    """The lines after each mark of the template, keyed by the mark."""
     sections, current, ended = {}, None, False
     for line in text.splitlines():
+        stripped = line.strip()
         if ended:
-            if line.strip():
-                raise StaError(f"unparsed OpenSTA line {line.strip()!r} after the last report")
+            if stripped:
+                raise StaError(f"unparsed OpenSTA line {stripped!r} after the last report")
             continue
         if "Creating black box" in line:
-            raise StaError(f"OpenSTA lacks a cell: {line.strip()}")
-        mark = REPORT_MARK.fullmatch(line.strip())
-        if mark:
-            current = (int(mark.group(1)), int(mark.group(2)))
-            if current in sections:
-                raise StaError(f"OpenSTA printed report {current} twice")
-            sections[current] = []
-        elif line.strip() == END_MARK:
+            raise StaError(f"OpenSTA lacks a cell: {stripped}")
+        if stripped == END_MARK:
             ended = True
-        elif current is not None:
-            sections[current].append(line)
+            continue
+        report, net = REPORT_MARK.fullmatch(stripped), NET_MARK.fullmatch(stripped)
+        if report:
+            key = ("report", int(report[1]), int(report[2]))
+        elif net:
+            key = ("net", net[1])
+        elif stripped in SPEF_MARKS:
+            key = (stripped,)
+        else:
+            if current is not None:
+                sections[current].append(line)
+            continue
+        if key in sections:
+            raise StaError(f"OpenSTA printed {' '.join(map(str, key))} twice")
+        sections[key], current = [], key
     if not ended:
         raise StaError("OpenSTA's output ends before its last report")
-    expected = [(vector, index) for vector in range(vector_count) for index in range(len(requests))]
-    if list(sections) != expected:
-        raise StaError(f"OpenSTA printed {len(sections)} reports where {len(expected)} were asked for")
-    return [[parse_report(sections[vector, index], request) for index, request in enumerate(requests)]
+    return sections
+
+
+def parse_output(text, vector_count, requests):
+    """The paths of a run's output, as a list per vector of the results per request."""
+    sections = _sections(text)
+    reports = [key for key in sections if key[0] == "report"]
+    expected = [("report", vector, index) for vector in range(vector_count) for index in range(len(requests))]
+    if reports != expected:
+        raise StaError(f"OpenSTA printed {len(reports)} reports where {len(expected)} were asked for")
+    return [[parse_report(sections["report", vector, index], request) for index, request in enumerate(requests)]
             for vector in range(vector_count)]
 
 
-def _run(libraries, design, slew_ps, loads, cases, vectors, requests, folder, name):
+def parse_wires(text, nets, spef_read):
+    """The report_net figures of each of nets, after a read_spef that printed nothing where spef_read is set."""
+    sections = _sections(text)
+    if spef_read:
+        for mark in SPEF_MARKS:
+            if (mark,) not in sections:
+                raise StaError(f"OpenSTA's output lacks the line {mark!r} around read_spef")
+        said = [line.strip() for mark in SPEF_MARKS for line in sections[mark,] if line.strip()]
+        if said:
+            raise StaError(f"OpenSTA printed {said[0]!r} reading the SPEF")
+    found = {key[1]: parse_net(sections[key], key[1]) for key in sections if key[0] == "net"}
+    if sorted(found) != sorted(nets):
+        missing = sorted(set(nets) - set(found))
+        raise StaError(f"OpenSTA printed no report_net of {', '.join(missing) or 'the nets asked for'}")
+    kinds = [key[0] for key in sections]
+    if "report" in kinds and "net" in kinds and kinds.index("report") < len(kinds) - kinds[::-1].index("net"):
+        raise StaError("OpenSTA reported a path before the wire check")
+    return found
+
+
+def _run(libraries, design, slew_ps, loads, cases, vectors, requests, folder, name, branches=None, spef_path=None):
+    """One sta run. With branches, every net is timed with the wire-load model, or with spef_path read where it is
+    given, and checked against the branches before any path is parsed."""
     sta = shutil.which("sta")
     if sta is None:
         raise StaError("OpenSTA (sta) is not on PATH")
@@ -253,6 +423,7 @@ def _run(libraries, design, slew_ps, loads, cases, vectors, requests, folder, na
     # the run's variables, then the template
     inputs = set(design.inputs)
     levels = {net: int(value) for net, value in cases.items()}
+    nets = sorted(_nets(design)) if branches is not None else []
     values = {
         "libraries": _tcl_words(Path(library).resolve() for library in libraries),
         "netlist": netlist.resolve(),
@@ -264,6 +435,9 @@ def _run(libraries, design, slew_ps, loads, cases, vectors, requests, folder, na
         "vectors": _tcl_words(_tcl_words(word for port, value in vector.items() for word in (port, int(value)))
                               for vector in vectors),
         "requests": _tcl_words(_tcl_words("" if part is None else part for part in request) for request in requests),
+        "wire_load": WIRE_LOAD if branches is not None and spef_path is None else "",
+        "spef": "" if spef_path is None else Path(spef_path).resolve(),
+        "check_nets": _tcl_words(nets),
     }
     script = folder / f"{name}.tcl"
     script.write_text("".join(f"set {key} {_tcl_words([value])}\n" for key, value in values.items())
@@ -280,14 +454,27 @@ def _run(libraries, design, slew_ps, loads, cases, vectors, requests, folder, na
         last = [line.strip() for line in (run.stdout + run.stderr).splitlines() if line.strip()]
         raise StaError(f"OpenSTA exited with {run.returncode} on {script}: {last[-1] if last else 'no output'}")
     try:
+        if branches is not None:
+            if check_wires(parse_wires(run.stdout, nets, spef_path is not None), branches) == 0:
+                raise StaError(f"{design.top} has no net with an instance load to check the wire resistance on")
         return parse_output(run.stdout, len(vectors), requests)
     except StaError as error:
         raise StaError(f"{error} (log {log})") from None
 
 
-def arrivals(libraries, design, slew_ps, loads, cases, requests, folder):
+def _spef_run(libraries, design, slew_ps, loads, cases, vectors, requests, folder, name, branches):
+    try:
+        path = spef.write_spef(design, branches, Path(folder) / f"{name}.spef")
+    except spef.SpefError as error:
+        raise StaError(f"the SPEF of {design.top}: {error}") from None
+    return _run(libraries, design, slew_ps, loads, cases, vectors, requests, folder, f"{name}_spef", branches, path)
+
+
+def arrivals(libraries, design, slew_ps, loads, cases, requests, folder, branches=None):
     """OpenSTA's slowest path for each request (start or None, endpoint, edge), with every input at slew_ps, the
-    outputs at their loads in fF and the nets of cases fixed."""
+    outputs at their loads in fF and the nets of cases fixed. With branches (novolt.wires.branches of the wire-load
+    model), the nets carry the wire-load model, and each result holds under "spef" the same request timed with the
+    branches read as SPEF."""
     _check_setting(libraries, design, slew_ps, loads, cases)
     asked = []
     for request in requests:
@@ -296,13 +483,19 @@ def arrivals(libraries, design, slew_ps, loads, cases, requests, folder):
         asked.append((start, None, endpoint, edge))
     if not asked:
         raise StaError("OpenSTA was asked for no path")
-    reports, = _run(libraries, design, slew_ps, loads, cases, [{}], asked, folder, "arrivals")
-    return reports
+    reports, = _run(libraries, design, slew_ps, loads, cases, [{}], asked, folder, "arrivals", branches)
+    if branches is None:
+        return reports
+    with_spef, = _spef_run(libraries, design, slew_ps, loads, cases, [{}], asked, folder, "arrivals", branches)
+    return [{**report, "spef": other} for report, other in zip(reports, with_spef)]
 
 
-def pinned(libraries, design, slew_ps, loads, cases, start, start_edge, endpoint, edge, vectors, folder):
+def pinned(libraries, design, slew_ps, loads, cases, start, start_edge, endpoint, edge, vectors, folder,
+           branches=None):
     """OpenSTA's path from start on start_edge to endpoint on edge, timed under each vector of the other primary
-    inputs, as the slowest result with its "vector" and "runs", every vector's result in the order given."""
+    inputs, as the slowest result with its "vector" and "runs", every vector's result in the order given. With
+    branches, as for arrivals, each run holds its SPEF result under "spef", and the slowest is chosen with the
+    wire-load model."""
     _check_setting(libraries, design, slew_ps, loads, cases)
     if start is None or start_edge is None:
         raise StaError("a pinned path needs its start and start edge")
@@ -318,8 +511,12 @@ def pinned(libraries, design, slew_ps, loads, cases, start, start_edge, endpoint
         if set(vector) != free:
             raise StaError(f"a vector leaves {', '.join(sorted(free - set(vector)))} open")
 
-    reports = _run(libraries, design, slew_ps, loads, cases, vectors, [(start, start_edge, endpoint, edge)], folder,
-                   "pinned")
+    request = [(start, start_edge, endpoint, edge)]
+    reports = _run(libraries, design, slew_ps, loads, cases, vectors, request, folder, "pinned", branches)
     runs = [{**report, "vector": dict(vector)} for vector, (report,) in zip(vectors, reports)]
+    if branches is not None:
+        with_spef = _spef_run(libraries, design, slew_ps, loads, cases, vectors, request, folder, "pinned", branches)
+        runs = [{**run, "spef": {**other, "vector": dict(vector)}}
+                for run, vector, (other,) in zip(runs, vectors, with_spef)]
     slowest = max(runs, key=lambda run: run["arrival_ps"])
     return {**slowest, "runs": runs}

@@ -19,8 +19,9 @@ MOST_PASSES = 24
 
 def engine_stage(circuit, tables, devices, nodes, outputs):
     """An engine stage of the named devices with nodes free. Every other device whose gate is one of those nodes
-    joins it too, so the node carries the gate charge of the stages it drives. The device terminals and coupling
-    ends outside nodes are its sources."""
+    joins it too, so the node carries the gate charge of the stages it drives, and every kept resistor with an end
+    among them joins as a conductance. The device terminals, coupling ends and resistor ends outside nodes are its
+    sources."""
     nodes = list(nodes)
     free = set(nodes)
     named = set(devices)
@@ -38,18 +39,29 @@ def engine_stage(circuit, tables, devices, nodes, outputs):
         if first in free or second in free:
             couplings[first, second] = couplings.get((first, second), 0.0) + farads
 
+    # resistors on free nodes
+    conductances = {}
+    for first, second, ohms in circuit.resistors:
+        if (first in free or second in free) and first != second:
+            if not ohms > 0:
+                raise ELogicError(f"{circuit.name}: a resistor of {ohms} ohm from {first} to {second}")
+            pair = (first, second)
+            conductances[pair] = conductances.get(pair, 0.0) + 1 / ohms
+
     # supplies, then inputs, then the rest in netlist order
     touched = {terminal for device in found for terminal in (device.drain, device.gate, device.source)}
     touched |= {end for pair in couplings for end in pair}
+    touched |= {end for pair in conductances for end in pair}
     touched -= free
     sources = [*circuit.supplies, *(name for name in circuit.inputs if name in touched)]
     sources += [node for node in circuit.nodes if node in touched and node not in sources]
     reached = {*circuit.supplies, *(terminal for device in circuit.devices for terminal in (device.drain, device.gate, device.source))}
+    reached |= {end for first, second, _ in circuit.resistors for end in (first, second)}
     unknown = touched - reached
     if unknown:
         raise ELogicError(f"{circuit.name}: a coupling capacitor reaches {', '.join(sorted(unknown))}, which is no "
                           "device terminal or supply")
-    return Stage(nodes, sources, found, grounded, couplings, tuple(outputs))
+    return Stage(nodes, sources, found, grounded, couplings, tuple(outputs), conductances)
 
 
 def cell_stage(circuit, tables):

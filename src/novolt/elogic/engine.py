@@ -36,7 +36,8 @@ class Device:
 
 @dataclasses.dataclass
 class Stage:
-    """Free nodes, the sources that drive them, devices and capacitors."""
+    """Free nodes, the sources that drive them, devices, capacitors, and wire conductances in siemens by node
+    pair."""
 
     nodes: list
     sources: list
@@ -44,6 +45,7 @@ class Stage:
     grounded: dict
     couplings: dict
     outputs: tuple = ()
+    conductances: dict = dataclasses.field(default_factory=dict)
 
 
 @dataclasses.dataclass
@@ -123,12 +125,27 @@ class Engine:
                 coupled_to[a].append((b, farads))
                 coupled_to[b].append((a, farads))
 
+        # wire conductances both ways
+        linked = [[] for _ in names]
+        for (first, second), siemens in stage.conductances.items():
+            for terminal in (first, second):
+                if terminal not in self.index:
+                    raise ELogicError(f"wire end {terminal} is neither a node nor a source")
+            if not siemens > 0:
+                raise ELogicError(f"the wire from {first} to {second} has a conductance of {siemens} S")
+            a, b = self.index[first], self.index[second]
+            if a != b:
+                linked[a].append((b, siemens))
+                linked[b].append((a, siemens))
+
         # free neighbours of each node
         neighbours = [set() for _ in names]
         for drain, gate, source, _, _ in self.devices:
             for terminal in (drain, gate, source):
                 neighbours[terminal] |= {drain, gate, source}
         for at, pairs in enumerate(coupled_to):
+            neighbours[at] |= {other for other, _ in pairs}
+        for at, pairs in enumerate(linked):
             neighbours[at] |= {other for other, _ in pairs}
         neighbours = [sorted(other for other in group if other < self.free and other != at)
                       for at, group in enumerate(neighbours)]
@@ -139,6 +156,8 @@ class Engine:
             partners[drain].add(source)
             partners[source].add(drain)
         for at, pairs in enumerate(coupled_to):
+            partners[at] |= {other for other, _ in pairs}
+        for at, pairs in enumerate(linked):
             partners[at] |= {other for other, _ in pairs}
         partners = [sorted(other for other in group if other < self.free and other != at)
                     for at, group in enumerate(partners)]
@@ -159,6 +178,7 @@ class Engine:
         coupled_start, coupled_flat = _offsets(coupled_to)
         neighbour_start, neighbour_flat = _offsets(neighbours)
         partner_start, partner_flat = _offsets(partners)
+        linked_start, linked_flat = _offsets(linked)
         whole = lambda values, kind=np.int64: np.array(values, dtype=kind)  # noqa: E731
         grids = _stacked(self.tables) if self.tables else np.zeros((1, 6, 2, 2))
         self.packed = kernel.packed(
@@ -181,6 +201,9 @@ class Engine:
             neighbour_node=whole(neighbour_flat),
             partner_start=partner_start,
             partner_node=whole(partner_flat),
+            linked_start=linked_start,
+            linked_node=whole([other for other, _ in linked_flat]),
+            linked_siemens=whole([siemens for _, siemens in linked_flat], np.float64),
         )
         self._buffers = self._structure = None
 
@@ -257,7 +280,7 @@ class Engine:
         return matrix, flows
 
     def kirchhoff(self, node, volts):
-        """The current that the devices drive into a node, summed from the table currents."""
+        """The current that the devices and wires drive into a node, summed from the table currents."""
         fault = np.zeros(4)
         found = kernel.kirchhoff(self.packed, self._node(node), self._volts(volts), fault)
         self._raise(fault)
@@ -363,7 +386,7 @@ class Engine:
                 pending_order=np.zeros(free, dtype=np.int64), pending_target=np.zeros(free, dtype=np.int64),
                 counters=np.zeros(3, dtype=np.int64), members=np.zeros(free, dtype=np.int64),
                 matrix=np.zeros((free, free)), flows=np.zeros(free), scratch=np.zeros(free * free + 2 * free),
-                bands=np.zeros((free, 3)),
+                bands=np.zeros((free, 5)),
                 fault=np.zeros(4), given=np.zeros((free, 2)), current_epoch=np.zeros(free, dtype=np.int64),
                 current_cache=np.zeros((free, 2)), line_epoch=np.zeros(free, dtype=np.int64),
                 line_cache=np.zeros((free, 3)),

@@ -21,8 +21,11 @@ COUPLED_SHARE = 0.25
 # seconds, each moving no node more than REST_LARGEST volts. The rest is found once no node moves by REST_SETTLED.
 REST_FARADS, REST_FIRST, REST_LONGEST = 1e-16, 1e-12, 1.0
 REST_LARGEST, REST_SETTLED = 0.05, 1e-6
-# ELogic-2 searches for a step time up to this long before it calls the node stalled.
-LONGEST_STEP = 1e-6
+# A joint system starts with its count, its goal and theta, the implicit share of its step.
+HEADER = 3
+TRAPEZOIDAL, BACKWARD_EULER = 0.5, 1.0
+# ELogic-2 searches for a step time from an attosecond up to this long before it calls the node stalled.
+SHORTEST_STEP, LONGEST_STEP = 1e-18, 1e-6
 # Brent's method on the step time, with the tolerances and iteration limit of scipy.optimize.brentq
 XTOL, RTOL, MOST_ITERATIONS = 1e-17, 1e-9, 100
 
@@ -45,7 +48,8 @@ class _StageType(types.StructRef):
 
 
 class Packed(structref.StructRefProxy):
-    """Per-stage arrays: device terminals, tables and fins, and per-node lists as CSR offsets."""
+    """Per-stage arrays: device terminals, tables and fins, and per-node lists as CSR offsets. Linked nodes are
+    those joined by a linear conductance, a wire branch."""
 
 
 STAGE_FIELDS = (
@@ -55,6 +59,7 @@ STAGE_FIELDS = (
     "coupled_start", "coupled_node", "coupled_farads",
     "neighbour_start", "neighbour_node",
     "partner_start", "partner_node",
+    "linked_start", "linked_node", "linked_siemens",
 )
 structref.define_proxy(Packed, _StageType, STAGE_FIELDS)
 
@@ -100,6 +105,10 @@ def norton(stage, node, volts, fault):
         else:
             conductance += at_source
             current += at_drain * (volts[stage.drain[number]] - vs) + i + at_source * vs
+    for at in range(stage.linked_start[node], stage.linked_start[node + 1]):
+        siemens = stage.linked_siemens[at]
+        conductance += siemens
+        current += siemens * volts[stage.linked_node[at]]
     return conductance, current
 
 
@@ -115,7 +124,7 @@ def node_current(stage, node, volts, fault):
 
 @njit(cache=True)
 def kirchhoff(stage, node, volts, fault):
-    """The current that the devices drive into a node, summed from the table currents."""
+    """The current that the devices and wires drive into a node, summed from the table currents."""
     total = 0.0
     for at in range(stage.channel_start[node], stage.channel_start[node + 1]):
         number = stage.channel_device[at]
@@ -129,6 +138,8 @@ def kirchhoff(stage, node, volts, fault):
             _table_fault(fault, table, vgs, vds)
         ids = stage.nfin[number] * bilinear(grid, 0, i, j, u, w)
         total += -ids if stage.channel_drain[at] else ids
+    for at in range(stage.linked_start[node], stage.linked_start[node + 1]):
+        total += stage.linked_siemens[at] * (volts[stage.linked_node[at]] - volts[node])
     return total
 
 
@@ -179,6 +190,12 @@ def dc_system(stage, volts, free, shunt, found, matrix, fault):
     for node in range(free):
         found[node] -= shunt * volts[node]
         matrix[node, node] -= shunt
+        for at in range(stage.linked_start[node], stage.linked_start[node + 1]):
+            other, siemens = stage.linked_node[at], stage.linked_siemens[at]
+            found[node] += siemens * (volts[other] - volts[node])
+            matrix[node, node] -= siemens
+            if other < free:
+                matrix[node, other] += siemens
 
 
 @njit(cache=True)
@@ -248,8 +265,12 @@ def charge(stage, node, volts, level, grounded, fault):
 @njit(cache=True)
 def coupled(stage, node, volts, conductance, capacitance, internal, found, fault):
     """How many free nodes are strongly coupled to node, written to the front of found: internal stack nodes on
-    its channels, nodes behind a coupling capacitor above COUPLED_SHARE of its capacitance, and nodes joined to
-    it by more conductance than the rest of its devices give it."""
+    its channels, nodes behind a coupling capacitor above COUPLED_SHARE of its capacitance, nodes joined to it
+    by more channel conductance than the rest of its devices give it, and nodes joined to it by a wire of more
+    conductance than all its devices give it (finding R2)."""
+    wired = 0.0
+    for at in range(stage.linked_start[node], stage.linked_start[node + 1]):
+        wired += stage.linked_siemens[at]
     count = 0
     for at in range(stage.partner_start[node], stage.partner_start[node + 1]):
         other = stage.partner_node[at]
@@ -271,7 +292,12 @@ def coupled(stage, node, volts, conductance, capacitance, internal, found, fault
             at_drain, at_source, _ = device_terminals(stage, number, volts, fault)
             joined += at_source if is_drain else at_drain
             own += at_drain if is_drain else at_source
-        if farads > COUPLED_SHARE * capacitance or joined > conductance - own:
+        linked = 0.0
+        for near in range(stage.linked_start[node], stage.linked_start[node + 1]):
+            if stage.linked_node[near] == other:
+                linked += stage.linked_siemens[near]
+        if (farads > COUPLED_SHARE * capacitance or joined > conductance - own - wired
+                or linked > conductance - wired):
             found[count] = other
             count += 1
     return count
@@ -283,8 +309,9 @@ def jacobian(stage, members, count, volts, known, given, matrix, flows, fault):
     at its state into flows.
 
     Row a, column b is the slope of the current into a against the voltage of b, with every node outside
-    members held at its state. Only channels join two members, so the slopes come from the drain and source
-    conductances of the Norton pairs. The first known members take their G_N and current from the rows of given.
+    members held at its state. Channels and wires join two members, so the slopes come from the drain and
+    source conductances of the Norton pairs and from the wire conductances. The first known members take their
+    G_N and current from the rows of given.
     """
     matrix[:count, :count] = 0.0
     for row in range(count):
@@ -308,6 +335,12 @@ def jacobian(stage, members, count, volts, known, given, matrix, flows, fault):
                 continue
             at_drain, at_source, _ = device_terminals(stage, number, volts, fault)
             matrix[row, other] += at_source if is_drain else at_drain
+        for at in range(stage.linked_start[node], stage.linked_start[node + 1]):
+            far = stage.linked_node[at]
+            for column in range(count):
+                if members[column] == far and column != row:
+                    matrix[row, column] += stage.linked_siemens[at]
+                    break
 
 
 # small dense solves
@@ -345,17 +378,19 @@ def solve(data, matrix, vector, result, count):
 
 @njit(cache=True)
 def displacement(system, tau):
-    """How far the first member moves in one trapezoidal step of length tau: the first component of x in
-    (I - tau/2 A) x = tau b, with A the conductance matrix over C and b the members' currents over C.
+    """How far the first member moves in one step of length tau: the first component of x in
+    (I - theta tau A) x = tau b, with A the conductance matrix over C, b the members' currents over C and theta
+    one half (the trapezoidal rule) or one (backward Euler).
 
-    system holds the count, the goal, A by rows and b, and then room for the solve.
+    system holds the count, the goal and theta, then A by rows and b, and then room for the solve.
     """
     count = int(system[0])
-    rates, currents = 2, 2 + count * count
+    share = system[2]
+    rates, currents = HEADER, HEADER + count * count
     matrix, vector, result = currents + count, currents + count + count * count, currents + 2 * count + count * count
     for row in range(count):
         for column in range(count):
-            system[matrix + row * count + column] = -tau / 2 * system[rates + row * count + column]
+            system[matrix + row * count + column] = -tau * share * system[rates + row * count + column]
         system[matrix + row * count + row] += 1.0
         system[vector + row] = tau * system[currents + row]
     if not solve(system, matrix, vector, result, count):
@@ -365,20 +400,20 @@ def displacement(system, tau):
 
 @njit(cache=True)
 def system_size(count):
-    return 2 + 2 * count * count + 3 * count
+    return HEADER + 2 * count * count + 3 * count
 
 
-def joint_system(rates, currents, goal):
-    """The layout that displacement reads: A (the conductance matrix over C), b (the currents over C) and the
-    goal, with room for the solve."""
+def joint_system(rates, currents, goal, share=TRAPEZOIDAL):
+    """The layout that displacement reads: A (the conductance matrix over C), b (the currents over C), the goal
+    and theta, with room for the solve."""
     rates, currents = np.asarray(rates, dtype=np.float64), np.asarray(currents, dtype=np.float64)
     count = len(currents)
     if rates.shape != (count, count):
         raise ValueError(f"a joint system of {count} members needs a {count} by {count} matrix, not {rates.shape}")
     system = np.zeros(system_size(count))
-    system[0], system[1] = count, goal
-    system[2:2 + count * count] = rates.ravel()
-    system[2 + count * count:2 + count * count + count] = currents
+    system[0], system[1], system[2] = count, goal, share
+    system[HEADER:HEADER + count * count] = rates.ravel()
+    system[HEADER + count * count:HEADER + count * count + count] = currents
     return system
 
 
@@ -437,14 +472,27 @@ def _brent(low, high, system):
 
 @njit(cache=True)
 def _first_reach(guess, system):
-    """(outcome, tau, evaluations): the shortest step, widened from a sixteenth of guess (but no less than an
-    attosecond) up to LONGEST_STEP, at which the joint gap of system changes sign, and UNREACHED where it does
-    not. A system without room for its solve is MALFORMED."""
-    if len(system) < 1 or not 1 <= system[0] <= 64 or len(system) < system_size(int(system[0])):
+    """(outcome, tau, evaluations): the shortest step at which the joint gap of system changes sign, searched
+    from a sixteenth of guess (but no less than an attosecond), narrowed where the goal is already passed there
+    and widened up to LONGEST_STEP where it is not, and UNREACHED where the sign does not change. A system
+    without room for its solve is MALFORMED."""
+    if len(system) < HEADER or not 1 <= system[0] <= 64 or len(system) < system_size(int(system[0])) \
+            or not 0 < system[2] <= 1:
         return MALFORMED, math.nan, 0
-    tau = min(max(guess / 16, 1e-18), LONGEST_STEP)
+    tau = min(max(guess / 16, SHORTEST_STEP), LONGEST_STEP)
     before = joint_gap(tau, system)
     evaluations = 1
+
+    # A far wire end carries no current of its own at its state, so its guess is far too long and the joint
+    # motion can already lie past the goal there. Narrow the step until it does not.
+    while tau > SHORTEST_STEP and (before > 0) == (system[1] > 0):
+        shorter = max(tau / 4, SHORTEST_STEP)
+        after = joint_gap(shorter, system)
+        evaluations += 1
+        if (after > 0) != (before > 0):
+            outcome, root, more = _brent(shorter, tau, system)
+            return outcome, root, evaluations + more
+        tau, before = shorter, after
     while tau < LONGEST_STEP:
         wider = min(tau * 4, LONGEST_STEP)
         after = joint_gap(wider, system)
@@ -554,6 +602,21 @@ def first_step(stage, run, node, now, exponential, mixed):
     """ELogic-1. True where the node's own equilibrium keeps it in its band and ELogic-2 may take it, with its
     Norton pair and band left in run.first."""
     states, middles, volts = run.states, run.middles, run.volts
+
+    # A far wire end, which has no channel, that follows its driver's joint motion keeps it and its next
+    # crossing. Solving it on its own as well only to be overwritten by the driver's next solve made a path of
+    # INVx1_R into three wires seven times slower.
+    if mixed and run.motion[node] == JOINT and stage.channel_start[node] == stage.channel_start[node + 1]:
+        here = run.level[node]
+        capacitance, _, _, position = band(stage, run, node)
+        if run.fault[0] != 0:
+            return False
+        if here < len(states) - 1 and position > middles[here]:
+            push(run, node, 0.0, here + 1, now)
+        elif here > 0 and position < middles[here - 1]:
+            push(run, node, 0.0, here - 1, now)
+        return False
+
     run.version[node] += 1
     run.pending[node] = False
     here = run.level[node]
@@ -597,6 +660,19 @@ def first_step(stage, run, node, now, exponential, mixed):
         push(run, node, 0.0, here - 1, now)
         return False
 
+    # A node tied by a wire stiffer than its devices takes its current from the neighbour's state, which is up
+    # to half a state off the neighbour's charge, and that error passes the device current itself (INVx1_R into
+    # a 2 um wire, 1.0 ps fast). The mixed scheme hands such a node to ELogic-2, which takes both from their
+    # charge.
+    if mixed:
+        wired = tied = 0.0
+        for at in range(stage.linked_start[node], stage.linked_start[node + 1]):
+            wired += stage.linked_siemens[at]
+            if stage.linked_node[at] < len(run.grounded):
+                tied += stage.linked_siemens[at]
+        if tied > 0 and tied > conductance - wired:
+            return True
+
     # charging through the Norton pair
     present = flow - conductance * (position - volts[node])
     if conductance > 0:
@@ -622,10 +698,10 @@ def first_step(stage, run, node, now, exponential, mixed):
 
 
 @njit(cache=True)
-def second_step(stage, run, node, now):
+def second_step(stage, run, node, now, exponential):
     """ELogic-2: the time the node takes to its next state, with its strongly coupled nodes as unknowns beside it
     and their capacitors discretised by the trapezoidal rule. Nothing happens where their joint equilibrium keeps
-    the node in its band."""
+    the node in its band. The node's wire partners move along the same joint motion until its next event."""
     states, middles, volts, fault = run.states, run.middles, run.volts, run.fault
     own = run.first[node]
     capacitance, flow, conductance = own[0], own[3], own[4]
@@ -660,23 +736,33 @@ def second_step(stage, run, node, now):
         return
     run.counters[CALLS] += 1
 
-    # one trapezoidal step of length tau from the present positions
+    # one implicit step of length tau from the present positions
     bands = run.bands
     for row in range(count):
+        if row > 0 and wired(stage, node, members[row]):
+            advance(run, members[row], now, exponential)
         found = band(stage, run, members[row])
         if fault[0] != 0:
             return
         bands[row, 0], bands[row, 1], bands[row, 2] = found[0], found[3], found[3] - volts[members[row]]
+        bands[row, 3], bands[row, 4] = found[1], found[2]
+    # A wire's own time constant is a few femtoseconds, far below the step, where the trapezoidal rule turns an
+    # offset between its ends into the opposite offset instead of letting it die away. Groups with a wire take
+    # backward Euler, whose error on the slow motion is negligible at a few millivolts a step.
     system = run.joint[node]
     system[0] = count
+    system[2] = TRAPEZOIDAL
+    for row in range(1, count):
+        if wired(stage, node, members[row]):
+            system[2] = BACKWARD_EULER
     first_current = 0.0
     for row in range(count):
         current = flows[row]
         for column in range(count):
             current += matrix[row, column] * bands[column, 2]
         for column in range(count):
-            system[2 + row * count + column] = matrix[row, column] / bands[row, 0]
-        system[2 + count * count + row] = current / bands[row, 0]
+            system[HEADER + row * count + column] = matrix[row, column] / bands[row, 0]
+        system[HEADER + count * count + row] = current / bands[row, 0]
         if row == 0:
             first_current = current
     position = bands[0, 1]
@@ -703,6 +789,54 @@ def second_step(stage, run, node, now):
     run.joint_start[node, 0], run.joint_start[node, 1] = now, position
     push(run, node, tau, target, now)
 
+    # A wire partner left on its own motion would keep the charge that the joint motion hands it, and the pair
+    # then pays for that charge twice (INVx1_R into three 9.9 ohm branches, 2 ps slow). So it follows its own
+    # row of the same system, and its state is put right when the node's event comes.
+    for row in range(1, count):
+        member = members[row]
+        if not wired(stage, node, member):
+            continue
+        shared = run.joint[member]
+        shared[0], shared[1], shared[2] = count, 0.0, system[2]
+        for first in range(count):
+            upper = row if first == 0 else (first - 1 if first - 1 < row else first)
+            for second in range(count):
+                lower = row if second == 0 else (second - 1 if second - 1 < row else second)
+                shared[HEADER + first * count + second] = system[HEADER + upper * count + lower]
+            shared[HEADER + count * count + first] = system[HEADER + count * count + upper]
+        motion = run.first[member]
+        motion[0], motion[1], motion[2] = bands[row, 0], bands[row, 3], bands[row, 4]
+        run.motion[member] = JOINT
+        run.joint_start[member, 0], run.joint_start[member, 1] = now, bands[row, 1]
+        run.updated[member] = now
+
+        # the member's own next state along the same motion, if it comes before the node's
+        level = run.level[member]
+        upper = middles[level] if level < last else math.inf
+        lower = middles[level - 1] if level > 0 else -math.inf
+        start = bands[row, 1]
+        if start > upper:
+            push(run, member, 0.0, level + 1, now)
+            continue
+        if start < lower:
+            push(run, member, 0.0, level - 1, now)
+            continue
+        run.pending[member] = False
+        reached = start + displacement(shared, tau)
+        if not (reached > upper or reached < lower):
+            continue
+        # Over one state of the node the member moves all but straight, so its crossing is taken on the line.
+        edge = upper if reached > upper else lower
+        push(run, member, tau * (edge - start) / (reached - start), level + 1 if edge == upper else level - 1, now)
+
+
+@njit(cache=True, inline="always")
+def wired(stage, node, other):
+    for at in range(stage.linked_start[node], stage.linked_start[node + 1]):
+        if stage.linked_node[at] == other:
+            return True
+    return False
+
 
 @njit(cache=True, inline="always")
 def advance(run, node, now, exponential):
@@ -713,7 +847,7 @@ def advance(run, node, now, exponential):
     motion = run.first[node]
     capacitance, anchor_charge, anchor_volts = motion[0], motion[1], motion[2]
     if run.motion[node] == JOINT:
-        # The joint motion is one trapezoidal step from its start, so it is taken afresh each time.
+        # The joint motion is one implicit step from its start, so it is taken afresh each time.
         position = run.joint_start[node, 1] + displacement(run.joint[node], now - run.joint_start[node, 0])
         run.charge[node] = anchor_charge + capacitance * (position - anchor_volts)
         return
@@ -737,7 +871,7 @@ def advance(run, node, now, exponential):
 def schedule(stage, run, node, now, exponential, mixed):
     """ELogic-1 for the node, and under the mixed scheme ELogic-2 where it must step but cannot."""
     if first_step(stage, run, node, now, exponential, mixed) and mixed and run.fault[0] == 0:
-        second_step(stage, run, node, now)
+        second_step(stage, run, node, now, exponential)
 
 
 @njit(cache=True)
@@ -830,8 +964,15 @@ def simulate(stage, run, free, input_time, input_order, input_node, input_level,
         # step and reschedule
         level[at], volts[at] = entered, states[entered]
         run.counters[EPOCH] += 1
+
+        # A far wire end that crosses along its driver's joint motion changes no charge that the motion has not
+        # counted, so the driver keeps its motion and its next crossing.
+        following = at < free and run.motion[at] == JOINT and stage.channel_start[at] == stage.channel_start[at + 1]
         for near in range(stage.neighbour_start[at], stage.neighbour_start[at + 1]):
-            schedule(stage, run, stage.neighbour_node[near], now, exponential, mixed)
+            other = stage.neighbour_node[near]
+            if following and run.motion[other] == JOINT and wired(stage, at, other):
+                continue
+            schedule(stage, run, other, now, exponential, mixed)
             if fault[0] != 0:
                 return events, record_node[:0], record_time[:0], record_volts[:0]
         if at < free:

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from novolt.liberty.model import DIRECTIONS, SENSES, LibertyError
+from novolt.spice.numbers import spice_number
 
 EDGES = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -289,6 +290,34 @@ def check_library(library):
         check_cell(cell)
 
 
+def check_wire_load(wire_load):
+    """Raise LibertyError on a wire_load group that a reader would take differently from the branches."""
+    name = wire_load.name
+    if not isinstance(name, str) or not NAME.match(name):
+        raise LibertyError(f"wire load name {name!r} is not a plain identifier")
+    for field in ("resistance", "capacitance"):
+        if _finite(getattr(wire_load, field), f"wire load {name} {field}") <= 0:
+            raise LibertyError(f"wire load {name} {field} is {getattr(wire_load, field):g}, not positive")
+    if _finite(wire_load.slope, f"wire load {name} slope") < 0:
+        raise LibertyError(f"wire load {name} slope is {wire_load.slope:g}, which shortens the longest nets")
+    if not wire_load.lengths:
+        raise LibertyError(f"wire load {name} has no fanout_length rows")
+    fanouts = [fanout for fanout, _ in wire_load.lengths]
+    if any(not isinstance(fanout, int) or fanout < 1 for fanout in fanouts) or fanouts != sorted(set(fanouts)):
+        raise LibertyError(f"wire load {name} fanouts {fanouts} are not increasing whole numbers from 1")
+    for fanout, length in wire_load.lengths:
+        if _finite(length, f"wire load {name} length at fanout {fanout}") < 0:
+            raise LibertyError(f"wire load {name} length at fanout {fanout} is {length:g}, negative")
+
+
+def _exact(value, scale, what):
+    """The figure as written, which must read back as the value, since the branches take the value itself."""
+    text = number(value / scale)
+    if not math.isclose(float(text) * scale, value, rel_tol=1e-12):
+        raise LibertyError(f"{what} {value!r} does not survive six digits in the library's units")
+    return text
+
+
 # Liberty file
 
 def _quoted(values):
@@ -371,13 +400,18 @@ def _pin(out, cell, pin, templates, time_scale, load_scale):
     out.close()
 
 
-def liberty_text(library, command):
+def liberty_text(library, command, wire_load):
     check_library(library)
+    check_wire_load(wire_load)
     if not isinstance(command, str) or not command.strip() or "*/" in command or "\n" in command:
         raise LibertyError(f"command {command!r} cannot stand in a one-line Liberty comment")
     header = library.header
     time_scale = header.time_unit_ps
     load_scale = header.load_unit_ff
+    try:
+        kilohm_scale = spice_number(header.attributes["pulling_resistance_unit"], "ohm") / 1e3
+    except ValueError as error:
+        raise LibertyError(f"the header's pulling_resistance_unit: {error}") from None
     templates = _templates(library)
     largest_slew = max(float(np.max(arc.slews_ps)) for cell in library.cells for arc in cell.arcs)
     process = header.attributes["nom_process"]
@@ -405,8 +439,23 @@ def liberty_text(library, command):
     out.add(f"process : {process};")
     out.add(f"temperature : {number(library.temperature)};")
     out.add(f"voltage : {number(library.vdd)};")
+    # OpenSTA 3.1.0 builds the balanced tree without this line as well; it is written so that no reader falls
+    # back on a default of its own.
+    out.add("tree_type : balanced_tree;")
     out.close()
     out.add(f"default_operating_conditions : {conditions};")
+
+    # wire load, per micron in the header's units
+    out.open(f"wire_load ({wire_load.name})")
+    out.add(f"resistance : {_exact(wire_load.resistance, kilohm_scale, 'wire resistance per micron')};")
+    out.add(f"capacitance : {_exact(wire_load.capacitance, load_scale, 'wire capacitance per micron')};")
+    out.add("area : 0;")
+    out.add(f"slope : {_exact(wire_load.slope, 1.0, 'wire load slope')};")
+    for fanout, length in wire_load.lengths:
+        out.add(f"fanout_length ({fanout}, {_exact(length, 1.0, f'wire length at fanout {fanout}')});")
+    out.close()
+    out.add(f'default_wire_load : "{wire_load.name}";')
+    out.add("default_wire_load_mode : top;")
 
     # table templates
     for (slews, loads), name in templates.items():
@@ -441,9 +490,10 @@ def _write(path, text):
     temporary.replace(path)
 
 
-def write_library(path, library, command):
-    """Write the library as one NLDM Liberty file; nothing is written if the model does not pass its checks."""
-    _write(path, liberty_text(library, command))
+def write_library(path, library, command, wire_load):
+    """Write the library with its wire_load group as one NLDM Liberty file; nothing is written if the model or
+    the wire load does not pass its checks."""
+    _write(path, liberty_text(library, command, wire_load))
 
 
 # Verilog model

@@ -149,8 +149,10 @@ def stage_circuit(circuit, stage):
     """One completed stage as a circuit of its own, with its inputs as input ports."""
     named = set(stage.devices)
     devices = tuple(device for device in circuit.devices if device.name in named)
+    inside = set(stage.nodes)
+    resistors = tuple(resistor for resistor in circuit.resistors if resistor[0] in inside or resistor[1] in inside)
     ports = (*circuit.supplies, *stage.inputs, *stage.outputs)
-    return Circuit(f"{circuit.name} stage {'-'.join(stage.devices)}", ports, devices, {}, {}, ())
+    return Circuit(f"{circuit.name} stage {'-'.join(stage.devices)}", ports, devices, {}, {}, resistors)
 
 
 def driven_arcs(circuit):

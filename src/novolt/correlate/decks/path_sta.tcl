@@ -49,6 +49,43 @@ foreach {name load_ff} $loads {
   set_load $load_ff [novolt_port $name]
 }
 
+# wires
+# OpenSTA leaves the library's default_wire_load unused (finding P3), so the model is named here.
+if {$wire_load ne ""} {
+  set_wire_load_model -name $wire_load
+}
+if {$spef ne ""} {
+  puts "novolt spef"
+  read_spef $spef
+  puts "novolt spef read"
+}
+
+# wire check
+# The wire-load networks are built as the delays are found, and find_elmore reads 0 before that.
+if {[llength $check_nets]} {
+  sta::find_delays
+}
+foreach name $check_nets {
+  if {![info exists net_named($name)]} {
+    error "novolt: the design has no net $name"
+  }
+  set net $net_named($name)
+  puts "novolt net $name"
+  report_net -digits 6 [get_full_name $net]
+  set pins [sta::net_connected_pins_sorted $net]
+  foreach driver $pins {
+    if {![$driver is_driver]} {
+      continue
+    }
+    foreach load $pins {
+      if {[$load is_load]} {
+        puts "novolt elmore [get_full_name $load] [sta::find_elmore $driver $load rise max]\
+          [sta::find_elmore $driver $load fall max]"
+      }
+    }
+  }
+}
+
 # fixed nets
 foreach {name value} $case_ports {
   set_case_analysis $value [novolt_port $name]

@@ -8,5 +8,6 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 {sources}
 {loads}
+{wires}
 {instances}
 .end

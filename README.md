@@ -46,47 +46,72 @@ CI runs `.ci/run`, which installs the few tools it needs, runs `make test` and p
 
 ## Paths
 
-`novolt path NETLIST --top TOP` times a structural netlist over the written library, Yosys JSON or Verilog that it reads through Yosys with the library's cells, and prints JSON. Each instance is expanded into the stages of its kit netlist, merged and traced as a cell is, in one flat circuit of the design, so a net carries the gate charge of the stages it drives from the tables. Inputs take a ramp of `--slew` ps (20 by default, 10% to 90% as the library's thresholds read it) and outputs `--load PORT=FF` (1.44 fF each by default). `--case NET=0|1` holds a net, and `--from PORT --edge rise|fall` starts from one input only. For example, `novolt path build/run/paths/adder.json --top adder --from ci --edge rise`.
+`novolt path NETLIST --top TOP` times a structural netlist over the written library, Yosys JSON or Verilog that it reads through Yosys with the library's cells, and prints JSON. Each instance is expanded into the stages of its kit netlist, merged and traced as a cell is, in one flat circuit of the design, so a net carries the gate charge of the stages it drives from the tables. Inputs take a ramp of `--slew` ps (20 by default, 10% to 90% as the library's thresholds read it) and outputs `--load PORT=FF` (1.44 fF each by default). `--case NET=0|1` holds a net, and `--from PORT --edge rise|fall` starts from one input only. Every net carries the wire of the library's default wire load (section "Wires"), and `--no-wires` leaves them out. For example, `novolt path build/run/paths/adder.json --top adder --from ci --edge rise`.
 
-The search is depth-first from each primary input and edge. A step enters an instance on one pin under one side state, the levels of its other input pins under which some output switches, and runs the instance's stages together with the stages of the instances it drives in passes until the crossings between them settle within 0.2 ps, the tolerance of the cell passes. The driven instances are held at the levels the path already fixes, or else at the first side state of their own arc that lets them switch, so that they give the driver their Miller charge. Only then is the arrival on each output net and edge stored. It is dropped where a stored arrival on that net and edge is no earlier and no sharper, and otherwise the search goes on from it. Each arrival keeps its path, the instances in order with the stages inside each, side states, held levels, passes, delays and slews at the Liberty thresholds. The result is the slowest arrival per output and edge.
+The search is depth-first from each primary input and edge. A step enters an instance on one pin under one side state, the levels of its other input pins under which some output switches, and runs the instance's stages together with the stages of the instances it drives in passes until the crossings between them settle within 0.2 ps, the tolerance of the cell passes. The driven instances are held at the levels the path already fixes, or else at the first side state of their own arc that lets them switch, so that they give the driver their Miller charge. Only then is the arrival at each load of the output nets stored, at the far end of its wire branch. It is dropped where a stored arrival at that load and edge is no earlier and no sharper, and otherwise the search goes on from it. Each arrival keeps its path, the instances in order with the stages inside each, side states, held levels, passes, delays and slews at the Liberty thresholds. The result is the slowest arrival per output and edge.
 
 Case values are carried through each cell by the switch-level truth table of its kit netlist. A fixed input starts nothing, side states that contradict a fixed net are not run, and a fixed net drives nothing. A case that contradicts the level the other cases give a net is an error, as are a cell the library lacks, a net with two drivers or none, a combinational loop and a case or load on a net that does not exist. A design holds one flavour, since a stage's devices share one pair of tables.
 
-`novolt correlate --paths` makes the three path comparisons of the cases in `tests/cases/paths.toml`, a 4-bit ripple adder of FAx1, an 8-input parity tree of XOR2xp5, a false-path case and the fanout case of finding S3, each mapped by Yosys in the run. For each endpoint and edge, ELogic's path gives a vector of the other inputs that sensitises it with the same side states. OpenSTA times its own slowest path under `set_case_analysis` of each vector that sensitises its pins and edges, and keeps the slowest. ngspice then runs the mapped netlist at transistor level under both vectors. ELogic is judged against the slower of the two runs, OpenSTA against the run of its own vector and ELogic against OpenSTA, each within 10%, and a miss fails the command. The fanout case judges ELogic alone, with OpenSTA beside it (finding P7). Nets carry no wire yet. The false path is checked on its own: the search reports it without case values, no vector sensitises it, and the search drops it under `s=1`. The report is `build/reports/paths.md`, and CI prints it.
+`novolt correlate --paths` makes the three path comparisons of the cases in `tests/cases/paths.toml`, a 4-bit ripple adder of FAx1, an 8-input parity tree of XOR2xp5, a false-path case and the fanout case of finding S3, each mapped by Yosys in the run. For each endpoint and edge, ELogic's path gives a vector of the other inputs that sensitises it with the same side states. OpenSTA times its own slowest path under `set_case_analysis` of each vector that sensitises its pins and edges, and keeps the slowest. ngspice then runs the mapped netlist at transistor level under both vectors. ELogic is judged against the slower of the two runs, OpenSTA against the run of its own vector and ELogic against OpenSTA, each within 10%, and a miss fails the command. The fanout case judges ELogic alone, with OpenSTA beside it (finding P7). Every net carries the same wire branches in all three timers, OpenSTA's from `set_wire_load_model`, and OpenSTA times each case once more with the branches read as SPEF, which the report shows beside the comparisons. The false path is checked on its own: the search reports it without case values, no vector sensitises it, and the search drops it under `s=1`. The report is `build/reports/paths.md`, and CI prints it.
 
-These are the comparisons from `novolt correlate --paths` on this machine, in ps from the start's 50% crossing.
+These are the comparisons from `novolt correlate --paths` on this machine in the wire-load form, in ps from the start's 50% crossing.
 
-| Case | Start | Endpoint | ELogic | OpenSTA | ngspice, ELogic's vector | ngspice, OpenSTA's vector | ELogic against ngspice | OpenSTA against ngspice | ELogic against OpenSTA |
-|---|---|---|---|---|---|---|---|---|---|
-| adder | ci rise | co rise | 116.56 | 114.64 | 117.84 | 117.84 | -1.1% | -2.7% | +1.7% |
-| adder | ci fall | co fall | 119.75 | 117.68 | 120.23 | 120.69 | -0.8% | -2.5% | +1.8% |
-| adder | ci fall | s[2] rise | 122.04 | 126.23 | 123.34 | 122.88 | -1.1% | +2.7% | -3.3% |
-| adder | ci rise | s[2] fall | 116.92 | 122.11 | 117.59 | 118.42 | -1.3% | +3.1% | -4.2% |
-| adder | b[0] fall | s[3] rise | 152.54 | 150.40 | 152.77 | 153.24 | -0.5% | -1.9% | +1.4% |
-| adder | b[0] rise | s[3] fall | 146.56 | 145.10 | 147.85 | 147.85 | -0.9% | -1.9% | +1.0% |
-| parity | x[0] rise | y rise | 90.60 | 91.37 | 90.84 | 90.84 | -0.3% | +0.6% | -0.8% |
-| parity | x[4] rise | y fall | 78.86 | 77.54 | 76.70 | 77.09 | +2.3% | +0.6% | +1.7% |
-| false path, s=1 | b rise | y rise | 26.74 | 27.56 | 26.84 | 26.84 | -0.4% | +2.7% | -3.0% |
-| false path, s=1 | b fall | y fall | 27.90 | 29.32 | 28.03 | 28.03 | -0.5% | +4.6% | -4.9% |
-| fanout | a rise | y0 rise | 22.37 | 24.54 | 22.48 | 22.48 | -0.5% | +9.2%, not judged | -8.8%, not judged |
-| fanout | a fall | y0 fall | 23.80 | 26.26 | 23.92 | 23.92 | -0.5% | +9.8%, not judged | -9.4%, not judged |
+| Case | Start | Endpoint | ELogic | OpenSTA | OpenSTA with SPEF | ngspice, ELogic's vector | ngspice, OpenSTA's vector | ELogic against ngspice | OpenSTA against ngspice | ELogic against OpenSTA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| adder | ci rise | co rise | 118.21 | 116.36 | 116.38 | 120.08 | 120.59 | -2.0% | -3.5% | +1.6% |
+| adder | ci fall | co fall | 121.33 | 119.39 | 119.41 | 123.06 | 123.51 | -1.8% | -3.3% | +1.6% |
+| adder | ci fall | s[2] rise | 124.88 | 128.35 | 128.36 | 126.68 | 126.34 | -1.4% | +1.6% | -2.7% |
+| adder | ci rise | s[2] fall | 120.55 | 124.20 | 124.22 | 120.87 | 121.79 | -1.0% | +2.0% | -2.9% |
+| adder | b[0] fall | s[3] rise | 155.69 | 152.53 | 152.55 | 156.38 | 156.86 | -0.7% | -2.8% | +2.1% |
+| adder | b[0] rise | s[3] fall | 148.62 | 147.18 | 147.20 | 150.75 | 151.35 | -1.8% | -2.8% | +1.0% |
+| parity | x[1] rise | y rise | 92.18 | 93.22 | 93.24 | 92.87 | 92.97 | -0.9% | +0.3% | -1.1% |
+| parity | x[5] rise | y fall | 80.33 | 79.25 | 79.27 | 78.69 | 79.07 | +1.6% | +0.2% | +1.4% |
+| false path, s=1 | b rise | y rise | 27.57 | 28.48 | 28.50 | 27.95 | 27.95 | -1.3% | +1.9% | -3.2% |
+| false path, s=1 | b fall | y fall | 29.13 | 30.22 | 30.24 | 29.12 | 29.12 | +0.0% | +3.8% | -3.6% |
+| fanout | a rise | y0 rise | 23.75 | 25.84 | 25.85 | 23.70 | 23.70 | +0.2% | +9.0%, not judged | -8.1%, not judged |
+| fanout | a fall | y0 fall | 25.27 | 27.53 | 27.53 | 25.24 | 25.24 | +0.1% | +9.1%, not judged | -8.2%, not judged |
 
-The paths from ci to s[2] run CON of bit 1 into CI of bit 2 and through its CON and SN stages, where OpenSTA takes the CON to SN arc with CON's real load (finding R3). The run took 85 s on one core, most of it the adder's ngspice runs at about 6 s each. `novolt bench` gives the speed of the search and of one path.
+The paths from ci to s[2] run CON of bit 1 into CI of bit 2 and through its CON and SN stages, where OpenSTA takes the CON to SN arc with CON's real load (finding R3). In the parity rows OpenSTA's path starts at x[0]. OpenSTA with SPEF lies 0.01 to 0.02 ps after OpenSTA with the wire-load model, by R / n times the port load, which the wire-load model leaves out of the wire to an output port (row W5 of the design review). So OpenSTA's error here comes from its tables and delay calculation, not from the wire. Most of the run's time goes to the adder's ngspice runs at 6.5 to 8.8 s each. `novolt bench` gives the speed of the search and of one path.
 
 | Case | Search, every input and edge | Budget | ELogic on the slowest path | ngspice on that path | Path ratio |
 |---|---|---|---|---|---|
-| adder | 7.94 s | 30 s | 188.9 ms | 5.99 s | 31.7 |
-| parity | 2.39 s | 10 s | 54.5 ms | 1.68 s | 30.8 |
-| false path, s=1 | 0.02 s | | 7.5 ms | 0.19 s | 24.9 |
-| fanout | 0.02 s | | 7.7 ms | 0.04 s | 4.6 (not met, see `spec:path-speed`) |
+| adder | 17.00 s | 30 s | 508.1 ms | 8.08 s | 15.9 (not met) |
+| parity | 5.43 s | 10 s | 111.9 ms | 1.86 s | 16.6 (not met) |
+| false path, s=1 | 0.08 s | | 26.7 ms | 0.15 s | 5.8 (not met) |
+| fanout | 0.08 s | | 56.2 ms | 0.04 s | 0.7 (not met) |
+
+Without wires the adder and the parity tree gave 31.7 and 30.8. A driver and the far ends of its wires move as one group in ELogic-2, which on the fanout case's driver takes 14,809 events in 26 ms against 6,700 events in 8 ms without wires (`spec:path-speed`).
 
 The budget of a path is 20 times ngspice and the goal 100. The path runs of ngspice cap the step at 1 ps, since the arc runs' R C / 200 of the adder's least R C, an inverter's, took 72 s for one run and moved its arrivals by at most 0.015 ps.
+
+## Wires
+
+`novolt.wires` reads `set_layer_rc` and `set_wire_rc` from the platform's `setRC.tcl`, in kilohm and femtofarad per micron, which are the units of our Liberty header. A missing file, layer or value, a garbled number, a command it does not know and a `-signal` value that is not positive each stop it with the file, line and text. Wires use the `-signal` pair, 0.0323151 kohm and 0.173323 fF per micron, since M1's capacitance in that file is a placeholder. OpenROAD reads the same file with `source` after the tech LEF and a linked design, and `tests/test_wires.py` checks that it gives the same pair (32315100 ohm/m and 1.733e-10 F/m) and that both agree with the figures typed from the file.
+
+Each library holds one `wire_load` group, `novolt_estimate`, named by `default_wire_load` in `top` mode, with the `-signal` pair per micron and a length in microns for fanouts 1 to 8. We estimate the length of a net of fanout n as the half perimeter of its k = n + 1 pins placed uniformly at random in a square that holds k cells of the library's mean footprint A at utilisation u. The square's side is s = sqrt(k A / u), the expected extent of k uniform points along one side is s (k - 1) / (k + 1), and so L(n) = 2 s (k - 1) / (k + 1). A is the mean LEF area of the nine kinds, 0.09558 um2, and u is 0.65, the core utilisation of the flow's gcd design on this platform. The slope past fanout 8 is L(8) - L(7), 0.1534 um. The half perimeter is a lower bound on a net's tree, which on random pins is 1.17 times it at four pins and 1.52 times at nine (row W14 of the design review).
+
+| Fanout | Length (um) | Wire capacitance (fF) | Wire resistance (ohm) |
+|---|---|---|---|
+| 1 | 0.3615 | 0.0627 | 11.68 |
+| 2 | 0.6642 | 0.1151 | 21.46 |
+| 3 | 0.9203 | 0.1595 | 29.74 |
+| 4 | 1.1433 | 0.1982 | 36.95 |
+| 5 | 1.3419 | 0.2326 | 43.36 |
+| 6 | 1.5218 | 0.2638 | 49.18 |
+| 7 | 1.6872 | 0.2924 | 54.52 |
+| 8 | 1.8406 | 0.3190 | 59.48 |
+
+OpenSTA applies the group only under `set_wire_load_model -name novolt_estimate` (finding P3). It counts every input pin on a net and an output port as loads, interpolates between rows and follows the slope past the last row and below the first, down to zero, so a net with no load still gets 0.2081 um. It hangs each load on its own branch of R / n with C / n at its end (a balanced tree), which `wires.branches` gives for ELogic and ngspice as well. `tests/test_wires.py` checks OpenSTA's wire capacitance from `report_net` and the branch resistance in its Elmore delay on the fanout case against the figures from the file and the length row. The next release fits the rows to routed nets.
+
+The same branches enter ELogic and ngspice. `novolt.paths` joins each load's gate to its net through a conductance of n / R to a far node that carries C / n, and the far nodes are free nodes of the driving stage, which the mixed scheme moves with the driver as one group in ELogic-2 (doc/method.md, section "Wires"). The ngspice path deck gives each branch a resistor and a capacitor, with an output's load at its port's far node. On finding R2, INVx1_R into a 2 um wire into INVx1_R, ELogic is within 0.1% of ngspice, and so it is with a 50 um wire, whose resistance moves ngspice's arrival past the bound (`tests/test_wire_paths.py`). `novolt correlate --paths` also writes each case's branches as SPEF, which OpenSTA reads with no error or warning (`tests/test_spef.py`).
+
+A planted fault, `tests/faults/wire_capacitance_times_1000.patch`, multiplies the capacitance per micron by 1000 where `wires.py` reads it. The path comparisons cannot see it, because all three timers would take the same wrong value, so its `[[fault]]` entry runs the wire tests against the hand value and OpenROAD's reading instead.
 
 ## Sign-off
 
 The project needs the `signoff` command. `make test` runs `signoff run signoff/novolt.toml` whole, which judges the written Liberty and Verilog against fresh ngspice runs and the kit's own tables. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on `signoff/pending`, so the release is not signed off yet.
 
-The kind, kit and corner are in `signoff/novolt.limits.toml`, a locked copy that the project does not edit. The Liberty files committed under `lib/` must equal each fresh build within signoff's tolerance. Each planted fault in `tests/faults/` is checked in a copy of the project, and none rebuilds more than INVx1 of the R flavour. Signoff's `arcs` check must catch the SL tables used for an R cell, the build must refuse the stalled arc that a flipped sign in the node current gives, and the coarse-step check must fail once the ELogic-2 fallback is removed. Without the fallback 11 of its 56 runs miss, 5 of them short of their rails.
+The kind, kit and corner are in `signoff/novolt.limits.toml`, a locked copy that the project does not edit. The Liberty files committed under `lib/` must equal each fresh build within signoff's tolerance. Each planted fault in `tests/faults/` is checked in a copy of the project, and none rebuilds more than INVx1 of the R flavour. Signoff's `arcs` check must catch the SL tables used for an R cell, the build must refuse the stalled arc that a flipped sign in the node current gives, and the coarse-step check must fail once the ELogic-2 fallback is removed. Without the fallback 11 of its 56 runs miss, 5 of them short of their rails. The fourth fault, wire capacitance off by 1000, must fail the wire tests (section "Wires").
 
 ## Simulation
 

@@ -57,9 +57,10 @@ ELogic-2 takes node N and the free nodes strongly coupled to it as unknowns. Eve
 |---|---|
 | an internal stack node on one of N's channels, one that gates no device and is no output | the node between the series nmos of AOI21xp5 |
 | a coupling capacitor to N larger than 25% of C_N (`COUPLED_SHARE`) | none in the six one-stage kinds today |
-| a channel conductance to N larger than the rest of G_N | a wire branch, and a series device that is on while the others on N are off |
+| a channel conductance to N larger than the rest of G_N | a series device that is on while the others on N are off |
+| a wire to N of more conductance than all the devices on N give it | a driver and the far ends of its wire branches (section "Wires") |
 
-The members' Norton pairs are linearised at their states into a small conductance matrix, whose rows are the slopes of each member's current against every member's voltage. Its solution with no current flowing is the joint equilibrium. ELogic-2 acts only where N's component of that equilibrium lies beyond one of N's band edges, and it then discretises the members' capacitors with the trapezoidal rule over one step of length tau and solves for the tau at which N lands on the edge. The landing is the first component of x in (I - tau/2 A) x = tau b, where A is the conductance matrix over the capacitances and b the members' currents over them, so each trial of tau is one small solve. The search widens tau from a sixteenth of the ELogic-1 estimate by factors of four until the landing passes the edge, and then runs Brent's method on that bracket with the tolerances of `scipy.optimize.brentq` (1e-17 s absolute, 1e-9 relative, at most 100 iterations). A search that does not converge is an error, not a stall. Until its step, N follows that trapezoidal solution, and the other members keep their own ELogic-1 motion and events. When any of them steps, N is examined again.
+The members' Norton pairs are linearised at their states into a small conductance matrix, whose rows are the slopes of each member's current against every member's voltage. Its solution with no current flowing is the joint equilibrium. ELogic-2 acts only where N's component of that equilibrium lies beyond one of N's band edges, and it then discretises the members' capacitors with the trapezoidal rule over one step of length tau and solves for the tau at which N lands on the edge. The landing is the first component of x in (I - tau/2 A) x = tau b, where A is the conductance matrix over the capacitances and b the members' currents over them, so each trial of tau is one small solve. The search widens tau from a sixteenth of the ELogic-1 estimate by factors of four until the landing passes the edge (or narrows it, down to an attosecond, where the landing has already passed the edge there), and then runs Brent's method on that bracket with the tolerances of `scipy.optimize.brentq` (1e-17 s absolute, 1e-9 relative, at most 100 iterations). A search that does not converge is an error, not a stall. Until its step, N follows that trapezoidal solution, and the other members keep their own ELogic-1 motion and events. When any of them steps, N is examined again.
 
 Each run counts its ELogic-2 calls, and `novolt arc` prints the count.
 
@@ -148,6 +149,20 @@ FAx1's SN also gets arcs from CON. They come from the truth table of the SN stag
 
 The path search runs the same passes between stages across instances. A step of the search takes the stages of the instance it enters and of every instance that instance drives, from one flat circuit of the design, and runs them with `settle`, the loop that a cell's arcs use, until no 10%, 50% or 90% crossing of a node between them moves by more than 0.2 ps. The driven instances switch in those passes and hand the driver their Miller charge, which finding S3 showed a single run drops (the driver's slew 14.32 ps against 22.83 ps from ngspice). Their other inputs take the levels the path already fixes, or else the first side state of their own arc that lets them switch. The rests before and after the edge come from the same stage-by-stage solve as a cell's, with every primary input that no level names held low, and a step is reused wherever its instance, input waveform and the rests of the sources of its stages repeat.
 
+## Wires
+
+A net with a wire joins each of its loads by a conductance to a far node, which carries the wire's share of capacitance and the gate charge of its load, as OpenSTA's balanced tree builds the net (the README, section "Wires"). The far nodes are free nodes of the driving stage. A primary input's far nodes form a stage of their own, driven by the ramp through their conductances, and an arrival is measured at the far node of the pin or port it reaches.
+
+The wire-load branches run from 7 to 12 ohm, against a few kilohm in an on device, and ELogic-1 cannot time them. It takes a node's current from the states of its neighbours, which may be half a state off their charge, and through such a wire that error is larger than the device current itself. So under the mixed scheme a node whose wires to free nodes carry more conductance than its devices give it goes to ELogic-2 at once, where every member is taken from its charge. Three more changes make the group move as one.
+
+| Change | Why |
+|---|---|
+| The node's wire partners follow their own rows of the same joint solution until the node's next event, each with an event where it crosses a state on the way, taken on the straight line of its motion | a partner left on its own motion kept the charge the joint motion gave it, and the pair paid for it twice (a 0.05 um wire slowed an XOR2xp5 output by 2.1 ps) |
+| A far end that follows its driver keeps that motion when examined, and its crossing does not make the driver solve again | each crossing of each far end made a fresh joint solve, which took most of the time of a path |
+| A group with a wire takes backward Euler in place of the trapezoidal rule | the wire's own time constant is a few femtoseconds, and there the trapezoidal rule turns an offset between its ends into the opposite offset, which kept the fanout case's passes from settling |
+
+On INVx1_R into a 2 um wire into INVx1_R (finding R2) ELogic gives 22.09 and 22.64 ps against 22.08 and 22.66 ps from ngspice, and with a 50 um wire 70.64 and 77.76 ps against 70.58 and 77.73 ps (rising and falling, the cases of `tests/test_wire_paths.py` run once from a script that prints them). Wires of a few nanometres, below 0.2 ohm, still stall the group or keep its passes from settling (row W20 of the design review). They fail with an error.
+
 ## What is not built
 
-The line-through-origin model is in the tables but the characteriser uses the small-signal model. The tables hand a drain's leakage to body and gate to the device's source. Nets carry no wire yet, in the path search and in its comparisons alike.
+The line-through-origin model is in the tables but the characteriser uses the small-signal model. The tables hand a drain's leakage to body and gate to the device's source. A net with no load gets no wire in ELogic and ngspice, where OpenSTA gives it 0.036 fF.
