@@ -71,7 +71,7 @@ These are the comparisons from `novolt correlate --paths` on this machine in the
 | fanout | a rise | y0 rise | 23.75 | 25.84 | 25.85 | 23.70 | 23.70 | +0.2% | +9.0%, not judged | -8.1%, not judged |
 | fanout | a fall | y0 fall | 25.27 | 27.53 | 27.53 | 25.24 | 25.24 | +0.1% | +9.1%, not judged | -8.2%, not judged |
 
-The paths from ci to s[2] run CON of bit 1 into CI of bit 2 and through its CON and SN stages, where OpenSTA takes the CON to SN arc with CON's real load (finding R3). In the parity rows OpenSTA's path starts at x[0]. OpenSTA with SPEF lies 0.01 to 0.02 ps after OpenSTA with the wire-load model, by R / n times the port load, which the wire-load model leaves out of the wire to an output port (row W5 of the design review). So OpenSTA's error here comes from its tables and delay calculation, not from the wire. Most of the run's time goes to the adder's ngspice runs at 6.5 to 8.8 s each. `novolt bench` gives the speed of the search and of one path.
+The paths from ci to s[2] run CON of bit 1 into CI of bit 2 and through its CON and SN stages, where OpenSTA takes the CON to SN arc with CON's real load (finding R3). In the parity rows OpenSTA's path starts at x[0]. OpenSTA with SPEF lies 0.01 to 0.02 ps after OpenSTA with the wire-load model, by R / n times the port load, which the wire-load model leaves out of the wire to an output port (row W5 of the design review). So OpenSTA's error here comes from its tables and delay calculation, not from the wire. The comparisons took 2 min 25 s on one core within the clean-clone run of commit `f916022`, most of it the adder's ngspice runs at 6.5 to 8.8 s each. `novolt bench` gives the speed of the search and of one path.
 
 | Case | Search, every input and edge | Budget | ELogic on the slowest path | ngspice on that path | Path ratio |
 |---|---|---|---|---|---|
@@ -232,4 +232,4 @@ Signoff's `reference` check gives 2.46% over the 27 cells together, against its 
 | one 401 by 401 device sweep, median of four on one core | 2.08 s, 5.15 MB | 1.5 s and 3 MB (not met, see `spec:sweep-budget`) |
 | whole `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` | 21 min 26 s | 45 minutes, hard limit 60 |
 
-The build, correlation and `.ci/run` figures come from one run on commit `2644c57`, with the direct runs under their R C / 200 cap. `.ci/run` prints no time for `novolt correlate`, so we took it from the times at which pytest ended and the unseen-point report was written. Two later clean-clone runs, of commits `bb1c7af` and `2a876b7` with the same arc runs, took 21 min 54 s and 22 min 45 s in all. An earlier run on commit `db1fdb6`, under the earlier cap, took 27 min 8 s in all, of which `novolt correlate` took 15 min 16 s. The speed runs shared the machine with other jobs, so the ratios are of ELogic and ngspice in the same conditions rather than absolute times.
+The build, correlation and `.ci/run` figures come from one run on commit `2644c57`, with the direct runs under their R C / 200 cap. `.ci/run` prints no time for `novolt correlate`, so we took it from the times at which pytest ended and the unseen-point report was written. Two later clean-clone runs, of commits `bb1c7af` and `2a876b7` with the same arc runs, took 21 min 54 s and 22 min 45 s in all. An earlier run on commit `db1fdb6`, under the earlier cap, took 27 min 8 s in all, of which `novolt correlate` took 15 min 16 s. The speed runs shared the machine with other jobs, so the ratios are of ELogic and ngspice in the same conditions rather than absolute times. The clean-clone run of commit `f916022`, the first with wires, took 27 min 45 s in all, with the build at 7 min 6 s, `novolt correlate` at about 11 min 18 s and `novolt correlate --paths` at 2 min 25 s, the last two read from the times at which pytest ended and the reports were written.

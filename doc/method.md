@@ -60,7 +60,7 @@ ELogic-2 takes node N and the free nodes strongly coupled to it as unknowns. Eve
 | a channel conductance to N larger than the rest of G_N | a series device that is on while the others on N are off |
 | a wire to N of more conductance than all the devices on N give it | a driver and the far ends of its wire branches (section "Wires") |
 
-The members' Norton pairs are linearised at their states into a small conductance matrix, whose rows are the slopes of each member's current against every member's voltage. Its solution with no current flowing is the joint equilibrium. ELogic-2 acts only where N's component of that equilibrium lies beyond one of N's band edges, and it then discretises the members' capacitors with the trapezoidal rule over one step of length tau and solves for the tau at which N lands on the edge. The landing is the first component of x in (I - tau/2 A) x = tau b, where A is the conductance matrix over the capacitances and b the members' currents over them, so each trial of tau is one small solve. The search widens tau from a sixteenth of the ELogic-1 estimate by factors of four until the landing passes the edge (or narrows it, down to an attosecond, where the landing has already passed the edge there), and then runs Brent's method on that bracket with the tolerances of `scipy.optimize.brentq` (1e-17 s absolute, 1e-9 relative, at most 100 iterations). A search that does not converge is an error, not a stall. Until its step, N follows that trapezoidal solution, and the other members keep their own ELogic-1 motion and events. When any of them steps, N is examined again.
+The members' Norton pairs are linearised at their states into a small conductance matrix, whose rows are the slopes of each member's current against every member's voltage. Its solution with no current flowing is the joint equilibrium. ELogic-2 acts only where N's component of that equilibrium lies beyond one of N's band edges, and it then discretises the members' capacitors with the trapezoidal rule over one step of length tau and solves for the tau at which N lands on the edge. The landing is the first component of x in (I - tau/2 A) x = tau b, where A is the conductance matrix over the capacitances and b the members' currents over them, so each trial of tau is one small solve. The search widens tau from a sixteenth of the ELogic-1 estimate by factors of four until the landing passes the edge (or narrows it, down to an attosecond, where the landing has already passed the edge there), and then runs Brent's method on that bracket with the tolerances of `scipy.optimize.brentq` (1e-17 s absolute, 1e-9 relative, at most 100 iterations). A search that does not converge is an error, not a stall. Until its step, N follows that trapezoidal solution, and the other members keep their own ELogic-1 motion and events. When any of them steps, N is examined again. A group joined by a wire moves otherwise, as section "Wires" says.
 
 Each run counts its ELogic-2 calls, and `novolt arc` prints the count.
 
