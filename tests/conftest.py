@@ -1,6 +1,13 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
+from novolt.characterise import Context
 from novolt.elogic.engine import Engine
+
+# the written R library, which the path, OpenSTA and SPEF tests read
+LIBRARY = Path("build/lib/tt/novolt_R_tt.lib")
 
 
 @pytest.fixture
@@ -19,3 +26,19 @@ def engine_calls(monkeypatch):
         return calls
 
     return watch
+
+
+@pytest.fixture(scope="module")
+def libraries():
+    if shutil.which("sta") is None:
+        pytest.fail("OpenSTA (sta) must be on PATH")
+    if not LIBRARY.is_file():
+        pytest.fail(f"{LIBRARY} is missing; novolt build writes it")
+    return [LIBRARY]
+
+
+@pytest.fixture(scope="module")
+def context():
+    if not LIBRARY.is_file():
+        pytest.fail(f"{LIBRARY} is missing; run the tests from the repository root after novolt build")
+    return Context("build")

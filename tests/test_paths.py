@@ -9,7 +9,6 @@ import pytest
 
 from novolt import paths
 from novolt.elogic import arc as arc_module
-from novolt.characterise import Context
 from novolt.correlate import path_compare, path_spice, sta
 from novolt.correlate.path_compare import Row
 from novolt.correlate.sta import StaError
@@ -27,11 +26,6 @@ ADDER_SECONDS = 30.0
 PARITY_SECONDS = 10.0
 
 
-@pytest.fixture(scope="module")
-def context():
-    if not LIBRARY.is_file():
-        pytest.fail(f"{LIBRARY} is missing; run the tests from the repository root after novolt build")
-    return Context("build")
 
 
 @pytest.fixture(scope="module")

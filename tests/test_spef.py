@@ -1,6 +1,3 @@
-import shutil
-from pathlib import Path
-
 import pytest
 
 from novolt import wires
@@ -10,7 +7,6 @@ from novolt.correlate.spef import SpefError
 from novolt.kit import Kit
 from novolt.paths import Cells, Design, Instance
 
-LIBRARY = Path("build/lib/tt/novolt_R_tt.lib")
 INVERTER = "INVx1_ASAP7_75t_R"
 NAND = "NAND2xp5_ASAP7_75t_R"
 SLEW_PS = 20.0
@@ -34,13 +30,6 @@ FANOUT = Design("fanout", ("a",), ("y0", "y1", "y2"), (
 PINS = {INVERTER: ("A",), NAND: ("A", "B")}
 
 
-@pytest.fixture(scope="module")
-def libraries():
-    if shutil.which("sta") is None:
-        pytest.fail("OpenSTA (sta) must be on PATH")
-    if not LIBRARY.is_file():
-        pytest.fail(f"{LIBRARY} is missing; novolt build writes it")
-    return [LIBRARY]
 
 
 @pytest.fixture(scope="module")
@@ -79,7 +68,7 @@ def test_a_net_of_fanout_2_is_written_as_two_branches_from_its_input_port(wire_l
 def test_a_load_off_its_net_or_a_net_without_one_driver_fails(wire_load, tmp_path):
     branches = wires.branches(HAND, wire_load, PINS)
     moved = {**branches, "n1": [wires.Branch("n1", ("u2", "A"), 1.0, 1e-17)]}
-    with pytest.raises(SpefError, match="u2/A, which is not on that net"):
+    with pytest.raises(SpefError, match="u2/A ends at no input pin on that net"):
         spef.write_spef(HAND, moved, tmp_path / "moved.spef")
     # a pin on the net that ends no branch counts as a second driver
     with pytest.raises(SpefError, match="net a of two.paths is driven by a, u\\[0\\]/A, not by one pin"):

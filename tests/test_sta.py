@@ -1,6 +1,5 @@
 import bisect
 import dataclasses
-import shutil
 from pathlib import Path
 
 import liberty.parser
@@ -64,13 +63,6 @@ Path Type: max
 REQUEST = ("A", None, "Y", "rise")
 
 
-@pytest.fixture(scope="module")
-def libraries():
-    if shutil.which("sta") is None:
-        pytest.fail("OpenSTA (sta) must be on PATH")
-    if not LIBRARY.is_file():
-        pytest.fail(f"{LIBRARY} is missing; novolt build writes it")
-    return [LIBRARY]
 
 
 def test_the_case_netlist_is_the_chain_of_the_tests():

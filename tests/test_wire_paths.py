@@ -19,11 +19,6 @@ SHARE, FLOOR_PS = 0.05, 2.0
 ADDER_SECONDS, PARITY_SECONDS = 30.0, 10.0
 
 
-@pytest.fixture(scope="module")
-def context():
-    if not LIBRARY.is_file():
-        pytest.fail(f"{LIBRARY} is missing; run the tests from the repository root after novolt build")
-    return Context("build")
 
 
 @pytest.fixture(scope="module")

@@ -8,7 +8,7 @@ import pytest
 from novolt.characterise import KINDS
 from novolt.kit import Kit
 from novolt.paths import Design, Instance
-from novolt.wires import Branch, WireError, WireLoad, branches, estimate, read_rc
+from novolt.wires import Branch, WireError, WireLoad, branches, estimate, read_rc, read_wire_load
 
 CASES = Path(__file__).parent / "cases"
 WRITTEN = Path("build/lib/tt/novolt_R_tt.lib")
@@ -259,3 +259,35 @@ def test_given_lengths_put_wires_on_the_named_nets_only():
         branches(FANOUT, wire_load, INPUTS, lengths={"n": 0.0})
     with pytest.raises(WireError, match="no input pins are known for INVx1_ASAP7_75t_R"):
         branches(FANOUT, wire_load, {}, lengths={"n": 2.0})
+
+
+# the group read back from a written library
+
+def test_the_written_group_reads_back_as_the_estimate():
+    areas = [Kit().area(f"{kind}_ASAP7_75t_R") for kind in KINDS]
+    assert read_wire_load(COMMITTED) == estimate(read_rc(), areas)
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ('pulling_resistance_unit : "1kohm"', 'pulling_resistance_unit : "1ohm"', "units are 1ohm"),
+    ("capacitive_load_unit (1,ff)", "capacitive_load_unit (1,pf)", "units are"),
+    ('default_wire_load : "novolt_estimate";', "", "sets no default_wire_load"),
+    ('default_wire_load : "novolt_estimate";', 'default_wire_load : "other";', "0 wire_load groups named other"),
+    ("    slope : 0.1534;\n", "", "has no slope"),
+    ("    capacitance : 0.173323;\n", "    capacitance : 0.173323;\n    capacitance : 0.2;\n", "capacitance twice"),
+    ("fanout_length (2, 0.6642);", "fanout_length (2, 0.6642, 3);", "no \\(fanout, length\\) pair"),
+    ("fanout_length (3, 0.9203);", "fanout_length (1, 0.9203);", "out of order"),
+    ("    resistance : 0.0323151;\n", "    resistance : 0;\n", "positive resistance"),
+])
+def test_a_written_group_that_reads_otherwise_fails(tmp_path, old, new, match):
+    text = COMMITTED.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "novolt_R_tt.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(WireError, match=match):
+        read_wire_load(path)
+
+
+def test_a_missing_library_has_no_wire_load(tmp_path):
+    with pytest.raises(WireError, match="missing"):
+        read_wire_load(tmp_path / "none.lib")

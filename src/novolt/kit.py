@@ -222,26 +222,29 @@ def ngspice_device(line):
     return " ".join(words)
 
 
-def read_header(path):
-    """Units and thresholds from the library group of a shipped Liberty file, read up to its first cell."""
+def header_group(path):
+    """The library group of a Liberty file up to its first cell, parsed with liberty-parser, since the whole file
+    takes too long to parse."""
     import liberty.parser
 
     path = Path(path)
     if not path.is_file():
-        raise KitError(f"the shipped Liberty is missing: {path}")
+        raise KitError(f"the Liberty file is missing: {path}")
     opener = gzip.open if path.suffix == ".gz" else open
     with opener(path, "rt", errors="replace") as stream:
         text = stream.read()
-
-    # header before the first cell
     cut = re.search(r"^\s*cell\s*\(", text, re.M)
     if not cut:
         raise KitError(f"{path} has no cell group, so its header cannot be told from the rest")
-    head = text[:cut.start()].rstrip() + "\n}\n"
     try:
-        group = liberty.parser.parse_liberty(head)
+        return liberty.parser.parse_liberty(text[:cut.start()].rstrip() + "\n}\n")
     except Exception as error:
         raise KitError(f"cannot parse the header of {path}: {error}") from None
+
+
+def read_header(path):
+    """Units and thresholds from the library group of a shipped Liberty file, read up to its first cell."""
+    group = header_group(path)
     attributes = {}
     for key in HEADER_KEYS:
         value = group.get(key)

@@ -421,8 +421,12 @@ class PathTimer:
             raise PathError(f"wires need the mixed scheme, since ELogic-1 alone cannot step a node tied by a wire "
                             f"(finding R2), not {context.scheme}")
         self.wire_load, self.lengths = wire_load, lengths
-        self.pin_nodes = {branch.load: branch_node(branch) for found in self.branches.values() for branch in found}
-        self.far_nets = {branch_node(branch): branch.net for found in self.branches.values() for branch in found}
+        self.pin_nodes, self.far_nets, self.nodes = {}, {}, {}
+        for net, found in self.branches.items():
+            for branch in found:
+                far = branch_node(branch)
+                self.pin_nodes[branch.load], self.far_nets[far] = far, net
+                self.nodes.setdefault(net, []).append(far)
 
         # stages of the flat circuit
         self.flat = flat_circuit(design, self.cells, self.branches)
@@ -437,13 +441,11 @@ class PathTimer:
                         for part in self.parts]
         self.owner = [stage.devices[0].split("/", 1)[0] for stage in self.stages]
         self.named = {instance.name: instance for instance in design.instances}
-        self.fanouts, self.node_fanouts, self.nodes = {}, {}, {}
+        self.fanouts, self.node_fanouts = {}, {}
         for instance in design.instances:
             for pin in self.cells.circuit(instance.cell).inputs:
                 self.fanouts.setdefault(instance.pins[pin], []).append((instance, pin))
                 self.node_fanouts.setdefault(self.node(instance, pin), []).append((instance, pin))
-        for net, found in self.branches.items():
-            self.nodes[net] = [branch_node(branch) for branch in found]
 
         # A primary input's wire branches form a stage of their own, driven by the ramp on the net.
         self.input_stages = {}

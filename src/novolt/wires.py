@@ -8,7 +8,7 @@ import re
 import shlex
 from pathlib import Path
 
-from novolt.kit import Kit
+from novolt.kit import Kit, KitError, header_group
 
 WIRE_LOAD = "novolt_estimate"
 # The flow's gcd design on this platform places its core at this utilisation.
@@ -91,7 +91,12 @@ def _needed(found, names, where, line):
 def read_rc(path=None):
     """Every set_layer_rc and set_wire_rc of the platform's file. A missing file, layer or value, a garbled number,
     a line that is neither command and a -signal value that is not positive fail with the file and line."""
-    path = Path(Kit().platform / "setRC.tcl" if path is None else path)
+    if path is None:
+        try:
+            path = Kit().set_rc()
+        except KitError as error:
+            raise WireError(str(error)) from None
+    path = Path(path)
     if not path.is_file():
         raise WireError(f"the layer RC file {path} does not exist")
     layers, vias, wires = {}, {}, {}
@@ -212,41 +217,44 @@ def estimate(rc, areas, utilisation=UTILISATION, most_fanout=MOST_FANOUT):
 def read_wire_load(path):
     """The default wire_load group of a written library, in the units WireLoad keeps. The three timers take the
     group from here, so that ELogic and ngspice see what OpenSTA reads."""
-    path = Path(path)
-    if not path.is_file():
-        raise WireError(f"the library {path} does not exist; novolt build writes it")
-    text = path.read_text()
-    header = text.split("cell (", 1)[0]
-    units = {
-        "pulling_resistance_unit": (r'pulling_resistance_unit\s*:\s*"([^"]*)"', "1kohm"),
-        "capacitive_load_unit": (r"capacitive_load_unit\s*\(([^)]*)\)", "1,ff"),
-    }
-    for name, (pattern, expected) in units.items():
-        found = re.search(pattern, header)
-        if not found or found[1].replace(" ", "").lower() != expected:
-            raise WireError(f"{path}: {name} is {found[1] if found else 'missing'}, where the wire load is read in "
-                            f"{expected}")
-    default = re.search(r'default_wire_load\s*:\s*"?(\w+)"?\s*;', header)
-    if not default:
+    try:
+        group = header_group(path)
+    except KitError as error:
+        raise WireError(str(error)) from None
+
+    # units the group is read in
+    resistance_unit = str(group.get("pulling_resistance_unit") or "").strip('"').lower()
+    load_units = [attribute.value for attribute in group.attributes if attribute.name == "capacitive_load_unit"]
+    load_unit = [str(value).strip('"').lower() for value in load_units[0]] if len(load_units) == 1 else None
+    if resistance_unit != "1kohm" or load_unit not in (["1", "ff"], ["1.0", "ff"]):
+        raise WireError(f"{path}: the units are {resistance_unit or 'missing'} and {load_unit or 'missing'}, where "
+                        "the wire load is read in 1kohm and (1, ff)")
+
+    # the default group
+    name = str(group.get("default_wire_load") or "").strip('"')
+    if not name:
         raise WireError(f"{path} sets no default_wire_load")
-    group = re.search(r"wire_load\s*\(\s*\"?" + re.escape(default[1]) + r"\"?\s*\)\s*\{([^}]*)\}", header)
-    if not group:
-        raise WireError(f"{path} has no wire_load group {default[1]}")
-    body = group[1]
-    values = {}
-    for name in ("resistance", "capacitance", "slope"):
-        found = re.findall(rf"\b{name}\s*:\s*([^;]+);", body)
-        if len(found) != 1:
-            raise WireError(f"{path}: the wire_load group {default[1]} has {len(found)} {name} values")
-        values[name] = _number(found[0].strip(), str(path), found[0])
-    rows = []
-    for fanout, length in re.findall(r"fanout_length\s*\(([^,]+),([^)]+)\)", body):
-        rows.append((_number(fanout.strip(), str(path), fanout), _number(length.strip(), str(path), length)))
+    found = [each for each in group.get_groups("wire_load") if [str(arg).strip('"') for arg in each.args] == [name]]
+    if len(found) != 1:
+        raise WireError(f"{path} has {len(found)} wire_load groups named {name}, not one")
+    values, rows = {}, []
+    for attribute in found[0].attributes:
+        if attribute.name == "fanout_length":
+            if len(attribute.value) != 2:
+                raise WireError(f"{path}: fanout_length {attribute.value} of {name} is no (fanout, length) pair")
+            rows.append(tuple(_number(str(value), str(path), "fanout_length") for value in attribute.value))
+        elif attribute.name in ("resistance", "capacitance", "slope"):
+            if attribute.name in values:
+                raise WireError(f"{path}: the wire_load group {name} gives {attribute.name} twice")
+            values[attribute.name] = _number(str(attribute.value), str(path), attribute.name)
+    missing = sorted({"resistance", "capacitance", "slope"} - set(values))
+    if missing:
+        raise WireError(f"{path}: the wire_load group {name} has no {', '.join(missing)}")
     if not rows or [row[0] for row in rows] != sorted({row[0] for row in rows}):
-        raise WireError(f"{path}: the fanout_length rows of {default[1]} are missing or out of order")
+        raise WireError(f"{path}: the fanout_length rows of {name} are missing or out of order")
     if not (values["resistance"] > 0 and values["capacitance"] > 0):
-        raise WireError(f"{path}: the wire_load group {default[1]} needs a positive resistance and capacitance")
-    return WireLoad(default[1], values["resistance"], values["capacitance"], values["slope"], tuple(rows))
+        raise WireError(f"{path}: the wire_load group {name} needs a positive resistance and capacitance")
+    return WireLoad(name, values["resistance"], values["capacitance"], values["slope"], tuple(rows))
 
 
 # branches of each net
@@ -259,6 +267,42 @@ class Branch:
     load: tuple
     ohms: float
     farads: float
+
+
+def load_name(load):
+    """A branch's load as OpenSTA names the pin: INSTANCE/PIN, or the port."""
+    instance, pin = load
+    return pin if instance is None else f"{instance}/{pin}"
+
+
+def check_branches(design, branches, inputs=None):
+    """Each branch lies under its own net and ends once at an instance pin on that net, an input pin where inputs
+    maps the cells to theirs, or at the net's output port, with a positive resistance and a capacitance of at
+    least 0."""
+    instances = {instance.name: instance for instance in design.instances}
+    seen = set()
+    for net, ends in branches.items():
+        if not ends:
+            raise WireError(f"net {net} has an empty list of branches")
+        for branch in ends:
+            instance, pin = branch.load
+            where = f"the branch of {net} to {load_name(branch.load)}"
+            if branch.net != net:
+                raise WireError(f"{where} names the net {branch.net}")
+            if instance is None:
+                if pin != net or pin not in design.outputs:
+                    raise WireError(f"{where} ends at no output port of that net")
+            elif instance not in instances or instances[instance].pins.get(pin) != net \
+                    or (inputs is not None and pin not in inputs[instances[instance].cell]):
+                raise WireError(f"{where} ends at no input pin on that net")
+            if branch.load in seen:
+                raise WireError(f"{where} is the second branch to that load")
+            seen.add(branch.load)
+            for name, value, unit, least in (("resistance", branch.ohms, "ohm", "a positive one"),
+                                              ("capacitance", branch.farads, "F", "0 or more")):
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                        or value < 0 or (name == "resistance" and value == 0):
+                    raise WireError(f"{where} has a {name} of {value!r} {unit}, not {least}")
 
 
 def loads(design, inputs):

@@ -4,6 +4,7 @@ import dataclasses
 import re
 from pathlib import Path
 
+from novolt import wires
 from novolt.kit import CORNERS, KitError
 from novolt.spice import direct
 from novolt.spice.direct import SETTLE_PS, SETTLE_TAUS, SHUNT, SUPPLIES, DirectError
@@ -149,33 +150,6 @@ def _check_design(design, cells, start, levels, loads):
             raise DirectError(f"the load on {net} must be a number of fF, not negative, not {load_ff!r}")
 
 
-def _check_branches(design, cells, branches):
-    """Each branch ends at an input pin of an instance on its net or at the output port of its net, once, with a
-    positive resistance and a capacitance of at least 0."""
-    instances = {instance.name: instance for instance in design.instances}
-    seen = set()
-    for net, ends in branches.items():
-        for branch in ends:
-            instance, pin = branch.load
-            where = f"the branch of {net} to {pin if instance is None else f'{instance}/{pin}'}"
-            if branch.net != net:
-                raise DirectError(f"{where} names the net {branch.net}")
-            if instance is None:
-                if pin != net or pin not in design.outputs:
-                    raise DirectError(f"{where} ends at no output port of that net")
-            elif instance not in instances or instances[instance].pins.get(pin) != net \
-                    or pin not in cells[instances[instance].cell][0].inputs:
-                raise DirectError(f"{where} ends at no input pin on that net")
-            if branch.load in seen:
-                raise DirectError(f"{where} is the second branch to that load")
-            seen.add(branch.load)
-            if isinstance(branch.ohms, bool) or not isinstance(branch.ohms, (int, float)) or not branch.ohms > 0:
-                raise DirectError(f"{where} has a resistance of {branch.ohms!r} ohm, not a positive one")
-            if isinstance(branch.farads, bool) or not isinstance(branch.farads, (int, float)) \
-                    or not branch.farads >= 0:
-                raise DirectError(f"{where} has a capacitance of {branch.farads!r} F, not 0 or more")
-
-
 def far_nodes(design, branches):
     """The ngspice node at the far end of each branch, by load: f_ with the instance and pin, or p_ with the port.
     The prefixes keep them apart from the w_ nets and the x_ instances."""
@@ -226,7 +200,10 @@ def path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, save=
     branches = branches or {}
     cells = _cells(kit, design, folder)
     _check_design(design, cells, start, levels, loads)
-    _check_branches(design, cells, branches)
+    try:
+        wires.check_branches(design, branches, {cell: circuit.inputs for cell, (circuit, _) in cells.items()})
+    except wires.WireError as error:
+        raise DirectError(str(error)) from None
     facts = direct._header(kit, _flavour(design))
     vdd = CORNERS["tt"]["vdd"]
     nodes = spice_nodes(design)
@@ -251,11 +228,11 @@ def path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, save=
     far = far_nodes(design, branches)
     ends = {net: far.get((None, net), nodes[net]) for net in nodes}
     capacitors = [f"cload_{nodes[net]} {ends[net]} 0 {load_ff * 1e-15:.9g}" for net, load_ff in sorted(loads.items())]
-    wires = []
+    branch_lines = []
     for net in sorted(branches):
         for branch in branches[net]:
-            wires.append(f"r{far[branch.load]} {nodes[net]} {far[branch.load]} {branch.ohms:.9g}")
-            wires.append(f"c{far[branch.load]} {far[branch.load]} 0 {branch.farads:.9g}")
+            branch_lines.append(f"r{far[branch.load]} {nodes[net]} {far[branch.load]} {branch.ohms:.9g}")
+            branch_lines.append(f"c{far[branch.load]} {far[branch.load]} 0 {branch.farads:.9g}")
     names = _instance_names(design)
     instances = []
     for instance in design.instances:
@@ -282,7 +259,7 @@ def path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, save=
         vdd=f"{vdd:.9g}",
         sources="\n".join(sources),
         loads="\n".join(capacitors),
-        wires="\n".join(wires),
+        wires="\n".join(branch_lines),
         instances="\n".join(instances),
     )
     vectors = tuple(f"v({ends[net]})" for net in save)

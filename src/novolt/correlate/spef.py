@@ -1,11 +1,11 @@
 """The wire branches of a design as SPEF, named as sta.write_verilog names the design."""
 
-import math
 import re
 from pathlib import Path
 
+from novolt.wires import FARADS_PER_FEMTOFARAD, WireError, check_branches, load_name
+
 PLAIN = re.compile(r"[A-Za-z0-9_]")
-FARADS_PER_FEMTOFARAD = 1e-15
 
 
 class SpefError(Exception):
@@ -37,14 +37,9 @@ def drivers(design, branches):
                 found[net].append((instance.name, pin))
     for net, ends in found.items():
         if len(ends) != 1:
-            named = ", ".join(_pin_text(end) for end in ends) or "nothing"
+            named = ", ".join(load_name(end) for end in ends) or "nothing"
             raise SpefError(f"net {net} of {design.top} is driven by {named}, not by one pin")
     return {net: ends[0] for net, ends in found.items()}
-
-
-def _pin_text(end):
-    instance, pin = end
-    return pin if instance is None else f"{instance}/{pin}"
 
 
 def _node(end):
@@ -52,36 +47,15 @@ def _node(end):
     return spef_name(pin) if instance is None else f"{spef_name(instance)}:{spef_name(pin)}"
 
 
-def _check_branches(design, branches):
-    instances = {instance.name: instance for instance in design.instances}
-    seen = set()
-    for net, ends in branches.items():
-        if not ends:
-            raise SpefError(f"net {net} has an empty list of branches")
-        for branch in ends:
-            if branch.net != net:
-                raise SpefError(f"a branch of {branch.net} is listed under net {net}")
-            instance, pin = branch.load
-            if instance is None:
-                if pin not in design.outputs or pin != net:
-                    raise SpefError(f"the branch of {net} ends at {pin}, which is not the output port of that net")
-            elif instance not in instances or instances[instance].pins.get(pin) != net:
-                raise SpefError(f"the branch of {net} ends at {instance}/{pin}, which is not on that net")
-            if branch.load in seen:
-                raise SpefError(f"{_pin_text(branch.load)} ends two branches")
-            seen.add(branch.load)
-            for name, value in (("resistance", branch.ohms), ("capacitance", branch.farads)):
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value)
-                                                                                          and value >= 0):
-                    raise SpefError(f"the branch of {net} to {_pin_text(branch.load)} has a {name} of {value!r}")
-
-
 def write_spef(design, branches, path):
     """One *D_NET per net with branches: the driver and every load in *CONN, C / n at each load's node and R / n
     from the driver's node to it, in ohms and fF."""
     if '"' in design.top:
         raise SpefError(f"the design name {design.top!r} holds a quote, which *DESIGN cannot")
-    _check_branches(design, branches)
+    try:
+        check_branches(design, branches)
+    except WireError as error:
+        raise SpefError(str(error)) from None
     driven = drivers(design, branches)
     cells = {instance.name: instance.cell for instance in design.instances}
     inputs = set(design.inputs)

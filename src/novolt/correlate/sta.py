@@ -8,7 +8,7 @@ import subprocess
 from pathlib import Path
 
 from novolt.correlate import spef
-from novolt.wires import WIRE_LOAD
+from novolt.wires import FARADS_PER_FEMTOFARAD, WIRE_LOAD, load_name
 
 TEMPLATE = Path(__file__).resolve().parent / "decks" / "path_sta.tcl"
 EDGES = ("rise", "fall")
@@ -31,7 +31,6 @@ SPEF_MARKS = ("novolt spef", "novolt spef read")
 END_MARK = "novolt end"
 # The wire check's bound on OpenSTA's wire capacitance and resistance against the branches
 WIRE_SHARE = 0.005
-FARADS_PER_FEMTOFARAD = 1e-15
 
 
 class StaError(Exception):
@@ -228,11 +227,6 @@ def _range(low, high, line):
     return low, low if high is None else _number(high, line)
 
 
-def _pin_name(load):
-    instance, pin = load
-    return pin if instance is None else f"{instance}/{pin}"
-
-
 def parse_net(lines, name):
     """One report_net -digits 6 report and the elmore lines after it: the pin, wire and total capacitance as
     (least, greatest) in fF, the driver and load pins, and each load's elmore delay in seconds, rise then fall."""
@@ -317,9 +311,9 @@ def check_wires(nets, branches):
         hand_ff = sum(branch.farads for branch in ends) / FARADS_PER_FEMTOFARAD
         hand_ohms = sum(branch.ohms for branch in ends)
         loads = facts["loads"]
-        if ends and {_pin_name(branch.load) for branch in ends} != {load["pin"] for load in loads}:
+        if ends and {load_name(branch.load) for branch in ends} != {load["pin"] for load in loads}:
             raise StaError(f"OpenSTA's loads of {name} are {', '.join(sorted(load['pin'] for load in loads))}, "
-                           f"not those of its branches, {', '.join(sorted(_pin_name(end.load) for end in ends))}")
+                           f"not those of its branches, {', '.join(sorted(load_name(end.load) for end in ends))}")
         if (ends or loads) and len(facts["drivers"]) != 1:
             raise StaError(f"OpenSTA finds {len(facts['drivers'])} drivers on {name}")
         for wire_ff in facts["wire_ff"]:

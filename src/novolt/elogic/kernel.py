@@ -268,9 +268,7 @@ def coupled(stage, node, volts, conductance, capacitance, internal, found, fault
     its channels, nodes behind a coupling capacitor above COUPLED_SHARE of its capacitance, nodes joined to it
     by more channel conductance than the rest of its devices give it, and nodes joined to it by a wire of more
     conductance than all its devices give it (finding R2)."""
-    wired = 0.0
-    for at in range(stage.linked_start[node], stage.linked_start[node + 1]):
-        wired += stage.linked_siemens[at]
+    wired, _ = wire_conductance(stage, node, len(internal))
     count = 0
     for at in range(stage.partner_start[node], stage.partner_start[node + 1]):
         other = stage.partner_node[at]
@@ -608,7 +606,7 @@ def first_step(stage, run, node, now, exponential, mixed):
     # INVx1_R into three wires seven times slower.
     if mixed and run.motion[node] == JOINT and stage.channel_start[node] == stage.channel_start[node + 1]:
         here = run.level[node]
-        capacitance, _, _, position = band(stage, run, node)
+        position = band(stage, run, node)[3]
         if run.fault[0] != 0:
             return False
         if here < len(states) - 1 and position > middles[here]:
@@ -665,11 +663,7 @@ def first_step(stage, run, node, now, exponential, mixed):
     # a 2 um wire, 1.0 ps fast). The mixed scheme hands such a node to ELogic-2, which takes both from their
     # charge.
     if mixed:
-        wired = tied = 0.0
-        for at in range(stage.linked_start[node], stage.linked_start[node + 1]):
-            wired += stage.linked_siemens[at]
-            if stage.linked_node[at] < len(run.grounded):
-                tied += stage.linked_siemens[at]
+        wired, tied = wire_conductance(stage, node, len(run.grounded))
         if tied > 0 and tied > conductance - wired:
             return True
 
@@ -700,8 +694,9 @@ def first_step(stage, run, node, now, exponential, mixed):
 @njit(cache=True)
 def second_step(stage, run, node, now, exponential):
     """ELogic-2: the time the node takes to its next state, with its strongly coupled nodes as unknowns beside it
-    and their capacitors discretised by the trapezoidal rule. Nothing happens where their joint equilibrium keeps
-    the node in its band. The node's wire partners move along the same joint motion until its next event."""
+    and their capacitors discretised by the trapezoidal rule, or by backward Euler where a wire joins them.
+    Nothing happens where their joint equilibrium keeps the node in its band. The node's wire partners move along
+    the same joint motion until its next event."""
     states, middles, volts, fault = run.states, run.middles, run.volts, run.fault
     own = run.first[node]
     capacitance, flow, conductance = own[0], own[3], own[4]
@@ -828,6 +823,17 @@ def second_step(stage, run, node, now, exponential):
         # Over one state of the node the member moves all but straight, so its crossing is taken on the line.
         edge = upper if reached > upper else lower
         push(run, member, tau * (edge - start) / (reached - start), level + 1 if edge == upper else level - 1, now)
+
+
+@njit(cache=True, inline="always")
+def wire_conductance(stage, node, free):
+    """The conductance of all the node's wires, and of those to the first free nodes."""
+    every = tied = 0.0
+    for at in range(stage.linked_start[node], stage.linked_start[node + 1]):
+        every += stage.linked_siemens[at]
+        if stage.linked_node[at] < free:
+            tied += stage.linked_siemens[at]
+    return every, tied
 
 
 @njit(cache=True, inline="always")
