@@ -14,6 +14,9 @@ The rows come from four sources.
 - K1 to K5 came from a reading of the bench, the stage passes and their tests once the multi-stage kinds were built, with the figures of the issue that asked for their repair.
 - Q1 to Q9 came from one reading of the plan for the path search beside the specification, backed by the reader's own OpenSTA, Yosys and ngspice runs where the row says so.
 - W1 to W15 came from one reading of the plan for wires beside the specification, backed by the reader's own OpenSTA, OpenROAD and ngspice runs where the row says so. W16 to W20 came up while wires were built, each from the probe or test named in its row.
+- G1 to G8 came from one reading of the plan to start the load axis below the kit's grid, beside the specification, backed by the reader's own ngspice, OpenSTA and build runs where the row says so.
+- C6 to C13 came from one reading of the plan to run a cell as one stage wherever its passes come back to an older pass, beside the specification, backed by the reader's own ELogic and ngspice runs where the row says so. The reading showed that the passes had not cycled, so the plan was dropped and the rule that ends the passes was mended instead.
+- T1, T5 and T6 come from "Design review of the architecture", section "Review of paths and wires as built", and V3 and V4 from its section "Review of the plan for playback, histograms and corners". Each row was a netlist that ``novolt path`` refused or timed wrongly.
 
 .. list-table::
    :header-rows: 1
@@ -412,8 +415,8 @@ The rows come from four sources.
    * - W8
      - medium
      - Probed by the reader. Below the first row OpenSTA follows the slope down to zero, so a net with no load gets 0.2081 um of wire.
-     - ``WireLoad.length`` reads the rows as OpenSTA does. A net with no load has no branch in ``wires.branches``, so ELogic and ngspice leave out the 0.036 fF that OpenSTA puts on it.
-     - The length tests of ``tests/test_wires.py``. No case has a net without a load, and the difference stands as ``spec:wire-unloaded-nets``
+     - ``WireLoad.length`` reads the rows as OpenSTA does. A net that drives nothing keeps one branch in ``wires.branches`` with no load and no resistance, and its 0.036 fF sits at the driver in ELogic, ngspice and SPEF, where OpenSTA's balanced tree puts it (row T6).
+     - The length tests and ``test_a_net_that_drives_nothing_has_one_branch_of_fanout_0`` of ``tests/test_wires.py``, and OpenSTA's ``report_net`` of such a net in ``tests/test_sta.py``
    * - W9
      - medium
      - Argued. The capacitance fault changes no arc and stops no build, so an ``arcs`` item or a build refusal cannot catch it.
@@ -474,3 +477,108 @@ The rows come from four sources.
      - Probed on INVx1_R into wires of 1 to 5 nm (0.03 to 0.16 ohm). The joint group stalls or its passes do not settle.
      - No fix yet. Such a wire is far below any length the wire-load model gives (0.21 um and up) and fails with a one-line error, not a wrong figure.
      - ``test_a_wire_of_a_few_nanometres_is_timed`` in ``tests/test_wire_paths.py``, a strict expected failure
+   * - T1
+     - high
+     - A case value on an internal net did not stop the search. ``novolt path tests/cases/false_path.v --top false_path --from a --edge rise --case u=1 --no-wires`` reported ``y`` falling at 36.17 ps through ``u``, which is held at 1. Only side inputs that contradicted a case were dropped, and a held output still switched.
+     - An output that a case holds does not switch, so a side state that would switch only held outputs is not run. The stage that drives a held net is given the held level as its waveform and is not run either, so a held net drives nothing, as ``set_case_analysis`` on its driver pin does in OpenSTA. Case values are carried forward only.
+     - ``test_a_path_through_a_held_net_reaches_no_output``, ``test_a_held_internal_net_gives_no_side_state`` and ``test_a_held_internal_net_drives_nothing`` in ``tests/test_paths.py``, and the ``mixed_carry`` rows of ``build/reports/paths.md``, where the held net ``carry`` moves the slowest path to ``y``
+   * - T5
+     - high
+     - ``novolt path`` refused a design that mixes flavours. INVx1_ASAP7_75t_R driving INVx1_ASAP7_75t_L gave "mixes the flavours L, R; a design holds one".
+     - Each device of the flat circuit takes the tables of its own cell's flavour, and ``Cells`` refuses a kit cell whose device models are of another flavour. The engine already looked a table up per device. The ngspice deck takes each instance's own subcircuit and OpenSTA reads the libraries of every flavour in the design. The three libraries write one ``wire_load`` group, the timers take that of the first flavour in the order R, L, SL, and libraries that disagree on it are refused.
+     - ``test_an_r_inverter_drives_an_l_inverter`` and ``test_each_device_takes_the_tables_of_its_own_flavour`` in ``tests/test_paths.py``, ``test_two_flavours_against_ngspice`` in ``tests/test_wire_paths.py``, and the ``mixed_carry`` rows of ``build/reports/paths.md``
+   * - T6
+     - high
+     - A net that drives nothing stopped the search. INVx1_R driving two INVx1_R, one of whose outputs goes nowhere, gave "no chain from a source reaches u3/M0, u3/M1", and so did an FAx1 whose SN is unused.
+     - A net that drives nothing is a port of the flat circuit, so its stage is traced to it, and it carries the wire of fanout 0 at the driver (row W8). Its arrival is reported as an endpoint and the search goes on from nothing. An output pin with no net at all gets a node named ``INSTANCE/PIN`` and no wire, as OpenSTA sees no net there.
+     - ``test_an_output_that_drives_nothing_is_timed``, ``test_a_full_adder_sum_that_drives_nothing_is_timed`` and ``test_an_open_full_adder_sum_is_timed_at_its_pin`` in ``tests/test_paths.py``, and the unread sum of the ``mixed_carry`` case
+   * - V3
+     - high
+     - Mapped RTL ties pins to constants, and ``novolt path`` stopped with "pin CI of bit0 is tied to the constant '1'", since the library has no tie cell. ``abc -liberty`` given the three libraries mapped every gate to L, so a mixed path cannot come out of mapping.
+     - A pin tied to ``1'b0`` or ``1'b1`` sits on a constant net that the case values hold. The flat circuit ties it to the supply of its level, the ngspice deck to VSS or VDD, and OpenSTA reads the constant from the netlist. The ``mixed_carry`` script sets flavours per instance after mapping, in a threshold swap step, and its test checks each instance's flavour.
+     - ``test_a_nand_with_a_pin_tied_high_inverts_the_other`` in ``tests/test_paths.py``, ``test_the_threshold_swap_sets_each_instance_flavour`` in ``tests/test_cases.py``, and the ``mixed_carry`` rows of ``build/reports/paths.md``
+   * - V4
+     - high
+     - ``false_path.v`` compared with ``u = 0`` held and the start at ``s``. ``u = 0`` needs ``s = 1`` throughout, so no vector exists and the comparison failed, while the search timed straight through the held ``u`` (36.32 ps).
+     - A compared case that holds an internal net also names input levels, and ``paths.check_produced`` checks by switch-level evaluation that they give the net its level. All three timers take those levels. A start that the case values hold is refused by name, by the search and by the comparisons.
+     - ``test_a_held_internal_net_needs_input_levels_that_produce_it`` and ``test_a_comparison_case_is_checked_before_any_run`` in ``tests/test_paths.py``
+   * - G1
+     - high
+     - Probed by the reader on FAx1_R. The new load point makes one arc's transition miss by 2.15 times the grid's share between 40 and 80 ps at 0.045 fF, so refinement adds a 60 ps slew row to every arc of the cell, 10 by 9 points against 9 by 7. Its ELogic runs rose from 9,282 to 13,566 and its build time by 47%, and the other kinds by 15% to 31%.
+     - We take the cost at one corner now. The whole build took 424 s on six cores against 296 s before, 43% more. The FAx1 speed-ups of the issue on build speed (stage reuse, arcs spread over the workers) come before the other corners, and an index axis per arc, so that one arc's miss does not add a row to every arc of its cell, would remove the rest.
+     - The build times of ``.ci/run``, given in the README
+   * - G2
+     - medium
+     - Probed by the reader. No check that the plan named judged the written table at the light loads that failed. The unseen-point gate compares ELogic with ngspice and not the lookup OpenSTA makes, the kit's tables give no reference below 0.72 fF, and signoff's ``arcs`` check judges one grid point and one point between grid points per table, which falls in the new interval about one time in eight.
+     - Refinement bounds the lookup against ELogic within 2% and the unseen-point gate bounds ELogic against ngspice, now with two points in the new interval. The ``z`` row of the ``mixed_carry`` path comparison runs OpenSTA on the written table at 0.063 fF against ngspice. A check of our own of the written lookup against ngspice at light loads is not built.
+     - ``novolt correlate`` at (12.6 ps, 0.113 fF) and (264 ps, 0.113 fF), and the ``mixed_carry`` rows of ``build/reports/paths.md``
+   * - G3
+     - medium
+     - Probed by the reader. Most nets in the new interval drive one small pin. INVx1_R into the A pin of NOR2xp33_R is 3.9% to 8.4% faster than the same driver into a lumped 0.33 fF at 5, 22.8 and 120 ps input slew, so OpenSTA stays slow on such stages, as in finding P7.
+     - No fix. Pin capacitance is charge over the whole swing, as signoff measures it. The new point removes the extrapolation on these stages (INVx1_R at 22.8 ps and 0.3825 fF went from 3.5% slow to 1.3% fast) but not the Miller charge that has not flowed at the driver's 50% crossing.
+     - The ``mixed_carry`` rows of ``build/reports/paths.md``, where OpenSTA lies 7% to 8% after ngspice
+   * - G4
+     - medium
+     - Probed by the reader. The direct runs cap the step at R C / 200 over the whole run. For INVx1_R at 320 ps and 0.045 fF that is 17,400 steps against 9,200 at 0.72 fF, 0.74 to 1.03 s a run against 0.30 s. The step check samples only 0.72 and 46.08 fF, so the cap was never measured at light loads.
+     - No fix in this change. The two new unseen points are the gate's costliest, on a gate already past its budget (``spec:correlation-budget``). The stop and step of the direct runs are the subject of the issue on build speed.
+     - The time of ``novolt correlate`` in ``.ci/run``
+   * - G5
+     - medium
+     - Probed by the reader. OAI22xp33_SL has the library's first negative delays, ten entries at 240 to 320 ps at the lightest loads. B2 rising to Y when ``!A1 & A2 & !B1`` is -8.33 ps from ELogic and -8.47 ps from ngspice. ``novolt curve`` takes a share of ngspice's delay with no floor.
+     - The delays are kept, since ngspice gives them too. The unseen-point gate and signoff take the larger of 5% and 2 ps, so a small or negative delay is judged against 2 ps. How ``abc -liberty`` reads a negative delay is not probed.
+     - The signoff ``arcs`` check and ``novolt correlate``
+   * - G6
+     - low
+     - Probed by the reader. The gate's corner points stay at 0.72 fF, while the light corners of the table move to 0.045 fF, where overshoot grows. INVx1_R's output peaks at 0.795 V against 0.754 V at 0.72 fF, and NOR2xp33_R dips to -0.087 V at 0 fF, within the states' range of -0.15 to 0.85 V.
+     - No change. The corners that findings R1 and R11 name stay where those findings found them, and the new interval is judged at its two unseen points.
+     - none
+   * - G7
+     - low
+     - Probed by the reader. The Verilog ``specify`` delays come from the middle index of each table, and with the new column that middle moves from 5.76 to 2.88 fF on most cells but not on BUFx4_R, which gained no refinement column.
+     - No change. signoff asks only that each ``specify`` delay lies within its table's range, and it does.
+     - signoff's ``liberty`` check
+   * - G8
+     - low
+     - Probed by the reader. The kit gives no reference below 0.72 fF. Its own INVx1_R table, carried down to 0.063 fF, gives 8.64 ps where ngspice gives 7.37 ps.
+     - The README says that the column below the kit's grid has no kit reference.
+     - none
+   * - C6
+     - high
+     - Probed by the reader. The passes ended at any pass within 0.2 ps of an older one. BUFx4_L, A rising at 240 ps and 0.045 fF, met pass 4 at pass 6 by chance and stopped at 55.71 ps against 46.25 ps from ngspice, with its first stage's output crossing 50% three times. With more passes it settles on the pass before at pass 13, at 46.23 ps. Over 252 BUFx4 points at 120 to 320 ps and 0.045 to 0.72 fF, 48 met an older pass by chance, and all settled within 13 to 19 passes.
+     - The passes end at a pass within 0.2 ps of the one before, or where two passes in a row are each back at the pass two before, which a node stepping to and fro between two states gives and a chance meeting does not.
+     - ``test_passes_that_meet_an_older_pass_once_go_on`` and ``test_only_a_steady_alternation_or_the_pass_before_ends_the_passes`` in ``tests/test_chain.py``
+   * - C7
+     - medium
+     - Probed by the reader. With the rule of row C6 mended, no BUFx4, XOR2xp5_L or FAx1_L point reached the whole-cell run, which would also have written whole-cell figures into a library that is written from the stage chains.
+     - The whole-cell run was dropped from the plan.
+     - none
+   * - C8
+     - medium
+     - Probed by the reader. A joint stage built from the whole cell skips any stage that holds a node with a given waveform, so every CON to SN arc of FAx1_L failed with the joint run forced, and a path region holding a held net would have failed too.
+     - Dropped with the plan (row C7).
+     - none
+   * - C9
+     - none
+     - Probed by the reader. Where the chain settles, the whole-cell run differs from it by at most 0.3% in delay on BUFx4_L, 1.3% on XOR2xp5_L and 1.9% on FAx1_L, and it failed at no point.
+     - Nothing to fix.
+     - none
+   * - C10
+     - low
+     - Probed by the reader. After a fallback the pass count read 1, so no record showed it, and a probe line printed to the terminal.
+     - Dropped with the plan (row C7).
+     - none
+   * - C11
+     - low
+     - Probed by the reader. Without the chance meetings, settled points need up to 19 passes (BUFx4_SL A falling at 280 to 320 ps and 0.045 fF) against the cap of 24, and the new light-load column is where passes grow.
+     - No change yet. A blend of the last two passes between stages might cut passes and is not tried.
+     - The build, which stops with an error on a point that needs more than 24 passes
+   * - C12
+     - low
+     - Probed by the reader. A cycle of period three would never meet the pass before, and later passes moved at most 0.34 ps after the first settle at all 252 points. The comparison takes last crossings only, so a change in an earlier glitch of a node between stages is not seen (argued).
+     - No change. Each node's first 50% crossing could join the comparison.
+     - none
+   * - C13
+     - medium
+     - Argued by the reader. Merging a path region into one stage would let a stall anywhere in it hold up the whole region.
+     - Dropped with the plan (row C7). The path search ends its passes by the rule of row C6.
+     - none

@@ -14,6 +14,7 @@ from novolt.liberty.writer import evaluate, parse_expression
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 LIBRARY = "build/lib/tt/novolt_R_tt.lib"
+LIBRARIES = [f"build/lib/tt/novolt_{flavour}_tt.lib" for flavour in ("R", "L", "SL")]
 CASE_LIST = tomllib.loads((CASES / "paths.toml").read_text())["case"]
 CASE_NAMES = [case["name"] for case in CASE_LIST]
 
@@ -66,15 +67,16 @@ def check_cells(counts, expected):
 
 @pytest.fixture(scope="module")
 def functions():
-    """Each library cell's output pins with their parsed Liberty function."""
-    if not (ROOT / LIBRARY).is_file():
-        pytest.fail(f"{LIBRARY} is missing; novolt build writes it")
-    group = liberty.parser.parse_liberty((ROOT / LIBRARY).read_text())
+    """Each library cell's output pins with their parsed Liberty function, over the three flavours."""
     found = {}
-    for cell in group.get_groups("cell"):
-        outputs = {str(pin.args[0]): parse_expression(str(pin["function"]).strip('"'))
-                   for pin in cell.get_groups("pin") if str(pin["direction"]) == "output"}
-        found[str(cell.args[0])] = outputs
+    for library in LIBRARIES:
+        if not (ROOT / library).is_file():
+            pytest.fail(f"{library} is missing; novolt build writes it")
+        group = liberty.parser.parse_liberty((ROOT / library).read_text())
+        for cell in group.get_groups("cell"):
+            outputs = {str(pin.args[0]): parse_expression(str(pin["function"]).strip('"'))
+                       for pin in cell.get_groups("pin") if str(pin["direction"]) == "output"}
+            found[str(cell.args[0])] = outputs
     return found
 
 
@@ -96,7 +98,8 @@ def port_bits(module, direction):
 
 def simulate(module, functions, vector):
     """Levels of the output port bits for a vector of input port bits, from the cells' Liberty functions."""
-    levels = {port_bits(module, "input")[name]: level for name, level in vector.items()}
+    # Yosys writes a pin tied to a constant as the bit "0" or "1".
+    levels = {"0": 0, "1": 1, **{port_bits(module, "input")[name]: level for name, level in vector.items()}}
     waiting = list(module["cells"].values())
     while waiting:
         ready = [cell for cell in waiting
@@ -107,8 +110,9 @@ def simulate(module, functions, vector):
             inputs = {pin: levels[bit] for pin, (bit,) in cell["connections"].items()
                       if pin not in functions[cell["type"]]}
             for pin, function in functions[cell["type"]].items():
-                bit, = cell["connections"][pin]
-                levels[bit] = int(evaluate(function, inputs))
+                if pin in cell["connections"]:
+                    bit, = cell["connections"][pin]
+                    levels[bit] = int(evaluate(function, inputs))
             waiting.remove(cell)
     return {name: levels[bit] for name, bit in port_bits(module, "output").items()}
 
@@ -120,13 +124,27 @@ def adder_reference(vector):
     return {**{f"s[{bit}]": (total >> bit) & 1 for bit in range(4)}, "co": total >> 4}
 
 
+def mixed_carry_reference(vector):
+    # The low bit adds a carry-in of 1, so its carry is a | b.
+    carry = vector["a"] | vector["b"]
+    total = vector["c"] + vector["d"] + carry
+    return {"y": 1 - ((total & 1) & vector["e"]), "z": total >> 1}
+
+
+def internal_nets(module):
+    """Names of the nets that Yosys keeps visible, with their bit."""
+    return {name: net["bits"][0] for name, net in module["netnames"].items()
+            if len(net["bits"]) == 1 and not net.get("hide_name", 0)}
+
+
 REFERENCES = {
     "adder": adder_reference,
     "parity": lambda vector: {"y": sum(vector.values()) % 2},
     "false_path": lambda vector: {"y": vector["b"] | (1 - vector["s"])},
     "fanout": lambda vector: {name: vector["a"] for name in ("y0", "y1", "y2")},
+    "mixed_carry": mixed_carry_reference,
 }
-VECTORS = {"adder": 512, "parity": 256, "false_path": 8, "fanout": 2}
+VECTORS = {"adder": 512, "parity": 256, "false_path": 8, "fanout": 2, "mixed_carry": 32}
 
 
 # Case list
@@ -138,7 +156,7 @@ def test_case_states_its_slew_loads_and_comparisons(name, mapped):
     inputs, outputs = port_bits(module, "input"), port_bits(module, "output")
     assert case["slew_ps"] == 20
     assert set(case["loads_ff"]) == set(outputs)
-    assert all(load > 0 for load in case["loads_ff"].values())
+    assert all(load >= 0 for load in case["loads_ff"].values())
     lines = (CASES / case["netlist"]).read_text().splitlines()
     header = " ".join(line.lstrip("/ ") for line in itertools.takewhile(lambda line: line.startswith("//"), lines))
     assert f"{case['slew_ps']} ps input slew" in header
@@ -150,7 +168,7 @@ def test_case_states_its_slew_loads_and_comparisons(name, mapped):
         assert "from" not in comparison or comparison["from"] in inputs
     for values in [case["search_case"], case["comparison_case"]] + [path["case"] for path in
                                                                      case.get("false_paths", [])]:
-        assert set(values) <= set(inputs) and set(values.values()) <= {0, 1}
+        assert set(values) <= set(inputs) | set(internal_nets(module)) and set(values.values()) <= {0, 1}
     assert isinstance(case["judge_opensta"], bool)
 
 
@@ -164,6 +182,30 @@ def test_cases_hold_the_named_comparisons():
     assert case_named("false_path")["search_case"] == {}
     assert case_named("fanout")["judge_opensta"] is False
     assert set(case_named("fanout")["loads_ff"].values()) == {0.72}
+
+
+def test_the_mixed_case_holds_what_mapped_rtl_holds(mapped):
+    """A constant on a pin as Yosys writes it, an FAx1 whose SN nothing reads, an output with no load, and an
+    internal net held by the comparison case with an input level that sets it."""
+    case = case_named("mixed_carry")
+    module = mapped["mixed_carry"]
+    cells = module["cells"]
+    assert cells["low"]["connections"]["CI"] == ["1"]
+    sum_bit, = cells["low"]["connections"]["SN"]
+    assert all(sum_bit not in bits for name, cell in cells.items() for pin, bits in cell["connections"].items()
+               if (name, pin) != ("low", "SN"))
+    assert sum_bit not in [bit for port in module["ports"].values() for bit in port["bits"]]
+    assert case["loads_ff"]["z"] == 0
+    assert case["comparison_case"] == {"carry": 1, "a": 1}
+    assert "carry" in internal_nets(module)
+
+
+def test_the_threshold_swap_sets_each_instance_flavour(mapped):
+    case = case_named("mixed_carry")
+    cells = mapped["mixed_carry"]["cells"]
+    found = {name: cell["type"].rsplit("_", 1)[-1] for name, cell in cells.items()}
+    assert found == case["flavours"]
+    assert len(set(found.values())) == 3
 
 
 # Mapped cells (finding R5)

@@ -89,6 +89,35 @@ def test_bufx4_needs_more_than_one_pass_and_then_meets_ngspice(context, monkeypa
     assert slew < reference["rise_transition"]
 
 
+def test_passes_that_meet_an_older_pass_once_go_on(context):
+    """BUFx4_L at 240 ps and 0.045 fF meets pass 4 at pass 6 by chance, where it stood 9.5 ps late against ngspice,
+    and settles on the pass before at pass 13."""
+    timer = context.timer("BUFx4", "L")
+    reference = direct.arc_point(context.session, "BUFx4_ASAP7_75t_L", "A", "Y", True, 240.0, 0.045, {}, FOLDER,
+                                 context.cache)
+    found = timer.arc("A", "Y", True, 240.0, 0.045, {})
+    within_bound(found, reference)
+    assert timer.passes > 6
+
+
+@pytest.mark.parametrize("crossings, passes", [
+    ([10.0, 20.0, 10.0, 15.0, 14.0, 14.1], 6),
+    ([10.0, 20.0, 10.0, 20.0, 10.0], 4),
+    ([10.0, 10.3, 10.0, 10.3], 4),
+    ([10.0, 10.1], 2),
+])
+def test_only_a_steady_alternation_or_the_pass_before_ends_the_passes(context, monkeypatch, crossings, passes):
+    """A chance meeting with an older pass goes on, two passes in a row back at the pass two before end it, and so
+    does a pass within 0.2 ps of the one before."""
+    timer = context.timer("BUFx4", "R")
+    boundary = [node for part in timer.parts for node in part.nodes
+                if any(node in other.sources for other in timer.parts)]
+    found = iter([value * arc_module.PS for value in crossings for _ in boundary])
+    monkeypatch.setattr(arc_module, "_crossings", lambda waveform, end, vdd: [next(found)] * 3)
+    timer.arc("A", "Y", True, 20.0, 2.88, {})
+    assert timer.passes == passes
+
+
 def test_xor_settles_in_two_passes_where_it_can(context, monkeypatch):
     monkeypatch.setattr(arc_module, "MOST_PASSES", 2)
     found = context.timer("XOR2xp5", "R").arc("B", "Y", False, 320.0, 46.08, {"A": 1})

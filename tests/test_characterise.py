@@ -13,7 +13,7 @@ from novolt.liberty import table
 
 CELLS = Path(__file__).resolve().parents[1] / "build" / "cells" / characterise.CORNER
 START_SLEWS = sorted({*characterise.KIT_SLEWS, *characterise.ALWAYS_SLEWS})
-START_LOADS = list(characterise.KIT_LOADS)
+START_LOADS = sorted({*characterise.KIT_LOADS, *characterise.ALWAYS_LOADS})
 
 
 def plane(slew, load):
@@ -73,12 +73,12 @@ def test_grid_miss_rule():
     assert misses(10.0, 9.1)
 
 
-def test_build_runs_221_points_on_a_starting_grid_it_keeps():
-    # The 221 points are 9 by 7 grid values, 8 by 7 and 9 by 6 halfway points and 8 by 6 centres.
+def test_build_runs_255_points_on_a_starting_grid_it_keeps():
+    # The 255 points are 9 by 8 grid values, 8 by 8 and 9 by 7 halfway points and 8 by 7 centres.
     surface = Surface(plane)
     slews, loads = characterise.refine_grid(surface, START_SLEWS, START_LOADS)
     assert (slews, loads) == (START_SLEWS, START_LOADS)
-    assert len(surface.runs) == len(set(surface.runs)) == 221
+    assert len(surface.runs) == len(set(surface.runs)) == 255
 
 
 @pytest.mark.parametrize("slew, load", [(200.0, 8.64), (280.0, 34.56)])

@@ -1,15 +1,19 @@
+import dataclasses
 import re
 
 import numpy as np
 import pytest
 
+from novolt import wires
 from novolt.correlate import path_spice
 from novolt.paths import Design, Instance
+from novolt.spice import direct
 from novolt.spice.direct import DirectError
 from novolt.spice.session import Session
 from novolt.wires import Branch
 
 INVERTER = "INVx1_ASAP7_75t_R"
+INVERTER_L = "INVx1_ASAP7_75t_L"
 NAND = "NAND2xp5_ASAP7_75t_R"
 VDD = 0.7
 
@@ -19,6 +23,25 @@ CHAIN = Design("inverter_chain", ("A",), ("Y",), (
     Instance("second", INVERTER, {"A": "n1", "Y": "Y"}),
 ))
 GATE = Design("gate", ("a[0]", "a[1]"), ("y",), (Instance("u1", NAND, {"A": "a[0]", "B": "a[1]", "Y": "y"}),))
+# the netlist of tests/cases/mixed_flavours.v
+MIXED = Design("mixed_flavours", ("a",), ("y",), (
+    Instance("first", INVERTER, {"A": "a", "Y": "middle"}),
+    Instance("second", INVERTER_L, {"A": "middle", "Y": "y"}),
+))
+# the netlist of tests/cases/unloaded_fanout.v
+UNLOADED = Design("unloaded_fanout", ("a",), ("y",), (
+    Instance("driver", INVERTER, {"A": "a", "Y": "middle"}),
+    Instance("load", INVERTER, {"A": "middle", "Y": "y"}),
+    Instance("unloaded", INVERTER, {"A": "middle", "Y": "spare"}),
+))
+# a wire of fanout 0, 0.3615 - 0.1534 um below the first row of the written wire_load group, by hand at 0.173323 fF
+# per micron
+FANOUT_0_FARADS = 0.2081 * 0.173323e-15
+
+
+def tied(level):
+    """tests/cases/nand_tied.v with B tied to level."""
+    return Design("nand_tied", ("a",), ("y",), (Instance("u1", NAND, {"A": "a", "B": f"1'b{level}", "Y": "y"}),))
 
 
 @pytest.fixture(scope="module")
@@ -124,6 +147,78 @@ def test_a_load_on_two_branches_fails(session, folder):
     with pytest.raises(DirectError, match="second branch to that load"):
         path_spice.path_bench(session.kit, GATE, "a[0]", True, 20.0, {"a[1]": 1}, {"y": 1.0}, folder,
                               branches=twice)
+
+
+# flavours
+
+def test_each_instance_of_a_two_flavour_design_runs_on_its_own_cell(session, folder):
+    bench = path_spice.path_bench(session.kit, MIXED, "a", True, 20.0, {}, {"y": 1.0}, folder)
+    lines = bench.deck.splitlines()
+    assert f".subckt {INVERTER} VSS VDD A Y" in lines and f".subckt {INVERTER_L} VSS VDD A Y" in lines
+    assert "x_first vss vdd w_a w_middle " + INVERTER in lines
+    assert "x_second vss vdd w_middle w_y " + INVERTER_L in lines
+
+    # each subcircuit's devices are of its own threshold
+    models = {}
+    for part in re.split(r"(?m)^(?=\.subckt )", bench.deck):
+        cell = re.match(r"\.subckt (\S+)", part)
+        if cell:
+            models[cell[1]] = set(re.findall(r"(?m)^N\S+ \S+ \S+ \S+ \S+ ([np]mos_\w+)", part))
+    assert models[INVERTER] == {"nmos_rvt", "pmos_rvt"}
+    assert models[INVERTER_L] == {"nmos_lvt", "pmos_lvt"}
+
+
+def test_flavours_whose_thresholds_differ_fail(session, folder, monkeypatch):
+    header = direct._header
+
+    def shifted(kit, flavour):
+        facts = header(kit, flavour)
+        if flavour != "L":
+            return facts
+        return dataclasses.replace(facts, attributes={**facts.attributes, "slew_upper_threshold_pct_fall": "80"})
+
+    monkeypatch.setattr(direct, "_header", shifted)
+    with pytest.raises(DirectError, match="the L Liberty header of mixed_flavours puts its thresholds otherwise than "
+                                          "the R header"):
+        path_spice.path_bench(session.kit, MIXED, "a", True, 20.0, {}, {"y": 1.0}, folder)
+    path_spice.path_bench(session.kit, CHAIN, "A", True, 20.0, {}, {"Y": 1.0}, folder)
+
+
+# constants and nets that drive nothing
+
+@pytest.mark.parametrize("level, supply", [(0, "vss"), (1, "vdd")])
+def test_a_pin_tied_to_a_constant_joins_its_supply(session, folder, level, supply):
+    design = tied(level)
+    bench = path_spice.path_bench(session.kit, design, "a", True, 20.0, {}, {"y": 1.0}, folder)
+    assert f"x_u1 vss vdd w_a {supply} w_y {NAND}" in bench.deck.splitlines()
+    assert "1_b" not in bench.deck and set(bench.nodes) == {"a", "y"}
+    with pytest.raises(DirectError, match=f"1'b{level} is a constant, whose pins join a supply, so it takes no level"):
+        path_spice.path_bench(session.kit, design, "a", True, 20.0, {f"1'b{level}": level}, {"y": 1.0}, folder)
+
+
+def test_a_nand_tied_high_inverts_its_other_input(session, folder):
+    found = path_spice.path_run(session, tied(1), "a", True, 20.0, {}, {"y": 1.44}, ["y"], folder)
+    print(f"a rising: y {found['y']['edge']} at {found['y']['arrival_ps']:.3f} ps")
+    assert found["y"]["edge"] == "fall" and 0 < found["y"]["arrival_ps"] < 50
+    with pytest.raises(DirectError, match="does not switch"):
+        path_spice.path_run(session, tied(0), "a", True, 20.0, {}, {"y": 1.44}, ["y"], folder)
+
+
+def test_the_wire_of_a_net_that_drives_nothing_is_one_capacitor_at_its_driver(session, folder):
+    inputs = {INVERTER: ("A",)}
+    branches = wires.branches(UNLOADED, wires.read_wire_load("build/lib/tt/novolt_R_tt.lib"), inputs)
+    spare, = branches["spare"]
+    assert spare.farads == pytest.approx(FANOUT_0_FARADS, rel=1e-9)
+    bench = path_spice.path_bench(session.kit, UNLOADED, "a", True, 20.0, {}, {"y": 1.0}, folder, branches=branches)
+    lines = [line for line in bench.deck.splitlines() if "spare" in line]
+    assert lines == [f"cw_spare w_spare 0 {spare.farads:.9g}", f"x_unloaded vss vdd f_unloaded_a w_spare {INVERTER}"]
+    assert None not in path_spice.far_nodes(UNLOADED, branches)
+
+    # the run's stop counts the wire on the unloaded inverter's output
+    bare = path_spice.path_bench(session.kit, UNLOADED, "a", True, 20.0, {}, {"y": 1.0}, folder,
+                                 branches={net: ends for net, ends in branches.items() if net != "spare"})
+    ohms = direct.cell_pins(session.kit, INVERTER, folder).slowest_ohms
+    assert bench.stop_ps - bare.stop_ps == pytest.approx(direct.SETTLE_TAUS * ohms * spare.farads / 1e-12, rel=1e-6)
 
 
 # bad input

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import liberty.parser
 import pytest
 
-from novolt import paths
+from novolt import paths, wires
 from novolt.elogic import arc as arc_module
 from novolt.correlate import path_compare, path_spice, sta
 from novolt.correlate.path_compare import Row
@@ -20,6 +21,7 @@ CASES = Path(__file__).parent / "cases"
 LIBRARY = Path("build/lib/tt/novolt_R_tt.lib")
 INVERTER = "INVx1_ASAP7_75t_R"
 NAND = "NAND2xp5_ASAP7_75t_R"
+INVERTER_L = "INVx1_ASAP7_75t_L"
 CASE_LIST = {case["name"]: case for case in path_compare.load_cases(CASES / "paths.toml")}
 # the issue's budgets for the whole search on one core
 ADDER_SECONDS = 30.0
@@ -134,6 +136,7 @@ def test_a_garbled_netlist_fails(tmp_path):
     ({"u1": (INVERTER, {"A": 2, "Y": 4}), "u2": (INVERTER, {"A": 3, "Y": 4})}, "net y has two drivers"),
     ({"u1": (NAND, {"A": 2, "B": 5, "Y": 4}), "u2": (NAND, {"A": 3, "B": 4, "Y": 5})}, "combinational loop"),
     ({"u1": (NAND, {"A": 2, "Y": 4})}, "input B of u1 is not connected"),
+    ({"u1": (NAND, {"A": 2, "B": 3, "Y": "0"})}, "output Y of u1 is tied to the constant 1'b0"),
 ])
 def test_a_bad_design_fails(context, cells, match):
     design = paths.design_from_json(module_json({"a": ("input", 2), "b": ("input", 3), "y": ("output", 4)}, cells),
@@ -141,11 +144,28 @@ def test_a_bad_design_fails(context, cells, match):
     one_line_error(lambda: paths.PathTimer(design, context), match)
 
 
+def test_a_pin_tied_to_a_constant_sits_on_its_constant_net():
+    design = paths.design_from_json(module_json({"a": ("input", 2), "y": ("output", 4)},
+                                                {"u1": (NAND, {"A": 2, "B": "1", "Y": 4})}), "bad")
+    assert design.instances[0].pins == {"A": "a", "B": "1'b1", "Y": "y"}
+    assert design.constants == ["1'b1"]
+
+
+@pytest.mark.parametrize("ports, pins, match", [
+    ({"a": ("input", 2), "y": ("output", 4)}, {"A": 2, "B": "x", "Y": 4},
+     "pin B of u1 is tied to 'x', which is no level"),
+    ({"a": ("input", 2), "y": ("output", "0")}, {"A": 2, "B": 2, "Y": 4}, "port y is tied to the constant 0"),
+])
+def test_an_unknown_level_or_a_constant_port_fails(ports, pins, match):
+    one_line_error(lambda: paths.design_from_json(module_json(ports, {"u1": (NAND, pins)}), "bad"), match)
+
+
 @pytest.mark.parametrize("cases, loads, match", [
     ({"nowhere": 1}, {}, "--case names nowhere"),
     ({}, {"nowhere": 1.0}, "--load names nowhere"),
     ({"s": 2}, {}, "a case value is 0 or 1"),
     ({"s": 0, "y": 0}, {}, "--case y=0 contradicts the level 1"),
+    ({"u": 0, "v": 0}, {}, "--case v=0 contradicts the level 1 that u=0 gives it through mask"),
 ])
 def test_a_bad_case_or_load_fails(context, folder, cases, loads, match):
     design = mapped("false_path", folder)
@@ -166,7 +186,7 @@ def test_case_values_drop_the_false_path(context, folder):
     held = paths.PathTimer(design, context, {"s": 1}, case_loads("false_path"))
     fixed = paths.fixed_levels(design, held.cells, held.ordered, {"s": 1})
     assert fixed["sb"] == 0 and fixed["v"] == 1
-    assert held.starts("s") == []
+    one_line_error(lambda: held.starts("s"), "--from names s, which the case values hold at 1")
     slowest, _ = held.run("a")
     assert [key for key in slowest if key[0] == "y"] == []
 
@@ -175,6 +195,42 @@ def test_case_values_drop_the_false_path(context, folder):
     reported = [arrival for (net, _), arrival in slowest.items() if net == "y"]
     assert reported
     assert [free.vector_pair(arrival) for arrival in reported] == [None] * len(reported)
+
+
+def test_a_case_against_a_constant_fails(context):
+    design = paths.design_from_json(module_json({"a": ("input", 2), "y": ("output", 4)},
+                                                {"u1": (NAND, {"A": 2, "B": "0", "Y": 4})}), "bad")
+    one_line_error(lambda: paths.PathTimer(design, context, {"y": 0}),
+                   "--case y=0 contradicts the level 1 that the constant 1'b0 gives it")
+
+
+def test_a_held_internal_net_gives_no_side_state(context, folder):
+    timer = paths.PathTimer(mapped("false_path", folder), context, {"u": 1})
+    select_a = timer.named["select_a"]
+    assert [timer.side_states(select_a, pin, edge) for pin in ("A", "B") for edge in ("rise", "fall")] == [[]] * 4
+    free = paths.PathTimer(mapped("false_path", folder), context)
+    assert free.side_states(free.named["select_a"], "A", "rise") == [({"B": 1}, {"Y": 0})]
+
+
+def test_a_held_internal_net_drives_nothing(context, folder, engine_calls):
+    timer = paths.PathTimer(mapped("false_path", folder), context, {"u": 1}, case_loads("false_path"))
+    calls = engine_calls("simulate")
+    timer.run()
+    owners = {id(engine): owner for engine, owner in zip(timer.engines, timer.owner)}
+    ran = {owners.get(id(engine)) for engine in calls}
+    assert "mask" in ran and "select_a" not in ran
+
+
+def test_a_held_internal_net_needs_input_levels_that_produce_it(context, folder):
+    timer = paths.PathTimer(mapped("false_path", folder), context)
+
+    def produced(cases):
+        return paths.check_produced(timer.design, timer.cells, timer.ordered, cases)
+
+    assert produced({"u": 0, "a": 1, "s": 1}) == {"u": 0}
+    one_line_error(lambda: produced({"u": 0, "a": 1}), "the case u=0 needs input levels that produce it, and a=1 "
+                                                       "leave it free")
+    one_line_error(lambda: produced({"u": 0, "a": 0, "s": 1}), "and a=0 s=1 give it 1")
 
 
 # vector pairs (finding P4)
@@ -337,6 +393,55 @@ def test_an_opensta_report_without_its_arrival_line_fails():
         sta.parse_report(lines, request)
 
 
+# the comparison's case and libraries
+
+class Stopped(Exception):
+    pass
+
+
+def no_run(*args, **options):
+    raise AssertionError("a comparison ran before its case was checked")
+
+
+@pytest.mark.parametrize("held, start, match", [
+    ({"u": 0, "a": 1}, "b", "false_path: the case u=0 needs input levels that produce it, and a=1 leave it free"),
+    ({"u": 0, "a": 1, "s": 1}, "s", "false_path: the comparison to y rise starts at s, which the comparison case "
+                                    "holds at 1"),
+])
+def test_a_comparison_case_is_checked_before_any_run(context, tmp_path, monkeypatch, held, start, match):
+    monkeypatch.setattr(paths.PathTimer, "run", no_run)
+    monkeypatch.setattr(sta, "arrivals", no_run)
+    monkeypatch.setattr(path_spice, "path_run", no_run)
+    case = {**CASE_LIST["false_path"], "comparison_case": held, "comparisons": [{"from": start, "to": "y",
+                                                                                 "edge": "rise"}]}
+    with pytest.raises(path_compare.CompareError, match=match):
+        path_compare.compare_case(case, context, tmp_path, print)
+
+
+def test_a_two_flavour_netlist_is_read_and_timed_over_its_own_libraries(context, tmp_path, monkeypatch):
+    case = {"name": "mixed_flavours", "netlist": "mixed_flavours.v", "top": "mixed_flavours", "slew_ps": 20,
+            "loads_ff": {"y": 1.44}, "comparisons": [{"from": "a", "to": "y", "edge": "rise"}]}
+    assert path_compare.map_case(case, tmp_path).flavours == ("R", "L")
+    given = []
+
+    def stop(libraries, *args, **options):
+        given.append(libraries)
+        raise Stopped
+
+    monkeypatch.setattr(sta, "arrivals", stop)
+    with pytest.raises(Stopped):
+        path_compare.compare_case(case, context, tmp_path, print)
+    assert given == [[paths.LIBRARY.format(flavour="R"), paths.LIBRARY.format(flavour="L")]]
+
+
+def test_a_netlist_case_without_all_three_libraries_fails(tmp_path, monkeypatch):
+    for flavour in ("R", "L"):
+        (tmp_path / f"novolt_{flavour}_tt.lib").write_text(Path(paths.LIBRARY.format(flavour=flavour)).read_text())
+    monkeypatch.setattr(paths, "LIBRARY", str(tmp_path / "novolt_{flavour}_tt.lib"))
+    with pytest.raises(path_compare.CompareError, match=f"^{tmp_path}/novolt_SL_tt.lib missing"):
+        path_compare.map_case(CASE_LIST["false_path"], tmp_path)
+
+
 # speed
 
 def test_the_adder_search_keeps_its_budget(adder):
@@ -375,3 +480,127 @@ def test_the_vector_search_stops_past_its_free_inputs(context, count, fails):
         one_line_error(lambda: timer.vector_pair(arrival, prefer=False), "free inputs")
     else:
         assert timer.vector_pair(arrival, prefer=False)["b"] == 1
+
+
+# everyday netlists
+
+def timed(context, name):
+    """The whole search over tests/cases/NAME.v with the library's wire load."""
+    design = paths.read_design(CASES / f"{name}.v", name)
+    timer = paths.PathTimer(design, context, wire_load=paths.library_wire_load(design))
+    slowest, _ = timer.run()
+    return timer, slowest
+
+
+def test_an_r_inverter_drives_an_l_inverter(context):
+    timer, slowest = timed(context, "mixed_flavours")
+    assert timer.design.flavours == ("R", "L")
+    assert sorted(slowest) == [("y", "fall"), ("y", "rise")]
+    for arrival in slowest.values():
+        assert [entry["cell"] for entry in arrival.path] == [INVERTER, INVERTER_L]
+
+
+def test_an_output_that_drives_nothing_is_timed(context):
+    timer, slowest = timed(context, "unloaded_fanout")
+    assert sorted(slowest) == [("spare", "fall"), ("spare", "rise"), ("y", "fall"), ("y", "rise")]
+    assert [entry["instance"] for entry in slowest["spare", "rise"].path] == ["driver", "unloaded"]
+
+
+def test_a_full_adder_sum_that_drives_nothing_is_timed(context):
+    timer, slowest = timed(context, "fax1_sum_unloaded")
+    assert sorted(slowest) == [("CON", "fall"), ("CON", "rise"), ("sum", "fall"), ("sum", "rise")]
+    assert [branch.load for branch in timer.branches["sum"]] == [None]
+
+
+def test_an_open_full_adder_sum_is_timed_at_its_pin(context):
+    timer, slowest = timed(context, "fax1_sum_open")
+    assert sorted(slowest) == [("CON", "fall"), ("CON", "rise"), ("u1/SN", "fall"), ("u1/SN", "rise")]
+    # an open pin has no net, and so no wire
+    assert "u1/SN" not in timer.branches
+
+
+def test_a_path_through_a_held_net_reaches_no_output(context):
+    design = paths.read_design(CASES / "false_path.v", "false_path")
+    timer = paths.PathTimer(design, context, {"u": 1})
+    slowest, _ = timer.run("a", "rise")
+    assert "y" not in {net for net, _ in slowest}
+
+
+def test_a_nand_with_a_pin_tied_high_inverts_the_other(context):
+    timer, slowest = timed(context, "nand_tied")
+    assert timer.fixed["1'b1"] == 1 and "1'b1" not in timer.branches
+    assert sorted(slowest) == [("y", "fall"), ("y", "rise")]
+    for (_, edge), arrival in slowest.items():
+        assert arrival.start_edge != edge
+        assert [entry["side_state"] for entry in arrival.path] == [{"B": 1}]
+
+
+# flavours and the wire load
+
+def test_each_device_takes_the_tables_of_its_own_flavour(context):
+    design = paths.read_design(CASES / "mixed_flavours.v", "mixed_flavours")
+    timer = paths.PathTimer(design, context, wire_load=paths.library_wire_load(design))
+    flavours = {"first": "R", "second": "L"}
+    devices = {(device.drain, device.gate, device.source): device for device in timer.flat.devices}
+    owners = []
+    for part in timer.parts:
+        found = [devices[device.drain, device.gate, device.source] for device in part.devices]
+        for flat, device in zip(found, part.devices):
+            owner = flat.name.split("/", 1)[0]
+            assert device.table is context.norton(flavours[owner])[flat.polarity], flat.name
+        owners.append(sorted({flat.name.split("/", 1)[0] for flat in found}))
+    # the R stage carries the gates of the L inverter it drives
+    assert sorted(owners) == [["first", "second"], ["second"]]
+
+
+def test_a_cell_with_devices_of_another_flavour_fails(context, monkeypatch):
+    read = paths.read_cell
+    monkeypatch.setattr(paths, "read_cell", lambda netlist, cell: read(context.kit.netlist("R"), INVERTER))
+    one_line_error(lambda: paths.Cells(context.kit).circuit(INVERTER_L),
+                   f"{INVERTER_L} holds the devices M0, M1 of another flavour than its own")
+
+
+def test_one_wire_load_serves_both_flavours():
+    design = paths.read_design(CASES / "mixed_flavours.v", "mixed_flavours")
+    assert paths.library_wire_load(design) == wires.read_wire_load(LIBRARY)
+
+
+@pytest.mark.parametrize("changed", ["R", "L"])
+def test_libraries_whose_wire_loads_differ_fail(tmp_path, monkeypatch, changed):
+    design = paths.read_design(CASES / "mixed_flavours.v", "mixed_flavours")
+    for flavour in ("R", "L"):
+        text = Path(paths.LIBRARY.format(flavour=flavour)).read_text()
+        assert text.count("    slope : 0.1534;") == 1
+        if flavour == changed:
+            text = text.replace("    slope : 0.1534;", "    slope : 0.1535;")
+        (tmp_path / f"novolt_{flavour}_tt.lib").write_text(text)
+    monkeypatch.setattr(paths, "LIBRARY", str(tmp_path / "novolt_{flavour}_tt.lib"))
+    one_line_error(lambda: paths.library_wire_load(design),
+                   re.escape(f"the default wire loads of {tmp_path}/novolt_R_tt.lib and {tmp_path}/novolt_L_tt.lib "
+                             "differ"))
+
+
+# the mapped case with every everyday feature
+
+def test_the_held_carry_moves_the_slowest_path_onto_two_flavours(context, folder):
+    """Without case values the slowest path to y runs from b through both full adders. With carry held at 1 it
+    starts at c or d and runs through the L full adder, an R inverter and the SL gate."""
+    case = CASE_LIST["mixed_carry"]
+    design = mapped("mixed_carry", folder)
+    wire_load = paths.library_wire_load(design)
+    free = paths.PathTimer(design, context, case["search_case"], case_loads("mixed_carry"), wire_load=wire_load)
+    held = paths.PathTimer(design, context, case["comparison_case"], case_loads("mixed_carry"), wire_load=wire_load)
+    slowest, _ = free.run()
+    kept, _ = held.run()
+    for edge in ("rise", "fall"):
+        assert [entry["instance"] for entry in slowest["y", edge].path][:2] == ["low", "inverter0"]
+        path = kept["y", edge].path
+        assert kept["y", edge].start in ("c", "d")
+        assert [entry["instance"] for entry in path] == ["high", "inverter1", "nand0"]
+        assert {paths.flavour_of(entry["cell"]) for entry in path} == {"L", "R", "SL"}
+        assert kept["y", edge].time_ps < slowest["y", edge].time_ps
+
+    # The unread sum of the low bit is an endpoint on both edges, and nothing goes on from it.
+    unread = [net for net in held.endpoints if net not in design.outputs]
+    assert len(unread) == 1 and all((unread[0], edge) in kept for edge in ("rise", "fall"))
+    assert held.node_fanouts.get(unread[0], []) == []

@@ -1,6 +1,6 @@
 import pytest
 
-from novolt import wires
+from novolt import paths, wires
 from novolt.characterise import KINDS
 from novolt.correlate import path_compare, spef, sta
 from novolt.correlate.spef import SpefError
@@ -28,6 +28,14 @@ FANOUT = Design("fanout", ("a",), ("y0", "y1", "y2"), (
     Instance("load2", INVERTER, {"A": "n", "Y": "y2"}),
 ))
 PINS = {INVERTER: ("A",), NAND: ("A", "B")}
+# a NAND with B tied high and an inverter whose output net spare drives nothing
+TIED_SPARE = Design("tied_spare", ("a",), ("y",), (
+    Instance("driver", INVERTER, {"A": "a", "Y": "middle"}),
+    Instance("load", NAND, {"A": "middle", "B": "1'b1", "Y": "y"}),
+    Instance("unloaded", INVERTER, {"A": "middle", "Y": "spare"}),
+))
+# a wire of fanout 0, 0.3615 - 0.1534 um below the first row, by hand from the -signal pair of setRC.tcl
+FANOUT_0_FF = 0.2081 * 0.173323
 
 
 
@@ -79,6 +87,20 @@ def test_a_load_off_its_net_or_a_net_without_one_driver_fails(wire_load, tmp_pat
         spef.spef_name("a b")
 
 
+def test_a_net_that_drives_nothing_is_its_driver_and_its_wire_and_a_constant_no_net(wire_load, tmp_path):
+    branches = wires.branches(TIED_SPARE, wire_load, PINS)
+    assert "1'b1" not in branches
+    text = spef.write_spef(TIED_SPARE, branches, tmp_path / "tied_spare.spef").read_text()
+    net = text[text.index("*D_NET spare "):]
+    net = net[:net.index("*END") + len("*END")].splitlines()
+    assert net[1:4] == ["*CONN", "*I unloaded:Y O *D INVx1_ASAP7_75t_R", "*CAP"] and net[5:] == ["*END"]
+    assert net[4].split()[:2] == ["1", "unloaded:Y"]
+    for figure in (net[0].split()[2], net[4].split()[2]):
+        assert float(figure) == pytest.approx(FANOUT_0_FF, rel=1e-6)
+    assert "1'b1" not in text and "1\\'b1" not in text
+    assert text.count("*D_NET ") == 4
+
+
 # OpenSTA reads every SPEF the project writes
 
 def test_opensta_reads_the_spef_of_every_path_case_without_a_warning(libraries, wire_load, tmp_path):
@@ -91,7 +113,8 @@ def test_opensta_reads_the_spef_of_every_path_case_without_a_warning(libraries, 
         requests = [(comparison.get("from"), comparison["to"], comparison["edge"])
                     for comparison in case["comparisons"]]
         folder = tmp_path / case["name"]
-        found = sta.arrivals(libraries, design, float(case["slew_ps"]), loads, case.get("comparison_case", {}),
+        flavoured = [paths.LIBRARY.format(flavour=flavour) for flavour in design.flavours]
+        found = sta.arrivals(flavoured, design, float(case["slew_ps"]), loads, case.get("comparison_case", {}),
                              requests, folder, branches)
         assert said_after_read_spef(folder / "arrivals_spef.log") == []
         print(f"{case['name']}: " + ", ".join(
@@ -104,6 +127,14 @@ def test_opensta_reads_the_spef_of_the_hand_case_without_a_warning(libraries, wi
     found, = sta.arrivals(libraries, HAND, SLEW_PS, {"y": 1.44}, {}, [("a", "y", "rise")], tmp_path, branches)
     assert said_after_read_spef(tmp_path / "arrivals_spef.log") == []
     assert [step["pin"] for step in found["spef"]["path"]][:2] == ["a", "i1/A"]
+
+
+def test_opensta_reads_a_net_that_drives_nothing_without_a_warning(libraries, wire_load, tmp_path):
+    branches = wires.branches(TIED_SPARE, wire_load, PINS)
+    sta.arrivals(libraries, TIED_SPARE, SLEW_PS, {"y": 1.44}, {}, [("a", "y", "rise")], tmp_path, branches)
+    assert said_after_read_spef(tmp_path / "arrivals_spef.log") == []
+    spare = sta.parse_wires((tmp_path / "arrivals_spef.log").read_text(), ["a", "middle", "spare", "y"], True)["spare"]
+    assert spare["wire_ff"][0] == pytest.approx(FANOUT_0_FF, abs=1e-6) and spare["loads"] == []
 
 
 # the same tree both ways

@@ -5,7 +5,7 @@ from pathlib import Path
 import liberty.parser
 import pytest
 
-from novolt import wires
+from novolt import paths, wires
 from novolt.characterise import KINDS
 from novolt.correlate import sta
 from novolt.correlate.sta import StaError
@@ -15,7 +15,9 @@ from novolt.paths import Design, Instance
 CASES = Path(__file__).parent / "cases"
 LIBRARY = Path("build/lib/tt/novolt_R_tt.lib")
 INVERTER = "INVx1_ASAP7_75t_R"
+INVERTER_L = "INVx1_ASAP7_75t_L"
 NAND = "NAND2xp5_ASAP7_75t_R"
+XOR = "XOR2xp5_ASAP7_75t_R"
 SLEW_PS = 20.0
 LOAD_FF = 1.44
 # OpenSTA prints 4 decimals and computes in single precision; a swapped edge moves the chain by 0.27 ps or more
@@ -395,3 +397,157 @@ def test_a_net_just_past_the_last_fanout_row_passes_the_check(libraries, wire_lo
     assert sum(branch.farads for branch in branches["n"]) == pytest.approx(1.994 * 0.173323e-15, rel=1e-9)
     sta.arrivals(libraries, design, SLEW_PS, {port: 0.72 for port in design.outputs}, {}, [("a", "y0", "rise")],
                  tmp_path, branches)
+
+
+# constants
+
+def tied(level):
+    """tests/cases/nand_tied.v with B tied to level."""
+    return Design("nand_tied", ("a",), ("y",), (Instance("u1", NAND, {"A": "a", "B": f"1'b{level}", "Y": "y"}),))
+
+
+def xor(b):
+    """One XOR2xp5_R whose B is on b, a constant or the input port b."""
+    inputs = ("a", "b") if b == "b" else ("a",)
+    return Design("xor_tied", inputs, ("y",), (Instance("u1", XOR, {"A": "a", "B": b, "Y": "y"}),))
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_a_constant_pin_is_written_as_its_literal_without_a_wire(tmp_path, level):
+    sta.write_verilog(tied(level), tmp_path / "tied.v")
+    lines = (tmp_path / "tied.v").read_text().splitlines()
+    assert f"  {NAND} u1 (.A(a), .B(1'b{level}), .Y(y));" in lines
+    assert [line for line in lines if "wire" in line] == []
+    assert f"  {NAND} u1 (.A(a), .B(1'b1), .Y(y));" in (CASES / "nand_tied.v").read_text().splitlines()
+
+
+@pytest.mark.parametrize("net", ["zero_", "one_"])
+def test_a_net_that_opensta_would_hold_at_a_constant_fails(libraries, tmp_path, net, monkeypatch):
+    design = dataclasses.replace(CHAIN, instances=(Instance("first", INVERTER, {"A": "A", "Y": net}),
+                                                   Instance("second", INVERTER, {"A": net, "Y": "Y"})))
+    with pytest.raises(StaError, match=f"has a net named {net}, which OpenSTA would hold at a constant"):
+        sta.write_verilog(design, tmp_path / "held.v")
+
+    # what OpenSTA makes of the name, with no constant in the netlist
+    monkeypatch.setattr(sta, "OPENSTA_CONSTANT_NETS", ())
+    with pytest.raises(StaError, match="found no path from A either edge to Y rise"):
+        sta.arrivals(libraries, design, SLEW_PS, {"Y": LOAD_FF}, {}, [("A", "Y", "rise")], tmp_path)
+
+
+def test_a_port_named_as_a_constant_or_a_case_on_a_constant_fails(libraries, tmp_path):
+    design = Design("bad", ("1'b0",), ("y",), (Instance("u1", INVERTER, {"A": "1'b0", "Y": "y"}),))
+    with pytest.raises(StaError, match="has a port named 1'b0, which is how a constant is written"):
+        sta.write_verilog(design, tmp_path / "bad.v")
+    with pytest.raises(StaError, match="nand_tied has no net 1'b1 to fix"):
+        sta.arrivals(libraries, tied(1), SLEW_PS, {"y": LOAD_FF}, {"1'b1": 1}, [("a", "y", "rise")], tmp_path)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_opensta_times_a_tied_pin_as_a_case_value(libraries, tmp_path, level):
+    """XOR2xp5's arcs from A carry when B and when !B, and a tied B must pick one as a case value on B does."""
+    request = [("a", "y", "rise")]
+    found, = sta.arrivals(libraries, xor(f"1'b{level}"), SLEW_PS, {"y": LOAD_FF}, {}, request, tmp_path / "tied")
+    held, = sta.arrivals(libraries, xor("b"), SLEW_PS, {"y": LOAD_FF}, {"b": level}, request, tmp_path / "held")
+    other, = sta.arrivals(libraries, xor("b"), SLEW_PS, {"y": LOAD_FF}, {"b": 1 - level}, request, tmp_path / "other")
+    print(f"B tied to {level}: {found['arrival_ps']} ps from a {found['from_edge']}; case b={level} "
+          f"{held['arrival_ps']} ps, case b={1 - level} {other['arrival_ps']} ps")
+    assert found["from_edge"] == ("rise" if level == 0 else "fall")
+    assert (found["arrival_ps"], found["path"]) == (held["arrival_ps"], held["path"])
+    assert abs(found["arrival_ps"] - other["arrival_ps"]) > 1.0
+
+
+# nets that drive nothing
+
+# the netlist of tests/cases/unloaded_fanout.v
+UNLOADED = Design("unloaded_fanout", ("a",), ("y",), (
+    Instance("driver", INVERTER, {"A": "a", "Y": "middle"}),
+    Instance("load", INVERTER, {"A": "middle", "Y": "y"}),
+    Instance("unloaded", INVERTER, {"A": "middle", "Y": "spare"}),
+))
+# report_net of the net spare of UNLOADED, from an OpenSTA 3.1.0 run of the template
+SPARE_REPORT = """\
+Net spare
+ Pin capacitance: 0.000000
+ Wire capacitance: 0.036069
+ Total capacitance: 0.036069
+ Number of drivers: 1
+ Number of loads: 0
+ Number of pins: 1
+
+Driver pins
+ unloaded/Y output (INVx1_ASAP7_75t_R)
+"""
+# 0.3615 um at fanout 1 less the slope of 0.1534 um, at the -signal capacitance of the platform's setRC.tcl
+FANOUT_0_UM = 0.2081
+FEMTOFARADS_PER_UM = 0.173323
+
+
+def test_a_net_that_drives_nothing_is_checked_on_its_capacitance_alone():
+    facts = {"spare": sta.parse_net(SPARE_REPORT.splitlines(), "spare")}
+    branch = wires.Branch("spare", None, 0.0, FANOUT_0_UM * FEMTOFARADS_PER_UM * 1e-15)
+    assert sta.check_wires(facts, {"spare": [branch]}) == 0
+    for share in (1.004, 1 / 1.004):
+        sta.check_wires(facts, {"spare": scaled([branch], farads=share)})
+    for share in (1.006, 1 / 1.006):
+        with pytest.raises(StaError, match="wire capacitance of 0.036069 fF"):
+            sta.check_wires(facts, {"spare": scaled([branch], farads=share)})
+    with pytest.raises(StaError, match="OpenSTA's loads of spare are none, not those of its branches, load/A"):
+        sta.check_wires(facts, {"spare": [dataclasses.replace(branch, load=("load", "A"), ohms=1.0)]})
+    loaded = SPARE_REPORT.replace("loads: 0", "loads: 1").replace("pins: 1", "pins: 2") + \
+        "\nLoad pins\n load/A input (INVx1_ASAP7_75t_R) 0.615039\n\nnovolt elmore load/A 1e-15 1e-15\n"
+    facts = {"spare": sta.parse_net(loaded.splitlines(), "spare")}
+    with pytest.raises(StaError, match="OpenSTA's loads of spare are load/A, not those of its branches, none"):
+        sta.check_wires(facts, {"spare": [branch]})
+
+
+def test_the_fanout_0_wire_is_what_opensta_gives_a_net_that_drives_nothing(libraries, tmp_path):
+    wire_load = wires.read_wire_load(LIBRARY)
+    assert (wire_load.length(0), wire_load.capacitance) == (pytest.approx(FANOUT_0_UM, abs=1e-9), FEMTOFARADS_PER_UM)
+    hand_ff = FANOUT_0_UM * FEMTOFARADS_PER_UM
+    branches = wires.branches(UNLOADED, wire_load, {INVERTER: ("A",)})
+    spare, = branches["spare"]
+    assert (spare.load, spare.ohms, spare.farads / 1e-15) == (None, 0.0, pytest.approx(hand_ff, rel=1e-9))
+
+    # OpenSTA under the wire-load model
+    sta.arrivals(libraries, UNLOADED, SLEW_PS, {"y": LOAD_FF}, {}, [("a", "y", "rise")], tmp_path, branches)
+    facts = sta.parse_wires((tmp_path / "arrivals.log").read_text(), ["a", "middle", "spare", "y"], False)["spare"]
+    print(f"spare: {facts['wire_ff'][0]} fF from report_net, {spare.farads / 1e-15:.6f} fF in the branch, "
+          f"{hand_ff:.6f} fF by hand")
+    assert facts["wire_ff"] == (pytest.approx(hand_ff, abs=1e-6),) * 2
+    assert (facts["drivers"][0]["pin"], facts["loads"]) == ("unloaded/Y", [])
+
+
+# libraries of several flavours
+
+# the netlist of tests/cases/mixed_flavours.v
+MIXED = Design("mixed_flavours", ("a",), ("y",), (
+    Instance("first", INVERTER, {"A": "a", "Y": "middle"}),
+    Instance("second", INVERTER_L, {"A": "middle", "Y": "y"}),
+))
+
+
+def test_a_two_flavour_design_passes_the_wire_check_with_all_three_libraries(libraries, tmp_path):
+    every = [paths.LIBRARY.format(flavour=flavour) for flavour in paths.FLAVOURS]
+    branches = wires.branches(MIXED, wires.read_wire_load(LIBRARY), {INVERTER: ("A",), INVERTER_L: ("A",)})
+    found, = sta.arrivals(every, MIXED, SLEW_PS, {"y": LOAD_FF}, {}, [("a", "y", "rise")], tmp_path, branches)
+    assert [step["pin"] for step in found["path"]] == ["a", "first/A", "first/Y", "second/A", "second/Y", "y"]
+
+
+@pytest.mark.parametrize("first", ["R", "L"])
+def test_opensta_takes_the_wire_load_of_the_first_library_read(libraries, tmp_path, first):
+    # the L library with twice the wire capacitance per micron
+    text = Path(paths.LIBRARY.format(flavour="L")).read_text()
+    assert text.count("    capacitance : 0.173323;") == 1
+    changed = tmp_path / "novolt_L_tt.lib"
+    changed.write_text(text.replace("    capacitance : 0.173323;", "    capacitance : 0.346646;"))
+    order = [LIBRARY, changed] if first == "R" else [changed, LIBRARY]
+    branches = wires.branches(MIXED, wires.read_wire_load(LIBRARY), {INVERTER: ("A",), INVERTER_L: ("A",)})
+
+    def run():
+        return sta.arrivals(order, MIXED, SLEW_PS, {"y": LOAD_FF}, {}, [("a", "y", "rise")], tmp_path, branches)
+
+    if first == "R":
+        run()
+    else:
+        with pytest.raises(StaError, match="wire capacitance of 0.125313 fF where its branches hold 0.0626563 fF"):
+            run()

@@ -117,6 +117,24 @@ def test_fifty_micron_wire_against_ngspice(context, pair, wire_load, edge, tmp_p
 
 # the wire-load form of the search
 
+def test_two_flavours_against_ngspice(context, wire_load, tmp_path):
+    """An R and an SL inverter on one input, each with the same load, give two delays in the order ngspice gives
+    them, each within the stage bound, so each instance took its own flavour's tables."""
+    design = paths.read_design(CASES / "flavour_pair.v", "flavour_pair")
+    loads = {"y_regular": 1.44, "y_super_low": 1.44}
+    timer = paths.PathTimer(design, context, {}, loads, slew_ps=20.0, wire_load=wire_load)
+    slowest, _ = timer.run("a")
+    for edge, out_edge in (("rise", "fall"), ("fall", "rise")):
+        found = path_spice.path_run(context.session, timer.design, "a", edge == "rise", 20.0, {}, loads,
+                                    list(loads), tmp_path / edge, branches=timer.branches)
+        regular, super_low = (slowest[net, out_edge].time_ps for net in loads)
+        spice_regular, spice_super_low = (found[net]["arrival_ps"] for net in loads)
+        assert within(regular, spice_regular) and within(super_low, spice_super_low), (edge, regular, spice_regular,
+                                                                                       super_low, spice_super_low)
+        assert spice_regular - spice_super_low > 1.0, (edge, spice_regular, spice_super_low)
+        assert regular - super_low > 1.0, (edge, regular, super_low)
+
+
 @pytest.mark.parametrize("name, budget", [("adder", ADDER_SECONDS), ("parity", PARITY_SECONDS)])
 def test_search_with_wires_within_its_budget(context, wire_load, name, budget, tmp_path):
     design = path_compare.map_case(CASE_LIST[name], tmp_path)

@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -8,13 +9,15 @@ import pytest
 from novolt.characterise import KINDS
 from novolt.kit import Kit
 from novolt.paths import Design, Instance
-from novolt.wires import Branch, WireError, WireLoad, branches, estimate, read_rc, read_wire_load
+from novolt.wires import (Branch, WireError, WireLoad, branches, check_branches, estimate, loads, read_rc,
+                          read_wire_load, unloaded)
 
 CASES = Path(__file__).parent / "cases"
 WRITTEN = Path("build/lib/tt/novolt_R_tt.lib")
 COMMITTED = Path("lib/novolt_R_tt.lib")
 INVERTER = "INVx1_ASAP7_75t_R"
-INPUTS = {INVERTER: ("A",)}
+NAND = "NAND2xp5_ASAP7_75t_R"
+INPUTS = {INVERTER: ("A",), NAND: ("A", "B")}
 SECONDS = 60
 
 # typed from setRC.tcl: set_wire_rc -signal -resistance 3.23151E-02 -capacitance 1.73323E-01
@@ -25,6 +28,8 @@ HAND_WIDTHS_UM = (0.162, 0.216, 0.216, 0.27, 0.324, 0.378, 0.378, 0.486, 0.756)
 # By hand: A = 3.186 / 9 x 0.27 = 0.09558 um2, s = sqrt(k A / 0.65) and L = 2 s (k - 1) / (k + 1) with k = n + 1.
 HAND_LENGTHS_UM = {1: 0.3615, 3: 0.9203, 7: 1.6872, 8: 1.8406}
 HAND_SLOPE_UM = 0.1534
+# a net of fanout 0 runs along the slope below the first row: 0.3615 - 0.1534 um
+HAND_FANOUT_0_UM = 0.2081
 
 # the netlist of tests/cases/fanout.v
 FANOUT = Design("fanout", ("a",), ("y0", "y1", "y2"), (
@@ -32,6 +37,13 @@ FANOUT = Design("fanout", ("a",), ("y0", "y1", "y2"), (
     Instance("load0", INVERTER, {"A": "n", "Y": "y0"}),
     Instance("load1", INVERTER, {"A": "n", "Y": "y1"}),
     Instance("load2", INVERTER, {"A": "n", "Y": "y2"}),
+))
+
+# the netlist of tests/cases/unloaded_fanout.v
+UNLOADED = Design("unloaded_fanout", ("a",), ("y",), (
+    Instance("driver", INVERTER, {"A": "a", "Y": "middle"}),
+    Instance("load", INVERTER, {"A": "middle", "Y": "y"}),
+    Instance("unloaded", INVERTER, {"A": "middle", "Y": "spare"}),
 ))
 
 
@@ -253,12 +265,57 @@ def test_given_lengths_put_wires_on_the_named_nets_only():
     assert list(found) == ["n"]
     assert found["n"] == [Branch("n", (f"load{load}", "A"), pytest.approx(64.6302 / 3), pytest.approx(0.346646e-15 / 3))
                           for load in range(3)]
-    with pytest.raises(WireError, match="no net m with a load"):
+    with pytest.raises(WireError, match="fanout has no net m driven by an instance or an input"):
         branches(FANOUT, wire_load, INPUTS, lengths={"m": 2.0})
     with pytest.raises(WireError, match="positive length, not 0"):
         branches(FANOUT, wire_load, INPUTS, lengths={"n": 0.0})
     with pytest.raises(WireError, match="no input pins are known for INVx1_ASAP7_75t_R"):
         branches(FANOUT, wire_load, {}, lengths={"n": 2.0})
+
+
+# nets that drive nothing
+
+def test_a_net_that_drives_nothing_has_one_branch_of_fanout_0():
+    found = branches(UNLOADED, read_wire_load(WRITTEN), INPUTS)
+    assert found["spare"] == [Branch("spare", None, 0.0,
+                                     pytest.approx(HAND_FANOUT_0_UM * HAND_FEMTOFARADS_PER_UM * 1e-15, rel=1e-9))]
+    assert [branch.load for branch in found["middle"]] == [("load", "A"), ("unloaded", "A")]
+    check_branches(UNLOADED, found, INPUTS)
+
+
+UNLOADED_BRANCH = Branch("spare", None, 0.0, HAND_FANOUT_0_UM * HAND_FEMTOFARADS_PER_UM * 1e-15)
+
+
+@pytest.mark.parametrize("net, ends, match", [
+    ("middle", [dataclasses.replace(UNLOADED_BRANCH, net="middle")], "the wire of middle, which drives nothing, is on "
+                                                                     "a net with loads"),
+    ("spare", [dataclasses.replace(UNLOADED_BRANCH, ohms=1e-9)], "has a resistance of 1e-09 ohm, not 0"),
+    ("spare", [UNLOADED_BRANCH, UNLOADED_BRANCH], "must be its net's only branch"),
+    ("spare", [dataclasses.replace(UNLOADED_BRANCH, farads=-1e-30)], "has a capacitance of -1e-30 F, not 0 or more"),
+])
+def test_a_bad_branch_of_a_net_that_drives_nothing_fails(net, ends, match):
+    with pytest.raises(WireError, match=match):
+        check_branches(UNLOADED, {net: ends}, INPUTS)
+
+
+def test_a_net_that_drives_nothing_may_have_no_wire_capacitance():
+    check_branches(UNLOADED, {"spare": [dataclasses.replace(UNLOADED_BRANCH, farads=0.0)]}, INPUTS)
+
+
+@pytest.mark.parametrize("first, last", [("zeta", "alpha"), ("alpha", "zeta")])
+def test_nets_that_drive_nothing_come_in_netlist_order(first, last):
+    design = Design("spares", ("a",), ("y",), (
+        Instance("first", INVERTER, {"A": "a", "Y": first}),
+        Instance("second", INVERTER, {"A": "a", "Y": "y"}),
+        Instance("third", INVERTER, {"A": "a", "Y": last}),
+    ))
+    assert unloaded(design, INPUTS) == [first, last]
+
+
+def test_a_pin_tied_to_a_constant_is_no_load():
+    design = Design("tied", ("a",), ("y",), (Instance("u1", NAND, {"A": "a", "B": "1'b1", "Y": "y"}),))
+    assert loads(design, INPUTS) == {"a": [("u1", "A")], "y": [(None, "y")]}
+    assert set(branches(design, read_wire_load(WRITTEN), INPUTS)) == {"a", "y"}
 
 
 # the group read back from a written library

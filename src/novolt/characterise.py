@@ -30,6 +30,10 @@ LIBRARY = {flavour: KINDS for flavour in FLAVOURS}
 KIT_SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 KIT_LOADS = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
 ALWAYS_SLEWS = (120.0, 240.0)
+# Below the kit's first load OpenSTA extrapolates a table linearly, which put an INVx1_R into a net with no load
+# (0.063 fF of wire) 2.2 ps slow. So the load axis starts at 0.045 fF, the kit's doubling carried four steps down,
+# under every net but one that drives nothing (0.036 fF).
+ALWAYS_LOADS = (0.045,)
 STEP = 0.005
 RULE = "exponential"
 SCHEME = "mixed"
@@ -144,7 +148,7 @@ def characterise(context, kind, flavour, log=print):
     started = time.monotonic()
     timer = context.timer(kind, flavour)
     evaluator = Evaluator(timer)
-    slews, loads = refine_grid(evaluator, sorted({*KIT_SLEWS, *ALWAYS_SLEWS}), list(KIT_LOADS))
+    slews, loads = refine_grid(evaluator, sorted({*KIT_SLEWS, *ALWAYS_SLEWS}), sorted({*KIT_LOADS, *ALWAYS_LOADS}))
     grid = evaluator.values(slews, loads)
     circuit = timer.circuit
 

@@ -25,7 +25,12 @@ VDD = 0.7
 DEFAULT_SLEW_PS = 20.0
 DEFAULT_LOAD_FF = 1.44
 LIBRARY = "build/lib/tt/novolt_{flavour}_tt.lib"
+FLAVOURS = ("R", "L", "SL")
 SUPPLY_NETS = ("VDD", "VSS")
+# A pin that Yosys ties to a constant sits on one of these nets, named as Verilog writes the constant, and the flat
+# circuit ties it to the supply of its level.
+CONSTANTS = {"1'b0": 0, "1'b1": 1}
+CONSTANT_SUPPLIES = {"1'b0": "VSS", "1'b1": "VDD"}
 # Vector pairs are found by trying every level of the other primary inputs, which stops being cheap past this.
 MOST_FREE_INPUTS = 16
 YOSYS_SECONDS = 120
@@ -50,11 +55,22 @@ class Design:
     instances: tuple
 
     @property
-    def flavour(self):
-        found = {instance.cell.rsplit("_", 1)[-1] for instance in self.instances}
-        if len(found) != 1:
-            raise PathError(f"{self.top} mixes the flavours {', '.join(sorted(found))}; a design holds one")
-        return found.pop()
+    def flavours(self):
+        """The flavours of the design's cells, in the order R, L, SL."""
+        found = {flavour_of(instance.cell) for instance in self.instances}
+        return tuple(flavour for flavour in FLAVOURS if flavour in found)
+
+    @property
+    def constants(self):
+        """The constant nets that pins are tied to."""
+        return sorted({net for instance in self.instances for net in instance.pins.values() if net in CONSTANTS})
+
+
+def flavour_of(cell):
+    flavour = cell.rsplit("_", 1)[-1]
+    if flavour not in FLAVOURS:
+        raise PathError(f"{cell} is of no flavour {', '.join(FLAVOURS)}")
+    return flavour
 
 
 # netlist
@@ -100,10 +116,14 @@ def design_from_json(data, top, source="the netlist"):
         raise PathError(f"{source} has no module {top}") from None
     names = _bit_names(module)
 
-    def net(bit, where):
-        if not isinstance(bit, int):
-            raise PathError(f"{where} is tied to the constant {bit!r}; tie it in the netlist of a cell instead")
-        return names.get(bit, f"n{bit}")
+    def net(bit, where, constant=False):
+        if isinstance(bit, int):
+            return names.get(bit, f"n{bit}")
+        if constant and bit in ("0", "1"):
+            return f"1'b{bit}"
+        if bit in ("0", "1"):
+            raise PathError(f"{where} is tied to the constant {bit}, so no path starts or ends there")
+        raise PathError(f"{where} is tied to {bit!r}, which is no level")
 
     inputs, outputs = [], []
     for name, port in module.get("ports", {}).items():
@@ -118,7 +138,7 @@ def design_from_json(data, top, source="the netlist"):
         for pin, bits in cell.get("connections", {}).items():
             if len(bits) != 1:
                 raise PathError(f"pin {pin} of {name} has {len(bits)} bits")
-            pins[pin] = net(bits[0], f"pin {pin} of {name}")
+            pins[pin] = net(bits[0], f"pin {pin} of {name}", constant=True)
         instances.append(Instance(name, cell["type"], pins))
     return Design(top, tuple(inputs), tuple(outputs), tuple(instances))
 
@@ -138,7 +158,7 @@ def read_design(path, top, libraries=None):
     return design_from_json(data, top, str(path))
 
 
-def written_libraries(flavours=("R", "L", "SL")):
+def written_libraries(flavours=FLAVOURS):
     found = [LIBRARY.format(flavour=flavour) for flavour in flavours]
     missing = [path for path in found if not Path(path).is_file()]
     if missing:
@@ -147,11 +167,24 @@ def written_libraries(flavours=("R", "L", "SL")):
 
 
 def library_wire_load(design):
-    """The default wire load of the written library of the design's flavour, as OpenSTA reads it."""
-    try:
-        return wires.read_wire_load(LIBRARY.format(flavour=design.flavour))
-    except wires.WireError as error:
-        raise PathError(str(error)) from None
+    """The default wire load of the written libraries of the design's flavours, as OpenSTA reads it. Each library
+    writes the same group, and the timers take that of the first flavour in the order R, L, SL; libraries that
+    disagree on it end the run."""
+    found = {}
+    for flavour in design.flavours:
+        path = LIBRARY.format(flavour=flavour)
+        try:
+            found[path] = wires.read_wire_load(path)
+        except wires.WireError as error:
+            raise PathError(str(error)) from None
+    if not found:
+        raise PathError(f"{design.top} holds no instance, so no library gives it a wire load")
+    (first, taken), *others = found.items()
+    for path, wire_load in others:
+        if wire_load != taken:
+            raise PathError(f"the default wire loads of {first} and {path} differ, so the design's wires would "
+                            "depend on which library OpenSTA reads first")
+    return taken
 
 
 def library_cells(paths):
@@ -175,11 +208,15 @@ class Cells:
 
     def circuit(self, cell):
         if cell not in self.circuits:
-            flavour = cell.rsplit("_", 1)[-1]
+            flavour = flavour_of(cell)
             try:
-                self.circuits[cell] = read_cell(self.kit.netlist(flavour), cell)
+                circuit = read_cell(self.kit.netlist(flavour), cell)
+                strange = sorted({device.name for device in circuit.devices if device.flavour != flavour})
             except NetlistError as error:
                 raise PathError(f"the kit has no cell {cell}: {error}") from None
+            if strange:
+                raise PathError(f"{cell} holds the devices {', '.join(strange)} of another flavour than its own")
+            self.circuits[cell] = circuit
             self.tables[cell] = logic.truth_table(self.circuits[cell])
             self.arcs[cell] = logic.arcs(self.circuits[cell])
         return self.circuits[cell]
@@ -197,8 +234,8 @@ def check_design(design, cells, known_cells):
     for instance in design.instances:
         if instance.cell not in known_cells:
             raise PathError(f"{instance.name} is a {instance.cell}, which the written library lacks")
-    design.flavour
     drivers = {name: "the primary input" for name in design.inputs}
+    drivers.update({name: "the constant" for name in CONSTANTS})
     for instance in design.instances:
         circuit = cells.circuit(instance.cell)
         unknown = sorted(set(instance.pins) - set(circuit.inputs) - set(circuit.outputs))
@@ -211,6 +248,8 @@ def check_design(design, cells, known_cells):
             net = instance.pins.get(pin)
             if net is None:
                 continue
+            if net in CONSTANTS:
+                raise PathError(f"output {pin} of {instance.name} is tied to the constant {net}")
             if net in drivers:
                 raise PathError(f"net {net} has two drivers, {drivers[net]} and {instance.name}/{pin}")
             drivers[net] = f"{instance.name}/{pin}"
@@ -223,7 +262,7 @@ def check_design(design, cells, known_cells):
             raise PathError(f"output {net} has no driver")
 
     # instances after their drivers
-    ordered, ready, waiting = [], set(design.inputs), list(design.instances)
+    ordered, ready, waiting = [], set(design.inputs) | set(CONSTANTS), list(design.instances)
     while waiting:
         placed = [instance for instance in waiting
                   if all(instance.pins[pin] in ready for pin in cells.circuit(instance.cell).inputs)]
@@ -235,6 +274,31 @@ def check_design(design, cells, known_cells):
             waiting.remove(instance)
             ready |= {instance.pins[pin] for pin in cells.circuit(instance.cell).outputs if pin in instance.pins}
     return ordered
+
+
+def with_open_outputs(design, cells):
+    """The design with each output pin that no net takes on a net of its own, named INSTANCE/PIN, so that the
+    stage behind it is traced and timed like any output that drives nothing."""
+    instances = []
+    for instance in design.instances:
+        pins = dict(instance.pins)
+        for pin in cells.circuit(instance.cell).outputs:
+            pins.setdefault(pin, pin_node(instance.name, pin))
+        instances.append(Instance(instance.name, instance.cell, pins))
+    return Design(design.top, design.inputs, design.outputs, tuple(instances))
+
+
+def driving_nothing(design, cells):
+    """Nets that an instance output drives and that no input pin or output port reads, in netlist order."""
+    read = set(design.outputs) | {instance.pins[pin] for instance in design.instances
+                                  for pin in cells.circuit(instance.cell).inputs if pin in instance.pins}
+    found = []
+    for instance in design.instances:
+        for pin in cells.circuit(instance.cell).outputs:
+            net = instance.pins.get(pin)
+            if net is not None and net not in read and net not in found:
+                found.append(net)
+    return found
 
 
 def pin_node(instance, pin):
@@ -257,7 +321,8 @@ def flat_circuit(design, cells, branches=None):
     INSTANCE/NAME. A net with wire branches joins each load's far end, INSTANCE/PIN or NET:port, by a resistor,
     with the branch's capacitance at that end."""
     branches = branches or {}
-    wired = {branch.load: branch_node(branch) for found in branches.values() for branch in found}
+    wired = {branch.load: branch_node(branch) for found in branches.values() for branch in found
+             if branch.load is not None}
     devices, grounded, couplings, resistors = [], {}, {}, []
     for instance in design.instances:
         circuit = cells.circuit(instance.cell)
@@ -267,7 +332,8 @@ def flat_circuit(design, cells, branches=None):
             if node in supplies:
                 return supplies[node]
             if node in instance.pins:
-                return wired.get((instance.name, node), instance.pins[node])
+                net = instance.pins[node]
+                return CONSTANT_SUPPLIES.get(net) or wired.get((instance.name, node), net)
             return f"{instance.name}/{node}"
 
         if circuit.resistors:
@@ -287,13 +353,19 @@ def flat_circuit(design, cells, branches=None):
             else:
                 couplings[pair] = couplings.get(pair, 0.0) + farads
 
-    # wire branches
+    # wire branches, and the wire of a net that drives nothing at its driver
     for net, found in branches.items():
         for branch in found:
+            if branch.load is None:
+                grounded[net] = grounded.get(net, 0.0) + branch.farads
+                continue
             far = branch_node(branch)
             resistors.append((net, far, branch.ohms))
             grounded[far] = grounded.get(far, 0.0) + branch.farads
+
+    # A net that drives nothing is a port of the flat circuit, so that its stage is traced to it.
     outputs = [wired.get((None, net), net) for net in design.outputs if net not in design.inputs]
+    outputs += [net for net in driving_nothing(design, cells) if net not in outputs]
     ports = (*SUPPLY_NETS, *design.inputs, *outputs)
     return Circuit(design.top, ports, tuple(devices), grounded, couplings, tuple(resistors))
 
@@ -301,19 +373,22 @@ def flat_circuit(design, cells, branches=None):
 # case analysis
 
 def fixed_levels(design, cells, ordered, cases):
-    """Levels that the case values fix, carried through each cell by the switch-level truth table of its kit
-    netlist. A case that contradicts a level it fixes elsewhere is an error."""
+    """Levels that the case values fix, carried forward through each cell by the switch-level truth table of its
+    kit netlist. A case that contradicts a level the other cases or a constant fix there is an error naming both."""
     nets = set(design.inputs) | {net for instance in design.instances for net in instance.pins.values()}
-    fixed = {}
+    fixed = {net: level for net, level in CONSTANTS.items() if net in nets}
+    causes = {net: {f"the constant {net}"} for net in fixed}
     for net, level in cases.items():
-        if net not in nets:
+        if net not in nets or net in CONSTANTS:
             raise PathError(f"--case names {net}, which is no net of {design.top}")
-        if level not in (0, 1):
+        if isinstance(level, bool) or level not in (0, 1):
             raise PathError(f"--case {net}={level!r}: a case value is 0 or 1")
         fixed[net] = level
+        causes[net] = {f"{net}={level}"}
     for instance in ordered:
         circuit = cells.circuit(instance.cell)
         free = [pin for pin in circuit.inputs if instance.pins[pin] not in fixed]
+        held = set().union(*(causes[instance.pins[pin]] for pin in circuit.inputs if instance.pins[pin] in fixed))
         seen = {}
         for levels in itertools.product((0, 1), repeat=len(free)):
             values = {**fixed, **{instance.pins[pin]: level for pin, level in zip(free, levels)}}
@@ -323,15 +398,31 @@ def fixed_levels(design, cells, ordered, cases):
             if len(levels) == 1:
                 level, = levels
                 if fixed.get(net, level) != level:
-                    raise PathError(f"--case {net}={fixed[net]} contradicts the level {level} that the other cases "
-                                    f"give it through {instance.name}")
+                    verb = "gives" if len(held) == 1 else "give"
+                    raise PathError(f"--case {net}={fixed[net]} contradicts the level {level} that "
+                                    f"{' and '.join(sorted(held))} {verb} it through {instance.name}")
                 fixed[net] = level
+                causes.setdefault(net, held)
     return fixed
+
+
+def check_produced(design, cells, ordered, cases):
+    """A compared case holds an internal net only together with input levels that give the net its level by
+    switch-level evaluation, since ngspice needs a vector that sets the net. The held internal nets."""
+    inputs = {net: level for net, level in cases.items() if net in design.inputs}
+    given = fixed_levels(design, cells, ordered, inputs)
+    held = {net: level for net, level in cases.items() if net not in design.inputs}
+    for net, level in held.items():
+        if given.get(net) != level:
+            named = " ".join(f"{name}={value}" for name, value in sorted(inputs.items())) or "no input levels"
+            found = "leave it free" if net not in given else f"give it {given[net]}"
+            raise PathError(f"the case {net}={level} needs input levels that produce it, and {named} {found}")
+    return held
 
 
 def evaluate(design, cells, ordered, vector):
     """The level of every net for one vector of the primary inputs."""
-    values = dict(vector)
+    values = {**CONSTANTS, **vector}
     for instance in ordered:
         values.update(cells.outputs(instance, values))
     return values
@@ -390,11 +481,13 @@ class PathTimer:
 
     def __init__(self, design, context, cases=None, loads=None, libraries=None, slew_ps=DEFAULT_SLEW_PS,
                  wire_load=None, lengths=None):
-        self.design, self.context = design, context
+        self.context = context
         self.kit = context.kit
-        flavour = design.flavour
-        libraries = libraries or written_libraries((flavour,))
+        libraries = libraries or written_libraries(design.flavours)
         self.cells = Cells(self.kit)
+        check_design(design, self.cells, library_cells(libraries))
+        given = design
+        design = self.design = with_open_outputs(design, self.cells)
         self.ordered = check_design(design, self.cells, library_cells(libraries))
         self.fixed = fixed_levels(design, self.cells, self.ordered, dict(cases or {}))
         self.cases = dict(cases or {})
@@ -412,9 +505,10 @@ class PathTimer:
         # wires and the nodes of each net
         if lengths is not None and wire_load is None:
             raise PathError("wire lengths need the wire load that gives their resistance and capacitance per micron")
+        # Wires follow the design as given, where an open output pin has no net and so no wire, as in OpenSTA.
         inputs = {instance.cell: self.cells.circuit(instance.cell).inputs for instance in design.instances}
         try:
-            self.branches = wires.branches(design, wire_load, inputs, lengths) if wire_load else {}
+            self.branches = wires.branches(given, wire_load, inputs, lengths) if wire_load else {}
         except wires.WireError as error:
             raise PathError(str(error)) from None
         if self.branches and context.scheme != "mixed":
@@ -424,6 +518,8 @@ class PathTimer:
         self.pin_nodes, self.far_nets, self.nodes = {}, {}, {}
         for net, found in self.branches.items():
             for branch in found:
+                if branch.load is None:
+                    continue
                 far = branch_node(branch)
                 self.pin_nodes[branch.load], self.far_nets[far] = far, net
                 self.nodes.setdefault(net, []).append(far)
@@ -432,10 +528,25 @@ class PathTimer:
         self.flat = flat_circuit(design, self.cells, self.branches)
         self.vdd = VDD
         self.supplies = {"VDD": VDD, "VSS": 0.0}
-        tables = context.norton(flavour)
-        self.header = self.kit.header(flavour)
+        self.endpoints = (*design.outputs, *(net for net in driving_nothing(design, self.cells)
+                                             if net not in design.outputs))
+
+        # Each device takes the tables of its own cell's flavour, which Cells has checked its model against.
+        def tables(device):
+            return context.norton(device.flavour).get(device.polarity)
+
+
+        headers = {flavour: self.kit.header(flavour) for flavour in design.flavours or FLAVOURS[:1]}
+        self.header = next(iter(headers.values()))
         self.trip = self.header.trip_points
-        self.stages = tracing.stages(self.flat)
+        for flavour, header in headers.items():
+            if header.trip_points != self.trip:
+                raise PathError(f"the thresholds of the {flavour} library differ from those of the "
+                                f"{next(iter(headers))} library, so one delay would have two measures")
+        try:
+            self.stages = tracing.stages(self.flat)
+        except NetlistError as error:
+            raise PathError(str(error)) from None
         self.parts = [engine_stage(self.flat, tables, stage.devices, stage.nodes, stage.outputs) for stage in self.stages]
         self.engines = [Engine(part, context.states, self.vdd, rule=context.rule, scheme=context.scheme)
                         for part in self.parts]
@@ -499,7 +610,8 @@ class PathTimer:
 
     def side_states(self, instance, pin, edge):
         """Levels of the other input pins under which entering on pin with edge switches some output, less those
-        that a fixed net contradicts."""
+        that a fixed net contradicts. An output that a case value holds does not switch, so a state that would
+        switch only held outputs is not run."""
         circuit = self.cells.circuit(instance.cell)
         table = self.cells.tables[instance.cell]
         others = [name for name in circuit.inputs if name != pin]
@@ -512,7 +624,8 @@ class PathTimer:
             before = table[tuple(levels.get(name, start) for name in circuit.inputs)]
             after = table[tuple(levels.get(name, 1 - start) for name in circuit.inputs)]
             switched = {name: after[name] for name in circuit.outputs
-                        if before[name] != after[name] and instance.pins.get(name) is not None}
+                        if before[name] != after[name] and instance.pins.get(name) is not None
+                        and instance.pins[name] not in self.fixed}
             if switched:
                 found.append((levels, switched))
         return found
@@ -613,8 +726,12 @@ class PathTimer:
         self.steps += 1
         engines = [self.engines[index] for index in region]
         parts = [self.parts[index] for index in region]
-        waveforms = {arrival.node: arrival.waveform}
+        # A held net keeps its level, so the stage that drives it is not run.
+        waveforms = {node: Waveform([0.0], [self.vdd * level]) for net, level in self.fixed.items()
+                     if net not in self.design.inputs and net not in CONSTANTS for node in self.net_nodes(net)}
+        waveforms[arrival.node] = arrival.waveform
         loads = {self.port(net): farads * FF for net, farads in self.loads.items()}
+
         try:
             known, final, _, _, passes = settle(engines, parts, self.supplies, self.vdd, waveforms, before, loads, after,
                                                 f"{self.design.top} around {instance.name}")
@@ -672,6 +789,8 @@ class PathTimer:
     def starts(self, start=None, edge=None):
         if start is not None and start not in self.design.inputs:
             raise PathError(f"--from names {start}, which is no input of {self.design.top}")
+        if start is not None and start in self.fixed:
+            raise PathError(f"--from names {start}, which the case values hold at {self.fixed[start]}")
         found = []
         for net in self.design.inputs:
             if (start is not None and net != start) or net in self.fixed:
@@ -721,11 +840,11 @@ class PathTimer:
         return found
 
     def run(self, start=None, edge=None):
-        """The slowest arrival per primary output and edge."""
+        """The slowest arrival per endpoint and edge: each primary output, and each net that drives nothing."""
         begun = time.perf_counter()
         stored = search(self.starts(start, edge), lambda node: self.node_fanouts.get(node, ()), self.step)
         slowest = {}
-        for net in self.design.outputs:
+        for net in self.endpoints:
             for this in ("rise", "fall"):
                 kept = stored.get((self.port(net), this), [])
                 if kept:

@@ -261,7 +261,9 @@ def read_wire_load(path):
 
 @dataclasses.dataclass(frozen=True)
 class Branch:
-    """One load of a net on its own branch: load is (instance, pin), or (None, port) for an output port."""
+    """One load of a net on its own branch: load is (instance, pin), or (None, port) for an output port. A net that
+    drives nothing keeps one branch whose load is None, with no resistance and the wire of fanout 0 at its driver,
+    where OpenSTA's balanced tree puts it."""
 
     net: str
     load: tuple
@@ -271,6 +273,8 @@ class Branch:
 
 def load_name(load):
     """A branch's load as OpenSTA names the pin: INSTANCE/PIN, or the port."""
+    if load is None:
+        raise WireError("the wire of a net that drives nothing has no load to name")
     instance, pin = load
     return pin if instance is None else f"{instance}/{pin}"
 
@@ -284,6 +288,9 @@ def check_branches(design, branches, inputs=None):
     for net, ends in branches.items():
         if not ends:
             raise WireError(f"net {net} has an empty list of branches")
+        if any(branch.load is None for branch in ends):
+            _check_unloaded(design, net, ends, inputs)
+            continue
         for branch in ends:
             instance, pin = branch.load
             where = f"the branch of {net} to {load_name(branch.load)}"
@@ -305,25 +312,60 @@ def check_branches(design, branches, inputs=None):
                     raise WireError(f"{where} has a {name} of {value!r} {unit}, not {least}")
 
 
+def _check_unloaded(design, net, ends, inputs):
+    """The one branch of a net that drives nothing: no load, no resistance, a capacitance of at least 0, on a net
+    that an instance output drives and that no input pin or port reads."""
+    where = f"the wire of {net}, which drives nothing,"
+    if len(ends) != 1:
+        raise WireError(f"{where} must be its net's only branch")
+    branch, = ends
+    if branch.net != net:
+        raise WireError(f"{where} names the net {branch.net}")
+    if inputs is not None and net in loads(design, inputs):
+        raise WireError(f"{where} is on a net with loads")
+    if net in design.outputs or net in design.inputs:
+        raise WireError(f"{where} is on a port")
+    if not any(net in instance.pins.values() for instance in design.instances):
+        raise WireError(f"{where} is on no net of an instance")
+    if branch.ohms != 0:
+        raise WireError(f"{where} has a resistance of {branch.ohms!r} ohm, not 0")
+    farads = branch.farads
+    if isinstance(farads, bool) or not isinstance(farads, (int, float)) or not math.isfinite(farads) or farads < 0:
+        raise WireError(f"{where} has a capacitance of {farads!r} F, not 0 or more")
+
+
 def loads(design, inputs):
     """The loads of each net in netlist order, instance input pins and then the output port. inputs maps each cell
-    to the names of its input pins."""
+    to the names of its input pins. A pin tied to a constant is no load of a wire."""
     found = {}
+    constants = design.constants
     for instance in design.instances:
         if instance.cell not in inputs:
             raise WireError(f"no input pins are known for {instance.cell} of {instance.name}")
         for pin in inputs[instance.cell]:
-            if pin in instance.pins:
+            if pin in instance.pins and instance.pins[pin] not in constants:
                 found.setdefault(instance.pins[pin], []).append((instance.name, pin))
     for net in design.outputs:
         found.setdefault(net, []).append((None, net))
     return found
 
 
+def unloaded(design, inputs):
+    """Nets that an instance output drives and that no input pin or port reads, in netlist order."""
+    read = loads(design, inputs)
+    found = []
+    for instance in design.instances:
+        for pin, net in instance.pins.items():
+            if pin not in inputs[instance.cell] and net not in read and net not in found:
+                found.append(net)
+    return found
+
+
 def branches(design, wire_load, inputs, lengths=None):
     """Each net's branches as OpenSTA's balanced tree builds them from the wire-load model: every load on a
-    branch of R / fanout with C / fanout at its end. inputs maps each cell to its input pins. With lengths, only
-    the nets it names have a wire, of that many microns."""
+    branch of R / fanout with C / fanout at its end, and a net that drives nothing the wire of fanout 0 at its
+    driver. inputs maps each cell to its input pins. With lengths, only the nets it names have a wire, of that many
+    microns."""
     found = {}
     for net, ends in loads(design, inputs).items():
         fanout = len(ends)
@@ -337,8 +379,20 @@ def branches(design, wire_load, inputs, lengths=None):
             length = wire_load.length(fanout)
         ohms, farads = wire_load.net(length)
         found[net] = [Branch(net, end, ohms / fanout, farads / fanout) for end in ends]
+
+    # nets that drive nothing
+    for net in unloaded(design, inputs):
+        if lengths is not None:
+            if net not in lengths:
+                continue
+            length = lengths[net]
+            if not (math.isfinite(length) and length >= 0):
+                raise WireError(f"the wire of {net} must be a length of at least 0, not {length}")
+        else:
+            length = wire_load.length(0)
+        found[net] = [Branch(net, None, 0.0, wire_load.net(length)[1])]
     if lengths is not None:
         unknown = sorted(set(lengths) - set(found))
         if unknown:
-            raise WireError(f"no net {', '.join(unknown)} with a load in {design.top}")
+            raise WireError(f"{design.top} has no net {', '.join(unknown)} driven by an instance or an input")
     return found

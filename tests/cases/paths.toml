@@ -78,3 +78,24 @@ comparisons = [
   { from = "a", to = "y0", edge = "rise" },
   { from = "a", to = "y0", edge = "fall" },
 ]
+
+# Mapped from RTL with a constant carry-in, an unread sum and an output with no load, and flavours set per
+# instance after mapping. The comparisons hold the internal net carry at 1, with a = 1 to set it in ngspice, which
+# moves the slowest path to y from b through both bits to c or d through the high bit alone.
+[[case]]
+name = "mixed_carry"
+netlist = "mixed_carry.v"
+script = "mixed_carry.ys"
+top = "mixed_carry"
+slew_ps = 20
+loads_ff = { y = 1.44, z = 0 }
+search_case = {}
+comparison_case = { carry = 1, a = 1 }
+judge_opensta = true
+cells = { FAx1_ASAP7_75t_R = 1, FAx1_ASAP7_75t_L = 1, INVx1_ASAP7_75t_R = 3, NAND2xp5_ASAP7_75t_SL = 1 }
+flavours = { low = "R", high = "L", inverter0 = "R", inverter1 = "R", inverter2 = "R", nand0 = "SL" }
+comparisons = [
+  { to = "y", edge = "rise" },
+  { to = "y", edge = "fall" },
+  { to = "z", edge = "rise" },
+]

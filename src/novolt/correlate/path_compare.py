@@ -74,7 +74,8 @@ def load_cases(path=CASES / "paths.toml"):
 
 
 def map_case(case, folder, root="."):
-    """The case as a Design, mapped by its Yosys script or read as the structural netlist it is."""
+    """The case as a Design, mapped by its Yosys script or read as the structural netlist it is, over the libraries
+    of all three flavours."""
     if shutil.which("yosys") is None:
         raise CompareError("Yosys (yosys) must be on PATH")
     target = Path(folder) / f"{case['name']}.json"
@@ -82,9 +83,13 @@ def map_case(case, folder, root="."):
     if "script" in case:
         commands = f"script {CASES / case['script']}; write_json {target.resolve()}"
     else:
-        library = paths.LIBRARY.format(flavour="R")
-        commands = (f"read_liberty -lib {library}; read_verilog {CASES / case['netlist']}; "
-                    f"hierarchy -check -top {case['top']}; write_json {target.resolve()}")
+        libraries = [paths.LIBRARY.format(flavour=flavour) for flavour in paths.FLAVOURS]
+        missing = [library for library in libraries if not (Path(root) / library).is_file()]
+        if missing:
+            raise CompareError(f"{', '.join(missing)} missing; novolt build writes the library")
+        commands = "".join(f"read_liberty -lib {library}; " for library in libraries)
+        commands += (f"read_verilog {CASES / case['netlist']}; hierarchy -check -top {case['top']}; "
+                     f"write_json {target.resolve()}")
     run = subprocess.run(["yosys", "-q", "-p", commands], cwd=root, capture_output=True, text=True, timeout=300)
     if run.returncode != 0:
         lines = (run.stderr + run.stdout).strip().splitlines()
@@ -146,10 +151,16 @@ def sensitising_vectors(timer, report):
 
 def _ngspice(session, timer, arrival_start, start_edge, vector, endpoint, edge, loads, slew_ps, folder):
     levels = {**{net: level for net, level in timer.fixed.items() if net in timer.design.inputs}, **vector}
+
+    # The L flavour's FAx1 in mixed_carry found no operating point by gmin stepping at one vector until each net was
+    # given its logic level as a starting point.
+    begin = 0 if start_edge == "rise" else 1
+    values = paths.evaluate(timer.design, timer.cells, timer.ordered, {**levels, arrival_start: begin})
+    guesses = {net: level for net, level in values.items() if net not in paths.CONSTANTS}
     begun = time.perf_counter()
     try:
         found = path_spice.path_run(session, timer.design, arrival_start, start_edge == "rise", slew_ps, levels, loads,
-                                    [endpoint], folder, branches=timer.branches)
+                                    [endpoint], folder, branches=timer.branches, guesses=guesses)
     except (DirectError, SpiceError) as error:
         vector = " ".join(f"{net}={level}" for net, level in sorted(levels.items()))
         raise CompareError(f"{timer.design.top}, {arrival_start} {start_edge} with {vector}: {error}") from None
@@ -189,13 +200,29 @@ def false_path_checks(case, design, context, log):
     return lines
 
 
+def check_comparisons(case, timer):
+    """A held internal net needs input levels in the case that produce it, since the ngspice runs hold only inputs,
+    and no comparison starts at an input that the case holds."""
+    cases = case.get("comparison_case", {})
+    try:
+        paths.check_produced(timer.design, timer.cells, timer.ordered, cases)
+    except paths.PathError as error:
+        raise CompareError(f"{case['name']}: {error}") from None
+    for comparison in case["comparisons"]:
+        start = comparison.get("from")
+        if start in cases and start in timer.design.inputs:
+            raise CompareError(f"{case['name']}: the comparison to {comparison['to']} {comparison['edge']} starts at "
+                               f"{start}, which the comparison case holds at {cases[start]}")
+
+
 def compare_case(case, context, folder, log):
     design = map_case(case, folder)
     rows = []
     cases = case.get("comparison_case", {})
     slew_ps, loads = float(case["slew_ps"]), {net: float(value) for net, value in case["loads_ff"].items()}
     timer = paths.PathTimer(design, context, cases, loads, slew_ps=slew_ps, wire_load=paths.library_wire_load(design))
-    libraries = [paths.LIBRARY.format(flavour=design.flavour)]
+    check_comparisons(case, timer)
+    libraries = [paths.LIBRARY.format(flavour=flavour) for flavour in design.flavours]
     branches = timer.branches
     searched = {}
     for comparison in case["comparisons"]:

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from novolt import wires
 from novolt.kit import CORNERS, KitError
+from novolt.paths import CONSTANT_SUPPLIES, CONSTANTS, PathError
 from novolt.spice import direct
 from novolt.spice.direct import SETTLE_PS, SETTLE_TAUS, SHUNT, SUPPLIES, DirectError
 from novolt.spice.session import header as spice_header
@@ -28,6 +29,8 @@ PATH_STEPS = direct.StepControl(most_ps=1.0)
 # a failed gmin or source stepping still fails it, and the measurement asks that each net starts at a rail and
 # ends at the other.
 SINGULAR_START = re.compile(r"^stderr Warning: singular matrix:\s+check node \S+$")
+# the deck's supply node of each constant
+CONSTANT_NODES = {net: supply.lower() for net, supply in CONSTANT_SUPPLIES.items()}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -44,9 +47,10 @@ def _safe(name):
 def spice_nodes(design):
     """A distinct ngspice node for each net of the design. ngspice folds case and reads brackets as syntax, so a net
     becomes w_ and its name in lower case with every other character an underscore, and a name that two nets would
-    share takes the net's place in sorted order as well."""
+    share takes the net's place in sorted order as well. A constant is no net here, since its pins join a supply."""
     nets = set(design.inputs) | set(design.outputs)
     nets |= {net for instance in design.instances for net in instance.pins.values()}
+    nets -= set(CONSTANTS)
     names = {}
     for net in sorted(nets):
         names.setdefault(_safe(net), []).append(net)
@@ -72,11 +76,22 @@ def _instance_names(design):
     return found
 
 
-def _flavour(design):
-    flavours = {instance.cell.rsplit("_", 1)[-1] for instance in design.instances}
-    if len(flavours) != 1:
-        raise DirectError(f"{design.top} holds the flavours {', '.join(sorted(flavours)) or 'none'}, not one")
-    return flavours.pop()
+def _header(kit, design):
+    """The header facts of the design's first flavour, once the headers of all its flavours agree on the trip
+    points, since one run measures every net by one set of thresholds."""
+    try:
+        flavours = design.flavours
+    except PathError as error:
+        raise DirectError(str(error)) from None
+    if not flavours:
+        raise DirectError(f"{design.top} holds no instance")
+    found = {flavour: direct._header(kit, flavour) for flavour in flavours}
+    first, facts = next(iter(found.items()))
+    for flavour, other in found.items():
+        if other.trip_points != facts.trip_points:
+            raise DirectError(f"the {flavour} Liberty header of {design.top} puts its thresholds otherwise than the "
+                              f"{first} header, so one run cannot measure every net")
+    return facts
 
 
 def _cells(kit, design, folder):
@@ -97,9 +112,13 @@ def _cells(kit, design, folder):
 
 def _check_design(design, cells, start, levels, loads):
     inputs, outputs = set(design.inputs), set(design.outputs)
+    ports = sorted((inputs | outputs) & set(CONSTANTS))
+    if ports:
+        raise DirectError(f"{design.top} has a port named {', '.join(ports)}, which names a constant")
 
     # pins of each instance, drivers of each net
     driven = {net: "a primary input" for net in inputs}
+    driven.update({net: "a constant" for net in CONSTANTS})
     for instance in design.instances:
         pins = cells[instance.cell][0]
         unknown = sorted(set(instance.pins) - set(pins.inputs) - set(pins.outputs))
@@ -112,6 +131,8 @@ def _check_design(design, cells, start, levels, loads):
             net = instance.pins.get(pin)
             if net is None:
                 continue
+            if net in CONSTANTS:
+                raise DirectError(f"output {pin} of {instance.name} is tied to the constant {net}")
             if net in driven:
                 raise DirectError(f"{net} is driven by {driven[net]} and by {instance.name} {pin}")
             driven[net] = f"{instance.name} {pin}"
@@ -130,6 +151,9 @@ def _check_design(design, cells, start, levels, loads):
         raise DirectError("levels and loads must be dicts keyed by net")
     if start in levels:
         raise DirectError(f"{start} is the switching input and cannot hold a level")
+    constants = sorted(set(levels) & set(CONSTANTS))
+    if constants:
+        raise DirectError(f"{', '.join(constants)} is a constant, whose pins join a supply, so it takes no level")
     strange = sorted(set(levels) - inputs)
     if strange:
         raise DirectError(f"{', '.join(strange)} is no primary input of {design.top}, so it takes no level")
@@ -152,12 +176,15 @@ def _check_design(design, cells, start, levels, loads):
 
 def far_nodes(design, branches):
     """The ngspice node at the far end of each branch, by load: f_ with the instance and pin, or p_ with the port.
-    The prefixes keep them apart from the w_ nets and the x_ instances."""
+    The prefixes keep them apart from the w_ nets and the x_ instances. The wire of a net that drives nothing has
+    no far end."""
     names = _instance_names(design)
     nodes = spice_nodes(design)
     found = {}
     for net in sorted(branches):
         for branch in branches[net]:
+            if branch.load is None:
+                continue
             instance, pin = branch.load
             if instance is None:
                 name = "p" + nodes[pin][1:]
@@ -190,13 +217,28 @@ def _time_constants(design, cells, loads, branches):
     return taus
 
 
+def _nodeset(design, nodes, guesses, vdd):
+    """The .nodeset line of the nets' guessed levels. Inputs are held by their sources, so they take none."""
+    lines = []
+    for net, level in sorted(guesses.items()):
+        if net not in nodes:
+            raise DirectError(f"{design.top} has no net {net} to guess a level for")
+        if isinstance(level, bool) or level not in (0, 1):
+            raise DirectError(f"the guessed level of {net} is {level!r}, not 0 or 1")
+        if net not in design.inputs:
+            lines.append(f"v({nodes[net]})={level * vdd:.9g}")
+    return ".nodeset " + " ".join(lines) if lines else ""
+
+
 def path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, save=(), steps=PATH_STEPS,
-               branches=None):
+               branches=None, guesses=None):
     """The bench of the design with a ramp of slew_ps on start, every other primary input held at its level (0 or 1)
-    and each primary output loaded by its load in fF. save names the nets whose voltages the run keeps. branches
-    (novolt.wires.branches) puts each load of a net on its own far node, joined to the net by the branch's resistor
-    and grounded by its capacitor. An output's load then sits at its port's far node, which save keeps in place of
-    the net."""
+    and each primary output loaded by its load in fF. A pin tied to a constant joins vss or vdd. save names the nets
+    whose voltages the run keeps. branches (novolt.wires.branches) puts each load of a net on its own far node,
+    joined to the net by the branch's resistor and grounded by its capacitor, and the wire of a net that drives
+    nothing as one capacitor on the net. An output's load then sits at its port's far node, which save keeps in place
+    of the net. guesses gives nets their logic level before the edge as a .nodeset, a starting point for the operating
+    point and no constraint on it."""
     branches = branches or {}
     cells = _cells(kit, design, folder)
     _check_design(design, cells, start, levels, loads)
@@ -204,7 +246,7 @@ def path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, save=
         wires.check_branches(design, branches, {cell: circuit.inputs for cell, (circuit, _) in cells.items()})
     except wires.WireError as error:
         raise DirectError(str(error)) from None
-    facts = direct._header(kit, _flavour(design))
+    facts = _header(kit, design)
     vdd = CORNERS["tt"]["vdd"]
     nodes = spice_nodes(design)
     unknown = sorted(set(save) - set(nodes))
@@ -231,6 +273,9 @@ def path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, save=
     branch_lines = []
     for net in sorted(branches):
         for branch in branches[net]:
+            if branch.load is None:
+                branch_lines.append(f"c{nodes[net]} {nodes[net]} 0 {branch.farads:.9g}")
+                continue
             branch_lines.append(f"r{far[branch.load]} {nodes[net]} {far[branch.load]} {branch.ohms:.9g}")
             branch_lines.append(f"c{far[branch.load]} {far[branch.load]} 0 {branch.farads:.9g}")
     names = _instance_names(design)
@@ -242,6 +287,8 @@ def path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, save=
                 ports.append(port.lower())
             elif (instance.name, port) in far:
                 ports.append(far[instance.name, port])
+            elif instance.pins.get(port) in CONSTANT_NODES:
+                ports.append(CONSTANT_NODES[instance.pins[port]])
             elif port in instance.pins:
                 ports.append(nodes[instance.pins[port]])
             else:
@@ -261,6 +308,7 @@ def path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, save=
         loads="\n".join(capacitors),
         wires="\n".join(branch_lines),
         instances="\n".join(instances),
+        nodeset=_nodeset(design, nodes, guesses or {}, vdd),
     )
     vectors = tuple(f"v({ends[net]})" for net in save)
     if len(" ".join(vectors)) > direct.SAVE_CHARS:
@@ -270,7 +318,7 @@ def path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, save=
 
 
 def path_run(session, design, start, rising, slew_ps, levels, loads, endpoints, folder, cache=None, nets=(),
-             steps=PATH_STEPS, branches=None):
+             steps=PATH_STEPS, branches=None, guesses=None):
     """Arrival and slew at the Liberty thresholds of each endpoint, then of each of nets, from one transient:
     {net: {"edge", "arrival_ps", "slew_ps", "start_volts", "end_volts"}}, the arrival taken from the start's input
     threshold crossing, at the ramp's own node, to the net's last output threshold crossing. With branches, an
@@ -283,14 +331,14 @@ def path_run(session, design, start, rising, slew_ps, levels, loads, endpoints, 
     if strange:
         raise DirectError(f"{', '.join(strange)} is no primary output of {design.top}")
     wanted = tuple(dict.fromkeys((*endpoints, *nets)))
-    bench = path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, wanted, steps, branches)
+    bench = path_bench(kit, design, start, rising, slew_ps, levels, loads, folder, wanted, steps, branches, guesses)
     if cache is not None:
         vectors = cache.run(session, bench.deck, bench.commands(), list(bench.save))
     else:
         vectors = session.run(bench.deck, bench.commands(), list(bench.save), tolerated=SINGULAR_START)
 
     # crossings per net
-    facts = direct._header(kit, _flavour(design))
+    facts = _header(kit, design)
     found = {}
     for net, vector in zip(wanted, bench.save):
         try:

@@ -49,7 +49,8 @@ def _node(end):
 
 def write_spef(design, branches, path):
     """One *D_NET per net with branches: the driver and every load in *CONN, C / n at each load's node and R / n
-    from the driver's node to it, in ohms and fF."""
+    from the driver's node to it, in ohms and fF. A net that drives nothing has its driver alone in *CONN, its wire
+    at the driver's node and no *RES. A constant has no branches and so no *D_NET."""
     if '"' in design.top:
         raise SpefError(f"the design name {design.top!r} holds a quote, which *DESIGN cannot")
     try:
@@ -78,6 +79,11 @@ def write_spef(design, branches, path):
             lines.append(f"*P {spef_name(pin)} I")
         else:
             lines.append(f"*I {_node(driven[net])} O *D {spef_name(cells[instance])}")
+
+        # a net that drives nothing, its wire at the driver
+        if any(branch.load is None for branch in ends):
+            lines += ["*CAP", f"1 {_node(driven[net])} {_figure(total_ff)}", "*END"]
+            continue
         for branch in ends:
             instance, pin = branch.load
             if instance is None:

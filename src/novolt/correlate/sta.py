@@ -8,6 +8,7 @@ import subprocess
 from pathlib import Path
 
 from novolt.correlate import spef
+from novolt.paths import CONSTANTS
 from novolt.wires import FARADS_PER_FEMTOFARAD, WIRE_LOAD, load_name
 
 TEMPLATE = Path(__file__).resolve().parent / "decks" / "path_sta.tcl"
@@ -25,6 +26,9 @@ VERILOG_KEYWORDS = frozenset(
     "reg release repeat rnmos rpmos rtran rtranif0 rtranif1 scalared small specify specparam strong0 strong1 supply0 "
     "supply1 table task time tran tranif0 tranif1 tri tri0 tri1 triand trior trireg vectored wait wand weak0 weak1 "
     "while wire wor xnor xor".split())
+# OpenSTA's Verilog reader puts the constants on nets of these names and holds any net or port so named at 0 or 1,
+# with or without a constant in the netlist, so the design may name none of its nets so.
+OPENSTA_CONSTANT_NETS = ("zero_", "one_")
 REPORT_MARK = re.compile(r"novolt report (\d+) (\d+)")
 NET_MARK = re.compile(r"novolt net (\S+)")
 SPEF_MARKS = ("novolt spef", "novolt spef read")
@@ -51,12 +55,23 @@ def verilog_name(name):
     return f"\\{name} "
 
 
+def _connection(net):
+    return net if net in CONSTANTS else verilog_name(net)
+
+
 def write_verilog(design, path):
-    """Structural Verilog of the design in which OpenSTA's port, net and instance names are the design's own."""
+    """Structural Verilog of the design in which OpenSTA's port, net and instance names are the design's own. A pin
+    tied to a constant takes the literal 1'b0 or 1'b1, which OpenSTA holds at its level."""
     ports = [*design.inputs, *design.outputs]
     if len(set(ports)) != len(ports):
         raise StaError(f"{design.top} names a port twice")
-    nets = {net for instance in design.instances for net in instance.pins.values()}
+    named = sorted(set(ports) & set(CONSTANTS))
+    if named:
+        raise StaError(f"{design.top} has a port named {', '.join(named)}, which is how a constant is written")
+    nets = {net for instance in design.instances for net in instance.pins.values()} - set(CONSTANTS)
+    held = sorted((nets | set(ports)) & set(OPENSTA_CONSTANT_NETS))
+    if held:
+        raise StaError(f"{design.top} has a net named {', '.join(held)}, which OpenSTA would hold at a constant")
     wires = sorted(nets - set(ports))
 
     lines = [f"module {verilog_name(design.top)} ({', '.join(verilog_name(port) for port in ports)});"]
@@ -64,7 +79,7 @@ def write_verilog(design, path):
     lines += [f"  output {verilog_name(port)};" for port in design.outputs]
     lines += [f"  wire {verilog_name(net)};" for net in wires]
     for instance in design.instances:
-        connections = ", ".join(f".{verilog_name(pin)}({verilog_name(net)})" for pin, net in instance.pins.items())
+        connections = ", ".join(f".{verilog_name(pin)}({_connection(net)})" for pin, net in instance.pins.items())
         lines.append(f"  {verilog_name(instance.cell)} {verilog_name(instance.name)} ({connections});")
     lines.append("endmodule")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -75,8 +90,9 @@ def _tcl_words(words):
 
 
 def _nets(design):
-    return set(design.inputs) | set(design.outputs) | {
-        net for instance in design.instances for net in instance.pins.values()}
+    """The design's nets, less the constants, which carry no wire and take no case value."""
+    return (set(design.inputs) | set(design.outputs) | {
+        net for instance in design.instances for net in instance.pins.values()}) - set(CONSTANTS)
 
 
 def _level(value, what):
@@ -304,16 +320,19 @@ def check_wires(nets, branches):
     """Each net's wire capacitance from report_net against the sum of its branch capacitances, and the total
     resistance that OpenSTA's elmore delay to each instance load gives against the sum of its branch resistances,
     within WIRE_SHARE. A net's branches are taken as equal, as in OpenSTA's balanced tree and novolt.wires.branches.
-    The number of nets whose resistance was checked."""
+    A net that drives nothing has no load in OpenSTA either, and only its capacitance to check. The number of nets
+    whose resistance was checked."""
     checked = 0
     for name, facts in nets.items():
         ends = branches.get(name, [])
         hand_ff = sum(branch.farads for branch in ends) / FARADS_PER_FEMTOFARAD
         hand_ohms = sum(branch.ohms for branch in ends)
         loads = facts["loads"]
-        if ends and {load_name(branch.load) for branch in ends} != {load["pin"] for load in loads}:
-            raise StaError(f"OpenSTA's loads of {name} are {', '.join(sorted(load['pin'] for load in loads))}, "
-                           f"not those of its branches, {', '.join(sorted(load_name(end.load) for end in ends))}")
+        theirs = sorted(load["pin"] for load in loads)
+        ours = sorted(load_name(end.load) for end in ends if end.load is not None)
+        if ends and set(ours) != set(theirs):
+            raise StaError(f"OpenSTA's loads of {name} are {', '.join(theirs) or 'none'}, "
+                           f"not those of its branches, {', '.join(ours) or 'none'}")
         if (ends or loads) and len(facts["drivers"]) != 1:
             raise StaError(f"OpenSTA finds {len(facts['drivers'])} drivers on {name}")
         for wire_ff in facts["wire_ff"]:

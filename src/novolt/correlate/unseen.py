@@ -16,8 +16,11 @@ from novolt.spice import direct
 # Place unseen points a third of the way through intervals of the starting grid on a log scale, one in each slew and
 # each load interval and one in the last of both, since the build runs every grid value, halfway point and centre.
 # Slew 291 ps, two thirds through the last interval, is added at the thirds of the first load interval, to reach the
-# slow, light corner where AOI21xp5 misses.
+# slow, light corner where AOI21xp5 misses. The load interval below the kit's grid, from 0.045 to 0.72 fF, has its
+# third at 0.113 fF, judged at a fast and a slow slew.
 UNSEEN = (
+    (12.6, 0.113),
+    (264.0, 0.113),
     (6.3, 0.907),
     (12.6, 7.26),
     (25.2, 1.81),

@@ -10,8 +10,8 @@ from novolt.netlist import stages as tracing
 PS, FF = 1e-12, 1e-15
 # A stage is first run with the nodes of the stages it drives held at rest, which drops the Miller charge of a
 # strong output stage on its driver (BUFx4 Y slew 20% fast). Later passes run each stage again with the waveforms
-# the previous pass gave those nodes, until no crossing between stages lies more than SETTLED_PS from where an
-# earlier pass put it. BUFx4 at slew 320 ps and 0.72 fF swings for ten passes before it settles at 0.05 ps.
+# the previous pass gave those nodes, until no crossing between stages lies more than SETTLED_PS from where the
+# pass before put it. BUFx4 at slew 320 ps and 0.72 fF swings for ten passes before it settles at 0.05 ps.
 # SETTLED_PS is a tenth of the 2 ps floor of the unseen-point gate, chosen as the README says.
 SETTLED_PS = 0.1 * 2.0
 MOST_PASSES = 24
@@ -21,16 +21,19 @@ def engine_stage(circuit, tables, devices, nodes, outputs):
     """An engine stage of the named devices with nodes free. Every other device whose gate is one of those nodes
     joins it too, so the node carries the gate charge of the stages it drives, and every kept resistor with an end
     among them joins as a conductance. The device terminals, coupling ends and resistor ends outside nodes are its
-    sources."""
+    sources. tables maps a polarity to its table, or is a function from a device to its table where the devices
+    of one circuit differ in flavour."""
     nodes = list(nodes)
     free = set(nodes)
     named = set(devices)
     chosen = [device for device in circuit.devices if device.name in named or device.gate in free]
+    table_of = tables if callable(tables) else lambda device: tables.get(device.polarity)
     found = []
     for device in chosen:
-        if device.polarity not in tables:
+        table = table_of(device)
+        if table is None:
             raise ELogicError(f"no table for the {device.polarity}mos of {device.name}")
-        found.append(Device(device.drain, device.gate, device.source, tables[device.polarity], device.nfin))
+        found.append(Device(device.drain, device.gate, device.source, table, device.nfin))
 
     # capacitors on free nodes
     grounded = {node: farads for node, farads in circuit.grounded.items() if node in free}
@@ -114,12 +117,17 @@ def settle(engines, parts, supplies, vdd, waveforms, initial, loads, ending, nam
         passes += 1
 
         # One pass is all where no stage that ran feeds another that ran (FAx1 SN with the ramp on CON).
-        # Otherwise a pass can come back to the crossings of an earlier one when a node steps to and fro between
-        # two states, and no further pass then changes anything, so any earlier pass counts.
         if not any(node in other.sources for part in ran for other in ran if other is not part for node in part.nodes):
             return known, final, events, calls, passes
         found = [_crossings(known[node], final[node], vdd) for node in boundary if node in known]
-        if any(_same(found, earlier) for earlier in before):
+        if before and _same(found, before[-1]):
+            return known, final, events, calls, passes
+
+        # A node that steps to and fro between two states can make the passes alternate for good, and then the
+        # later pass counts. It takes two passes in a row, each back at the pass two before, since passes that are
+        # still converging meet an older pass once by chance: BUFx4_L at 240 ps and 0.045 fF met pass 4 at pass 6,
+        # stopped there 9.5 ps late against ngspice, and settles at pass 13 within 0.02 ps of it.
+        if len(before) >= 3 and _same(found, before[-2]) and _same(before[-1], before[-3]):
             return known, final, events, calls, passes
         before.append(found)
     raise ELogicError(f"{name}: the waveforms between its stages still move by more than {SETTLED_PS} ps after "

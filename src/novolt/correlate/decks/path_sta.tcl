@@ -50,7 +50,9 @@ foreach {name load_ff} $loads {
 }
 
 # wires
-# OpenSTA leaves the library's default_wire_load unused (finding P3), so the model is named here.
+# OpenSTA leaves the library's default_wire_load unused (finding P3), so the model is named here. With several
+# libraries read, it takes the group of the first library that holds one, and the wire check below catches a group
+# that differs from the branches.
 if {$wire_load ne ""} {
   set_wire_load_model -name $wire_load
 }

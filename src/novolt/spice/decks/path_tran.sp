@@ -10,4 +10,5 @@ vvss vss 0 0
 {loads}
 {wires}
 {instances}
+{nodeset}
 .end

@@ -17,6 +17,8 @@ Data moves in one direction through six steps, and each step reads only what the
 
 The library holds nine kinds in the R, L and SL flavours at the typical corner (TT, 0.7 V and 25 C), 27 cells. INVx1, NAND2xp5, NOR2xp33, AOI21xp5, OAI22xp33 and MAJIxp5 are one stage each. XOR2xp5, FAx1 and BUFx4 are two, and FAx1's SN also has arcs from CON, so that OpenSTA charges CON's real load through CON (finding R3).
 
+Each table starts from the kit's grid of slews 5 to 320 ps and loads 0.72 to 46.08 fF, with slews of 120 and 240 ps and a load of 0.045 fF added, and refinement adds a halfway point wherever bilinear interpolation misses ELogic by more than 2%. Below its first load OpenSTA carries a table on in a straight line, which put INVx1_R into a port with no load, 0.063 fF of wire, 2.2 ps slow against ngspice in the `mixed_carry` path case. So the load axis starts at 0.045 fF, under every net but one that drives nothing (0.036 fF). The kit's tables stop at 0.72 fF, so that column has no kit reference (rows G1 to G8 of `doc/design_review.rst`).
+
 Cells are timed stage by stage, as the paper's section 2 times them in Crystal. `netlist/stages.py` traces chains of devices from a supply to a gate or an output and completes each with the devices channel-connected to it. The engine runs one completed stage at a time, and a stage's output waveforms are the input waveforms of the stages it drives. Each stage carries the gate charge of the stages it drives, and the stages run again in passes until the waveforms between them settle, since the Miller charge of a strong output stage otherwise goes missing (BUFx4's slew came out 20% fast). The library is written from these stage chains, and `novolt correlate` shows the whole cell run as one stage beside them.
 
 ELogic runs the paper's mixed scheme. Each node first tries ELogic-1, and where its own equilibrium holds it in its band but the joint equilibrium with its strongly coupled nodes does not, ELogic-2 solves those nodes together with the trapezoidal rule. ELogic-1 has two step rules. The paper's `first-order` rule holds the node current of the start of a band through the band, and the `exponential` rule solves the band's RC network exactly. The library uses the exponential rule at 5 mV states under the mixed scheme, the cheapest combination of the state-step curve that meets the unseen-point gate on every arc of the six kinds (section "Choice of step, rule and scheme" below). The method note, `doc/method.md`, says how the engine and the stages work.
@@ -48,30 +50,35 @@ CI runs `.ci/run`, which installs the few tools it needs, runs `make test` and p
 
 `novolt path NETLIST --top TOP` times a structural netlist over the written library, Yosys JSON or Verilog that it reads through Yosys with the library's cells, and prints JSON. Each instance is expanded into the stages of its kit netlist, merged and traced as a cell is, in one flat circuit of the design, so a net carries the gate charge of the stages it drives from the tables. Inputs take a ramp of `--slew` ps (20 by default, 10% to 90% as the library's thresholds read it) and outputs `--load PORT=FF` (1.44 fF each by default). `--case NET=0|1` holds a net, and `--from PORT --edge rise|fall` starts from one input only. Every net carries the wire of the library's default wire load (section "Wires"), and `--no-wires` leaves them out. For example, `novolt path build/run/paths/adder.json --top adder --from ci --edge rise`.
 
-The search is depth-first from each primary input and edge. A step enters an instance on one pin under one side state, the levels of its other input pins under which some output switches, and runs the instance's stages together with the stages of the instances it drives in passes until the crossings between them settle within 0.2 ps, the tolerance of the cell passes. The driven instances are held at the levels the path already fixes, or else at the first side state of their own arc that lets them switch, so that they give the driver their Miller charge. Only then is the arrival at each load of the output nets stored, at the far end of its wire branch. It is dropped where a stored arrival at that load and edge is no earlier and no sharper, and otherwise the search goes on from it. Each arrival keeps its path, the instances in order with the stages inside each, side states, held levels, passes, delays and slews at the Liberty thresholds. The result is the slowest arrival per output and edge.
+The search is depth-first from each primary input and edge. A step enters an instance on one pin under one side state, the levels of its other input pins under which some output switches, and runs the instance's stages together with the stages of the instances it drives in passes until the crossings between them settle within 0.2 ps, the tolerance of the cell passes. The driven instances are held at the levels the path already fixes, or else at the first side state of their own arc that lets them switch, so that they give the driver their Miller charge. Only then is the arrival at each load of the output nets stored, at the far end of its wire branch. It is dropped where a stored arrival at that load and edge is no earlier and no sharper, and otherwise the search goes on from it. Each arrival keeps its path, the instances in order with the stages inside each, side states, held levels, passes, delays and slews at the Liberty thresholds. The result is the slowest arrival per endpoint and edge, where an endpoint is an output port or a net that drives nothing.
 
-Case values are carried through each cell by the switch-level truth table of its kit netlist. A fixed input starts nothing, side states that contradict a fixed net are not run, and a fixed net drives nothing. A case that contradicts the level the other cases give a net is an error, as are a cell the library lacks, a net with two drivers or none, a combinational loop and a case or load on a net that does not exist. A design holds one flavour, since a stage's devices share one pair of tables.
+A design may mix the R, L and SL flavours, as multi-threshold designs do. Each device of the flat circuit takes the tables of its own cell's flavour, and a kit cell whose device models are of another flavour is refused. A net that drives nothing, such as the SN of an FAx1 whose sum nobody reads, is still the output node of its stage. It carries the wire of fanout 0 at its driver, its arrival is reported, and the search goes on from nothing. An output pin with no net at all is timed the same way at a node named `INSTANCE/PIN`, without a wire, since OpenSTA sees no net there. A pin that Yosys ties to `1'b0` or `1'b1` sits on a constant net, which the flat circuit ties to VSS or VDD, so its devices are held off or on.
 
-`novolt correlate --paths` makes the three path comparisons of the cases in `tests/cases/paths.toml`, a 4-bit ripple adder of FAx1, an 8-input parity tree of XOR2xp5, a false-path case and the fanout case of finding S3, each mapped by Yosys in the run. For each endpoint and edge, ELogic's path gives a vector of the other inputs that sensitises it with the same side states. OpenSTA times its own slowest path under `set_case_analysis` of each vector that sensitises its pins and edges, and keeps the slowest. ngspice then runs the mapped netlist at transistor level under both vectors. ELogic is judged against the slower of the two runs, OpenSTA against the run of its own vector and ELogic against OpenSTA, each within 10%, and a miss fails the command. The fanout case judges ELogic alone, with OpenSTA beside it (finding P7). Every net carries the same wire branches in all three timers, OpenSTA's from `set_wire_load_model`, and OpenSTA times each case once more with the branches read as SPEF, which the report shows beside the comparisons. The false path is checked on its own: the search reports it without case values, no vector sensitises it, and the search drops it under `s=1`. The report is `build/reports/paths.md`, and CI prints it.
+Case values are carried forward through each cell by the switch-level truth table of its kit netlist, as `set_case_analysis` carries them in OpenSTA, and constants are case values too. A fixed input starts nothing, and `--from` on one is refused by name. Side states that contradict a fixed net are not run, an output that a case holds does not switch, and the stage that drives a held net is not run, so a held net drives nothing. A case that contradicts the level that other cases or a constant give a net is an error naming both, as are a cell the library lacks, a net with two drivers or none, a combinational loop and a case or load on a net that does not exist.
 
-These are the comparisons from `novolt correlate --paths` on this machine in the wire-load form, in ps from the start's 50% crossing.
+`novolt correlate --paths` makes the three path comparisons of the cases in `tests/cases/paths.toml`, a 4-bit ripple adder of FAx1, an 8-input parity tree of XOR2xp5, a false-path case, the fanout case of finding S3 and `mixed_carry`, each mapped by Yosys in the run. `mixed_carry` holds what RTL mapped by Yosys holds every day: a carry-in tied to `1'b1`, an FAx1 whose sum nobody reads and an output with no load. Its script sets flavours per instance after mapping, as a threshold swap step would, since `abc -liberty` given the three libraries maps every gate to one flavour. Its comparisons hold the internal net `carry` at 1, which moves the slowest path to `y` from `b` through both full adders to `c` or `d` through the L full adder, an R inverter and the SL gate. A compared case that holds an internal net also names input levels that give the net its level (here `a = 1`), checked by switch-level evaluation, and all three timers take them, since ngspice needs a vector that sets the net. For each endpoint and edge, ELogic's path gives a vector of the other inputs that sensitises it with the same side states. OpenSTA times its own slowest path under `set_case_analysis` of each vector that sensitises its pins and edges, and keeps the slowest. ngspice then runs the mapped netlist at transistor level under both vectors. ELogic is judged against the slower of the two runs, OpenSTA against the run of its own vector and ELogic against OpenSTA, each within 10%, and a miss fails the command. The fanout case judges ELogic alone, with OpenSTA beside it (finding P7). Every net carries the same wire branches in all three timers, OpenSTA's from `set_wire_load_model`, and OpenSTA times each case once more with the branches read as SPEF, which the report shows beside the comparisons. The three libraries write the same `wire_load` group. The timers take that of the design's first flavour in the order R, L, SL, which is also the library OpenSTA reads first and takes the group from, and a design whose libraries disagree on it is refused. The ngspice deck takes each instance from its own flavour's kit netlist and ties constant pins to VSS or VDD. It gives each net its logic level before the edge as a `.nodeset`, a starting point for the operating point, since the L flavour's FAx1 in `mixed_carry` found none by gmin stepping at one vector without it. The false path is checked on its own: the search reports it without case values, no vector sensitises it, and the search drops it under `s=1`. The report is `build/reports/paths.md`, and CI prints it.
+
+These are the comparisons from `novolt correlate --paths`, held to one core on this machine with the library that has the 0.045 fF load column, in the wire-load form, in ps from the start's 50% crossing.
 
 | Case | Start | Endpoint | ELogic | OpenSTA | OpenSTA with SPEF | ngspice, ELogic's vector | ngspice, OpenSTA's vector | ELogic against ngspice | OpenSTA against ngspice | ELogic against OpenSTA |
 |---|---|---|---|---|---|---|---|---|---|---|
-| adder | ci rise | co rise | 118.21 | 116.36 | 116.38 | 120.08 | 120.59 | -2.0% | -3.5% | +1.6% |
-| adder | ci fall | co fall | 121.33 | 119.39 | 119.41 | 123.06 | 123.51 | -1.8% | -3.3% | +1.6% |
-| adder | ci fall | s[2] rise | 124.88 | 128.35 | 128.36 | 126.68 | 126.34 | -1.4% | +1.6% | -2.7% |
-| adder | ci rise | s[2] fall | 120.55 | 124.20 | 124.22 | 120.87 | 121.79 | -1.0% | +2.0% | -2.9% |
-| adder | b[0] fall | s[3] rise | 155.69 | 152.53 | 152.55 | 156.38 | 156.86 | -0.7% | -2.8% | +2.1% |
-| adder | b[0] rise | s[3] fall | 148.62 | 147.18 | 147.20 | 150.75 | 151.35 | -1.8% | -2.8% | +1.0% |
+| adder | ci rise | co rise | 118.21 | 116.48 | 116.50 | 120.08 | 120.59 | -2.0% | -3.4% | +1.5% |
+| adder | ci fall | co fall | 121.33 | 119.62 | 119.64 | 123.06 | 123.51 | -1.8% | -3.1% | +1.4% |
+| adder | ci fall | s[2] rise | 125.00 | 128.45 | 128.47 | 126.68 | 126.34 | -1.3% | +1.7% | -2.7% |
+| adder | ci rise | s[2] fall | 120.55 | 124.29 | 124.31 | 120.87 | 121.79 | -1.0% | +2.1% | -3.0% |
+| adder | b[0] fall | s[3] rise | 155.69 | 152.75 | 152.77 | 156.38 | 156.86 | -0.7% | -2.6% | +1.9% |
+| adder | b[0] rise | s[3] fall | 148.62 | 147.42 | 147.44 | 150.75 | 151.35 | -1.8% | -2.6% | +0.8% |
 | parity | x[1] rise | y rise | 92.18 | 93.22 | 93.24 | 92.87 | 92.97 | -0.9% | +0.3% | -1.1% |
 | parity | x[5] rise | y fall | 80.33 | 79.25 | 79.27 | 78.69 | 79.07 | +1.6% | +0.2% | +1.4% |
-| false path, s=1 | b rise | y rise | 27.57 | 28.48 | 28.50 | 27.95 | 27.95 | -1.3% | +1.9% | -3.2% |
-| false path, s=1 | b fall | y fall | 29.13 | 30.22 | 30.24 | 29.12 | 29.12 | +0.0% | +3.8% | -3.6% |
+| false path, s=1 | b rise | y rise | 27.57 | 28.42 | 28.44 | 27.95 | 27.95 | -1.3% | +1.7% | -3.0% |
+| false path, s=1 | b fall | y fall | 29.13 | 30.24 | 30.25 | 29.12 | 29.12 | +0.0% | +3.8% | -3.7% |
 | fanout | a rise | y0 rise | 23.75 | 25.84 | 25.85 | 23.70 | 23.70 | +0.2% | +9.0%, not judged | -8.1%, not judged |
 | fanout | a fall | y0 fall | 25.27 | 27.53 | 27.53 | 25.24 | 25.24 | +0.1% | +9.1%, not judged | -8.2%, not judged |
+| mixed_carry, carry=1 | c rise | y rise | 49.03 | 53.74 | 53.75 | 49.82 | 49.82 | -1.6% | +7.9% | -8.8% |
+| mixed_carry, carry=1 | d fall | y fall | 50.42 | 54.57 | 54.58 | 50.78 | 50.78 | -0.7% | +7.5% | -7.6% |
+| mixed_carry, carry=1 | c rise | z rise | 19.99 | 21.80 | 21.80 | 20.75 | 20.75 | -3.7% | +5.1% | -8.3% |
 
-The paths from ci to s[2] run CON of bit 1 into CI of bit 2 and through its CON and SN stages, where OpenSTA takes the CON to SN arc with CON's real load (finding R3). In the parity rows OpenSTA's path starts at x[0]. OpenSTA with SPEF lies 0.01 to 0.02 ps after OpenSTA with the wire-load model, by R / n times the port load, which the wire-load model leaves out of the wire to an output port (row W5 of the design review). So OpenSTA's error here comes from its tables and delay calculation, not from the wire. The comparisons took 2 min 25 s on one core within the clean-clone run of commit `f916022`, most of it the adder's ngspice runs at 6.5 to 8.8 s each. `novolt bench` gives the speed of the search and of one path.
+The paths from ci to s[2] run CON of bit 1 into CI of bit 2 and through its CON and SN stages, where OpenSTA takes the CON to SN arc with CON's real load (finding R3). In the parity rows OpenSTA's path starts at x[0]. OpenSTA with SPEF lies 0.01 to 0.02 ps after OpenSTA with the wire-load model, by R / n times the port load, which the wire-load model leaves out of the wire to an output port (row W5 of the design review). So OpenSTA's error here comes from its tables and delay calculation, not from the wire. In `mixed_carry` OpenSTA lies 7.5% to 7.9% after ngspice through the inverter and the SL gate, stages whose pins are light enough that the Miller charge of finding P7 shows (row G3 of the design review). Before the light-load column its `z` row was 12.6% slow, since OpenSTA carried INVx1_R's table down from 0.72 fF in a straight line to the 0.063 fF of a port with no load. The comparisons took 2 min 23 s on one core, most of it the adder's ngspice runs at 6 to 8 s each. `novolt bench` gives the speed of the search and of one path.
 
 | Case | Search, every input and edge | Budget | ELogic on the slowest path | ngspice on that path | Path ratio |
 |---|---|---|---|---|---|
@@ -101,7 +108,7 @@ Each library holds one `wire_load` group, `novolt_estimate`, named by `default_w
 | 7 | 1.6872 | 0.2924 | 54.52 |
 | 8 | 1.8406 | 0.3190 | 59.48 |
 
-OpenSTA applies the group only under `set_wire_load_model -name novolt_estimate` (finding P3). It counts every input pin on a net and an output port as loads, interpolates between rows and follows the slope past the last row and below the first, down to zero, so a net with no load still gets 0.2081 um. It hangs each load on its own branch of R / n with C / n at its end (a balanced tree), which `wires.branches` gives for ELogic and ngspice as well. `tests/test_wires.py` checks OpenSTA's wire capacitance from `report_net` and the branch resistance in its Elmore delay on the fanout case against the figures from the file and the length row. The next release fits the rows to routed nets.
+OpenSTA applies the group only under `set_wire_load_model -name novolt_estimate` (finding P3). It counts every input pin on a net and an output port as loads, interpolates between rows and follows the slope past the last row and below the first, down to zero, so a net with no load still gets 0.2081 um. `wires.branches` gives such a net the same wire as one capacitance at its driver, 0.036 fF with no resistance, where OpenSTA's balanced tree puts it. It hangs each load on its own branch of R / n with C / n at its end (a balanced tree), which `wires.branches` gives for ELogic and ngspice as well. `tests/test_wires.py` checks OpenSTA's wire capacitance from `report_net` and the branch resistance in its Elmore delay on the fanout case against the figures from the file and the length row. The next release fits the rows to routed nets.
 
 The same branches enter ELogic and ngspice. `novolt.paths` joins each load's gate to its net through a conductance of n / R to a far node that carries C / n, and the far nodes are free nodes of the driving stage, which the mixed scheme moves with the driver as one group in ELogic-2 (doc/method.md, section "Wires"). The ngspice path deck gives each branch a resistor and a capacitor, with an output's load at its port's far node. On finding R2, INVx1_R into a 2 um wire into INVx1_R, ELogic is within 0.1% of ngspice, and so it is with a 50 um wire, whose resistance moves ngspice's arrival past the bound (`tests/test_wire_paths.py`). `novolt correlate --paths` also writes each case's branches as SPEF, which OpenSTA reads with no error or warning (`tests/test_spef.py`).
 
@@ -156,7 +163,7 @@ Three changes made the difference. The rest solve in the kernel replaced a settl
 
 ## Passes between stages
 
-The passes of a multi-stage cell end when no crossing between stages lies more than 0.2 ps from where an earlier pass put it, a tenth of the 2 ps floor of the unseen-point gate. We chose it with a probe script, which we did not keep, over the R flavour's arcs of XOR2xp5, FAx1 and BUFx4 at 4 slews (5 to 320 ps) by 3 loads (0.72 to 46.08 fF), every side state and edge, against passes run to 0.001 ps, and then with `novolt correlate`. The share is of the 5% or 2 ps bound.
+The passes of a multi-stage cell end when no crossing between stages lies more than 0.2 ps from where the pass before put it, a tenth of the 2 ps floor of the unseen-point gate. We chose it with a probe script, which we did not keep, over the R flavour's arcs of XOR2xp5, FAx1 and BUFx4 at 4 slews (5 to 320 ps) by 3 loads (0.72 to 46.08 fF), every side state and edge, against passes run to 0.001 ps, and then with `novolt correlate`. The share is of the 5% or 2 ps bound.
 
 | Tolerance | Mean passes, XOR2xp5 | Mean passes, FAx1 | Mean passes, BUFx4 | Worst share against 0.001 ps |
 |---|---|---|---|---|
@@ -164,6 +171,8 @@ The passes of a multi-stage cell end when no crossing between stages lies more t
 | 0.1 ps | 3.01 | 2.74 | 5.50 | 0.038 |
 | 0.2 ps (library) | 2.86 | 2.67 | 4.92 | 0.038 |
 | 0.4 ps | 2.65 | 2.59 | 4.75 | 0.038 |
+
+The table above came from runs that also ended at any earlier pass within the tolerance. That rule let a chance meeting with an older pass end the runs, and BUFx4_L at 240 ps and 0.045 fF stopped at pass 6, 9.5 ps late against ngspice, where it settles at pass 13 (row C6 of `doc/design_review.rst`). Now only two passes in a row, each back at the pass two before, end the runs on an alternation, which is what a node stepping to and fro between two states gives.
 
 With 0.2 ps and the new rest, `novolt correlate --jobs 4` gives every cell the same worst share as the release before, with 0.05 ps and the old rest, to two decimals. The one exception is FAx1_R, which fell from 0.79 to 0.67. The method note, section "Stages", gives the three ways to settle sooner that we measured and did not build.
 ## Step control of the direct runs
@@ -206,21 +215,21 @@ On the gate, `novolt correlate --jobs 2` held to two cores took 582 s with R C /
 
 ## Measured figures
 
-These come from runs on this machine, at the library's 5 mV states with the exponential rule and the mixed scheme. `novolt correlate --jobs 4` made the accuracy figures, `novolt bench` the speed and `signoff run signoff/novolt.toml` the comparison with the kit's tables. A share is the worst error as a fraction of the 5% or 2 ps bound over the ten unseen points and the grid corners of findings R1 and R11. The whole-cell column runs the same points with the cell as one stage, as the first release did. Kit medians per cell come from `build/signoff/novolt/models/reference.tt.csv` of the same signoff run, and the speed ratio is `novolt bench`'s cold median per kind (section "Speed").
+These come from runs on this machine, at the library's 5 mV states with the exponential rule and the mixed scheme. `novolt correlate --jobs 3` made the accuracy figures and `signoff run signoff/novolt.toml` the comparison with the kit's tables, both on the library with the 0.045 fF load column, and `novolt bench` made the speed ratios on the library before it, at loads of 0.72 fF and up. A share is the worst error as a fraction of the 5% or 2 ps bound over the twelve unseen points and the grid corners of findings R1 and R11. The whole-cell column runs the same points with the cell as one stage, as the first release did. Kit medians per cell come from `build/signoff/novolt/models/reference.tt.csv` of the same signoff run, and the speed ratio is `novolt bench`'s cold median per kind (section "Speed").
 
 | Kind | Share R, L, SL | Whole cell R, L, SL | Kit median R, L, SL | Speed ratio |
 |---|---|---|---|---|
-| INVx1 | 0.15, 0.19, 0.23 | one stage | 2.83%, 1.98%, 1.92% | 31.3 |
-| NAND2xp5 | 0.19, 0.24, 0.27 | one stage | 3.06%, 2.55%, 2.39% | 45.1 |
-| NOR2xp33 | 0.14, 0.17, 0.12 | one stage | 2.44%, 1.70%, 1.59% | 34.3 |
-| AOI21xp5 | 0.24, 0.25, 0.37 | one stage | 2.49%, 1.86%, 1.94% | 51.7 |
-| OAI22xp33 | 0.82, 0.49, 0.41 | one stage | 2.36%, 1.86%, 1.79% | 30.1 |
-| MAJIxp5 | 0.51, 0.59, 0.76 | one stage | 2.14%, 1.92%, 2.24% | 54.0 |
-| XOR2xp5 | 0.31, 0.28, 0.32 | 0.27, 0.25, 0.29 | 2.46%, 1.65%, 1.42% | 15.3 |
-| FAx1 | 0.67, 0.67, 0.84 | 0.53, 0.61, 0.71 | 3.87%, 3.41%, 3.67% | 16.6 |
-| BUFx4 | 0.70, 0.83, 0.95 | 0.66, 0.81, 0.93 | 2.06%, 2.52%, 3.42% | 28.3 |
+| INVx1 | 0.15, 0.19, 0.35 | one stage | 2.83%, 1.98%, 1.92% | 31.3 |
+| NAND2xp5 | 0.35, 0.24, 0.46 | one stage | 3.06%, 2.57%, 2.39% | 45.1 |
+| NOR2xp33 | 0.32, 0.17, 0.27 | one stage | 2.57%, 1.69%, 1.63% | 34.3 |
+| AOI21xp5 | 0.28, 0.27, 0.46 | one stage | 2.56%, 1.86%, 2.08% | 51.7 |
+| OAI22xp33 | 0.82, 0.57, 0.47 | one stage | 2.35%, 1.91%, 1.95% | 30.1 |
+| MAJIxp5 | 0.51, 0.59, 0.83 | one stage | 2.19%, 1.98%, 2.24% | 54.0 |
+| XOR2xp5 | 0.31, 0.29, 0.32 | 0.28, 0.25, 0.34 | 2.45%, 1.65%, 1.42% | 15.3 |
+| FAx1 | 0.67, 0.88, 0.88 | 0.68, 0.61, 0.71 | 3.84%, 3.35%, 3.51% | 16.6 |
+| BUFx4 | 0.70, 0.84, 0.96 | 0.66, 0.81, 0.94 | 2.06%, 2.52%, 3.42% | 28.3 |
 
-Signoff's `reference` check gives 2.46% over the 27 cells together, against its bound of 25%, and its `arcs` check passes all 1671 items. The whole-cell run of FAx1_R missed at the R1 corner (1.07 of the bound) before the rest was solved directly, and it is at 0.53 now.
+Signoff's `reference` check gives 2.48% over the 27 cells together, against its bound of 25%, and its `arcs` check passes all 1671 items. The worst cell is BUFx4_SL at 0.96 of the bound, at 50.4 ps and 29 fF. 13 of the 27 cells have their worst point at one of the two unseen points in the new load interval, up to 0.88 on FAx1_L and FAx1_SL at 264 ps and 0.113 fF. The whole-cell run of FAx1_R missed at the R1 corner (1.07 of the bound) before the rest was solved directly, and its worst share is 0.68 now.
 
 | Figure | Measured | Budget |
 |---|---|---|

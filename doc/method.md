@@ -129,7 +129,7 @@ The kernel is compiled on first use and cached next to its source. On this machi
 
 The engine runs one completed stage at a time. The free nodes of a stage are its channel nodes. Every device of another stage whose gate is one of them joins the stage too, with its drain and source held, so the node carries the gate charge of the stages it drives from the tables. Coupling capacitors to nodes of other stages stay, with those nodes as sources. A stage's node waveforms are stored and become the input waveforms of the stages it drives. A cell arc's delay and slew are read from the last stage on its way, and the library is written from them.
 
-On a first pass the nodes of a stage not run yet are held at their rest values. That drops the Miller charge of a strong output stage on its driver, and BUFx4's Y slew then comes out about 20% fast. So we run the stages again in passes, each with the waveforms that the last pass gave, until no 10%, 50% or 90% crossing of a node between stages lies more than 0.2 ps from where an earlier pass put it. That is a tenth of the 2 ps floor of the unseen-point gate, and the README gives the run that chose it. Comparing with every earlier pass, not only the last, ends the runs where a node steps to and fro between two states and the passes take turns between two answers. Where no stage that ran feeds another stage that ran, one pass is all, as for FAx1's CON to SN arcs, where only the SN stage runs. A run that has not settled after 24 passes fails with a message, and the build then refuses the cell.
+On a first pass the nodes of a stage not run yet are held at their rest values. That drops the Miller charge of a strong output stage on its driver, and BUFx4's Y slew then comes out about 20% fast. So we run the stages again in passes, each with the waveforms that the last pass gave, until no 10%, 50% or 90% crossing of a node between stages lies more than 0.2 ps from where the pass before put it. That is a tenth of the 2 ps floor of the unseen-point gate, and the README gives the run that chose it. Where a node steps to and fro between two states the passes can take turns between two answers for good, so two passes in a row that are each back at the pass two before end the runs too. One meeting with an older pass is not enough, since passes that are still converging meet one by chance (row C6 of the design review). Where no stage that ran feeds another stage that ran, one pass is all, as for FAx1's CON to SN arcs, where only the SN stage runs. A run that has not settled after 24 passes fails with a message, and the build then refuses the cell.
 
 These are the passes over the R flavour's arcs at 4 slews (5 to 320 ps) by 3 loads (0.72 to 46.08 fF), every side state and edge.
 
