@@ -16,6 +16,7 @@ The rows come from four sources.
 - W1 to W15 came from one reading of the plan for wires beside the specification, backed by the reader's own OpenSTA, OpenROAD and ngspice runs where the row says so. W16 to W20 came up while wires were built, each from the probe or test named in its row.
 - G1 to G8 came from one reading of the plan to start the load axis below the kit's grid, beside the specification, backed by the reader's own ngspice, OpenSTA and build runs where the row says so.
 - C6 to C13 came from one reading of the plan to run a cell as one stage wherever its passes come back to an older pass, beside the specification, backed by the reader's own ELogic and ngspice runs where the row says so. The reading showed that the passes had not cycled, so the plan was dropped and the rule that ends the passes was mended instead.
+- E1 to E3 came from one reading of the code for everyday netlists once it was built, each backed by the reader's probe.
 - T1, T5 and T6 come from "Design review of the architecture", section "Review of paths and wires as built", and V3 and V4 from its section "Review of the plan for playback, histograms and corners". Each row was a netlist that ``novolt path`` refused or timed wrongly.
 
 .. list-table::
@@ -480,8 +481,8 @@ The rows come from four sources.
    * - T1
      - high
      - A case value on an internal net did not stop the search. ``novolt path tests/cases/false_path.v --top false_path --from a --edge rise --case u=1 --no-wires`` reported ``y`` falling at 36.17 ps through ``u``, which is held at 1. Only side inputs that contradicted a case were dropped, and a held output still switched.
-     - An output that a case holds does not switch, so a side state that would switch only held outputs is not run. The stage that drives a held net is given the held level as its waveform and is not run either, so a held net drives nothing, as ``set_case_analysis`` on its driver pin does in OpenSTA. Case values are carried forward only.
-     - ``test_a_path_through_a_held_net_reaches_no_output``, ``test_a_held_internal_net_gives_no_side_state`` and ``test_a_held_internal_net_drives_nothing`` in ``tests/test_paths.py``, and the ``mixed_carry`` rows of ``build/reports/paths.md``, where the held net ``carry`` moves the slowest path to ``y``
+     - A side state under which a held output would leave its level before or after the edge is not run, so a held output never switches, and an FAx1 whose CON is held still times SN under the states that keep CON at its level. The stage that drives a held net is given the held level as its waveform and is not run either, so a held net drives nothing, as ``set_case_analysis`` on its driver pin does in OpenSTA. Case values are carried forward only.
+     - ``test_a_path_through_a_held_net_reaches_no_output``, ``test_a_held_internal_net_gives_no_side_state``, ``test_a_held_internal_net_drives_nothing`` and ``test_a_held_carry_lets_the_sum_switch_only_where_the_carry_keeps_its_level`` in ``tests/test_paths.py``, and the ``mixed_carry`` rows of ``build/reports/paths.md``, where the held net ``carry`` moves the slowest path to ``y``
    * - T5
      - high
      - ``novolt path`` refused a design that mixes flavours. INVx1_ASAP7_75t_R driving INVx1_ASAP7_75t_L gave "mixes the flavours L, R; a design holds one".
@@ -582,3 +583,18 @@ The rows come from four sources.
      - Argued by the reader. Merging a path region into one stage would let a stall anywhere in it hold up the whole region.
      - Dropped with the plan (row C7). The path search ends its passes by the rule of row C6.
      - none
+   * - E1
+     - medium
+     - Probed by the reader. A case on the net that FAx1's CON drives stopped the whole search. The side states left a held output out of the outputs that switch, but still ran states that would move it, and SN, whose stage takes CON as an input, then did not switch. ``--case c1=1`` on ``tests/cases/fax1_con_held.v`` gave "u1/SN does not rise at s:port when A rises with !B & CI".
+     - A side state under which a held output would leave its level before or after the edge is not run.
+     - ``test_a_held_carry_lets_the_sum_switch_only_where_the_carry_keeps_its_level`` in ``tests/test_paths.py``, at both levels of the held carry
+   * - E2
+     - low
+     - Probed by the reader. A design with no instance gave an empty result without wires, where a search that cannot run must fail.
+     - ``PathTimer`` refuses a design with no instance.
+     - ``test_a_design_without_instances_fails`` in ``tests/test_paths.py``
+   * - E3
+     - low
+     - Probed by the reader. An output port that RTL ties to a constant, as ``assign z = 1'b0`` gives, is refused with "port z is tied to the constant 0, so no path starts or ends there".
+     - No change. No path ends at such a port, and the README says that it is refused.
+     - ``test_an_unknown_level_or_a_constant_port_fails`` in ``tests/test_paths.py``

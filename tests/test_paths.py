@@ -492,6 +492,27 @@ def timed(context, name):
     return timer, slowest
 
 
+@pytest.mark.parametrize("level, side", [(1, {"B": 0, "CI": 0}), (0, {"B": 1, "CI": 1})])
+def test_a_held_carry_lets_the_sum_switch_only_where_the_carry_keeps_its_level(context, level, side):
+    """With CON of an FAx1 held, a state that would move CON is not run, and SN still switches from A under the
+    states that keep CON at its held level. Each arrival times again the same on its own."""
+    design = paths.read_design(CASES / "fax1_con_held.v", "fax1_con_held")
+    timer = paths.PathTimer(design, context, {"c1": level}, wire_load=paths.library_wire_load(design))
+    adder = timer.named["u1"]
+    for edge in ("rise", "fall"):
+        assert timer.side_states(adder, "A", edge) == [(side, {"SN": int(edge == "fall")})]
+    slowest, _ = timer.run("a")
+    assert sorted(slowest) == [("s", "fall"), ("s", "rise")]
+    for arrival in slowest.values():
+        assert timer.retime(arrival).time_ps == pytest.approx(arrival.time_ps, abs=1e-9)
+        assert timer.vector_pair(arrival) is not None
+
+
+def test_a_design_without_instances_fails(context):
+    one_line_error(lambda: paths.PathTimer(paths.Design("empty", ("a",), ("a",), ()), context),
+                   "empty holds no instance")
+
+
 def test_an_r_inverter_drives_an_l_inverter(context):
     timer, slowest = timed(context, "mixed_flavours")
     assert timer.design.flavours == ("R", "L")

@@ -483,6 +483,8 @@ class PathTimer:
                  wire_load=None, lengths=None):
         self.context = context
         self.kit = context.kit
+        if not design.instances:
+            raise PathError(f"{design.top} holds no instance, so no path runs through it")
         libraries = libraries or written_libraries(design.flavours)
         self.cells = Cells(self.kit)
         check_design(design, self.cells, library_cells(libraries))
@@ -610,11 +612,13 @@ class PathTimer:
 
     def side_states(self, instance, pin, edge):
         """Levels of the other input pins under which entering on pin with edge switches some output, less those
-        that a fixed net contradicts. An output that a case value holds does not switch, so a state that would
-        switch only held outputs is not run."""
+        that a fixed net contradicts. An output that a case value holds must sit at its level before and after the
+        edge, so a state that would move it is not run, and a single-output cell whose output is held runs none."""
         circuit = self.cells.circuit(instance.cell)
         table = self.cells.tables[instance.cell]
         others = [name for name in circuit.inputs if name != pin]
+        held = {name: self.fixed[instance.pins[name]] for name in circuit.outputs
+                if instance.pins.get(name) in self.fixed}
         start = 0 if edge == "rise" else 1
         found = []
         for side in itertools.product((0, 1), repeat=len(others)):
@@ -623,9 +627,10 @@ class PathTimer:
                 continue
             before = table[tuple(levels.get(name, start) for name in circuit.inputs)]
             after = table[tuple(levels.get(name, 1 - start) for name in circuit.inputs)]
+            if any(before[name] != level or after[name] != level for name, level in held.items()):
+                continue
             switched = {name: after[name] for name in circuit.outputs
-                        if before[name] != after[name] and instance.pins.get(name) is not None
-                        and instance.pins[name] not in self.fixed}
+                        if before[name] != after[name] and instance.pins.get(name) is not None}
             if switched:
                 found.append((levels, switched))
         return found

@@ -110,15 +110,18 @@ def path_ratios(context, log, folder=Path("build/run/bench")):
         timer = paths.PathTimer(design, context, case.get("comparison_case", {}), loads,
                                 slew_ps=float(case["slew_ps"]), wire_load=paths.library_wire_load(design))
         slowest, seconds = timer.run()
-        arrival = max(slowest.values(), key=lambda each: each.time_ps)
+        arrival = max((each for (net, _), each in slowest.items() if net in design.outputs),
+                      key=lambda each: each.time_ps)
         vector = timer.vector_pair(arrival)
         if vector is None:
             raise path_compare.CompareError(f"{case['name']}: no vector sensitises its slowest path")
         mine = statistics.median(_timed(lambda: timer.retime(arrival)) for _ in range(REPEATS))
         levels = {**{net: level for net, level in timer.fixed.items() if net in design.inputs}, **vector}
-        theirs = _timed(lambda: path_spice.path_run(context.session, design, arrival.start, arrival.start_edge == "rise",
-                                                    float(case["slew_ps"]), levels, loads, [arrival.net], folder,
-                                                    branches=timer.branches))
+        start_levels = path_compare.guesses(timer, levels, arrival.start, arrival.start_edge)
+        theirs = _timed(lambda: path_spice.path_run(context.session, timer.design, arrival.start,
+                                                    arrival.start_edge == "rise", float(case["slew_ps"]), levels, loads,
+                                                    [arrival.net], folder, branches=timer.branches,
+                                                    guesses=start_levels))
         found[case["name"]] = theirs / mine
         budget = f", budget {SEARCH_BUDGET[case['name']]:g} s" if case["name"] in SEARCH_BUDGET else ""
         log(f"{case['name']}: search {seconds:.2f} s on one core{budget}, {timer.steps} steps; slowest path "

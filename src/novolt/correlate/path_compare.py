@@ -149,18 +149,21 @@ def sensitising_vectors(timer, report):
     return list(found.values())
 
 
+def guesses(timer, levels, start, start_edge):
+    """Each net's logic level before the edge, as a starting point for ngspice's operating point. The L flavour's
+    FAx1 in mixed_carry found none by gmin stepping at one vector without it."""
+    begin = 0 if start_edge == "rise" else 1
+    values = paths.evaluate(timer.design, timer.cells, timer.ordered, {**levels, start: begin})
+    return {net: level for net, level in values.items() if net not in paths.CONSTANTS}
+
+
 def _ngspice(session, timer, arrival_start, start_edge, vector, endpoint, edge, loads, slew_ps, folder):
     levels = {**{net: level for net, level in timer.fixed.items() if net in timer.design.inputs}, **vector}
-
-    # The L flavour's FAx1 in mixed_carry found no operating point by gmin stepping at one vector until each net was
-    # given its logic level as a starting point.
-    begin = 0 if start_edge == "rise" else 1
-    values = paths.evaluate(timer.design, timer.cells, timer.ordered, {**levels, arrival_start: begin})
-    guesses = {net: level for net, level in values.items() if net not in paths.CONSTANTS}
     begun = time.perf_counter()
     try:
         found = path_spice.path_run(session, timer.design, arrival_start, start_edge == "rise", slew_ps, levels, loads,
-                                    [endpoint], folder, branches=timer.branches, guesses=guesses)
+                                    [endpoint], folder, branches=timer.branches,
+                                    guesses=guesses(timer, levels, arrival_start, start_edge))
     except (DirectError, SpiceError) as error:
         vector = " ".join(f"{net}={level}" for net, level in sorted(levels.items()))
         raise CompareError(f"{timer.design.top}, {arrival_start} {start_edge} with {vector}: {error}") from None

@@ -52,9 +52,9 @@ CI runs `.ci/run`, which installs the few tools it needs, runs `make test` and p
 
 The search is depth-first from each primary input and edge. A step enters an instance on one pin under one side state, the levels of its other input pins under which some output switches, and runs the instance's stages together with the stages of the instances it drives in passes until the crossings between them settle within 0.2 ps, the tolerance of the cell passes. The driven instances are held at the levels the path already fixes, or else at the first side state of their own arc that lets them switch, so that they give the driver their Miller charge. Only then is the arrival at each load of the output nets stored, at the far end of its wire branch. It is dropped where a stored arrival at that load and edge is no earlier and no sharper, and otherwise the search goes on from it. Each arrival keeps its path, the instances in order with the stages inside each, side states, held levels, passes, delays and slews at the Liberty thresholds. The result is the slowest arrival per endpoint and edge, where an endpoint is an output port or a net that drives nothing.
 
-A design may mix the R, L and SL flavours, as multi-threshold designs do. Each device of the flat circuit takes the tables of its own cell's flavour, and a kit cell whose device models are of another flavour is refused. A net that drives nothing, such as the SN of an FAx1 whose sum nobody reads, is still the output node of its stage. It carries the wire of fanout 0 at its driver, its arrival is reported, and the search goes on from nothing. An output pin with no net at all is timed the same way at a node named `INSTANCE/PIN`, without a wire, since OpenSTA sees no net there. A pin that Yosys ties to `1'b0` or `1'b1` sits on a constant net, which the flat circuit ties to VSS or VDD, so its devices are held off or on.
+A design may mix the R, L and SL flavours, as multi-threshold designs do. Each device of the flat circuit takes the tables of its own cell's flavour, and a kit cell whose device models are of another flavour is refused. A net that drives nothing, such as the SN of an FAx1 whose sum nobody reads, is still the output node of its stage. It carries the wire of fanout 0 at its driver, its arrival is reported, and the search goes on from nothing. An output pin with no net at all is timed the same way at a node named `INSTANCE/PIN`, without a wire, since OpenSTA sees no net there. A pin that Yosys ties to `1'b0` or `1'b1` sits on a constant net, which the flat circuit ties to VSS or VDD, so its devices are held off or on. An output port tied to a constant is refused, since no path ends there, and so is a design with no instance.
 
-Case values are carried forward through each cell by the switch-level truth table of its kit netlist, as `set_case_analysis` carries them in OpenSTA, and constants are case values too. A fixed input starts nothing, and `--from` on one is refused by name. Side states that contradict a fixed net are not run, an output that a case holds does not switch, and the stage that drives a held net is not run, so a held net drives nothing. A case that contradicts the level that other cases or a constant give a net is an error naming both, as are a cell the library lacks, a net with two drivers or none, a combinational loop and a case or load on a net that does not exist.
+Case values are carried forward through each cell by the switch-level truth table of its kit netlist, as `set_case_analysis` carries them in OpenSTA, and constants are case values too. A fixed input starts nothing, and `--from` on one is refused by name. A side state that contradicts a fixed net is not run, whether the net is an input of the cell or an output that would leave its held level before or after the edge, and the stage that drives a held net is not run either, so a held net drives nothing. An FAx1 whose CON is held still times SN under the states that keep CON at its level. A case that contradicts the level that other cases or a constant give a net is an error naming both, as are a cell the library lacks, a net with two drivers or none, a combinational loop and a case or load on a net that does not exist.
 
 `novolt correlate --paths` makes the three path comparisons of the cases in `tests/cases/paths.toml`, a 4-bit ripple adder of FAx1, an 8-input parity tree of XOR2xp5, a false-path case, the fanout case of finding S3 and `mixed_carry`, each mapped by Yosys in the run. `mixed_carry` holds what RTL mapped by Yosys holds every day: a carry-in tied to `1'b1`, an FAx1 whose sum nobody reads and an output with no load. Its script sets flavours per instance after mapping, as a threshold swap step would, since `abc -liberty` given the three libraries maps every gate to one flavour. Its comparisons hold the internal net `carry` at 1, which moves the slowest path to `y` from `b` through both full adders to `c` or `d` through the L full adder, an R inverter and the SL gate. A compared case that holds an internal net also names input levels that give the net its level (here `a = 1`), checked by switch-level evaluation, and all three timers take them, since ngspice needs a vector that sets the net. For each endpoint and edge, ELogic's path gives a vector of the other inputs that sensitises it with the same side states. OpenSTA times its own slowest path under `set_case_analysis` of each vector that sensitises its pins and edges, and keeps the slowest. ngspice then runs the mapped netlist at transistor level under both vectors. ELogic is judged against the slower of the two runs, OpenSTA against the run of its own vector and ELogic against OpenSTA, each within 10%, and a miss fails the command. The fanout case judges ELogic alone, with OpenSTA beside it (finding P7). Every net carries the same wire branches in all three timers, OpenSTA's from `set_wire_load_model`, and OpenSTA times each case once more with the branches read as SPEF, which the report shows beside the comparisons. The three libraries write the same `wire_load` group. The timers take that of the design's first flavour in the order R, L, SL, which is also the library OpenSTA reads first and takes the group from, and a design whose libraries disagree on it is refused. The ngspice deck takes each instance from its own flavour's kit netlist and ties constant pins to VSS or VDD. It gives each net its logic level before the edge as a `.nodeset`, a starting point for the operating point, since the L flavour's FAx1 in `mixed_carry` found none by gmin stepping at one vector without it. The false path is checked on its own: the search reports it without case values, no vector sensitises it, and the search drops it under `s=1`. The report is `build/reports/paths.md`, and CI prints it.
 
@@ -86,8 +86,9 @@ The paths from ci to s[2] run CON of bit 1 into CI of bit 2 and through its CON 
 | parity | 5.43 s | 10 s | 111.9 ms | 1.86 s | 16.6 (not met) |
 | false path, s=1 | 0.08 s | | 26.7 ms | 0.15 s | 5.8 (not met) |
 | fanout | 0.08 s | | 56.2 ms | 0.04 s | 0.7 (not met) |
+| mixed_carry, carry=1 | 0.69 s | | 97.6 ms | 1.43 s | 14.6 (not met) |
 
-Without wires the adder and the parity tree gave 31.7 and 30.8. A driver and the far ends of its wires move as one group in ELogic-2, which on the fanout case's driver takes 14,809 events in 26 ms against 6,700 events in 8 ms without wires (`spec:path-speed`).
+The `mixed_carry` row comes from the bench's path function run on that case alone, after the case was added, and the other rows from the whole bench before it. Without wires the adder and the parity tree gave 31.7 and 30.8. A driver and the far ends of its wires move as one group in ELogic-2, which on the fanout case's driver takes 14,809 events in 26 ms against 6,700 events in 8 ms without wires (`spec:path-speed`).
 
 The budget of a path is 20 times ngspice and the goal 100. The path runs of ngspice cap the step at 1 ps, since the arc runs' R C / 200 of the adder's least R C, an inverter's, took 72 s for one run and moved its arrivals by at most 0.015 ps.
 
