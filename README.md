@@ -237,9 +237,10 @@ Signoff's `reference` check gives 2.48% over the 27 cells together, against its 
 | least cold ratio of `novolt bench` | 7.0 (BUFx4 A falling at 320 ps and 0.72 fF, ten passes) | at least 10 at every point (not met, see `spec:speed-ratio`) |
 | least cold ratio of a one-stage point | 16.9 (NOR2xp33 A rising) | at least 10 |
 | cold median of XOR2xp5 and of FAx1 | 15.3 and 16.6 | at least 20 (not met, see `spec:speed-ratio`) |
-| build of the 27 cells within a whole `.ci/run` on a clean clone, held to two cores | 6 min 51 s | 10 minutes on 2 cores |
-| `novolt correlate --jobs 2` from direct runs not yet cached, within the same run | 9 min 31 s, and 9 min 43 s and 10 min 13 s in two later runs | 10 minutes on 2 cores with the path comparisons (not met, see `spec:correlation-budget`) |
+| build of the 27 cells within a whole `.ci/run` on a clean clone, held to two cores | 10 min 4 s | 3 minutes on 2 cores (not met, see `spec:build-budget`) |
+| `novolt correlate --jobs 2` from direct runs not yet cached, within the same run | about 14 min | 5 minutes on 2 cores (not met, see `spec:correlation-budget`) |
+| `novolt correlate --paths` on one core, within the same run | 2 min 41 s | 3 minutes on 2 cores |
 | one 401 by 401 device sweep, median of four on one core | 2.08 s, 5.15 MB | 1.5 s and 3 MB (not met, see `spec:sweep-budget`) |
-| whole `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` | 21 min 26 s | 45 minutes, hard limit 60 |
+| whole `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` | 33 min 57 s | 45 minutes, hard limit 60 |
 
-The build, correlation and `.ci/run` figures come from one run on commit `2644c57`, with the direct runs under their R C / 200 cap. `.ci/run` prints no time for `novolt correlate`, so we took it from the times at which pytest ended and the unseen-point report was written. Two later clean-clone runs, of commits `bb1c7af` and `2a876b7` with the same arc runs, took 21 min 54 s and 22 min 45 s in all. An earlier run on commit `db1fdb6`, under the earlier cap, took 27 min 8 s in all, of which `novolt correlate` took 15 min 16 s. The speed runs shared the machine with other jobs, so the ratios are of ELogic and ngspice in the same conditions rather than absolute times. The clean-clone run of commit `f916022`, the first with wires, took 27 min 45 s in all, with the build at 7 min 6 s, `novolt correlate` at about 11 min 18 s and `novolt correlate --paths` at 2 min 25 s, the last two read from the times at which pytest ended and the reports were written.
+The build, correlation and `.ci/run` figures come from the clean-clone run of commit `6e0598f`, the first with the 0.045 fF load column, which made the build 43% longer and added the two costliest unseen points (rows G1 and G4 of the design review). `.ci/run` prints no time for `novolt correlate` or `novolt correlate --paths`, so we took them from the times at which pytest ended and the reports were written. Before the column, the run of commit `2644c57` took 21 min 26 s in all, with the build at 6 min 51 s and `novolt correlate` at 9 min 31 s, and two later clean-clone runs, of commits `bb1c7af` and `2a876b7` with the same arc runs, took 21 min 54 s and 22 min 45 s in all. An earlier run on commit `db1fdb6`, under the earlier cap, took 27 min 8 s in all, of which `novolt correlate` took 15 min 16 s. The speed runs shared the machine with other jobs, so the ratios are of ELogic and ngspice in the same conditions rather than absolute times. The clean-clone run of commit `f916022`, the first with wires, took 27 min 45 s in all, with the build at 7 min 6 s, `novolt correlate` at about 11 min 18 s and `novolt correlate --paths` at 2 min 25 s, the last two read from the times at which pytest ended and the reports were written.
