@@ -178,8 +178,7 @@ def test_flavours_whose_thresholds_differ_fail(session, folder, monkeypatch):
         return dataclasses.replace(facts, attributes={**facts.attributes, "slew_upper_threshold_pct_fall": "80"})
 
     monkeypatch.setattr(direct, "_header", shifted)
-    with pytest.raises(DirectError, match="the L Liberty header of mixed_flavours puts its thresholds otherwise than "
-                                          "the R header"):
+    with pytest.raises(DirectError, match="the thresholds of the L library differ from those of the R library"):
         path_spice.path_bench(session.kit, MIXED, "a", True, 20.0, {}, {"y": 1.0}, folder)
     path_spice.path_bench(session.kit, CHAIN, "A", True, 20.0, {}, {"Y": 1.0}, folder)
 

@@ -290,15 +290,21 @@ def with_open_outputs(design, cells):
 
 def driving_nothing(design, cells):
     """Nets that an instance output drives and that no input pin or output port reads, in netlist order."""
-    read = set(design.outputs) | {instance.pins[pin] for instance in design.instances
-                                  for pin in cells.circuit(instance.cell).inputs if pin in instance.pins}
-    found = []
-    for instance in design.instances:
-        for pin in cells.circuit(instance.cell).outputs:
-            net = instance.pins.get(pin)
-            if net is not None and net not in read and net not in found:
-                found.append(net)
-    return found
+    return wires.unloaded(design, {instance.cell: cells.circuit(instance.cell).inputs for instance in design.instances})
+
+
+def one_header(design, header_of):
+    """The Liberty header of the design's first flavour, once every flavour's header gives the same thresholds,
+    since one delay is measured by one set of them. header_of(flavour) reads a header."""
+    headers = {flavour: header_of(flavour) for flavour in design.flavours}
+    if not headers:
+        raise PathError(f"{design.top} holds no instance, so no library header applies")
+    (first, header), *others = headers.items()
+    for flavour, other in others:
+        if other.trip_points != header.trip_points:
+            raise PathError(f"the thresholds of the {flavour} library differ from those of the {first} library, so "
+                            "one delay would have two measures")
+    return header
 
 
 def pin_node(instance, pin):
@@ -487,10 +493,11 @@ class PathTimer:
             raise PathError(f"{design.top} holds no instance, so no path runs through it")
         libraries = libraries or written_libraries(design.flavours)
         self.cells = Cells(self.kit)
-        check_design(design, self.cells, library_cells(libraries))
+        ordered = check_design(design, self.cells, library_cells(libraries))
         given = design
         design = self.design = with_open_outputs(design, self.cells)
-        self.ordered = check_design(design, self.cells, library_cells(libraries))
+        named = {instance.name: instance for instance in design.instances}
+        self.ordered = [named[instance.name] for instance in ordered]
         self.fixed = fixed_levels(design, self.cells, self.ordered, dict(cases or {}))
         self.cases = dict(cases or {})
         if not (math.isfinite(slew_ps) and slew_ps > 0):
@@ -537,14 +544,8 @@ class PathTimer:
         def tables(device):
             return context.norton(device.flavour).get(device.polarity)
 
-
-        headers = {flavour: self.kit.header(flavour) for flavour in design.flavours or FLAVOURS[:1]}
-        self.header = next(iter(headers.values()))
+        self.header = one_header(design, self.kit.header)
         self.trip = self.header.trip_points
-        for flavour, header in headers.items():
-            if header.trip_points != self.trip:
-                raise PathError(f"the thresholds of the {flavour} library differ from those of the "
-                                f"{next(iter(headers))} library, so one delay would have two measures")
         try:
             self.stages = tracing.stages(self.flat)
         except NetlistError as error:

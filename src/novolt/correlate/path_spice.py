@@ -6,7 +6,7 @@ from pathlib import Path
 
 from novolt import wires
 from novolt.kit import CORNERS, KitError
-from novolt.paths import CONSTANT_SUPPLIES, CONSTANTS, PathError
+from novolt.paths import CONSTANT_SUPPLIES, CONSTANTS, PathError, one_header
 from novolt.spice import direct
 from novolt.spice.direct import SETTLE_PS, SETTLE_TAUS, SHUNT, SUPPLIES, DirectError
 from novolt.spice.session import header as spice_header
@@ -80,18 +80,9 @@ def _header(kit, design):
     """The header facts of the design's first flavour, once the headers of all its flavours agree on the trip
     points, since one run measures every net by one set of thresholds."""
     try:
-        flavours = design.flavours
+        return one_header(design, lambda flavour: direct._header(kit, flavour))
     except PathError as error:
         raise DirectError(str(error)) from None
-    if not flavours:
-        raise DirectError(f"{design.top} holds no instance")
-    found = {flavour: direct._header(kit, flavour) for flavour in flavours}
-    first, facts = next(iter(found.items()))
-    for flavour, other in found.items():
-        if other.trip_points != facts.trip_points:
-            raise DirectError(f"the {flavour} Liberty header of {design.top} puts its thresholds otherwise than the "
-                              f"{first} header, so one run cannot measure every net")
-    return facts
 
 
 def _cells(kit, design, folder):
