@@ -6,8 +6,9 @@
 # slew_ps is the ramp on every primary input, and loads_ff the load on each output bit in fF. search_case
 # holds the case values of the search test, and comparison_case those under which every comparison of the
 # case is made. judge_opensta is false where OpenSTA's figures are shown and not judged. A comparison names
-# the endpoint and its edge, and names a start only where it has "from". cells lists every cell kind the
-# mapped netlist holds, with its count.
+# the endpoint and its edge, and names a start only where it has "from". Each edge pair is timed with both start
+# edges and both endpoint edges, by OpenSTA without case analysis and by ngspice over every side vector of the
+# pair. cells lists every cell kind the mapped netlist holds, with its count.
 
 [[case]]
 name = "adder"
@@ -29,6 +30,10 @@ comparisons = [
   { to = "s[3]", edge = "rise" },
   { to = "s[3]", edge = "fall" },
 ]
+edge_pairs = [
+  { from = "a[0]", to = "s[0]" },
+  { from = "ci", to = "s[0]" },
+]
 
 [[case]]
 name = "parity"
@@ -44,6 +49,10 @@ cells = { XOR2xp5_ASAP7_75t_R = 7 }
 comparisons = [
   { to = "y", edge = "rise" },
   { to = "y", edge = "fall" },
+]
+edge_pairs = [
+  { from = "x[1]", to = "y" },
+  { from = "x[5]", to = "y" },
 ]
 
 # The search reports a to y without case values and drops it under s=1.

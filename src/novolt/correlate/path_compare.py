@@ -66,6 +66,28 @@ class Row:
         return [name for name, error in judged.items() if not abs(error) <= share]
 
 
+@dataclasses.dataclass
+class EdgeRow:
+    """OpenSTA as a user runs it against the slowest ngspice run over the side vectors of one pair of edges."""
+    case: str
+    start: str
+    start_edge: str
+    endpoint: str
+    edge: str
+    opensta_path: str
+    opensta_ps: float
+    ngspice_ps: float
+    slowest_vector: dict
+    vectors: int
+    ngspice_seconds: float
+
+    def error(self):
+        return self.opensta_ps / self.ngspice_ps - 1
+
+    def missed(self, share=PATH_SHARE):
+        return not abs(self.error()) <= share
+
+
 def load_cases(path=CASES / "paths.toml"):
     try:
         return tomllib.loads(Path(path).read_text())["case"]
@@ -147,6 +169,58 @@ def sensitising_vectors(timer, report):
             continue
         found.setdefault(tuple(first[net] for net in side), vector)
     return list(found.values())
+
+
+def edge_pair_vectors(timer, start, start_edge, endpoint):
+    """For each edge of the endpoint, the vectors of the other free inputs under which the start's edge gives the
+    endpoint that edge, one for each distinct set of side levels of the instances the edge passes through on its way
+    to the endpoint. Vectors that differ only off those instances are taken once, the first in counting order."""
+    design = timer.design
+    if start not in design.inputs:
+        raise CompareError(f"{design.top} has no input {start} to start from")
+    if start in timer.fixed:
+        raise CompareError(f"{design.top} holds {start} at {timer.fixed[start]}, so it starts no edge")
+    if endpoint not in timer.endpoints:
+        raise CompareError(f"{design.top} has no endpoint {endpoint}")
+    if start_edge not in ("rise", "fall"):
+        raise CompareError(f"the start edge must be rise or fall, not {start_edge!r}")
+    fixed_inputs = {net: level for net, level in timer.fixed.items() if net in design.inputs}
+    free = [net for net in design.inputs if net != start and net not in fixed_inputs]
+    if len(free) > paths.MOST_FREE_INPUTS:
+        raise CompareError(f"{len(free)} free inputs are too many to try each vector")
+    begin = 0 if start_edge == "rise" else 1
+    found = {"rise": {}, "fall": {}}
+    for levels in itertools.product((0, 1), repeat=len(free)):
+        vector = dict(zip(free, levels))
+        before = paths.evaluate(design, timer.cells, timer.ordered, {**fixed_inputs, **vector, start: begin})
+        after = paths.evaluate(design, timer.cells, timer.ordered, {**fixed_inputs, **vector, start: 1 - begin})
+        if before[endpoint] == after[endpoint]:
+            continue
+        switched = {net for net, level in before.items() if after[net] != level}
+
+        # instances between the start and the endpoint, from the endpoint back
+        reached, side = {endpoint}, set()
+        for instance in reversed(timer.ordered):
+            circuit = timer.cells.circuit(instance.cell)
+            outputs = {instance.pins[pin] for pin in circuit.outputs}
+            inputs = [instance.pins[pin] for pin in circuit.inputs]
+            if not outputs & reached & switched or not switched.intersection(inputs):
+                continue
+            reached.update(net for net in inputs if net in switched)
+            side.update((net, before[net]) for net in inputs if net not in switched)
+        found["rise" if after[endpoint] else "fall"].setdefault(tuple(sorted(side)), vector)
+    return {edge: list(vectors.values()) for edge, vectors in found.items()}
+
+
+def slowest_run(runs):
+    """The run of the latest arrival among (arrival_ps, vector) runs, the first of equal ones."""
+    if not runs:
+        raise CompareError("there is no ngspice run to take the slowest of")
+    slowest = runs[0]
+    for run in runs[1:]:
+        if run[0] > slowest[0]:
+            slowest = run
+    return slowest
 
 
 def guesses(timer, levels, start, start_edge):
@@ -275,11 +349,77 @@ def compare_case(case, context, folder, log):
     return rows, design
 
 
+def check_edge_pairs(case, design):
+    """Each edge pair of the case names one input of the design and one output, and nothing else."""
+    pairs = case.get("edge_pairs", [])
+    if not isinstance(pairs, list):
+        raise CompareError(f"{case['name']}: edge_pairs must be a list of pairs")
+    for pair in pairs:
+        if not isinstance(pair, dict) or set(pair) != {"from", "to"}:
+            raise CompareError(f"{case['name']}: an edge pair names from and to alone, not {pair!r}")
+        if pair["from"] not in design.inputs:
+            raise CompareError(f"{case['name']}: the edge pair from {pair['from']} starts at no input")
+        if pair["to"] not in design.outputs:
+            raise CompareError(f"{case['name']}: the edge pair to {pair['to']} ends at no output")
+    return pairs
+
+
+def compare_edge_pairs(case, design, context, folder, log):
+    """Each start edge and endpoint edge of the case's edge pairs, OpenSTA without case analysis against the
+    slowest ngspice run over the side vectors that give the pair."""
+    pairs = check_edge_pairs(case, design)
+    if not pairs:
+        return []
+    slew_ps, loads = float(case["slew_ps"]), {net: float(value) for net, value in case["loads_ff"].items()}
+    timer = paths.PathTimer(design, context, {}, loads, slew_ps=slew_ps, wire_load=paths.library_wire_load(design))
+    libraries = [paths.LIBRARY.format(flavour=flavour) for flavour in design.flavours]
+    edges = ("rise", "fall")
+    requests = [(pair["from"], start_edge, pair["to"], edge) for pair in pairs for start_edge in edges
+                for edge in edges]
+
+    # OpenSTA, every request in one run
+    try:
+        reports = sta.edge_arrivals(libraries, design, slew_ps, loads, requests, folder / case["name"],
+                                    timer.branches)
+    except sta.StaError as error:
+        raise CompareError(f"{case['name']}: {error}") from None
+    opensta = dict(zip(requests, reports))
+
+    # ngspice over each side vector
+    rows = []
+    for pair in pairs:
+        start, endpoint = pair["from"], pair["to"]
+        for start_edge in edges:
+            vectors = edge_pair_vectors(timer, start, start_edge, endpoint)
+            for edge in edges:
+                if not vectors[edge]:
+                    raise CompareError(f"{case['name']}: no vector gives {endpoint} a {edge} edge from {start} "
+                                       f"{start_edge}")
+                runs, seconds = [], 0.0
+                for vector in vectors[edge]:
+                    arrival_ps, taken = _ngspice(context.session, timer, start, start_edge, vector, endpoint, edge,
+                                                 loads, slew_ps, folder / "spice")
+                    runs.append((arrival_ps, vector))
+                    seconds += taken
+                slowest_ps, slowest_vector = slowest_run(runs)
+                report = opensta[start, start_edge, endpoint, edge]
+                row = EdgeRow(case["name"], start, start_edge, endpoint, edge, opensta_text(report),
+                              report["arrival_ps"], slowest_ps, slowest_vector, len(runs), seconds)
+                rows.append(row)
+                log(f"{case['name']} {start} {start_edge} to {endpoint} {edge}: OpenSTA {row.opensta_ps:.2f} ps, "
+                    f"ngspice {slowest_ps:.2f} ps, the slowest of {len(runs)} vectors, error {_percent(row.error())}")
+    return rows
+
+
 def _percent(value):
     return f"{100 * value:+.1f}%"
 
 
-def write_report(rows, false_lines, path=REPORT):
+def _vector_text(vector):
+    return " ".join(f"{net}={level}" for net, level in vector.items()) or "-"
+
+
+def write_report(rows, false_lines, edge_rows=(), path=REPORT):
     lines = ["# Path comparisons", "",
              "ELogic's slowest arrival, OpenSTA's pinned arrival and ngspice runs of the mapped netlist at transistor "
              "level under the vector of ELogic's path and of OpenSTA's path, in ps from the start input's 50% "
@@ -304,6 +444,21 @@ def write_report(rows, false_lines, path=REPORT):
                      f"| {row.elogic_seconds:.3f} | {row.ngspice_seconds:.2f} | {result} |")
     if any(not row.judge_opensta for row in rows):
         lines += ["", P7]
+    if edge_rows:
+        lines += ["", "## Every edge pair", "",
+                  "OpenSTA as a user runs it, with no case analysis and its own default for the arcs without when, "
+                  "against the slowest ngspice run over the vectors of the other inputs under which the start's edge "
+                  "gives the endpoint's edge, one vector for each distinct set of side levels of the instances the "
+                  f"edge passes through. Each error must be within {PATH_SHARE:.0%} of ngspice.", "",
+                  "| Case | From | Endpoint | OpenSTA path | OpenSTA | ngspice, slowest | Slowest vector | Vectors "
+                  "| OpenSTA - ngspice | ngspice s | Result |",
+                  "|" + "---|" * 11]
+        for row in edge_rows:
+            result = "miss" if row.missed() else "within"
+            lines.append(f"| {row.case} | {row.start} {row.start_edge} | {row.endpoint} {row.edge} "
+                         f"| {row.opensta_path} | {row.opensta_ps:.2f} | {row.ngspice_ps:.2f} "
+                         f"| {_vector_text(row.slowest_vector)} | {row.vectors} | {_percent(row.error())} "
+                         f"| {row.ngspice_seconds:.2f} | {result} |")
     if false_lines:
         lines += ["", "## False paths", "",
                   "| Case | From | Endpoint | Arrivals without case analysis | Sensitising vector | With case analysis |",
@@ -318,14 +473,20 @@ def run(root=".", log=print):
     folder = Path("build/run/paths")
     folder.mkdir(parents=True, exist_ok=True)
     context = Context("build")
-    rows, false_lines = [], []
+    rows, false_lines, edge_rows = [], [], []
     for case in load_cases():
         found, design = compare_case(case, context, folder, log)
         rows += found
         false_lines += false_path_checks(case, design, context, log)
-    write_report(rows, false_lines)
+        edge_rows += compare_edge_pairs(case, design, context, folder, log)
+    write_report(rows, false_lines, edge_rows)
     missed = [row for row in rows if row.misses()]
     for row in missed:
         log(f"{row.case} {row.endpoint} {row.edge}: past {PATH_SHARE:.0%} in {', '.join(row.misses())}")
-    log(f"path comparisons: {len(rows)} rows, {len(missed)} past the bound; report {REPORT}")
-    return 1 if missed else 0
+    edge_missed = [row for row in edge_rows if row.missed()]
+    for row in edge_missed:
+        log(f"{row.case} {row.start} {row.start_edge} to {row.endpoint} {row.edge}: OpenSTA past {PATH_SHARE:.0%} "
+            f"of ngspice at {_percent(row.error())}")
+    log(f"path comparisons: {len(rows)} rows and {len(edge_rows)} edge-pair rows, "
+        f"{len(missed) + len(edge_missed)} past the bound; report {REPORT}")
+    return 1 if missed or edge_missed else 0

@@ -422,9 +422,11 @@ def parse_wires(text, nets, spef_read):
     return found
 
 
-def _run(libraries, design, slew_ps, loads, cases, vectors, requests, folder, name, branches=None, spef_path=None):
+def _run(libraries, design, slew_ps, loads, cases, vectors, requests, folder, name, branches=None, spef_path=None,
+         default_arcs=False):
     """One sta run. With branches, every net is timed with the wire-load model, or with spef_path read where it is
-    given, and checked against the branches before any path is parsed."""
+    given, and checked against the branches before any path is parsed. The arcs without when count beside the
+    conditional ones only with default_arcs."""
     sta = shutil.which("sta")
     if sta is None:
         raise StaError("OpenSTA (sta) is not on PATH")
@@ -451,6 +453,7 @@ def _run(libraries, design, slew_ps, loads, cases, vectors, requests, folder, na
         "wire_load": WIRE_LOAD if branches is not None and spef_path is None else "",
         "spef": "" if spef_path is None else Path(spef_path).resolve(),
         "check_nets": _tcl_words(nets),
+        "default_arcs": int(bool(default_arcs)),
     }
     script = folder / f"{name}.tcl"
     script.write_text("".join(f"set {key} {_tcl_words([value])}\n" for key, value in values.items())
@@ -533,3 +536,24 @@ def pinned(libraries, design, slew_ps, loads, cases, start, start_edge, endpoint
                 for run, vector, (other,) in zip(runs, vectors, with_spef)]
     slowest = max(runs, key=lambda run: run["arrival_ps"])
     return {**slowest, "runs": runs}
+
+
+def edge_arrivals(libraries, design, slew_ps, loads, requests, folder, branches=None):
+    """OpenSTA's slowest path for each request (start, start edge, endpoint, edge), as a user runs it: no case
+    analysis and OpenSTA's own default for the arcs without when, which then count beside the conditional ones.
+    With branches, the nets carry the wire-load model."""
+    _check_setting(libraries, design, slew_ps, loads, {})
+    asked = []
+    for request in requests:
+        if len(request) != 4:
+            raise StaError(f"an edge request names start, start edge, endpoint and edge, not {request!r}")
+        start, start_edge, endpoint, edge = request
+        if start is None or start_edge is None:
+            raise StaError(f"an edge request {_describe(request)} needs its start and start edge")
+        _check_request(design, start, start_edge, endpoint, edge)
+        asked.append(tuple(request))
+    if not asked:
+        raise StaError("OpenSTA was asked for no path")
+    reports, = _run(libraries, design, slew_ps, loads, {}, [{}], asked, folder, "edge_pairs", branches,
+                    default_arcs=True)
+    return reports

@@ -9,8 +9,9 @@ link_design $top
 set_cmd_units -time ps -capacitance fF
 
 # OpenSTA keeps the arcs without a when beside the conditional ones under case analysis unless told, and those hold
-# the slowest side state, so turn them off to time the arcs of the side state that case analysis sets.
-set sta_cond_default_arcs_enabled 0
+# the slowest side state. A pinned run turns them off to time the arcs of the side state that case analysis sets,
+# and a run without case analysis keeps OpenSTA's default of 1.
+set sta_cond_default_arcs_enabled $default_arcs
 
 # Look names up whole. get_ports and get_nets read their argument as a pattern, and a bus bit such as a[0] could
 # match another name or none.
