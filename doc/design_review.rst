@@ -17,6 +17,7 @@ The rows come from four sources.
 - G1 to G8 came from one reading of the plan to start the load axis below the kit's grid, beside the specification, backed by the reader's own ngspice, OpenSTA and build runs where the row says so.
 - C6 to C13 came from one reading of the plan to run a cell as one stage wherever its passes come back to an older pass, beside the specification, backed by the reader's own ELogic and ngspice runs where the row says so. The reading showed that the passes had not cycled, so the plan was dropped and the rule that ends the passes was mended instead.
 - E1 to E3 came from one reading of the code for everyday netlists once it was built, each backed by the reader's probe.
+- N1 came from a filed issue, with OpenSTA and ngspice runs of the adder and the parity tree.
 - T1, T5 and T6 come from "Design review of the architecture", section "Review of paths and wires as built", and V3 and V4 from its section "Review of the plan for playback, histograms and corners". Each row was a netlist that ``novolt path`` refused or timed wrongly.
 
 .. list-table::
@@ -598,3 +599,8 @@ The rows come from four sources.
      - Probed by the reader. An output port that RTL ties to a constant, as ``assign z = 1'b0`` gives, is refused with "port z is tied to the constant 0, so no path starts or ends there".
      - No change. No path ends at such a port, and the README says that it is refused.
      - ``test_an_unknown_level_or_a_constant_port_fails`` in ``tests/test_paths.py``
+   * - N1
+     - high
+     - OpenSTA charged a rising XOR2xp5 or FAx1 SN input a falling input's delay through the ``non_unate`` arc without ``when``: adder a[0] to s[0] +35%.
+     - Such pairs carry their conditional arcs alone.
+     - edge pairs in ``novolt correlate --paths``

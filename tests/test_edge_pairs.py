@@ -1,11 +1,14 @@
 import itertools
 from pathlib import Path
 
+import liberty.parser
 import pytest
 
 from novolt import paths
 from novolt.correlate import path_compare, sta
 from novolt.correlate.path_compare import CompareError, EdgeRow
+from novolt.kit import FLAVOURS
+from novolt.liberty.writer import evaluate, names, parse_expression
 
 CASES = Path(__file__).parent / "cases"
 CASE_LIST = {case["name"]: case for case in path_compare.load_cases(CASES / "paths.toml")}
@@ -139,3 +142,53 @@ def test_a_garbled_edge_request_fails(libraries, tmp_path, request_, match):
     with pytest.raises(sta.StaError, match=match):
         sta.edge_arrivals(libraries, design, 20.0, {"Y": 1.44}, [request_], tmp_path)
 
+
+# the written library
+
+def timing_groups(flavour):
+    library = liberty.parser.parse_liberty(Path(f"build/lib/tt/novolt_{flavour}_tt.lib").read_text())
+    for cell in library.get_groups("cell"):
+        inputs = [pin.args[0] for pin in cell.get_groups("pin") if str(pin["direction"]) == "input"]
+        for pin in cell.get_groups("pin"):
+            pairs = {}
+            for timing in pin.get_groups("timing"):
+                when = str(timing["when"]).strip('"') if "when" in timing else None
+                pairs.setdefault(str(timing["related_pin"]).strip('"'), []).append(
+                    (str(timing["timing_sense"]), when))
+            for related, groups in pairs.items():
+                yield cell.args[0], inputs, related, pin.args[0], groups
+
+
+@pytest.mark.parametrize("flavour", FLAVOURS)
+def test_a_pair_of_both_senses_has_conditional_arcs_alone_that_cover_every_side_state(flavour):
+    both = []
+    for cell, inputs, related, pin, groups in timing_groups(flavour):
+        senses = {sense for sense, when in groups if when is not None}
+        assert all(sense != "non_unate" for sense, _ in groups), (cell, related, pin)
+        if senses != {"positive_unate", "negative_unate"}:
+            continue
+        both.append((cell.split("_")[0], related, pin))
+        assert all(when is not None for _, when in groups), (cell, related, pin)
+
+        # exactly one condition holds in each state of the other inputs
+        others = [name for name in inputs if name != related]
+        conditions = [parse_expression(when) for _, when in groups]
+        assert all(names(condition) <= set(others) for condition in conditions)
+        for values in itertools.product((False, True), repeat=len(others)):
+            state = dict(zip(others, values))
+            assert sum(evaluate(condition, state) for condition in conditions) == 1, (cell, related, state)
+    assert sorted(both) == sorted([("XOR2xp5", "A", "Y"), ("XOR2xp5", "B", "Y"),
+                                   ("FAx1", "A", "SN"), ("FAx1", "B", "SN"), ("FAx1", "CI", "SN")])
+
+
+@pytest.mark.parametrize("flavour", FLAVOURS)
+def test_a_unate_pair_of_several_side_states_keeps_its_arc_without_when(flavour):
+    kept = set()
+    # An output-to-output arc from CON to SN has one arc per state of its own and no other.
+    for cell, inputs, related, pin, groups in timing_groups(flavour):
+        conditional = [sense for sense, when in groups if when is not None]
+        if len(set(conditional)) == 1 and related in inputs:
+            plain = [sense for sense, when in groups if when is None]
+            assert plain == conditional[:1], (cell, related, pin)
+            kept.add(cell.split("_")[0])
+    assert {"MAJIxp5", "AOI21xp5", "OAI22xp33", "FAx1"} <= kept

@@ -166,7 +166,12 @@ def characterise(context, kind, flavour, log=print):
             if conditional:
                 sense = "positive_unate" if state.edge == "rise" else "negative_unate"
                 arcs.append(_arc_record(arc, sense, logic.when(state), slews, loads, tables[state_index]))
-        arcs.append(_arc_record(arc, arc.sense, None, slews, loads, _slowest([tables[index] for index in tables])))
+        # A non_unate table serves both input edges, so an arc without when over the XOR states of XOR2xp5 or FAx1
+        # SN would charge a rising input the slowest falling output that only a falling input gives, and OpenSTA
+        # times it beside the conditional arcs. Those arcs cover every side state, so the pair gets no other.
+        if not (conditional and arc.sense == "non_unate"):
+            arcs.append(_arc_record(arc, arc.sense, None, slews, loads,
+                                    _slowest([tables[index] for index in tables])))
 
     # pin capacitances and functions
     pins = []
@@ -192,8 +197,8 @@ def _slowest(by_state):
     transition of those states.
 
     The largest transition rather than the slowest state's own keeps the arc without when the worst case for the
-    next stage too. In FAx1_R the slowest A to SN fall comes with B high and CI low, where CON switches first, and
-    its slew at 120 ps and 2.88 fF is 46.38 ps against 75.24 ps with B and CI high.
+    next stage too. In MAJIxp5_R at 20 ps and 0.045 fF the slowest A to Y rise comes with B high and C low, 11.97 ps
+    with a transition of 11.38 ps, against 13.72 ps with B low and C high.
     """
     result = {}
     for edge in ("rise", "fall"):

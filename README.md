@@ -17,6 +17,8 @@ Data moves in one direction through six steps, and each step reads only what the
 
 The library holds nine kinds in the R, L and SL flavours at the typical corner (TT, 0.7 V and 25 C), 27 cells. INVx1, NAND2xp5, NOR2xp33, AOI21xp5, OAI22xp33 and MAJIxp5 are one stage each. XOR2xp5, FAx1 and BUFx4 are two, and FAx1's SN also has arcs from CON, so that OpenSTA charges CON's real load through CON (finding R3).
 
+Each input and output pair gets an arc for every side state with `when` where it has more than one, and an arc without `when` that holds the slowest of them. XOR2xp5 from A or B and FAx1's SN from A, B or CI switch with either sense, depending on the state, and those pairs carry their conditional arcs alone, as the kit's XOR2xp5 does. A `non_unate` arc without `when` would serve both input edges, and OpenSTA times it beside the conditional ones, so a rising input would be charged the output delay that only a falling input gives.
+
 Each table starts from the kit's grid of slews 5 to 320 ps and loads 0.72 to 46.08 fF, with slews of 120 and 240 ps and a load of 0.045 fF added, and refinement adds a halfway point wherever bilinear interpolation misses ELogic by more than 2%. Below its first load OpenSTA carries a table on in a straight line, which put INVx1_R into a port with no load, 0.063 fF of wire, 2.2 ps slow against ngspice in the `mixed_carry` path case. So the load axis starts at 0.045 fF, under every net but one that drives nothing (0.036 fF). The kit's tables stop at 0.72 fF, so that column has no kit reference (rows G1 to G8 of `doc/design_review.rst`).
 
 Cells are timed stage by stage, as the paper's section 2 times them in Crystal. `netlist/stages.py` traces chains of devices from a supply to a gate or an output and completes each with the devices channel-connected to it. The engine runs one completed stage at a time, and a stage's output waveforms are the input waveforms of the stages it drives. Each stage carries the gate charge of the stages it drives, and the stages run again in passes until the waveforms between them settle, since the Miller charge of a strong output stage otherwise goes missing (BUFx4's slew came out 20% fast). The library is written from these stage chains, and `novolt correlate` shows the whole cell run as one stage beside them.
@@ -40,7 +42,7 @@ The package needs Python 3.11 or newer with venv, ngspice's shared library and t
 
 `novolt curve` writes the state-step curve to `build/reports/state-step.md`, and CI prints it. It is a report, not a gate.
 
-Each Verilog model has one specify path per arc and condition: `if` for each conditional arc and `ifnone` for the arc without `when`. Yosys cannot read `ifnone`, so under `` `ifdef YOSYS `` it gets the same delays under the complement of the conditions. Arcs from CON to SN are timed in the Liberty only, because a module path must start at an input.
+Each Verilog model has one specify path per arc and condition: `if` for each conditional arc and `ifnone` for the arc without `when`, where the pair has one. Yosys cannot read `ifnone`, so under `` `ifdef YOSYS `` it gets the same delays under the complement of the conditions. Arcs from CON to SN are timed in the Liberty only, because a module path must start at an input.
 
 `novolt arc` times one arc point and prints it as JSON, for example `novolt arc OAI22xp33_ASAP7_75t_R B2 Y --edge rise --slew 20 --load 1.44 --when 'A1 & !A2 & !B1'`. The `--when` expression is matched against the side states by value, and where several states meet it the slowest is printed. `--rule`, `--scheme` and `--step` choose the step rule, the scheme (`elogic1` or `mixed`) and the state step in mV, and the output counts the run's ELogic-2 calls.
 
@@ -78,7 +80,30 @@ These are the comparisons from `novolt correlate --paths`, held to one core on t
 | mixed_carry, carry=1 | d fall | y fall | 50.42 | 54.57 | 54.58 | 50.78 | 50.78 | -0.7% | +7.5% | -7.6% |
 | mixed_carry, carry=1 | c rise | z rise | 19.99 | 21.80 | 21.80 | 20.75 | 20.75 | -3.7% | +5.1% | -8.3% |
 
-The paths from ci to s[2] run CON of bit 1 into CI of bit 2 and through its CON and SN stages, where OpenSTA takes the CON to SN arc with CON's real load (finding R3). In the parity rows OpenSTA's path starts at x[0]. OpenSTA with SPEF lies 0.01 to 0.02 ps after OpenSTA with the wire-load model, by R / n times the port load, which the wire-load model leaves out of the wire to an output port (row W5 of the design review). So OpenSTA's error here comes from its tables and delay calculation, not from the wire. In `mixed_carry` OpenSTA lies 7.5% to 7.9% after ngspice through the inverter and the SL gate, stages whose pins are light enough that the Miller charge of finding P7 shows (row G3 of the design review). Before the light-load column its `z` row was 12.6% slow, since OpenSTA carried INVx1_R's table down from 0.72 fF in a straight line to the 0.063 fF of a port with no load. The comparisons took 2 min 23 s on one core, most of it the adder's ngspice runs at 6 to 8 s each. `novolt bench` gives the speed of the search and of one path.
+The paths from ci to s[2] run CON of bit 1 into CI of bit 2 and through its CON and SN stages, where OpenSTA takes the CON to SN arc with CON's real load (finding R3). In the parity rows OpenSTA's path starts at x[0]. OpenSTA with SPEF lies 0.01 to 0.02 ps after OpenSTA with the wire-load model, by R / n times the port load, which the wire-load model leaves out of the wire to an output port (row W5 of the design review). So OpenSTA's error here comes from its tables and delay calculation, not from the wire. In `mixed_carry` OpenSTA lies 7.5% to 7.9% after ngspice through the inverter and the SL gate, stages whose pins are light enough that the Miller charge of finding P7 shows (row G3 of the design review). Before the light-load column its `z` row was 12.6% slow, since OpenSTA carried INVx1_R's table down from 0.72 fF in a straight line to the 0.063 fF of a port with no load.
+
+These comparisons judge only the slowest path that ELogic reports per endpoint and edge, with OpenSTA under the case analysis of its vectors. The edge pairs of a case judge OpenSTA as a user runs it, with no case analysis and its own default for the arcs without `when`. For the adder, a[0] and ci into s[0], and for the parity tree, x[1] and x[5] into y, each with both start edges and both endpoint edges, OpenSTA's slowest path from that start edge to that endpoint edge is set against the slowest ngspice run over the vectors of the other inputs under which the start's edge gives the endpoint's edge. We run one vector for each distinct set of side levels of the instances the edge passes through, the first in counting order, so vectors that differ only in cells off the path run once. A miss past 10% fails the command. The rows below come from `novolt correlate --paths` held to one core.
+
+| Case | Start | Endpoint | OpenSTA | ngspice, slowest | Vectors | OpenSTA against ngspice |
+|---|---|---|---|---|---|---|
+| adder | a[0] rise | s[0] rise | 36.52 | 36.39 | 2 | +0.4% |
+| adder | a[0] rise | s[0] fall | 62.41 | 58.89 | 2 | +6.0% |
+| adder | a[0] fall | s[0] rise | 66.96 | 63.89 | 2 | +4.8% |
+| adder | a[0] fall | s[0] fall | 43.44 | 42.55 | 2 | +2.1% |
+| adder | ci rise | s[0] rise | 37.57 | 36.62 | 2 | +2.6% |
+| adder | ci rise | s[0] fall | 61.95 | 58.54 | 2 | +5.8% |
+| adder | ci fall | s[0] rise | 65.67 | 62.65 | 2 | +4.8% |
+| adder | ci fall | s[0] fall | 43.72 | 41.96 | 2 | +4.2% |
+| parity | x[1] rise | y rise | 92.93 | 92.87 | 4 | +0.1% |
+| parity | x[1] rise | y fall | 78.96 | 78.97 | 4 | -0.0% |
+| parity | x[1] fall | y rise | 84.09 | 83.89 | 4 | +0.2% |
+| parity | x[1] fall | y fall | 75.94 | 72.80 | 4 | +4.3% |
+| parity | x[5] rise | y rise | 90.90 | 91.86 | 4 | -1.0% |
+| parity | x[5] rise | y fall | 78.87 | 78.69 | 4 | +0.2% |
+| parity | x[5] fall | y rise | 82.06 | 82.88 | 4 | -1.0% |
+| parity | x[5] fall | y fall | 74.77 | 71.20 | 4 | +5.0% |
+
+The comparisons and the edge pairs together took 5 min 29 s on one core, against the specification's 3 minutes on two cores (`spec:correlation-budget`). Most of it is the adder's ngspice runs at 6 to 8 s each, 16 of them for its edge pairs alone. `novolt bench` gives the speed of the search and of one path.
 
 | Case | Search, every input and edge | Budget | ELogic on the slowest path | ngspice on that path | Path ratio |
 |---|---|---|---|---|---|
@@ -216,7 +241,7 @@ On the gate, `novolt correlate --jobs 2` held to two cores took 582 s with R C /
 
 ## Measured figures
 
-These come from runs on this machine, at the library's 5 mV states with the exponential rule and the mixed scheme. `novolt correlate --jobs 3` made the accuracy figures and `signoff run signoff/novolt.toml` the comparison with the kit's tables, both on the library with the 0.045 fF load column, and `novolt bench` made the speed ratios on the library before it, at loads of 0.72 fF and up. A share is the worst error as a fraction of the 5% or 2 ps bound over the twelve unseen points and the grid corners of findings R1 and R11. The whole-cell column runs the same points with the cell as one stage, as the first release did. Kit medians per cell come from `build/signoff/novolt/models/reference.tt.csv` of the same signoff run, and the speed ratio is `novolt bench`'s cold median per kind (section "Speed").
+These come from runs on this machine, at the library's 5 mV states with the exponential rule and the mixed scheme. `novolt correlate --jobs 3` made the accuracy figures on the library with the 0.045 fF load column. The gate runs ELogic side state by side state and reads no arc without `when`, so they hold for the present library, on which `signoff run signoff/novolt.toml` made the comparison with the kit's tables. `novolt bench` made the speed ratios on the library before the load column, at loads of 0.72 fF and up. A share is the worst error as a fraction of the 5% or 2 ps bound over the twelve unseen points and the grid corners of findings R1 and R11. The whole-cell column runs the same points with the cell as one stage, as the first release did. Kit medians per cell come from `build/signoff/novolt/models/reference.tt.csv` of the same signoff run, and the speed ratio is `novolt bench`'s cold median per kind (section "Speed").
 
 | Kind | Share R, L, SL | Whole cell R, L, SL | Kit median R, L, SL | Speed ratio |
 |---|---|---|---|---|
@@ -226,11 +251,11 @@ These come from runs on this machine, at the library's 5 mV states with the expo
 | AOI21xp5 | 0.28, 0.27, 0.46 | one stage | 2.56%, 1.86%, 2.08% | 51.7 |
 | OAI22xp33 | 0.82, 0.57, 0.47 | one stage | 2.35%, 1.91%, 1.95% | 30.1 |
 | MAJIxp5 | 0.51, 0.59, 0.83 | one stage | 2.19%, 1.98%, 2.24% | 54.0 |
-| XOR2xp5 | 0.31, 0.29, 0.32 | 0.28, 0.25, 0.34 | 2.45%, 1.65%, 1.42% | 15.3 |
-| FAx1 | 0.67, 0.88, 0.88 | 0.68, 0.61, 0.71 | 3.84%, 3.35%, 3.51% | 16.6 |
+| XOR2xp5 | 0.31, 0.29, 0.32 | 0.28, 0.25, 0.34 | 2.34%, 1.57%, 1.39% | 15.3 |
+| FAx1 | 0.67, 0.88, 0.88 | 0.68, 0.61, 0.71 | 3.77%, 3.24%, 3.32% | 16.6 |
 | BUFx4 | 0.70, 0.84, 0.96 | 0.66, 0.81, 0.94 | 2.06%, 2.52%, 3.42% | 28.3 |
 
-Signoff's `reference` check gives 2.48% over the 27 cells together, against its bound of 25%, and its `arcs` check passes all 1671 items. The worst cell is BUFx4_SL at 0.96 of the bound, at 50.4 ps and 29 fF. 13 of the 27 cells have their worst point at one of the two unseen points in the new load interval, up to 0.88 on FAx1_L and FAx1_SL at 264 ps and 0.113 fF. The whole-cell run of FAx1_R missed at the R1 corner (1.07 of the bound) before the rest was solved directly, and its worst share is 0.68 now.
+Signoff's `reference` check gives 2.45% over the 27 cells together, against its bound of 25%, and its `arcs` check passes all 1551 items. The worst cell is BUFx4_SL at 0.96 of the bound, at 50.4 ps and 29 fF. 13 of the 27 cells have their worst point at one of the two unseen points in the new load interval, up to 0.88 on FAx1_L and FAx1_SL at 264 ps and 0.113 fF. The whole-cell run of FAx1_R missed at the R1 corner (1.07 of the bound) before the rest was solved directly, and its worst share is 0.68 now.
 
 | Figure | Measured | Budget |
 |---|---|---|
