@@ -889,13 +889,23 @@ class PathTimer:
 
     # vector pairs
 
+    def level_pairs(self, start, start_edge):
+        """Each vector of the free inputs other than start, in counting order, with the level of every net before
+        and after start's edge, the fixed inputs at their levels."""
+        free = [net for net in self.design.inputs if net != start and net not in self.fixed]
+        if len(free) > MOST_FREE_INPUTS:
+            raise PathError(f"{len(free)} free inputs; vector pairs are found by trying each, up to {MOST_FREE_INPUTS}")
+        begin = 0 if start_edge == "rise" else 1
+        fixed_inputs = {net: level for net, level in self.fixed.items() if net in self.design.inputs}
+        for levels in itertools.product((0, 1), repeat=len(free)):
+            vector = dict(zip(free, levels))
+            before = evaluate(self.design, self.cells, self.ordered, {**fixed_inputs, **vector, start: begin})
+            after = evaluate(self.design, self.cells, self.ordered, {**fixed_inputs, **vector, start: 1 - begin})
+            yield vector, before, after
+
     def vector_pair(self, arrival, prefer=True):
         """The levels of the other primary inputs under which the path switches as it was timed, or None when no
         levels do (a false path). With prefer, a vector that also gives the held fanout levels comes first."""
-        free = [net for net in self.design.inputs if net != arrival.start and net not in self.fixed]
-        if len(free) > MOST_FREE_INPUTS:
-            raise PathError(f"{len(free)} free inputs; vector pairs are found by trying each, up to {MOST_FREE_INPUTS}")
-        begin = 0 if arrival.start_edge == "rise" else 1
         fixed_inputs = {net: level for net, level in self.fixed.items() if net in self.design.inputs}
         required, edges = {}, {arrival.start: arrival.start_edge}
         preferred = {}
@@ -905,10 +915,8 @@ class PathTimer:
             edges[instance.pins[entry["to"]]] = entry["to_edge"]
             preferred.update(entry["held"])
         best, best_count = None, -1
-        for levels in itertools.product((0, 1), repeat=len(free)):
-            vector = {**fixed_inputs, **dict(zip(free, levels))}
-            first = evaluate(self.design, self.cells, self.ordered, {**vector, arrival.start: begin})
-            second = evaluate(self.design, self.cells, self.ordered, {**vector, arrival.start: 1 - begin})
+        for free, first, second in self.level_pairs(arrival.start, arrival.start_edge):
+            vector = {**fixed_inputs, **free}
             if any(first[net] != level or second[net] != level for net, level in required.items()):
                 continue
             if any(first[net] != (edge == "fall") or second[net] != (edge == "rise") for net, edge in edges.items()):

@@ -2,7 +2,6 @@
 ELogic against OpenSTA."""
 
 import dataclasses
-import itertools
 import json
 import math
 import os
@@ -132,6 +131,13 @@ def opensta_text(report):
     return " ".join(f"{step['pin']}{'^' if step['edge'] == 'rise' else 'v'}" for step in report["path"])
 
 
+def _level_pairs(timer, start, start_edge):
+    try:
+        yield from timer.level_pairs(start, start_edge)
+    except paths.PathError as error:
+        raise CompareError(str(error)) from None
+
+
 def sensitising_vectors(timer, report):
     """Each vector of the other primary inputs under which every net of OpenSTA's path switches with its edge and
     the case values hold, one for each distinct set of side levels along the path."""
@@ -151,16 +157,8 @@ def sensitising_vectors(timer, report):
             edges[step["pin"]] = step["edge"]
     side = sorted({instance.pins[pin] for instance in touched for pin in timer.cells.circuit(instance.cell).inputs
                    if instance.pins[pin] not in edges})
-    fixed_inputs = {net: level for net, level in timer.fixed.items() if net in design.inputs}
-    free = [net for net in design.inputs if net != start and net not in fixed_inputs]
-    if len(free) > paths.MOST_FREE_INPUTS:
-        raise CompareError(f"{len(free)} free inputs are too many to try each vector")
-    begin = 0 if report["from_edge"] == "rise" else 1
     found = {}
-    for levels in itertools.product((0, 1), repeat=len(free)):
-        vector = dict(zip(free, levels))
-        first = paths.evaluate(design, timer.cells, timer.ordered, {**fixed_inputs, **vector, start: begin})
-        second = paths.evaluate(design, timer.cells, timer.ordered, {**fixed_inputs, **vector, start: 1 - begin})
+    for vector, first, second in _level_pairs(timer, start, report["from_edge"]):
         if any(first[net] != (edge == "fall") or second[net] != (edge == "rise") for net, edge in edges.items()):
             continue
         if any(first[net] != second[net] for net in side):
@@ -184,27 +182,19 @@ def edge_pair_vectors(timer, start, start_edge, endpoint):
         raise CompareError(f"{design.top} has no endpoint {endpoint}")
     if start_edge not in ("rise", "fall"):
         raise CompareError(f"the start edge must be rise or fall, not {start_edge!r}")
-    fixed_inputs = {net: level for net, level in timer.fixed.items() if net in design.inputs}
-    free = [net for net in design.inputs if net != start and net not in fixed_inputs]
-    if len(free) > paths.MOST_FREE_INPUTS:
-        raise CompareError(f"{len(free)} free inputs are too many to try each vector")
-    begin = 0 if start_edge == "rise" else 1
     found = {"rise": {}, "fall": {}}
-    for levels in itertools.product((0, 1), repeat=len(free)):
-        vector = dict(zip(free, levels))
-        before = paths.evaluate(design, timer.cells, timer.ordered, {**fixed_inputs, **vector, start: begin})
-        after = paths.evaluate(design, timer.cells, timer.ordered, {**fixed_inputs, **vector, start: 1 - begin})
+    for vector, before, after in _level_pairs(timer, start, start_edge):
         if before[endpoint] == after[endpoint]:
             continue
         switched = {net for net, level in before.items() if after[net] != level}
 
-        # instances between the start and the endpoint, from the endpoint back
+        # instances between the start and the endpoint, from the endpoint back, over switching nets only
         reached, side = {endpoint}, set()
         for instance in reversed(timer.ordered):
             circuit = timer.cells.circuit(instance.cell)
             outputs = {instance.pins[pin] for pin in circuit.outputs}
             inputs = [instance.pins[pin] for pin in circuit.inputs]
-            if not outputs & reached & switched or not switched.intersection(inputs):
+            if not outputs & reached or not switched.intersection(inputs):
                 continue
             reached.update(net for net in inputs if net in switched)
             side.update((net, before[net]) for net in inputs if net not in switched)
@@ -216,11 +206,7 @@ def slowest_run(runs):
     """The run of the latest arrival among (arrival_ps, vector) runs, the first of equal ones."""
     if not runs:
         raise CompareError("there is no ngspice run to take the slowest of")
-    slowest = runs[0]
-    for run in runs[1:]:
-        if run[0] > slowest[0]:
-            slowest = run
-    return slowest
+    return max(runs, key=lambda run: run[0])
 
 
 def guesses(timer, levels, start, start_edge):
