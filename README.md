@@ -19,7 +19,7 @@ The library holds nine kinds in the R, L and SL flavours at the typical corner (
 
 Each input and output pair gets an arc for every side state with `when` where it has more than one, and an arc without `when` that holds the slowest of them. XOR2xp5 from A or B and FAx1's SN from A, B or CI switch with either sense, depending on the state, and those pairs carry their conditional arcs alone, as the kit's XOR2xp5 does. A `non_unate` arc without `when` would serve both input edges, and OpenSTA times it beside the conditional ones, so a rising input would be charged the output delay that only a falling input gives.
 
-Each table starts from the kit's grid of slews 5 to 320 ps and loads 0.72 to 46.08 fF, with slews of 120 and 240 ps and a load of 0.045 fF added, and refinement adds a halfway point wherever bilinear interpolation misses ELogic by more than 2%. Below its first load OpenSTA carries a table on in a straight line, which put INVx1_R into a port with no load, 0.063 fF of wire, 2.2 ps slow against ngspice in the `mixed_carry` path case. So the load axis starts at 0.045 fF, under every net but one that drives nothing (0.036 fF). The kit's tables stop at 0.72 fF, so that column has no kit reference (rows G1 to G8 of `doc/design_review.rst`).
+Each table starts from the kit's grid of slews 5 to 320 ps and loads 0.72 to 46.08 fF, with slews of 120 and 240 ps and a load of 0.045 fF added, and refinement adds a halfway point wherever bilinear interpolation misses ELogic by more than 2%. Each point is timed from the cell at rest, its operating point with the inputs at their levels before the edge, under a straight input ramp whose 10% to 90% time is the slew. The library declares no driver waveform. Below its first load OpenSTA carries a table on in a straight line, which put INVx1_R into a port with no load, 0.063 fF of wire, 2.2 ps slow against ngspice in the `mixed_carry` path case. So the load axis starts at 0.045 fF, under every net but one that drives nothing (0.036 fF). The kit's tables stop at 0.72 fF, so that column has no kit reference (rows G1 to G8 of `doc/design_review.rst`).
 
 Cells are timed stage by stage, as the paper's section 2 times them in Crystal. `netlist/stages.py` traces chains of devices from a supply to a gate or an output and completes each with the devices channel-connected to it. The engine runs one completed stage at a time, and a stage's output waveforms are the input waveforms of the stages it drives. Each stage carries the gate charge of the stages it drives, and the stages run again in passes until the waveforms between them settle, since the Miller charge of a strong output stage otherwise goes missing (BUFx4's slew came out 20% fast). The library is written from these stage chains, and `novolt correlate` shows the whole cell run as one stage beside them.
 
