@@ -499,6 +499,7 @@ class PathTimer:
         named = {instance.name: instance for instance in design.instances}
         self.ordered = [named[instance.name] for instance in ordered]
         self.fixed = fixed_levels(design, self.cells, self.ordered, dict(cases or {}))
+        self.fixed_inputs = {net: level for net, level in self.fixed.items() if net in design.inputs}
         self.cases = dict(cases or {})
         if not (math.isfinite(slew_ps) and slew_ps > 0):
             raise PathError(f"the slew must be a positive number of ps, not {slew_ps}")
@@ -896,17 +897,15 @@ class PathTimer:
         if len(free) > MOST_FREE_INPUTS:
             raise PathError(f"{len(free)} free inputs; vector pairs are found by trying each, up to {MOST_FREE_INPUTS}")
         begin = 0 if start_edge == "rise" else 1
-        fixed_inputs = {net: level for net, level in self.fixed.items() if net in self.design.inputs}
         for levels in itertools.product((0, 1), repeat=len(free)):
             vector = dict(zip(free, levels))
-            before = evaluate(self.design, self.cells, self.ordered, {**fixed_inputs, **vector, start: begin})
-            after = evaluate(self.design, self.cells, self.ordered, {**fixed_inputs, **vector, start: 1 - begin})
+            before = evaluate(self.design, self.cells, self.ordered, {**self.fixed_inputs, **vector, start: begin})
+            after = evaluate(self.design, self.cells, self.ordered, {**self.fixed_inputs, **vector, start: 1 - begin})
             yield vector, before, after
 
     def vector_pair(self, arrival, prefer=True):
         """The levels of the other primary inputs under which the path switches as it was timed, or None when no
         levels do (a false path). With prefer, a vector that also gives the held fanout levels comes first."""
-        fixed_inputs = {net: level for net, level in self.fixed.items() if net in self.design.inputs}
         required, edges = {}, {arrival.start: arrival.start_edge}
         preferred = {}
         for entry in arrival.path:
@@ -916,7 +915,7 @@ class PathTimer:
             preferred.update(entry["held"])
         best, best_count = None, -1
         for free, first, second in self.level_pairs(arrival.start, arrival.start_edge):
-            vector = {**fixed_inputs, **free}
+            vector = {**self.fixed_inputs, **free}
             if any(first[net] != level or second[net] != level for net, level in required.items()):
                 continue
             if any(first[net] != (edge == "fall") or second[net] != (edge == "rise") for net, edge in edges.items()):

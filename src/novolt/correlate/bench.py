@@ -116,7 +116,7 @@ def path_ratios(context, log, folder=Path("build/run/bench")):
         if vector is None:
             raise path_compare.CompareError(f"{case['name']}: no vector sensitises its slowest path")
         mine = statistics.median(_timed(lambda: timer.retime(arrival)) for _ in range(REPEATS))
-        levels = {**{net: level for net, level in timer.fixed.items() if net in design.inputs}, **vector}
+        levels = {**timer.fixed_inputs, **vector}
         start_levels = path_compare.guesses(timer, levels, arrival.start, arrival.start_edge)
         theirs = _timed(lambda: path_spice.path_run(context.session, timer.design, arrival.start,
                                                     arrival.start_edge == "rise", float(case["slew_ps"]), levels, loads,

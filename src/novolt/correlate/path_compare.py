@@ -131,13 +131,6 @@ def opensta_text(report):
     return " ".join(f"{step['pin']}{'^' if step['edge'] == 'rise' else 'v'}" for step in report["path"])
 
 
-def _level_pairs(timer, start, start_edge):
-    try:
-        yield from timer.level_pairs(start, start_edge)
-    except paths.PathError as error:
-        raise CompareError(str(error)) from None
-
-
 def sensitising_vectors(timer, report):
     """Each vector of the other primary inputs under which every net of OpenSTA's path switches with its edge and
     the case values hold, one for each distinct set of side levels along the path."""
@@ -158,7 +151,7 @@ def sensitising_vectors(timer, report):
     side = sorted({instance.pins[pin] for instance in touched for pin in timer.cells.circuit(instance.cell).inputs
                    if instance.pins[pin] not in edges})
     found = {}
-    for vector, first, second in _level_pairs(timer, start, report["from_edge"]):
+    for vector, first, second in timer.level_pairs(start, report["from_edge"]):
         if any(first[net] != (edge == "fall") or second[net] != (edge == "rise") for net, edge in edges.items()):
             continue
         if any(first[net] != second[net] for net in side):
@@ -183,18 +176,18 @@ def edge_pair_vectors(timer, start, start_edge, endpoint):
     if start_edge not in ("rise", "fall"):
         raise CompareError(f"the start edge must be rise or fall, not {start_edge!r}")
     found = {"rise": {}, "fall": {}}
-    for vector, before, after in _level_pairs(timer, start, start_edge):
+    for vector, before, after in timer.level_pairs(start, start_edge):
         if before[endpoint] == after[endpoint]:
             continue
         switched = {net for net, level in before.items() if after[net] != level}
 
-        # instances between the start and the endpoint, from the endpoint back, over switching nets only
+        # instances on the edge's way, endpoint first
         reached, side = {endpoint}, set()
         for instance in reversed(timer.ordered):
             circuit = timer.cells.circuit(instance.cell)
             outputs = {instance.pins[pin] for pin in circuit.outputs}
             inputs = [instance.pins[pin] for pin in circuit.inputs]
-            if not outputs & reached or not switched.intersection(inputs):
+            if not outputs & reached:
                 continue
             reached.update(net for net in inputs if net in switched)
             side.update((net, before[net]) for net in inputs if net not in switched)
@@ -218,7 +211,7 @@ def guesses(timer, levels, start, start_edge):
 
 
 def _ngspice(session, timer, arrival_start, start_edge, vector, endpoint, edge, loads, slew_ps, folder):
-    levels = {**{net: level for net, level in timer.fixed.items() if net in timer.design.inputs}, **vector}
+    levels = {**timer.fixed_inputs, **vector}
     begun = time.perf_counter()
     try:
         found = path_spice.path_run(session, timer.design, arrival_start, start_edge == "rise", slew_ps, levels, loads,
